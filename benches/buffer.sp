@@ -1,0 +1,145 @@
+Hilat tap buffer duty cycle
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref source 0 pulse(0 {vdd} 0 80p 80p {0.5/fref-80p} {1/fref})
+Rref source refclk 50
+
+* BIAS
+* vctrl is held near the level that gives T/8 a cell at 600 MHz and typical, because this bench runs open loop
+Vctrl vctrl 0 0.5
+Xbias vctrl vbn vbp vdd 0 rbias
+
+* LINE
+Xrx refclk inp inn vdd 0 rx
+Xcell0 inp inn c0p c0n vbn vbp vdd 0 dcell
+Xcell1 c0p c0n c1p c1n vbn vbp vdd 0 dcell
+Xcell2 c1p c1n c2p c2n vbn vbp vdd 0 dcell
+Xcell3 c2p c2n c3p c3n vbn vbp vdd 0 dcell
+Xcell4 c3p c3n c4p c4n vbn vbp vdd 0 dcell
+Xcell5 c4p c4n c5p c5n vbn vbp vdd 0 dcell
+Xcell6 c5p c5n c6p c6n vbn vbp vdd 0 dcell
+Xcell7 c6p c6n c7p c7n vbn vbp vdd 0 dcell
+Xcell8 c7p c7n c8p c8n vbn vbp vdd 0 dcell
+Xcell9 c8p c8n c9p c9n vbn vbp vdd 0 dcell
+
+* MONITOR BUFFERS
+Xmon0 c0p c0n mon0 vdd 0 monbuf
+Cmon0 mon0 0 10f
+Xmon1 c1p c1n mon1 vdd 0 monbuf
+Cmon1 mon1 0 10f
+Xmon2 c2p c2n mon2 vdd 0 monbuf
+Cmon2 mon2 0 10f
+Xmon3 c3p c3n mon3 vdd 0 monbuf
+Cmon3 mon3 0 10f
+Xmon4 c4p c4n mon4 vdd 0 monbuf
+Cmon4 mon4 0 10f
+Xmon5 c5p c5n mon5 vdd 0 monbuf
+Cmon5 mon5 0 10f
+Xmon6 c6p c6n mon6 vdd 0 monbuf
+Cmon6 mon6 0 10f
+Xmon7 c7p c7n mon7 vdd 0 monbuf
+Cmon7 mon7 0 10f
+Xmon8 c8p c8n mon8 vdd 0 monbuf
+Cmon8 mon8 0 10f
+
+* INTERPOLATOR BUFFER LOAD
+* 3 fF on each output stands in for the interpolator input buffer or its dummy until that block exists
+Cibp0 c0p 0 3f
+Cibn0 c0n 0 3f
+Cibp1 c1p 0 3f
+Cibn1 c1n 0 3f
+Cibp2 c2p 0 3f
+Cibn2 c2n 0 3f
+Cibp3 c3p 0 3f
+Cibn3 c3n 0 3f
+Cibp4 c4p 0 3f
+Cibn4 c4n 0 3f
+Cibp5 c5p 0 3f
+Cibn5 c5n 0 3f
+Cibp6 c6p 0 3f
+Cibn6 c6n 0 3f
+Cibp7 c7p 0 3f
+Cibn7 c7n 0 3f
+Cibp8 c8p 0 3f
+Cibn8 c8n 0 3f
+
+* TAP BUFFERS
+Xref0 c0p c0n ref0 vdd 0 tapbuf
+Cref0 ref0 0 20f
+Xtap0 c1p c1n tap0 vdd 0 tapbuf
+Ctap0 tap0 0 20f
+Xtap1 c2p c2n tap1 vdd 0 tapbuf
+Ctap1 tap1 0 20f
+Xtap2 c3p c3n tap2 vdd 0 tapbuf
+Ctap2 tap2 0 20f
+Xtap3 c4p c4n tap3 vdd 0 tapbuf
+Ctap3 tap3 0 20f
+Xtap4 c5p c5n tap4 vdd 0 tapbuf
+Ctap4 tap4 0 20f
+Xtap5 c6p c6n tap5 vdd 0 tapbuf
+Ctap5 tap5 0 20f
+Xtap6 c7p c7n tap6 vdd 0 tapbuf
+Ctap6 tap6 0 20f
+Xtap7 c8p c8n tap7 vdd 0 tapbuf
+Ctap7 tap7 0 20f
+
+.options method=trap maxstep=4p
+.tran 1p {12/fref}
+
+* DUTY CYCLE
+* Widths are taken over four periods after seven settling cycles. When the window opens while a tap is high,
+* every width comes out as minus the low time, so the duty is the fractional part of the summed widths over the span.
+.meas tran width1_0 trig v(tap0) val={vdd/2} td={7/fref} rise=1 targ v(tap0) val={vdd/2} td={7/fref} fall=1
+.meas tran width2_0 trig v(tap0) val={vdd/2} td={7/fref} rise=2 targ v(tap0) val={vdd/2} td={7/fref} fall=2
+.meas tran width3_0 trig v(tap0) val={vdd/2} td={7/fref} rise=3 targ v(tap0) val={vdd/2} td={7/fref} fall=3
+.meas tran width4_0 trig v(tap0) val={vdd/2} td={7/fref} rise=4 targ v(tap0) val={vdd/2} td={7/fref} fall=4
+.meas tran span_0 trig v(tap0) val={vdd/2} td={7/fref} rise=1 targ v(tap0) val={vdd/2} td={7/fref} rise=5
+.meas tran duty_0 param='100*((width1_0+width2_0+width3_0+width4_0)/span_0-floor((width1_0+width2_0+width3_0+width4_0)/span_0))'
+.meas tran width1_1 trig v(tap1) val={vdd/2} td={7/fref} rise=1 targ v(tap1) val={vdd/2} td={7/fref} fall=1
+.meas tran width2_1 trig v(tap1) val={vdd/2} td={7/fref} rise=2 targ v(tap1) val={vdd/2} td={7/fref} fall=2
+.meas tran width3_1 trig v(tap1) val={vdd/2} td={7/fref} rise=3 targ v(tap1) val={vdd/2} td={7/fref} fall=3
+.meas tran width4_1 trig v(tap1) val={vdd/2} td={7/fref} rise=4 targ v(tap1) val={vdd/2} td={7/fref} fall=4
+.meas tran span_1 trig v(tap1) val={vdd/2} td={7/fref} rise=1 targ v(tap1) val={vdd/2} td={7/fref} rise=5
+.meas tran duty_1 param='100*((width1_1+width2_1+width3_1+width4_1)/span_1-floor((width1_1+width2_1+width3_1+width4_1)/span_1))'
+.meas tran width1_2 trig v(tap2) val={vdd/2} td={7/fref} rise=1 targ v(tap2) val={vdd/2} td={7/fref} fall=1
+.meas tran width2_2 trig v(tap2) val={vdd/2} td={7/fref} rise=2 targ v(tap2) val={vdd/2} td={7/fref} fall=2
+.meas tran width3_2 trig v(tap2) val={vdd/2} td={7/fref} rise=3 targ v(tap2) val={vdd/2} td={7/fref} fall=3
+.meas tran width4_2 trig v(tap2) val={vdd/2} td={7/fref} rise=4 targ v(tap2) val={vdd/2} td={7/fref} fall=4
+.meas tran span_2 trig v(tap2) val={vdd/2} td={7/fref} rise=1 targ v(tap2) val={vdd/2} td={7/fref} rise=5
+.meas tran duty_2 param='100*((width1_2+width2_2+width3_2+width4_2)/span_2-floor((width1_2+width2_2+width3_2+width4_2)/span_2))'
+.meas tran width1_3 trig v(tap3) val={vdd/2} td={7/fref} rise=1 targ v(tap3) val={vdd/2} td={7/fref} fall=1
+.meas tran width2_3 trig v(tap3) val={vdd/2} td={7/fref} rise=2 targ v(tap3) val={vdd/2} td={7/fref} fall=2
+.meas tran width3_3 trig v(tap3) val={vdd/2} td={7/fref} rise=3 targ v(tap3) val={vdd/2} td={7/fref} fall=3
+.meas tran width4_3 trig v(tap3) val={vdd/2} td={7/fref} rise=4 targ v(tap3) val={vdd/2} td={7/fref} fall=4
+.meas tran span_3 trig v(tap3) val={vdd/2} td={7/fref} rise=1 targ v(tap3) val={vdd/2} td={7/fref} rise=5
+.meas tran duty_3 param='100*((width1_3+width2_3+width3_3+width4_3)/span_3-floor((width1_3+width2_3+width3_3+width4_3)/span_3))'
+.meas tran width1_4 trig v(tap4) val={vdd/2} td={7/fref} rise=1 targ v(tap4) val={vdd/2} td={7/fref} fall=1
+.meas tran width2_4 trig v(tap4) val={vdd/2} td={7/fref} rise=2 targ v(tap4) val={vdd/2} td={7/fref} fall=2
+.meas tran width3_4 trig v(tap4) val={vdd/2} td={7/fref} rise=3 targ v(tap4) val={vdd/2} td={7/fref} fall=3
+.meas tran width4_4 trig v(tap4) val={vdd/2} td={7/fref} rise=4 targ v(tap4) val={vdd/2} td={7/fref} fall=4
+.meas tran span_4 trig v(tap4) val={vdd/2} td={7/fref} rise=1 targ v(tap4) val={vdd/2} td={7/fref} rise=5
+.meas tran duty_4 param='100*((width1_4+width2_4+width3_4+width4_4)/span_4-floor((width1_4+width2_4+width3_4+width4_4)/span_4))'
+.meas tran width1_5 trig v(tap5) val={vdd/2} td={7/fref} rise=1 targ v(tap5) val={vdd/2} td={7/fref} fall=1
+.meas tran width2_5 trig v(tap5) val={vdd/2} td={7/fref} rise=2 targ v(tap5) val={vdd/2} td={7/fref} fall=2
+.meas tran width3_5 trig v(tap5) val={vdd/2} td={7/fref} rise=3 targ v(tap5) val={vdd/2} td={7/fref} fall=3
+.meas tran width4_5 trig v(tap5) val={vdd/2} td={7/fref} rise=4 targ v(tap5) val={vdd/2} td={7/fref} fall=4
+.meas tran span_5 trig v(tap5) val={vdd/2} td={7/fref} rise=1 targ v(tap5) val={vdd/2} td={7/fref} rise=5
+.meas tran duty_5 param='100*((width1_5+width2_5+width3_5+width4_5)/span_5-floor((width1_5+width2_5+width3_5+width4_5)/span_5))'
+.meas tran width1_6 trig v(tap6) val={vdd/2} td={7/fref} rise=1 targ v(tap6) val={vdd/2} td={7/fref} fall=1
+.meas tran width2_6 trig v(tap6) val={vdd/2} td={7/fref} rise=2 targ v(tap6) val={vdd/2} td={7/fref} fall=2
+.meas tran width3_6 trig v(tap6) val={vdd/2} td={7/fref} rise=3 targ v(tap6) val={vdd/2} td={7/fref} fall=3
+.meas tran width4_6 trig v(tap6) val={vdd/2} td={7/fref} rise=4 targ v(tap6) val={vdd/2} td={7/fref} fall=4
+.meas tran span_6 trig v(tap6) val={vdd/2} td={7/fref} rise=1 targ v(tap6) val={vdd/2} td={7/fref} rise=5
+.meas tran duty_6 param='100*((width1_6+width2_6+width3_6+width4_6)/span_6-floor((width1_6+width2_6+width3_6+width4_6)/span_6))'
+.meas tran width1_7 trig v(tap7) val={vdd/2} td={7/fref} rise=1 targ v(tap7) val={vdd/2} td={7/fref} fall=1
+.meas tran width2_7 trig v(tap7) val={vdd/2} td={7/fref} rise=2 targ v(tap7) val={vdd/2} td={7/fref} fall=2
+.meas tran width3_7 trig v(tap7) val={vdd/2} td={7/fref} rise=3 targ v(tap7) val={vdd/2} td={7/fref} fall=3
+.meas tran width4_7 trig v(tap7) val={vdd/2} td={7/fref} rise=4 targ v(tap7) val={vdd/2} td={7/fref} fall=4
+.meas tran span_7 trig v(tap7) val={vdd/2} td={7/fref} rise=1 targ v(tap7) val={vdd/2} td={7/fref} rise=5
+.meas tran duty_7 param='100*((width1_7+width2_7+width3_7+width4_7)/span_7-floor((width1_7+width2_7+width3_7+width4_7)/span_7))'
+
+.meas tran duty_min_pct param='min(min(min(min(min(min(min(duty_0, duty_1), duty_2), duty_3), duty_4), duty_5), duty_6), duty_7)'
+.meas tran duty_max_pct param='max(max(max(max(max(max(max(duty_0, duty_1), duty_2), duty_3), duty_4), duty_5), duty_6), duty_7)'
+
+.end

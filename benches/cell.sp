@@ -1,0 +1,116 @@
+hilat latched cell beside the plain replica-bias cell
+* The plain cell is the same cell without its two latches. It is kept here as the comparison and is not in the IP.
+.subckt dcell_plain inp inn outp outn vbn vbp vdd vss
+XM1 outn inp tail vss sg13_lv_nmos w=2u l=0.13u
+XM2 outp inn tail vss sg13_lv_nmos w=2u l=0.13u
+XM3 tail vbn vss vss sg13_lv_nmos w=16u l=0.8u
+XM4 outp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u
+XM5 outn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u
+.ends dcell_plain
+
+* IP LOAD ON ONE CELL OUTPUT PAIR
+.subckt cell_load p n b0 b1 vdd vss
+Xbp p b0 b1 vdd vss bandcap
+Xbn n b0 b1 vdd vss bandcap
+Xtb p n tap vdd vss tapbuf
+Xmb p n mon vdd vss monbuf
+Xib p n ibp ibn vdd vss ibuf
+Ct tap vss 20f
+Cwp p vss 3f
+Cwn n vss 3f
+.ends cell_load
+
+* SUPPLY, REFERENCE AND BIAS
+vdd vdd 0 {vdd}
+vref refsrc 0 pulse(0 {vdd} 0 80p 80p {0.5/fref-80p} {1/fref})
+rref refsrc refclk 50
+vctrl vctrl 0 0.85
+vb0 b0 0 0
+vb1 b1 0 0
+Xbias vctrl vbn vbp vdd 0 rbias
+Xrx refclk rxp rxn vdd 0 rx
+
+* LATCHED CELL: driver, cell under test, next stage
+Xa rxp rxn ap an vbn vbp vdd 0 dcell
+Xdut ap an op on vbn vbp vdd 0 dcell
+Xc op on cp cn vbn vbp vdd 0 dcell
+Xla ap an b0 b1 vdd 0 cell_load
+Xlo op on b0 b1 vdd 0 cell_load
+Xlc cp cn b0 b1 vdd 0 cell_load
+
+* PLAIN CELL: same chain without latches
+Xpa rxp rxn pap pan vbn vbp vdd 0 dcell_plain
+Xpdut pap pan pop pon vbn vbp vdd 0 dcell_plain
+Xpc pop pon pcp pcn vbn vbp vdd 0 dcell_plain
+Xpla pap pan b0 b1 vdd 0 cell_load
+Xplo pop pon b0 b1 vdd 0 cell_load
+Xplc pcp pcn b0 b1 vdd 0 cell_load
+
+.csparam fclk={fref}
+.csparam vsupply={vdd}
+.save v(op) v(on) v(pop) v(pon) @n.xdut.xm3.nsg13_lv_nmos[vds] @n.xdut.xm3.nsg13_lv_nmos[vdss]
+.control
+* running extremes live in the const plot, so every transient's plot can reach them
+let high = 100
+let low = 0
+let plain_high = 100
+let plain_low = 0
+let margin = 1
+let period = 1/fclk
+let settle = 3*period
+let stop = 4.2*period
+let tstep = period/100
+foreach band 0 1 2 3
+  if $band = 0
+    alter vb0 dc = 0
+    alter vb1 dc = 0
+  end
+  if $band = 1
+    alter vb0 dc = $&vsupply
+    alter vb1 dc = 0
+  end
+  if $band = 2
+    alter vb0 dc = 0
+    alter vb1 dc = $&vsupply
+  end
+  if $band = 3
+    alter vb0 dc = $&vsupply
+    alter vb1 dc = $&vsupply
+  end
+  foreach level 0.85 0.6 0.35
+    alter vctrl dc = $level
+    tran $&const.tstep $&const.stop
+    meas tran hi max v(op) from=$&const.settle to=$&const.stop
+    meas tran lo min v(op) from=$&const.settle to=$&const.stop
+    meas tran phi max v(pop) from=$&const.settle to=$&const.stop
+    meas tran plo min v(pop) from=$&const.settle to=$&const.stop
+    meas tran tx when v(op)=v(on) cross=last
+    let headroom = @n.xdut.xm3.nsg13_lv_nmos[vds] - @n.xdut.xm3.nsg13_lv_nmos[vdss]
+    meas tran mx find headroom at=tx
+    echo "point band $band vctrl $level high $&hi low $&lo plain_high $&phi plain_low $&plo tail_margin $&mx"
+    if hi/const.vsupply*100 < const.high
+      let const.high = hi/const.vsupply*100
+    end
+    if lo/const.vsupply*100 > const.low
+      let const.low = lo/const.vsupply*100
+    end
+    if phi/const.vsupply*100 < const.plain_high
+      let const.plain_high = phi/const.vsupply*100
+    end
+    if plo/const.vsupply*100 > const.plain_low
+      let const.plain_low = plo/const.vsupply*100
+    end
+    if mx < const.margin
+      let const.margin = mx
+    end
+  end
+end
+setplot const
+let tail_margin_mv = margin*1000
+echo "high_min_pct = $&high"
+echo "low_max_pct = $&low"
+echo "plain_high_min_pct = $&plain_high"
+echo "plain_low_max_pct = $&plain_low"
+echo "tail_margin_mv = $&tail_margin_mv"
+.endc
+.end

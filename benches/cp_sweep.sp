@@ -1,0 +1,88 @@
+Charge pump DC sweep with clamp and vmon levels
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vcp vddcp 0 {vdd}
+Ehalf half 0 vdd 0 0.5
+
+* PUMP IN THREE STATES
+Vsweep vc 0 0.6
+Xbias vc vbn vbp vdd 0 rbias
+Vidle vc cidle 0
+Vup vc cup 0
+Vdn vc cdn 0
+Xidle 0 vdd 0 vdd cidle vbn vddcp 0 cp
+Xup vdd 0 0 vdd cup vbn vdd 0 cp
+Xdn 0 vdd vdd 0 cdn vbn vdd 0 cp
+
+* MONITOR
+Xmon vc vfast vslow vdd 0 vmon
+
+* CLAMP FROM THE SLOW END
+* held in reset, so start is high from the first point
+Vclk clk 0 pulse(0 {vdd} 1n 100p 100p 0.9n 2n)
+Xhold vhold clk vdd 0 start_hold vdd 0 clamp
+Xholdlf vhold 0 lf
+Xholdbias vhold hbn hbp vdd 0 rbias
+Xholdcp 0 vdd 0 vdd vhold hbn vdd 0 cp
+
+* LIMITER UNDER FULL PUMP DRIVE
+* start is released after reset and the pump sinks from vctrl without a break
+Vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
+Xlimit vlimit clk 0 rst_n start_limit vdd 0 clamp
+Xlimitlf vlimit 0 lf
+Xlimitbias vlimit lbn lbp vdd 0 rbias
+Xlimitcp 0 vdd vdd 0 vlimit lbn vdd 0 cp
+
+* LIMITER LEAKAGE AND ONSET
+* vctrl sits at the slow end of the range, then falls through the onset at 5 mV/ns
+Vleak vleak 0 pwl(0 0.35 20n 0.35 60n 0.15)
+Vleakm vleak cleak 0
+Xleak cleak clk 0 rst_n start_leak vdd 0 clamp
+
+.ic v(vhold)=0.25 v(vlimit)=0.6
+
+.control
+set width=200
+save all @n.xidle.xmfnt.nsg13_lv_nmos[vdss] @n.xidle.xmfpt.nsg13_lv_pmos[vdss]
+dc Vsweep 0.2 1.0 0.005
+
+* PER POINT
+let iup_ua = -i(vup)*1e6
+let idn_ua = i(vdn)*1e6
+let mismatch_pct = 200*(iup_ua-idn_ua)/(iup_ua+idn_ua)
+let dump_mv = (v(xidle.dump)-v(vc))*1e3
+let tailn_mv = (v(xidle.ftailn)-@n.xidle.xmfnt.nsg13_lv_nmos[vdss])*1e3
+let tailp_mv = (v(vdd)-v(xidle.ftailp)-abs(@n.xidle.xmfpt.nsg13_lv_pmos[vdss]))*1e3
+print iup_ua idn_ua mismatch_pct dump_mv tailn_mv tailp_mv
+
+* SUMMARY
+meas dc icp_up_ua find iup_ua at=0.6
+meas dc icp_dn_ua find idn_ua at=0.6
+meas dc pump_current find i(vcp) at=0.6
+meas dc mismatch_max_pct max mismatch_pct from=0.35 to=0.85
+meas dc mismatch_min_pct min mismatch_pct from=0.35 to=0.85
+meas dc dump_max_mv max dump_mv from=0.35 to=0.85
+meas dc dump_min_mv min dump_mv from=0.35 to=0.85
+meas dc vfast_trip when v(vfast)=v(half) cross=1
+meas dc vslow_trip when v(vslow)=v(half) cross=1
+print mismatch_max_pct mismatch_min_pct dump_max_mv dump_min_mv
+let pump_power_mw = -pump_current*v(vdd)[0]*1e3
+print pump_power_mw
+
+* CLAMP AND LIMITER
+tran 10p 60n
+meas tran clamp_level find v(vhold) at=60n
+let settle_band = abs(v(vhold)-clamp_level)
+meas tran clamp_settle_ns when settle_band=0.01 fall=last
+let clamp_settle_ns = clamp_settle_ns*1e9
+print clamp_settle_ns
+meas tran limit_level find v(vlimit) at=60n
+let limit_ua = -i(vleakm)*1e6
+meas tran leak_na find limit_ua at=20n
+let leak_na = leak_na*1e3
+meas tran limit_onset find v(vleak) when limit_ua=1 cross=1 td=20n
+print leak_na limit_onset
+.endc
+
+.end

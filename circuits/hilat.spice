@@ -1,0 +1,111 @@
+.subckt hilat refclk rst_n start_req arm band0 band1 c0 c1 c2 c3 c4 c5 c6 c7
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ref0 iphase clk_div
++ smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 slow vfast vslow start vdd vss
+
+* RECEIVER AND LINE
+Xrx refclk rxp rxn vdd vss rx
+Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n vbn vbp band0 band1 vdd vss vcdl
+Xbias vctrl vbn vbp vdd vss rbias
+
+* TAP BUFFERS
+* ref0 drives a 20 fF dummy receiver, so it matches the taps
+Xtb0 o0p o0n ref0 vdd vss tapbuf
+Xtb1 o1p o1n tap0 vdd vss tapbuf
+Xtb2 o2p o2n tap1 vdd vss tapbuf
+Xtb3 o3p o3n tap2 vdd vss tapbuf
+Xtb4 o4p o4n tap3 vdd vss tapbuf
+Xtb5 o5p o5n tap4 vdd vss tapbuf
+Xtb6 o6p o6n tap5 vdd vss tapbuf
+Xtb7 o7p o7n tap6 vdd vss tapbuf
+Xtb8 o8p o8n tap7 vdd vss tapbuf
+Cref0 ref0 vss 20f
+
+* MONITOR BUFFERS
+Xmb0 o0p o0n mon0 vdd vss monbuf
+Xmb1 o1p o1n mon1 vdd vss monbuf
+Xmb2 o2p o2n mon2 vdd vss monbuf
+Xmb3 o3p o3n mon3 vdd vss monbuf
+Xmb4 o4p o4n mon4 vdd vss monbuf
+Xmb5 o5p o5n mon5 vdd vss monbuf
+Xmb6 o6p o6n mon6 vdd vss monbuf
+Xmb7 o7p o7n mon7 vdd vss monbuf
+Xmb8 o8p o8n mon8 vdd vss monbuf
+
+* INTERPOLATOR INPUT BUFFERS
+* only cell4 and cell5 feed the interpolator; every other cell drives an identical dummy
+Xib0 o0p o0n ib0p ib0n vdd vss ibuf
+Xib1 o1p o1n ib1p ib1n vdd vss ibuf
+Xib2 o2p o2n ib2p ib2n vdd vss ibuf
+Xib3 o3p o3n ib3p ib3n vdd vss ibuf
+Xib4 o4p o4n iap ian vdd vss ibuf
+Xib5 o5p o5n ibp ibn vdd vss ibuf
+Xib6 o6p o6n ib6p ib6n vdd vss ibuf
+Xib7 o7p o7n ib7p ib7n vdd vss ibuf
+Xib8 o8p o8n ib8p ib8n vdd vss ibuf
+
+* INTERPOLATOR
+Xint iap ian ibp ibn c0 c1 c2 c3 c4 c5 c6 c7 iop ion vdd vss interp
+Xtbi iop ion iphase vdd vss tapbuf
+
+* DETECTOR AND PUMP
+Xpfd mon0 mon8 start up upb dn dnb vdd vss pfd
+Xcp up upb dn dnb vctrl vbn vdd vss cp
+Xlf vctrl vss lf
+
+* LOGIC CLOCK
+* the dummy on mon8 keeps its load equal to mon0's, so the detector and comparator see matched edges
+Xcb0 mon0 clk vdd vss clkbuf
+Xcb8 mon8 clk8 vdd vss clkbuf
+
+* SAMPLERS
+* mon0 carries a dummy flop pin equal to mon8's sampler pin
+Xs0 smp0 smp0n clk mon1 rst_n vdd vss sg13g2_dfrbp_1
+Xs1 smp1 smp1n clk mon2 rst_n vdd vss sg13g2_dfrbp_1
+Xs2 smp2 smp2n clk mon3 rst_n vdd vss sg13g2_dfrbp_1
+Xs3 smp3 smp3n clk mon4 rst_n vdd vss sg13g2_dfrbp_1
+Xs4 smp4 smp4n clk mon5 rst_n vdd vss sg13g2_dfrbp_1
+Xs5 smp5 smp5n clk mon6 rst_n vdd vss sg13g2_dfrbp_1
+Xs6 smp6 smp6n clk mon7 rst_n vdd vss sg13g2_dfrbp_1
+Xs7 smp7 smp7n clk mon8 rst_n vdd vss sg13g2_dfrbp_1
+Xsd0 dum0 dum0n clk mon0 rst_n vdd vss sg13g2_dfrbp_1
+
+* PERIOD COMPARATOR, CLAMP, MONITOR, DIVIDER
+Xpc arm mon0 mon4 mon8 slow vdd vss pcmp
+Xcl vctrl clk start_req rst_n start vdd vss clamp
+Xvm vctrl vfast vslow vdd vss vmon
+Xdiv clk clk_div vdd vss div4
+
+* WIRE LOADS
+Xw0 o0p o0n vss wire_pair
+Xw1 o1p o1n vss wire_pair
+Xw2 o2p o2n vss wire_pair
+Xw3 o3p o3n vss wire_pair
+Xw4 o4p o4n vss wire_pair
+Xw5 o5p o5n vss wire_pair
+Xw6 o6p o6n vss wire_pair
+Xw7 o7p o7n vss wire_pair
+Xw8 o8p o8n vss wire_pair
+Xwt0 tap0 vss wire_tap
+Xwt1 tap1 vss wire_tap
+Xwt2 tap2 vss wire_tap
+Xwt3 tap3 vss wire_tap
+Xwt4 tap4 vss wire_tap
+Xwt5 tap5 vss wire_tap
+Xwt6 tap6 vss wire_tap
+Xwt7 tap7 vss wire_tap
+Xwtr ref0 vss wire_tap
+Xwti iphase vss wire_tap
+Xwm0 mon0 vss wire_mon
+Xwm8 mon8 vss wire_mon
+Xwc clk vss wire_clk
+Xwc8 clk8 vss wire_clk
+Xwb vbn vbp vss wire_bias
+
+* DECOUPLING
+* about 15 pF of MIM across the supply holds the divider's and buffers' current steps under 1 ohm of feed
+XCd1 vdd vss cap_cmim w=50u l=50u
+XCd2 vdd vss cap_cmim w=50u l=50u
+XCd3 vdd vss cap_cmim w=50u l=50u
+XCd4 vdd vss cap_cmim w=50u l=50u
+
+.ends hilat
