@@ -43,26 +43,57 @@ Cmon7 mon7 0 10f
 Xmon8 c8p c8n mon8 vdd 0 monbuf
 Cmon8 mon8 0 10f
 
-* INTERPOLATOR BUFFER LOAD
-* 3 fF on each output stands in for the interpolator input buffer or its dummy until that block exists
-Cibp0 c0p 0 3f
-Cibn0 c0n 0 3f
-Cibp1 c1p 0 3f
-Cibn1 c1n 0 3f
-Cibp2 c2p 0 3f
-Cibn2 c2n 0 3f
-Cibp3 c3p 0 3f
-Cibn3 c3n 0 3f
-Cibp4 c4p 0 3f
-Cibn4 c4n 0 3f
-Cibp5 c5p 0 3f
-Cibn5 c5n 0 3f
-Cibp6 c6p 0 3f
-Cibn6 c6n 0 3f
-Cibp7 c7p 0 3f
-Cibn7 c7n 0 3f
-Cibp8 c8p 0 3f
-Cibn8 c8n 0 3f
+* INTERPOLATOR INPUT BUFFERS, BAND CAPACITORS AND WIRES
+* band 0, as at 600 MHz
+Vb0 b0 0 0
+Vb1 b1 0 0
+Xib0 c0p c0n ib0p ib0n vdd 0 ibuf
+Xbp0 c0p b0 b1 vdd 0 bandcap
+Xbn0 c0n b0 b1 vdd 0 bandcap
+Cwp0 c0p 0 3f
+Cwn0 c0n 0 3f
+Xib1 c1p c1n ib1p ib1n vdd 0 ibuf
+Xbp1 c1p b0 b1 vdd 0 bandcap
+Xbn1 c1n b0 b1 vdd 0 bandcap
+Cwp1 c1p 0 3f
+Cwn1 c1n 0 3f
+Xib2 c2p c2n ib2p ib2n vdd 0 ibuf
+Xbp2 c2p b0 b1 vdd 0 bandcap
+Xbn2 c2n b0 b1 vdd 0 bandcap
+Cwp2 c2p 0 3f
+Cwn2 c2n 0 3f
+Xib3 c3p c3n ib3p ib3n vdd 0 ibuf
+Xbp3 c3p b0 b1 vdd 0 bandcap
+Xbn3 c3n b0 b1 vdd 0 bandcap
+Cwp3 c3p 0 3f
+Cwn3 c3n 0 3f
+Xib4 c4p c4n ib4p ib4n vdd 0 ibuf
+Xbp4 c4p b0 b1 vdd 0 bandcap
+Xbn4 c4n b0 b1 vdd 0 bandcap
+Cwp4 c4p 0 3f
+Cwn4 c4n 0 3f
+Xib5 c5p c5n ib5p ib5n vdd 0 ibuf
+Xbp5 c5p b0 b1 vdd 0 bandcap
+Xbn5 c5n b0 b1 vdd 0 bandcap
+Cwp5 c5p 0 3f
+Cwn5 c5n 0 3f
+Xib6 c6p c6n ib6p ib6n vdd 0 ibuf
+Xbp6 c6p b0 b1 vdd 0 bandcap
+Xbn6 c6n b0 b1 vdd 0 bandcap
+Cwp6 c6p 0 3f
+Cwn6 c6n 0 3f
+Xib7 c7p c7n ib7p ib7n vdd 0 ibuf
+Xbp7 c7p b0 b1 vdd 0 bandcap
+Xbn7 c7n b0 b1 vdd 0 bandcap
+Cwp7 c7p 0 3f
+Cwn7 c7n 0 3f
+Xib8 c8p c8n ib8p ib8n vdd 0 ibuf
+Xbp8 c8p b0 b1 vdd 0 bandcap
+Xbn8 c8n b0 b1 vdd 0 bandcap
+Cwp8 c8p 0 3f
+Cwn8 c8n 0 3f
+Xbp9 c9p b0 b1 vdd 0 bandcap
+Xbn9 c9n b0 b1 vdd 0 bandcap
 
 * TAP BUFFERS
 Xref0 c0p c0n ref0 vdd 0 tapbuf
@@ -84,8 +115,7 @@ Ctap6 tap6 0 20f
 Xtap7 c8p c8n tap7 vdd 0 tapbuf
 Ctap7 tap7 0 20f
 
-.options method=trap maxstep=4p
-.tran 1p {12/fref}
+.tran {0.005/fref} {12/fref} 0 {0.005/fref}
 
 * DUTY CYCLE
 * Widths are taken over four periods after seven settling cycles. When the window opens while a tap is high,

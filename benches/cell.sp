@@ -3,9 +3,9 @@ hilat latched cell beside the plain replica-bias cell
 .subckt dcell_plain inp inn outp outn vbn vbp vdd vss
 XM1 outn inp tail vss sg13_lv_nmos w=2u l=0.13u
 XM2 outp inn tail vss sg13_lv_nmos w=2u l=0.13u
-XM3 tail vbn vss vss sg13_lv_nmos w=16u l=0.8u
-XM4 outp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u
-XM5 outn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u
+XM3 tail vbn vss vss sg13_lv_nmos w=24u l=0.8u ng=3
+XM4 outp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+XM5 outn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 .ends dcell_plain
 
 * IP LOAD ON ONE CELL OUTPUT PAIR

@@ -21,7 +21,7 @@ Xmon vctrl vfast vslow vdd 0 vmon
 
 * BIAS LINE LOADS
 * gates of the eleven cell tails and twenty-two cell loads, so vbn lags vctrl as it does in the line
-XMtails 0 vbn 0 0 sg13_lv_nmos w=176u l=0.8u ng=22
+XMtails 0 vbn 0 0 sg13_lv_nmos w=264u l=0.8u ng=33
 XMloads vdd vbp vdd vdd sg13_lv_pmos w=264u l=0.5u ng=44
 
 .ic v(vctrl)=0.85
@@ -37,7 +37,7 @@ let limit_v = -1
 let limit_ripple = -1
 meas tran limit_v avg v(vctrl) from=320n to=400n
 meas tran limit_ripple pp v(vctrl) from=320n to=400n
-if limit_v < 0 | limit_ripple < 0
+if limit_v < -0.5 | limit_ripple < -0.5
   echo "limiter level not measured"
   quit 1
 end
@@ -49,7 +49,7 @@ end
 * VSLOW TRIP
 let vslow_trip_v = -1
 meas tran vslow_trip_v find v(vctrl) when v(vslow)=v(half) rise=1
-if vslow_trip_v < 0
+if vslow_trip_v < -0.5
   echo "vslow never rose"
   quit 1
 end
@@ -57,7 +57,7 @@ end
 * VSLOW HOLD
 let vslow_low = -1
 meas tran vslow_low min v(vslow) from=320n to=400n
-if vslow_low < 0
+if vslow_low < -0.5
   echo "vslow level not measured"
   quit 1
 end

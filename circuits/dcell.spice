@@ -6,22 +6,24 @@ XM1 outn inp tail vss sg13_lv_nmos w=2u l=0.13u
 XM2 outp inn tail vss sg13_lv_nmos w=2u l=0.13u
 
 * TAIL
-* three times the load current, so both edges see the same net current
-XM3 tail vbn vss vss sg13_lv_nmos w=16u l=0.8u ng=2
+* sinks 4.5 load currents; the width keeps its triode resistance low, which holds the static
+* low level under 10 percent at the highest current
+XM3 tail vbn vss vss sg13_lv_nmos w=24u l=0.8u ng=3
 
 * LOAD CURRENT
-* 5 um2 of gate keeps the cell-to-cell current match near 1 percent; L 0.5u leaves 0.2 V of headroom at 1.14 V
+* 6 um2 of gate keeps the cell-to-cell current match near 1 percent; L 0.5u leaves 0.2 V of headroom at 1.14 V
 XM4 outp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 XM5 outn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 
 * NMOS LATCH
-* strong enough to hold the low side under 10 percent of vdd against the load current
-XM6 outp outn vss vss sg13_lv_nmos w=0.8u l=0.3u
-XM7 outn outp vss vss sg13_lv_nmos w=0.8u l=0.3u
+* holds the low side against the load current
+XM6 outp outn vss vss sg13_lv_nmos w=1u l=0.3u
+XM7 outn outp vss vss sg13_lv_nmos w=1u l=0.3u
 
 * PMOS LATCH
-* only holds the high side, which nothing pulls down, so it is kept weak and small
-XM8 outp outn vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XM9 outn outp vdd vdd sg13_lv_pmos w=0.3u l=0.5u
+* finishes the rising edge at the slow end of band 3; a stronger pair fights the falling side and
+* costs the slow corner its 600 MHz reach
+XM8 outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+XM9 outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.3u
 
 .ends dcell

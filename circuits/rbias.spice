@@ -23,7 +23,8 @@ XM7 vbp quarter vss vss sg13_lv_nmos w=5.33u l=0.8u
 XM8 vbp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 
 * TAIL BIAS
-* one load copy into a third of the cell tail, so every tail carries three load currents
+* one load copy into 2/9 of the cell tail, so every tail can sink 4.5 load currents and a slow cell
+* still pulls its falling side to the rail within half a 600 MHz period
 XM9 vbn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
 XM10 vbn vbn vss vss sg13_lv_nmos w=5.33u l=0.8u
 
