@@ -115,7 +115,7 @@ Ctap6 tap6 0 20f
 Xtap7 c8p c8n tap7 vdd 0 tapbuf
 Ctap7 tap7 0 20f
 
-.tran {0.005/fref} {12/fref} 0 {0.005/fref}
+.tran {0.005/fref} {14/fref} 0 {0.005/fref}
 
 * DUTY CYCLE
 * Widths are taken over four periods after seven settling cycles. When the window opens while a tap is high,

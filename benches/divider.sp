@@ -7,10 +7,8 @@ Vclk source 0 pulse(0 {vdd} {period/2} 80p 80p {period/2-80p} {period})
 Rsource source clkpad 50
 
 * DRIVER
-XMN1 clkmid clkpad 0 0 sg13_lv_nmos w=1u l=0.13u
-XMP1 clkmid clkpad vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN2 clk clkmid 0 0 sg13_lv_nmos w=1u l=0.13u
-XMP2 clk clkmid vdd vdd sg13_lv_pmos w=2u l=0.13u
+* the clock buffer that feeds the divider in the top
+Xclkbuf clkpad clk vdd 0 clkbuf
 
 Xdivider clk clk_div vdd 0 div4
 Cload clk_div 0 20f

@@ -3,7 +3,7 @@ hilat loop, behavioural reference
 * detector, pump, loop capacitor and clamp. It is kept to compare the transistor loop against and is
 * not a sign-off bench.
 .include ../circuits/vcdl.spice
-.param icp=110u cloop=2p vclamp=0.85 band=0 trel=20n tstep=300n tstop=520n
+.param icp=180u cloop=2p vclamp=0.85 band=1 trel=20n tstep=300n tstop=520n
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -23,6 +23,27 @@ vb0 b0 0 {(band - 2*floor(band/2))*vdd}
 vb1 b1 0 {floor(band/2)*vdd}
 xbias vctrl vbn vbp vdd 0 rbias
 xline ip in o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n vbn vbp b0 b1 vdd 0 vcdl
+
+* BUFFER LOADS
+* 9.4 fF a node stands in for the tap, monitor and interpolator buffer inputs and the wire
+cl0p o0p 0 9.4f
+cl0n o0n 0 9.4f
+cl1p o1p 0 9.4f
+cl1n o1n 0 9.4f
+cl2p o2p 0 9.4f
+cl2n o2n 0 9.4f
+cl3p o3p 0 9.4f
+cl3n o3n 0 9.4f
+cl4p o4p 0 9.4f
+cl4n o4n 0 9.4f
+cl5p o5p 0 9.4f
+cl5n o5n 0 9.4f
+cl6p o6p 0 9.4f
+cl6n o6n 0 9.4f
+cl7p o7p 0 9.4f
+cl7n o7n 0 9.4f
+cl8p o8p 0 9.4f
+cl8n o8n 0 9.4f
 
 * BEHAVIOURAL MONITOR BUFFERS
 bmon0 mon0 0 v = vdd/2*(1 + tanh(20*(v(o0p) - v(o0n))))

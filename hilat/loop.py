@@ -15,14 +15,14 @@ LF_CAP = 2e-12
 EDGE = 80e-12
 RESET_CYCLES = 3
 RELEASE_CYCLES = 8.3
-SETTLE_CYCLES = 25
-STEP_SETTLE_CYCLES = 30
+SETTLE_CYCLES = 20
+STEP_SETTLE_CYCLES = 20
 LOCK_CYCLES = 32
 WINDOW_CYCLES = 16
 CODE_SETTLE_CYCLES = 8
-STEPS = 50
-WINDOW_STEPS = 200
-CODE_WINDOW_STEPS = 100
+# one step size for the whole run: a change of step moves the simulated line delay by a few ps,
+# which the loop then corrects inside the measurement window as if it were a phase step
+STEPS = 200
 LOCK_LEVELS = (0.85, 0.35)
 NAMES = ["ref0"] + [f"tap{k}" for k in range(8)] + ["vctrl", "vfast", "vslow"] \
     + [f"smp{k}" for k in range(8)] + ["clk_div", "iphase", "i(vsup)"]
@@ -67,7 +67,9 @@ def characterise(workdir, header, netlist, vdd, fref):
         # deepest inside its range, on a log scale since delay falls roughly as 1/current
         band = max(inside, key=lambda b: min(np.log(period / reach[b][0]), np.log(reach[b][1] / period)))
         delays = coarse[band][0]
-        vlock = float(np.interp(np.log(period), np.log(delays[::-1]), np.array(LOCK_LEVELS)[::-1]))
+        # delays rise as vctrl falls, so both arrays are taken in order of rising delay
+        order = np.argsort(delays)
+        vlock = float(np.interp(np.log(period), np.log(delays[order]), np.array(LOCK_LEVELS)[order]))
         line.VCTRL_STEPS = np.array([vlock + 0.04, vlock - 0.04])
         spice.run(line.deck(header, netlist, band), workdir / "gain", f"line_band{band}")
         near = line.band_curve(workdir / "gain", band, vdd)[0]
@@ -135,18 +137,6 @@ def reference_pwl(timeline, vdd):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def breakpoints(timeline):
-    """A dummy source whose corners force the finer step inside the two measurement windows.
-
-    Its value is a straight ramp, so the corners add time points without adding truncation error.
-    """
-    times = []
-    for start, steps in ((timeline.window - 1, WINDOW_STEPS), (timeline.code_window - 1, CODE_WINDOW_STEPS)):
-        count = int((WINDOW_CYCLES + 1) * steps)
-        times += list(timeline.seconds(start) + np.arange(count) * timeline.period / steps)
-    return "0 0 " + " ".join(f"{t:.6e} {t * 1e6:.6e}" for t in times)
-
-
 def level_pwl(points):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
@@ -182,8 +172,6 @@ varm arm 0 0
 vb0 band0 0 {vdd if band & 1 else 0}
 vb1 band1 0 {vdd if band >> 1 else 0}
 {chr(10).join(bits)}
-vbrk brk 0 pwl({breakpoints(timeline)})
-rbrk brk 0 1meg
 
 * TOP
 xtop refclk rst_n start_req arm band0 band1 c0 c1 c2 c3 c4 c5 c6 c7

@@ -10,4 +10,4 @@ On the low side the load current has to return to ground through the NMOS latch 
 
 ## Fix
 
-The NMOS latch is 1u/0.3u, the tail is 24u/0.8u in three fingers and sinks 4.5 load currents, and the PMOS latch is 1u/0.3u so it completes the rising edge. The cell bench now gives at least 95.9 percent high and at most 7.0 percent low at typical, 400 and 600 MHz, against 99.4 and 10.7 percent for the plain cell. The tail is still in triode at the output crossing (see the pending list).
+The NMOS latch is 1u/0.3u and the tail is 24u/0.8u in three fingers, sinking 4.5 load currents. A PMOS latch of 1u/0.3u completed the rising edge (95.9 percent high) but fought the falling side hard enough to leave the slow corner short of 600 MHz (1.68 ns of line delay at the top of band 0), so it is 0.5u/0.3u. In a development run of the cell bench at typical and 600 MHz this cell gives at least 93.5 percent high and at most 7.0 percent low over every band and the whole control range, against 99.4 and 10.7 percent for the plain cell. The tail is still in triode at the output crossing (see the pending list).

@@ -10,4 +10,4 @@ Two things pulled the converter's drain down. The diode carried the full load cu
 
 ## Fix
 
-The converter and its level shift run at a quarter of the load current, wide devices are split into fingers of 10 um or less with ng, and the load and tail bias come from full-scale diodes. The converter now stays saturated up to vctrl 0.9 V at every corner, and the line reaches 1.5 ns (670 MHz) in band 0 at slow.
+The converter and its level shift run at a quarter of the load current, wide devices are split into fingers of 10 um or less with ng, and the load and tail bias come from full-scale diodes. The converter now stays saturated up to vctrl 0.9 V at every corner, and the line bench at slow reaches 1.57 ns (638 MHz) in band 0 with neither flag set.
