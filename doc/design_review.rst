@@ -95,8 +95,9 @@ First review
      - high
      - 50 steps a cycle while settling, 200 only in the jitter window, and the gain and pump current
        measured at the lock point only.
-     - The loop bench prints time_points and cpu_s. A point takes more than 15 minutes on one core (see
-       doc/notes/loop-run-time.md).
+     - The loop bench prints time_points and cpu_s. A point takes about 27 minutes of one core for its
+       transistor run at typical and 500 MHz, over the 15 minutes planned (see the failure note on the
+       loop's run time).
    * - 13
      - Duty cycle needs latches sized for offset.
      - medium
