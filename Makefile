@@ -4,7 +4,7 @@ FREF ?= 5e8
 RUNS := runs
 RECORDS := doc/records
 
-.PHONY: setup loop test pytest signoff plots line cell bias-sweep clean
+.PHONY: setup loop test pytest signoff plots line cell fits bias-sweep clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -34,6 +34,14 @@ line:
 
 cell:
 	signoff sim signoff/hilat.toml cell --corner $(CORNER)
+
+# MODEL FITS
+# the logic bench closes its loops around these committed fits, because benches share no results
+fits:
+	for corner in typical slow fast; do \
+	  $(PYTHON) -m hilat.model --fit-only --corner $$corner --dir $(CURDIR)/$(RUNS)/fit_$$corner \
+	    --out tests/cases/fit_$$corner.json || exit 1; \
+	done
 
 # RECORDED SWEEPS
 # the pump's up and down currents, dump minus vctrl and its follower's tail margins, then rbias's

@@ -1,0 +1,48 @@
+hilat fit: vmon trip levels over vctrl and the held clamp level
+
+* SUPPLY
+vdd vdd 0 {vdd}
+vhalf half 0 {vdd/2}
+
+* MONITOR
+vsweep vctrl 0 0.5
+Xmon vctrl vfast vslow vdd 0 vmon
+
+* HELD CLAMP
+* reset asserted, so start is high and the clamp alone sets vctrl against the idle pump and the bias
+Xhold vhold 0 vdd 0 start vdd 0 clamp
+Xholdlf vhold 0 lf
+Xholdbias vhold hbn hbp vdd 0 rbias
+Xholdcp 0 vdd 0 vdd vhold hbn vdd 0 cp
+Xholdmon vhold hfast hslow vdd 0 vmon
+
+.control
+op
+let clamp = v(vhold)
+let start_level = v(start)
+if start_level lt v(half)
+  echo "start is low with reset asserted"
+  quit 1
+end
+echo "clamp = $&clamp"
+
+dc vsweep 0 1.14 1m
+
+* TRIPS
+* vfast rises as vctrl passes the fast end, vslow falls as vctrl leaves the slow end
+let vfast_trip = -1
+let vslow_trip = -1
+meas dc vfast_trip when v(vfast)=v(half) rise=1
+meas dc vslow_trip when v(vslow)=v(half) fall=1
+if vfast_trip lt 0 | vslow_trip lt 0
+  echo "vmon trip levels not measured"
+  quit 1
+end
+if vslow_trip gt vfast_trip
+  echo "vslow trips above vfast"
+  quit 1
+end
+echo "vfast_trip = $&vfast_trip"
+echo "vslow_trip = $&vslow_trip"
+.endc
+.end

@@ -1,0 +1,108 @@
+hilat fit: pcmp threshold against the line delay
+
+.include ../circuits/wires.spice
+
+* SUPPLY, PERIOD AND HALVINGS
+* the period and the number of halvings are carried as voltages, so the control section can read them
+vdd vdd 0 {vdd}
+vperiod period 0 {1/fref}
+vrounds rounds 0 {rounds}
+
+* CELL-LIKE DRIVE
+* Complementary pulses with 100 ps edges stand in for a cell output pair ahead of each monitor buffer.
+* The control section moves mon8's and mon4's sources to sweep the line delay.
+vr0p r0p 0 pulse(0 {vdd} 1n 100p 100p 0.9n 2n)
+vr0n r0n 0 pulse({vdd} 0 1n 100p 100p 0.9n 2n)
+vr4p r4p 0 pulse(0 {vdd} 1.5n 100p 100p 0.9n 2n)
+vr4n r4n 0 pulse({vdd} 0 1.5n 100p 100p 0.9n 2n)
+vr8p r8p 0 pulse(0 {vdd} 2n 100p 100p 0.9n 2n)
+vr8n r8n 0 pulse({vdd} 0 2n 100p 100p 0.9n 2n)
+
+* MONITOR BUFFERS
+Xmb0 r0p r0n ref0 vdd 0 monbuf
+Xmb4 r4p r4n mon4 vdd 0 monbuf
+Xmb8 r8p r8n mon8 vdd 0 monbuf
+Xwm0 ref0 0 wire_mon
+Xwm8 mon8 0 wire_mon
+
+* LOADS AS IN THE TOP
+* detector held in reset, clock buffers on mon0 and mon8, sampler pins on mon4 and mon8, dummy pin on mon0
+Xpfd ref0 mon8 vdd up upb dn dnb vdd 0 pfd
+Xcb0 ref0 clk vdd 0 clkbuf
+Xcb8 mon8 clk8 vdd 0 clkbuf
+Xsd0 dum0 dum0n 0 ref0 vdd vdd 0 sg13g2_dfrbp_1
+Xs3 smp3 smp3n 0 mon4 vdd vdd 0 sg13g2_dfrbp_1
+Xs7 smp7 smp7n 0 mon8 vdd vdd 0 sg13g2_dfrbp_1
+
+* COMPARATOR
+* arm rises between ref0 edges 1 and 2, so edge 2 starts the race and edge 3 ends it
+varm arm 0 pwl(0 0 1.5n 0 1.55n {vdd})
+Xpc arm ref0 mon4 mon8 slow vdd 0 pcmp
+
+.control
+
+* DRIVE AT FREF
+op
+let supply = v(vdd)
+let period = v(period)
+let rounds = v(rounds)
+set supply = "$&supply"
+set period = "$&period"
+set rounds = "$&rounds"
+let width = $period/2 - 100e-12
+let first = $period*0.3
+let armed = first + $period*0.6
+let armed_end = armed + 50e-12
+let stop = first + 2.4*$period
+* the racing flops need T/100 or finer, because at T/50 the threshold moved by 6 ps
+let step = $period/100
+set width = "$&width"
+set first = "$&first"
+set stop = "$&stop"
+set step = "$&step"
+alter @varm[pwl] = [ 0 0 $&armed 0 $&armed_end $supply ]
+alter @vr0p[pulse] = [ 0 $supply $first 100p 100p $width $period ]
+alter @vr0n[pulse] = [ $supply 0 $first 100p 100p $width $period ]
+
+* BISECTION ON THE LINE DELAY
+* offsets from T in ps, fast below and slow above, so 9 halvings of 300 ps leave 0.6 ps and 7 leave 2.3 ps
+set fast_ps = -200
+set slow_ps = 100
+set points = 0
+set round = 0
+while $round < $rounds
+  let middle = ($fast_ps + $slow_ps)/2
+  set offset_ps = "$&middle"
+  let start8 = $first + $period + $offset_ps*1e-12
+  let start4 = $first + ($period + $offset_ps*1e-12)/2
+  alter @vr8p[pulse] = [ 0 $supply $&start8 100p 100p $width $period ]
+  alter @vr8n[pulse] = [ $supply 0 $&start8 100p 100p $width $period ]
+  alter @vr4p[pulse] = [ 0 $supply $&start4 100p 100p $width $period ]
+  alter @vr4n[pulse] = [ $supply 0 $&start4 100p 100p $width $period ]
+  save v(slow)
+  tran $step $stop 0 $step
+  let count = $points + length(time)
+  set points = "$&count"
+  let answer = v(slow)[length(time)-1] gt $supply/2
+  if answer
+    set slow_ps = $offset_ps
+  else
+    set fast_ps = $offset_ps
+  end
+  destroy all
+  let next = $round + 1
+  set round = "$&next"
+end
+
+* RESULT
+* a threshold left at either end of the sweep means pcmp never turned over inside it
+let threshold_ps = ($fast_ps + $slow_ps)/2
+if threshold_ps lt -199 | threshold_ps gt 99
+  echo "pcmp did not turn over between T - 200 ps and T + 100 ps"
+  quit 1
+end
+let pcmp_offset = threshold_ps*1e-12
+echo "pcmp_offset = $&pcmp_offset"
+echo "time_points = $points"
+.endc
+.end

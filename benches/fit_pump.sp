@@ -1,0 +1,41 @@
+hilat fit: pump currents over vctrl and the loop capacitance
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* PUMP IN THREE STATES
+* one bias for all three, driven by the swept vctrl as in the top
+vsweep vc 0 0.6
+Xbias vc vbn vbp vdd 0 rbias
+vidle vc cidle 0
+vup vc cup 0
+vdn vc cdn 0
+Xidle 0 vdd 0 vdd cidle vbn vdd 0 cp
+Xup vdd 0 0 vdd cup vbn vdd 0 cp
+Xdn 0 vdd vdd 0 cdn vbn vdd 0 cp
+
+* LOOP CAPACITANCE
+* the whole vctrl node of an idle pump, its bias and the capacitor, at the middle of the range
+vcap cnode 0 dc {vcap} ac 1
+Xcaplf cnode 0 lf
+Xcapbias cnode cbn cbp vdd 0 rbias
+Xcapcp 0 vdd 0 vdd cnode cbn vdd 0 cp
+
+.control
+set numdgt=12
+
+* CURRENTS
+* up sources into vctrl and down sinks from it, both net of the idle pump's current
+dc vsweep 0.1 1.1 0.01
+let pump_up = i(vidle) - i(vup)
+let pump_down = i(vdn) - i(vidle)
+wrdata pump_currents pump_up pump_down
+
+* CAPACITANCE
+ac lin 1 1e6 1e6
+let loop_cap = abs(imag(i(vcap)))/(2*pi*1e6)
+let loop_conductance = abs(real(i(vcap)))
+echo "loop_cap = $&loop_cap"
+echo "loop_conductance = $&loop_conductance"
+.endc
+.end

@@ -1,0 +1,195 @@
+import resource
+import time
+from pathlib import Path
+
+import numpy as np
+
+from hilat import line, spice
+
+BENCHES = spice.ROOT / "benches"
+BANDS = (0, 1, 2, 3)
+LINE_LEVELS = 6
+LINE_DRIVE = 4e8
+ABOVE_FAST_END = 0.05     # top line level above the higher of vfast's trip and the clamp level
+REDUCED_ROUNDS = 7        # pcmp halvings in the reduced fit
+CLAMP_START = 0.25        # .ic of the held clamp in fit_clamp.sp
+SETTLE_BAND = 0.01        # the band that fit_clamp.sp times the clamp's settling into
+
+
+class FitError(spice.SimulationError):
+    pass
+
+
+# DECKS
+
+def run_deck(name, workdir, header, netlist, expect, **params):
+    """One plain deck from benches/ with its parameters, which must print every expected figure."""
+    text = spice.fill(BENCHES / f"fit_{name}.sp", header, netlist)
+    title, _, rest = text.partition("\n")
+    lines = "".join(f".param {key}={value:.9g}\n" for key, value in params.items())
+    found = spice.run(f"{title}\n{lines}{rest}", Path(workdir), f"fit_{name}")
+    missing = [key for key in expect if key not in found]
+    if missing:
+        raise FitError(f"fit_{name}.sp printed no {', '.join(missing)} (see {Path(workdir) / f'fit_{name}.log'})")
+    return {key: found[key] for key in expect}
+
+
+def levels(workdir, header, netlist):
+    return run_deck("levels", workdir, header, netlist, ("clamp", "vfast_trip", "vslow_trip"))
+
+
+def clamp(workdir, header, netlist):
+    return run_deck("clamp", workdir, header, netlist, ("clamp_settle", "limiter"))
+
+
+def release(workdir, header, netlist, fref):
+    return run_deck("release", workdir, header, netlist, ("release_delay", "clk_delay"), fref=fref)
+
+
+def pcmp(workdir, header, netlist, fref, rounds=9):
+    return run_deck("pcmp", workdir, header, netlist, ("pcmp_offset",), fref=fref, rounds=rounds)["pcmp_offset"]
+
+
+def pump(workdir, header, netlist, vcap):
+    found = run_deck("pump", workdir, header, netlist, ("loop_cap",), vcap=vcap)
+    path = Path(workdir) / "pump_currents"
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise FitError(f"cannot read the pump currents from {path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 4 or not np.array_equal(table[:, 0], table[:, 2]):
+        raise FitError(f"{path} does not hold vctrl, up current and down current columns")
+    if not np.all(np.isfinite(table)) or np.any(table[:, [1, 3]] <= 0):
+        raise FitError(f"{path} holds a pump current that is not positive and finite")
+    return table[:, 0], table[:, 1], table[:, 3], found["loop_cap"]
+
+
+# LINE
+
+def tuning(workdir, header, netlist, vdd, levels, bands, fref=LINE_DRIVE):
+    """Line delay per band at the given vctrl levels, NaN where the edge does not pass."""
+    curves = line.tuning_curves(workdir, header, netlist, vdd, np.asarray(levels, dtype=float),
+                                bands=tuple(bands), fref=fref)
+    return {band: np.asarray(curves[band][0], dtype=float) for band in bands}
+
+
+def passing(band, grid, delays, log):
+    keep = np.isfinite(delays)
+    for level in grid[~keep]:
+        log(f"# band {band} at vctrl {level:.3f} V: the edge does not pass the line, point left out")
+    return grid[keep], delays[keep]
+
+
+def line_grid(limiter, top):
+    return np.round(np.linspace(limiter, top, LINE_LEVELS), 3)
+
+
+# WHOLE FIT
+
+def characterise(workdir, header, netlist, vdd, corner, log=print):
+    """Every fitted number and curve of one corner, as plain floats and lists."""
+    workdir = Path(workdir)
+    timing = {}
+
+    def timed(name, action, *args):
+        start = time.process_time()
+        before = _children()
+        result = action(workdir / name, header, netlist, *args)
+        timing[name] = time.process_time() - start + _children() - before
+        return result
+
+    found = timed("levels", levels)
+    found.update(timed("clamp", clamp))
+    found.update(timed("release", release, 5e8))
+    found["pcmp_offset"] = timed("pcmp", pcmp, 5e8)
+    middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
+    pump_vctrl, icp_up, icp_down, cap = timed("pump", pump, middle)
+
+    grid = line_grid(found["limiter"], max(found["vfast_trip"], found["clamp"]) + ABOVE_FAST_END)
+    delays = timed("line", tuning, vdd, grid, BANDS)
+    line_vctrl, line_delay = [], []
+    for band in BANDS:
+        v, d = passing(band, grid, delays[band], log)
+        if v.size < 3:
+            raise FitError(f"band {band}: the edge passes the line at fewer than three vctrl levels")
+        line_vctrl.append(v.tolist())
+        line_delay.append(d.tolist())
+
+    values = {
+        "corner": corner,
+        "vdd": float(vdd),
+        "line_vctrl": line_vctrl,
+        "line_delay": line_delay,
+        "pump_vctrl": pump_vctrl.tolist(),
+        "icp_up": icp_up.tolist(),
+        "icp_down": icp_down.tolist(),
+        "cap": cap,
+        "clamp": found["clamp"],
+        "clamp_tau": found["clamp_settle"] / np.log((found["clamp"] - CLAMP_START) / SETTLE_BAND),
+        "limiter": found["limiter"],
+        "vfast_trip": found["vfast_trip"],
+        "vslow_trip": found["vslow_trip"],
+        "pcmp_offset": found["pcmp_offset"],
+        "release_delay": found["release_delay"],
+        "clk_delay": found["clk_delay"],
+    }
+    return values, timing
+
+
+def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
+    """The lock point's neighbourhood only, for the loop bench.
+
+    search(clamped, period, offset) is the logic's band rule. It asks clamped(band) for the bands it
+    tries, so only those are simulated. The chosen band then gets three more levels across the
+    flag-free range, and the other bands are left empty.
+    """
+    workdir = Path(workdir)
+    period = 1.0 / fref
+    found = levels(workdir / "levels", header, netlist)
+    found["pcmp_offset"] = pcmp(workdir / "pcmp", header, netlist, fref, rounds=REDUCED_ROUNDS)
+    middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
+    pump_vctrl, icp_up, icp_down, cap = pump(workdir / "pump", header, netlist, middle)
+
+    level = round(found["clamp"], 3)
+    clamped = {}
+
+    def clamped_delay(band):
+        if band not in clamped:
+            delay = tuning(workdir / f"clamped{band}", header, netlist, vdd, [level], (band,), fref)[band][0]
+            if not np.isfinite(delay):
+                raise FitError(f"band {band}: the edge does not pass the line at the clamp level")
+            clamped[band] = float(delay)
+        return clamped[band]
+
+    band = search(clamped_delay, period, found["pcmp_offset"])
+    spread = np.round(found["vslow_trip"] + (level - found["vslow_trip"]) * np.array([0.0, 1 / 3, 2 / 3]), 3)
+    delays = tuning(workdir / "curve", header, netlist, vdd, spread, (band,), fref)[band]
+    v, d = passing(band, np.append(spread, level), np.append(delays, clamped[band]), log)
+    if v.size < 3:
+        raise FitError(f"band {band}: the edge passes the line at fewer than three vctrl levels")
+
+    line_vctrl = [[] for _ in BANDS]
+    line_delay = [[] for _ in BANDS]
+    line_vctrl[band], line_delay[band] = v.tolist(), d.tolist()
+    return {
+        "corner": corner,
+        "vdd": float(vdd),
+        "line_vctrl": line_vctrl,
+        "line_delay": line_delay,
+        "pump_vctrl": pump_vctrl.tolist(),
+        "icp_up": icp_up.tolist(),
+        "icp_down": icp_down.tolist(),
+        "cap": cap,
+        "clamp": found["clamp"],
+        "clamp_tau": None,
+        "limiter": None,
+        "vfast_trip": found["vfast_trip"],
+        "vslow_trip": found["vslow_trip"],
+        "pcmp_offset": found["pcmp_offset"],
+        "release_delay": None,
+        "clk_delay": None,
+    }, clamped
+
+
+def _children():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

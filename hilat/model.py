@@ -1,0 +1,1218 @@
+import argparse
+import heapq
+import itertools
+import json
+import math
+import os
+import resource
+import sys
+import time
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from hilat import fit as blocks
+from hilat import measure, spice
+
+BANDS = 4
+TAPS = 8
+DIVIDE = 4                 # reference cycles per clk_div cycle
+SETTLED = 5e-12            # |e| below which the loop counts as settled for lock time
+TABLE_STEP = 1e-3          # vctrl grid of the evaluation tables
+PUMP_STEP = 0.2e-9         # longest step when a pump pulse is integrated
+LOCK_HOLD = 32             # clk_div cycles that a lock must hold before a run ends
+RUN_LIMIT = 8e-6           # a cold start still running after this is counted as not settled
+HARMONIC = 1.5             # line delay over T above which a running loop sits on a harmonic
+WATCHDOG = 128            # clk_div cycles after a release for lock, and for flags to count as calibration
+COMMAND = "python3 -m hilat.model --fit-only --corner {corner} --out tests/cases/fit_{corner}.json"
+
+
+class ModelError(ValueError):
+    pass
+
+
+# FITTED PARAMETERS
+
+SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset")
+OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay")   # left out of a reduced fit
+
+
+class Table:
+    """A curve sampled on a uniform vctrl grid, cheap to evaluate one point at a time."""
+
+    def __init__(self, x, y):
+        x = np.asarray(x, dtype=float)
+        self.start = float(x[0])
+        self.values = [float(v) for v in np.atleast_1d(y)]
+        self.last = len(self.values) - 1
+        self.step = (float(x[-1]) - self.start) / self.last if self.last else 1.0
+
+    def __call__(self, v):
+        position = (v - self.start) / self.step
+        if position <= 0.0 or self.last == 0:
+            return self.values[0]
+        index = int(position)
+        if index >= self.last:
+            return self.values[-1]
+        low = self.values[index]
+        return low + (position - index) * (self.values[index + 1] - low)
+
+
+def fine_grid(x):
+    points = max(2, int(round((x[-1] - x[0]) / TABLE_STEP)) + 1)
+    return np.linspace(x[0], x[-1], points)
+
+
+@dataclass
+class Fit:
+    corner: str
+    vdd: float
+    line_vctrl: list             # per band, vctrl levels (V), rising
+    line_delay: list             # per band, ref0 to tap7 (s) at those levels
+    pump_vctrl: np.ndarray
+    icp_up: np.ndarray           # A into vctrl
+    icp_down: np.ndarray         # A out of vctrl
+    cap: float                   # F on vctrl
+    clamp: float                 # V held while start is high
+    clamp_tau: float | None      # s, settling toward the clamp level
+    limiter: float | None        # V, slow-end limit of vctrl
+    vfast_trip: float
+    vslow_trip: float
+    pcmp_offset: float           # pcmp threshold minus T (s), below zero for a lean toward slow
+    release_delay: float | None  # s from the second clk edge to start falling
+    clk_delay: float | None      # s from ref0 to the samplers' and clamp flops' clock
+    generated: str = ""
+    source: str = field(default="", compare=False)
+
+    def __post_init__(self):
+        where = self.source or "fit"
+        if not isinstance(self.corner, str) or not self.corner:
+            raise ModelError(f"{where}: corner must be a name")
+        if not isinstance(self.generated, str):
+            raise ModelError(f"{where}: generated must be text")
+        for name in SCALARS:
+            setattr(self, name, _number(where, name, getattr(self, name)))
+        for name in OPTIONAL:
+            if getattr(self, name) is not None:
+                setattr(self, name, _number(where, name, getattr(self, name)))
+        for name in ("vdd", "cap", "clamp"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{where}: {name} must be positive")
+
+        if not isinstance(self.line_vctrl, (list, tuple)) or len(self.line_vctrl) != BANDS \
+                or not isinstance(self.line_delay, (list, tuple)) or len(self.line_delay) != BANDS:
+            raise ModelError(f"{where}: line_vctrl and line_delay must hold {BANDS} bands each")
+        # a reduced fit holds only the bands that the search tried
+        least = 0 if self.reduced else 2
+        self.line_vctrl = [_rising(where, f"line_vctrl[{b}]", v, least) for b, v in enumerate(self.line_vctrl)]
+        self.line_delay = [_array(where, f"line_delay[{b}]", d, positive=True, minimum=least)
+                           for b, d in enumerate(self.line_delay)]
+        for band in range(BANDS):
+            if self.line_vctrl[band].size != self.line_delay[band].size:
+                raise ModelError(f"{where}: band {band} has {self.line_vctrl[band].size} vctrl levels "
+                                 f"and {self.line_delay[band].size} delays")
+        self.pump_vctrl = _rising(where, "pump_vctrl", self.pump_vctrl, minimum=2)
+        self.icp_up = _array(where, "icp_up", self.icp_up, positive=True)
+        self.icp_down = _array(where, "icp_down", self.icp_down, positive=True)
+        if not self.pump_vctrl.size == self.icp_up.size == self.icp_down.size:
+            raise ModelError(f"{where}: pump_vctrl, icp_up and icp_down differ in length "
+                             f"({self.pump_vctrl.size}, {self.icp_up.size}, {self.icp_down.size})")
+        self._tables()
+
+    def _tables(self):
+        # 1/delay follows the cell current, which is close to linear in vctrl, so 1/delay is
+        # interpolated, with PCHIP to keep it monotonic between measured levels
+        self._inverse = []
+        self._delay = []
+        for v, d in zip(self.line_vctrl, self.line_delay):
+            if v.size == 0:
+                self._inverse.append(None)
+                self._delay.append(None)
+                continue
+            if v.size == 1:
+                self._inverse.append(None)
+                self._delay.append(Table(v, d))
+                continue
+            inverse = PchipInterpolator(v, 1.0 / d)
+            self._inverse.append(inverse)
+            grid = fine_grid(v)
+            self._delay.append(Table(grid, 1.0 / inverse(grid)))
+        grid = fine_grid(self.pump_vctrl)
+        self._up = Table(grid, np.interp(grid, self.pump_vctrl, self.icp_up))
+        self._down = Table(grid, np.interp(grid, self.pump_vctrl, self.icp_down))
+
+    @property
+    def reduced(self):
+        return any(getattr(self, name) is None for name in OPTIONAL)
+
+    # CURVES
+
+    def line(self, band, vctrl):
+        table = self._delay[band]
+        if table is None:
+            raise ModelError(f"band {band} is not in this reduced fit")
+        return table(vctrl)
+
+    def pump_up(self, vctrl):
+        return self._up(vctrl)
+
+    def pump_down(self, vctrl):
+        return self._down(vctrl)
+
+    def delay_gain(self, band, vctrl):
+        """Kdl: how fast the line delay falls as vctrl rises (s/V, positive)."""
+        inverse = self._inverse[band]
+        if inverse is None:
+            raise ModelError(f"band {band} has one measured level, so no delay gain")
+        v = float(np.clip(vctrl, self.line_vctrl[band][0], self.line_vctrl[band][-1]))
+        return float(inverse.derivative()(v) / inverse(v) ** 2)
+
+    def clamped_delay(self, band):
+        return self.line(band, self.clamp)
+
+    def lock_vctrl(self, band, period):
+        """vctrl where the band's line delay equals the period, inside its measured levels."""
+        v, d = self.line_vctrl[band], self.line_delay[band]
+        if v.size < 2 or not d.min() <= period <= d.max():
+            raise ModelError(f"band {band} does not reach a line delay of {period * 1e9:.4f} ns "
+                             f"between {v[0]:.3f} and {v[-1]:.3f} V")
+        inverse = self._inverse[band]
+        return float(brentq(lambda x: inverse(x) - 1.0 / period, v[0], v[-1], xtol=1e-7))
+
+    # FILES
+
+    def to_dict(self):
+        if self.reduced:
+            raise ModelError("a reduced fit is not written to a file")
+        values = {"generated": self.generated}
+        for item in fields(self):
+            if item.name in ("generated", "source"):
+                continue
+            value = getattr(self, item.name)
+            if item.name in ("line_vctrl", "line_delay"):
+                value = [array.tolist() for array in value]
+            elif isinstance(value, np.ndarray):
+                value = value.tolist()
+            values[item.name] = value
+        return values
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            values = json.loads(path.read_text())
+        except OSError as error:
+            raise ModelError(f"cannot read the fit {path}: {error}") from None
+        except json.JSONDecodeError as error:
+            raise ModelError(f"{path} is not JSON: {error}") from None
+        if not isinstance(values, dict):
+            raise ModelError(f"{path} does not hold a JSON object")
+        names = [item.name for item in fields(cls) if item.name != "source"]
+        for name in names:
+            if name not in values:
+                raise ModelError(f"{path}: key '{name}' is missing")
+            if values[name] is None:
+                raise ModelError(f"{path}: key '{name}' is empty")
+        extra = sorted(set(values) - set(names))
+        if extra:
+            raise ModelError(f"{path}: unknown key '{extra[0]}'")
+        return cls(**{name: values[name] for name in names}, source=str(path))
+
+
+def _number(where, name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise ModelError(f"{where}: '{name}' is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: '{name}' is not finite")
+    return float(value)
+
+
+def _array(where, name, values, positive=False, minimum=1):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
+        raise ModelError(f"{where}: '{name}' is not a list of numbers")
+    for item in values:
+        if isinstance(item, bool) or not isinstance(item, (int, float, np.floating, np.integer)):
+            raise ModelError(f"{where}: '{name}' holds a value that is not a number: {item!r}")
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise ModelError(f"{where}: '{name}' must be a list of at least {minimum} numbers")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{where}: '{name}' holds a value that is not finite")
+    if positive and np.any(array <= 0):
+        raise ModelError(f"{where}: '{name}' holds a value that is not positive")
+    return array
+
+
+def _rising(where, name, values, minimum=1):
+    array = _array(where, name, values, minimum=minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ModelError(f"{where}: '{name}' is not strictly rising")
+    return array
+
+
+# LOOP EQUATIONS
+
+def loop_gain(icp, kdl, cap):
+    """g = Icp Kdl / C: the line-delay correction per second of phase error, per cycle."""
+    return icp * kdl / cap
+
+
+def first_order(e0, gain, cycles):
+    """e[n] of a loop whose correction reaches only the eight tap cells: e[n+1] = e[n](1 - g)."""
+    return e0 * (1.0 - gain) ** np.arange(cycles)
+
+
+def near_lock(e_before, e0, gain, cycles):
+    """e[n] with cell0 on vctrl: e[n+1] = e[n](1 - 7g/8) - e[n-1] g/8.
+
+    The correction from comparison n reaches the eight tap cells of edge n+1, but cell0 only from
+    edge n+2 on, because edge n+1 has left cell0 before the pump pulse. ref0's period therefore
+    shortens once by g e[n]/8 and is back to T a cycle later, which is the second term.
+    """
+    e = np.empty(cycles)
+    previous, e[0] = e_before, e0
+    for n in range(1, cycles):
+        e[n] = e[n - 1] * (1.0 - 7.0 * gain / 8.0) - previous * gain / 8.0
+        previous = e[n - 1]
+    return e
+
+
+def closed_loop(gain, omega, cell0=True):
+    """Share of a line-delay disturbance at omega (rad per reference cycle) that the loop cancels."""
+    w = np.exp(-1j * np.asarray(omega))
+    if cell0:
+        return gain / (1.0 - w + gain * (7.0 * w + w * w) / 8.0)
+    return gain / (1.0 - w + gain * w)
+
+
+def bandwidth_ratio(gain, cell0=True):
+    """Closed-loop -3 dB bandwidth over the reference frequency."""
+    if gain <= 0:
+        raise ModelError(f"loop gain {gain} is not positive")
+    omega = np.linspace(1e-6, np.pi, 4001)
+    excess = np.abs(closed_loop(gain, omega, cell0)) - math.sqrt(0.5)
+    below = np.flatnonzero(excess < 0)
+    if below.size == 0:
+        return 0.5
+    k = below[0]
+    crossing = brentq(lambda x: abs(closed_loop(gain, x, cell0)) - math.sqrt(0.5), omega[k - 1], omega[k])
+    return crossing / (2.0 * math.pi)
+
+
+# MODEL AGREEMENT
+
+def time_constant(reaction):
+    """Cycles from the reaction's first sample until it falls to 1/e of its peak, after the peak."""
+    magnitude = np.abs(reaction)
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] == 0:
+        raise ModelError("the reaction to the step is zero")
+    level = magnitude[peak] / math.e
+    later = np.flatnonzero(magnitude[peak:] <= level)
+    if later.size == 0:
+        raise ModelError("the reaction does not fall to 1/e of its peak within the data")
+    k = peak + int(later[0])
+    above = magnitude[k - 1]
+    return (k - 1) + (above - level) / (above - magnitude[k])
+
+
+def _series(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size < 3:
+        raise ModelError(f"{name} must be a list of at least three values")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    return array
+
+
+def agreement(e_transistor, e_model, step_index):
+    """Largest gap between model and transistors after a phase step, in percent of the transistors' peak reaction.
+
+    Each e is taken relative to its own mean before the step. The step's own cycle is left out, and
+    the gap is taken over three time constants of the slower of the two reactions.
+    """
+    a = _series("transistor e", e_transistor)
+    b = _series("model e", e_model)
+    if a.size != b.size:
+        raise ModelError(f"transistor and model e differ in length ({a.size} and {b.size})")
+    if isinstance(step_index, bool) or not isinstance(step_index, (int, np.integer)) \
+            or not 1 <= step_index < a.size - 2:
+        raise ModelError(f"step index {step_index!r} must leave cycles before and after the step")
+    first = step_index + 1
+    reaction_a = a[first:] - a[:step_index].mean()
+    reaction_b = b[first:] - b[:step_index].mean()
+    cycles = math.ceil(3.0 * max(time_constant(reaction_a), time_constant(reaction_b)))
+    if cycles > reaction_a.size:
+        raise ModelError(f"three time constants need {cycles} cycles after the step, the data holds {reaction_a.size}")
+    gap = np.abs(reaction_a[:cycles] - reaction_b[:cycles]).max()
+    return float(100.0 * gap / np.abs(reaction_a[:cycles]).max())
+
+
+# ANALOG PART
+
+class Sample:
+    __slots__ = ("smp", "slow", "vfast", "vslow")
+
+    def __init__(self, smp, slow, vfast, vslow):
+        self.smp, self.slow, self.vfast, self.vslow = smp, slow, vfast, vslow
+
+    def __repr__(self):
+        return f"Sample(smp={self.smp!r}, slow={self.slow}, vfast={self.vfast}, vslow={self.vslow})"
+
+
+TAP_EDGE, DEADLINE, START = 0, 1, 2
+KNOBS = ("vmon_offset", "gap", "pcmp_force", "stopped", "released", "cell0_share")
+
+
+class Analog:
+    """The analog part of the IP, one reference cycle at a time.
+
+    Knobs: vmon_offset (V on both trip levels), gap=(band, seconds) added to every band above that
+    band, pcmp_force (None or the value that slow reads), stopped, released and cell0_share.
+    """
+
+    def __init__(self, fit, fref, duty=0.5, vctrl=None, phase=0.0, **knobs):
+        unknown = sorted(set(knobs) - set(KNOBS))
+        if unknown:
+            raise ModelError(f"unknown knob {unknown[0]!r}; the knobs are {', '.join(KNOBS)}")
+        if not 0.0 < duty < 1.0:
+            raise ModelError(f"duty {duty} is outside 0 to 1")
+        self.fit = fit
+        self.fref = fref
+        self.duty = duty
+        self.vmon_offset = knobs.get("vmon_offset", 0.0)
+        self.gap = knobs.get("gap")
+        self.pcmp_force = knobs.get("pcmp_force")
+        self.stopped = knobs.get("stopped", False)
+        self.cell0_share = knobs.get("cell0_share", True)
+        released = knobs.get("released", False)
+
+        self.vctrl = fit.clamp if vctrl is None else float(vctrl)
+        self.low = fit.limiter if fit.limiter is not None else -math.inf
+        self.high = float(fit.pump_vctrl[-1])
+        self.time = 0.0
+        self.next_edge = phase * self.period
+        self.band = 3
+        self.start = not released
+        self.flops = [self.start, self.start]
+        self.pfd = 0                  # +1 up, -1 down, 0 idle
+        # A loop released from the outset starts its detector just after its second ref0 edge, so an
+        # older edge is in flight as after the clamp's release. With none the first pairing is wrong.
+        self.detector_waits = 2 if released else 0
+        self.events = []
+        self.order = itertools.count()
+        self.refs = {}                # ref0 edge times by index
+        self.arrivals = {}            # tap7 edge times by index
+        self.deferred = []            # edges waiting for the open up pulse to close
+        self.index = -1
+        self.error = 0.0
+        self.periods = self.delay / self.period
+        self.smp = 0
+        self.slow = True
+        self.pcmp_start = None
+        self.pcmp_done = False
+
+    # PROPERTIES
+
+    @property
+    def fref(self):
+        return 1.0 / self.period
+
+    @fref.setter
+    def fref(self, value):
+        if value <= 0:
+            raise ModelError(f"fref {value} is not positive")
+        self.period = 1.0 / value
+
+    @property
+    def delay(self):
+        return self.line_delay(self.band, self.vctrl)
+
+    @property
+    def vfast(self):
+        return self.vctrl > self.fit.vfast_trip + self.vmon_offset
+
+    @property
+    def vslow(self):
+        return self.vctrl < self.fit.vslow_trip + self.vmon_offset
+
+    def line_delay(self, band, vctrl):
+        delay = self.fit.line(band, vctrl)
+        if self.gap is not None and band > self.gap[0]:
+            delay += self.gap[1]
+        return delay
+
+    # ACTIONS
+
+    def reset(self):
+        """rst_n asserted: start rises at once through the flops' reset, and the samplers clear."""
+        self.flops = [True, True]
+        self._set_start(True)
+        self.smp = 0
+
+    def step_phase(self, seconds):
+        """Delays every later reference edge, as a phase step on refclk."""
+        self.next_edge += seconds
+
+    def cycle(self, band, start_req, arm):
+        self.band = band
+        if self.stopped:
+            end = self.next_edge
+            self.next_edge += self.period
+            self._advance(end)
+            return Sample(self.smp, self.slow, self.vfast, self.vslow)
+
+        entry = self.next_edge
+        self.next_edge += self.period
+        self._advance(entry)
+        cell0 = self.line_delay(band, self.vctrl) / TAPS if self.cell0_share else 0.0
+        edge = entry + cell0
+        self._advance(edge)
+
+        self.index += 1
+        n = self.index
+        self.refs[n] = edge
+        if self.detector_waits:
+            self.detector_waits -= 1
+        elif not self.start:
+            if self.pfd < 0:
+                self.pfd = 0
+            elif self.pfd == 0:
+                self.pfd = 1
+        if self.pfd > 0:
+            # the pulse opened by this edge still changes vctrl while the edge runs down the line
+            self.deferred.append(n)
+            self._schedule(edge + 0.5 * self.line_delay(band, self.vctrl), DEADLINE, n)
+        else:
+            self._launch(n)
+
+        self._clock_clamp(edge, start_req)
+        self._sample(edge)
+        self._pcmp(n, edge, arm)
+        if n - 1 in self.arrivals:
+            self.error = self.arrivals[n - 1] - edge
+            self.periods = (self.arrivals[n - 1] - self.refs[n - 1]) / self.period
+        for old in [k for k in self.refs if k < n - 4]:
+            del self.refs[old]
+            self.arrivals.pop(old, None)
+        return Sample(self.smp, self.slow, self.vfast, self.vslow)
+
+    # EVENTS
+
+    def _schedule(self, when, kind, data):
+        heapq.heappush(self.events, (when, next(self.order), kind, data))
+
+    def _advance(self, until):
+        while self.events and self.events[0][0] <= until:
+            when, _, kind, data = heapq.heappop(self.events)
+            self._integrate(when)
+            if kind == TAP_EDGE:
+                self._tap(data)
+            elif kind == DEADLINE:
+                if data in self.deferred:
+                    self.deferred.remove(data)
+                    self._launch(data)
+            else:
+                self._set_start(data)
+        self._integrate(until)
+
+    def _integrate(self, until):
+        span = until - self.time
+        if span <= 0.0:
+            return
+        fit = self.fit
+        if self.start:
+            if fit.clamp_tau:
+                self.vctrl = fit.clamp + (self.vctrl - fit.clamp) * math.exp(-span / fit.clamp_tau)
+            else:
+                self.vctrl = fit.clamp
+        elif self.pfd:
+            current = fit.pump_up if self.pfd > 0 else fit.pump_down
+            sign = float(self.pfd)
+            steps = int(span / PUMP_STEP) + 1
+            h = span / steps
+            v = self.vctrl
+            for _ in range(steps):
+                middle = v + 0.5 * sign * current(v) * h / fit.cap
+                v += sign * current(middle) * h / fit.cap
+                v = min(max(v, self.low), self.high)
+            self.vctrl = v
+        self.time = until
+
+    def _launch(self, n):
+        arrival = self.refs[n] + self.line_delay(self.band, self.vctrl)
+        if n - 1 in self.arrivals:
+            arrival = max(arrival, self.arrivals[n - 1] + 1e-12)
+        self.arrivals[n] = arrival
+        self._schedule(arrival, TAP_EDGE, n)
+
+    def _release_deferred(self):
+        waiting, self.deferred = self.deferred, []
+        for n in waiting:
+            self._launch(n)
+
+    def _tap(self, n):
+        if self.start or self.detector_waits:
+            return
+        if self.pfd > 0:
+            self.pfd = 0
+            self._release_deferred()
+        elif self.pfd == 0:
+            self.pfd = -1
+
+    def _set_start(self, value):
+        self.start = value
+        if value:
+            self.pfd = 0
+            self._release_deferred()
+
+    # CLOCKED BLOCKS
+
+    def _clock_clamp(self, edge, start_req):
+        first, second = bool(start_req), self.flops[0]
+        if second != self.flops[1]:
+            if self.fit.release_delay is None or self.fit.clk_delay is None:
+                raise ModelError("a reduced fit has no release delay, so start cannot change")
+            self._schedule(edge + self.fit.clk_delay + self.fit.release_delay, START, second)
+        self.flops = [first, second]
+
+    def _sample(self, edge):
+        if self.fit.clk_delay is None:
+            self.smp = None
+            return
+        moment = edge + self.fit.clk_delay
+        high_time = self.duty * self.period
+        recent = sorted(self.arrivals, reverse=True)
+        bits = 0
+        for tap in range(TAPS):
+            share = (tap + 1) / TAPS
+            for k in recent:
+                rise = self.refs[k] + share * (self.arrivals[k] - self.refs[k])
+                if rise <= moment:
+                    if moment - rise < high_time:
+                        bits |= 1 << tap
+                    break
+        self.smp = bits
+
+    def _pcmp(self, n, edge, arm):
+        if not arm:
+            self.pcmp_start, self.pcmp_done, self.slow = None, False, True
+            return
+        if self.pcmp_start is None:
+            self.pcmp_start = n
+            return
+        if self.pcmp_done or n != self.pcmp_start + 1:
+            return
+        k = self.pcmp_start
+        arrival = self.arrivals.get(k, self.refs[k] + self.line_delay(self.band, self.vctrl))
+        self.slow = arrival - edge > self.fit.pcmp_offset
+        if self.pcmp_force is not None:
+            self.slow = bool(self.pcmp_force)
+        self.pcmp_done = True
+
+
+# LOGIC SEQUENCE
+
+class Sequence:
+    """The logic's sequence, clocked once per clk_div cycle, register for register as in rtl/.
+
+    clock() takes the raw analog values at a clk_div edge. band, start_req, arm, err and locked are
+    the flop outputs after that edge, and lock_pin() adds the raw vmon flags.
+    """
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        """rst_n asserted: every flop takes its reset value at once."""
+        self.reset_meta = self.reset_done = False
+        self.writes = []
+        self._registers_reset()
+        self._sequencer_reset()
+
+    def write(self, address, data):
+        """A register write taken at the next clock edge."""
+        self.writes.append((address & 3, data & 0xFF))
+
+    @property
+    def icode(self):
+        return (1 << self.code) - 1
+
+    @property
+    def lock(self):
+        return self.locked
+
+    def lock_pin(self, vfast, vslow):
+        return bool(self.locked) and not (vfast or vslow)
+
+    # RESET VALUES
+
+    def _registers_reset(self):
+        self.restart, self.relock, self.force_band, self.forced_band = False, True, False, 0
+        self.code, self.lockcnt = 0, 1
+
+    def _sequencer_reset(self):
+        self.state, self.band, self.start_req, self.released, self.err = "start", 3, 1, False, 0
+        self.settle_count, self.measure_next, self.searching = 0, False, False
+        self.forced, self.forced_choice, self.retries = False, 0, 0
+        self.moved_slower = self.locked_once = False
+        self.fast_count = self.slow_count = self.lost_count = self.watchdog_count = 0
+        self.sync_meta = self.sync = (False, False, False, False)
+        self.active, self.arm, self.phase, self.index, self.slow_votes = False, 0, 0, 0, 0
+        self._detector_reset()
+
+    def _detector_reset(self):
+        self.detector_meta = self.detector_sync = (False, False, False, False)
+        self.held = self.missed = 0
+        self.locked = 0
+
+    # CLOCK EDGE
+
+    def clock(self, sample):
+        if not self.reset_done:
+            self.reset_done, self.reset_meta = self.reset_meta, True
+            self.writes = []
+            return
+        smp = sample.smp or 0
+        raw = (bool(sample.slow), bool(sample.vfast), bool(sample.vslow))
+        pin = self.lock_pin(raw[1], raw[2])
+        slow, vfast, vslow, lock = self.sync
+        writes, self.writes = self.writes, []
+
+        # every right-hand side below reads the values from before the edge
+        detector = self._detector_next(smp, raw) if self.released else None
+        check = self._check_next(slow)
+        filters = self._filters_next(vfast, vslow, lock)
+        self._sequencer_next(slow, vfast, vslow, lock)
+        self.active, self.arm, self.phase, self.index, self.slow_votes = check
+        self.fast_count, self.slow_count, self.lost_count, self.watchdog_count = filters
+        self.sync_meta, self.sync = (raw[0], raw[1], raw[2], pin), self.sync_meta
+        if detector is None or not self.released:
+            self._detector_reset()
+        else:
+            self.detector_meta, self.detector_sync, self.held, self.missed, self.locked = detector
+        self._registers_next(writes)
+
+    def _registers_next(self, writes):
+        self.restart = False
+        for address, data in writes:
+            if address == 0:
+                self.restart = bool(data & 1)
+                self.relock, self.force_band, self.forced_band = bool(data & 2), bool(data & 4), (data >> 3) & 3
+            elif address == 1:
+                self.code = data & 7
+            elif address == 2:
+                self.lockcnt = data & 3
+
+    def _check_next(self, slow):
+        active, arm, phase, index, votes = self.active, self.arm, self.phase, self.index, self.slow_votes
+        if self.restart:
+            return False, 0, 0, 0, 0
+        if self.state == "settle" and self.settle_count == 7 and self.measure_next:
+            return True, 1, 0, 0, 0
+        if not active:
+            return active, arm, phase, index, votes
+        if phase == 2:
+            return active, 0, 3, index, votes + int(slow)
+        if phase == 3:
+            if index == 7:
+                return False, arm, 0, index, votes
+            return active, 1, 0, index + 1, votes
+        return active, arm, phase + 1, index, votes
+
+    def _filters_next(self, vfast, vslow, lock):
+        if self.state != "run":
+            return 0, 0, 0, 0
+        fast = 0 if not vfast else min(self.fast_count + 1, 3)
+        slow = 0 if not vslow else min(self.slow_count + 1, 3)
+        lost = 0 if lock or not self.locked_once else min(self.lost_count + 1, 7)
+        watchdog = min(self.watchdog_count + 1, WATCHDOG - 1)
+        return fast, slow, lost, watchdog
+
+    def _detector_next(self, smp, raw):
+        tap5, tap1, fast, slow = self.detector_sync
+        window = tap5 and not tap1 and not fast and not slow
+        held, missed, locked = self.held, self.missed, self.locked
+        if not locked:
+            missed = 0
+            if not window:
+                held = 0
+            elif held >= 16 * self.lockcnt + 15:
+                locked = 1
+            else:
+                held += 1
+        elif window:
+            missed = 0
+        elif missed == 3:
+            locked, held, missed = 0, 0, 0
+        else:
+            missed += 1
+        meta = (bool(smp >> 5 & 1), bool(smp >> 1 & 1), raw[1], raw[2])
+        return meta, self.detector_meta, held, missed, locked
+
+    def _sequencer_next(self, slow, vfast, vslow, lock):
+        done = self.active and self.phase == 3 and self.index == 7
+        read_slow = self.slow_votes >= 4
+        fast_held = vfast and self.fast_count == 3
+        slow_held = vslow and self.slow_count == 3
+        lost = self.locked_once and not lock and self.lost_count == 7
+        timeout = not self.locked_once and not lock and self.watchdog_count == WATCHDOG - 1
+        calibrating = not self.locked_once or self.watchdog_count != WATCHDOG - 1
+
+        if self.restart:
+            self.state, self.band, self.start_req, self.released, self.err = "start", 3, 1, False, 0
+            self.forced, self.forced_choice, self.retries = self.force_band, self.forced_band, 0
+            return
+
+        if self.state == "start":
+            self.band = self.forced_choice if self.forced else 2
+            self.searching, self.measure_next, self.settle_count = not self.forced, True, 0
+            self.moved_slower = self.locked_once = False
+            self.state = "settle"
+        elif self.state == "settle":
+            self.settle_count = (self.settle_count + 1) & 7
+            if self.settle_count == 0:
+                if self.measure_next:
+                    self.state = "measure"
+                else:
+                    self._release()
+        elif self.state == "measure" and done:
+            self.settle_count = 0
+            if not self.searching:
+                if read_slow:
+                    self.err, self.state = 0b11, "halt"
+                else:
+                    self._release()
+            elif self.band == 2:
+                self.band, self.state = (1 if read_slow else 3), "settle"
+            elif self.band == 3:
+                if read_slow:
+                    self.band, self.measure_next, self.state = 2, False, "settle"
+                else:
+                    self._release()
+            elif self.band == 1:
+                if read_slow:
+                    self.band, self.state = 0, "settle"
+                else:
+                    self._release()
+            elif read_slow:
+                self.err, self.state = 0b01, "halt"
+            else:
+                self._release()
+        elif self.state == "run":
+            self._run_next(lock, fast_held, slow_held, lost, timeout, calibrating)
+
+    def _release(self):
+        self.start_req, self.released, self.state = 0, True, "run"
+
+    def _run_next(self, lock, fast_held, slow_held, lost, timeout, calibrating):
+        if lock:
+            self.locked_once = True
+        # after calibration a searched band takes a flag as a loss, a forced band ends on it at any time
+        if fast_held and (self.forced or calibrating):
+            self.start_req, self.released = 1, False
+            if self.band == 0 or self.forced:
+                self.err, self.state = 0b01, "halt"
+            elif self.moved_slower or self.retries == 2:
+                self.err, self.state = 0b11, "halt"
+            else:
+                self.band -= 1
+                self.retries += 1
+                self.measure_next, self.settle_count, self.state = False, 0, "settle"
+        elif slow_held and (self.forced or calibrating):
+            self.start_req, self.released = 1, False
+            if self.band == 3 or self.forced:
+                self.err, self.state = 0b10, "halt"
+            elif self.retries == 2:
+                self.err, self.state = 0b11, "halt"
+            else:
+                self.band += 1
+                self.retries += 1
+                self.moved_slower, self.measure_next, self.searching = True, True, False
+                self.settle_count, self.state = 0, "settle"
+        elif lost and self.relock:
+            self.band, self.start_req, self.released, self.state = 3, 1, False, "start"
+        elif timeout:
+            self.start_req, self.released = 1, False
+            if self.retries == 2:
+                self.err, self.state = 0b11, "halt"
+            else:
+                self.band, self.retries, self.state = 3, self.retries + 1, "start"
+
+
+# RUNS
+
+@dataclass
+class Outcome:
+    lock_time: float | None       # s from reset release, None when lock was not held
+    harmonic: bool
+    err: int
+    band: int
+    periods: float
+    cycles: int
+
+
+def cold_start(fit, fref, phase=0.0, vctrl=None, divider_phase=0, force=None, limit=RUN_LIMIT, **knobs):
+    """One start from reset through the sequence, run until lock has held, the sequence ends, or the limit."""
+    analog = Analog(fit, fref, phase=phase, vctrl=vctrl, **knobs)
+    sequence = Sequence()
+    written = force is None
+    period = 1.0 / fref
+    cycles = int(limit / period)
+    lock_since = None
+    settled_since = 0.0
+    harmonic = False
+    held = 0
+    n = 0
+    for n in range(1, cycles + 1):
+        sample = analog.cycle(sequence.band, sequence.start_req, sequence.arm)
+        now = analog.time
+        if analog.start or abs(analog.error) >= SETTLED:
+            settled_since = None
+        elif settled_since is None:
+            settled_since = now
+        if (n + divider_phase) % DIVIDE:
+            continue
+        if not written and sequence.reset_done:
+            # force bits and restart in one write, at the first edge out of reset
+            sequence.write(0, 0x01 | 0x02 | 0x04 | force << 3)
+            written = True
+        sequence.clock(sample)
+        # The watchdog clamps a loop that sits on a harmonic before the run ends, so it is
+        # counted whenever it is seen released, locked or not.
+        if not analog.start and analog.periods > HARMONIC:
+            harmonic = True
+        if sequence.state == "halt":
+            break
+        if sequence.lock:
+            lock_since = now if lock_since is None else lock_since
+            held += 1
+            if held >= LOCK_HOLD and settled_since is not None:
+                break
+        else:
+            lock_since, held = None, 0
+    if not analog.start and analog.periods > HARMONIC:
+        harmonic = True
+    done = lock_since is not None and held >= LOCK_HOLD and settled_since is not None
+    return Outcome(max(lock_since, settled_since) if done else None, harmonic, sequence.err,
+                   sequence.band, analog.periods, n)
+
+
+def lock_time(fit, fref, starts=8):
+    """Worst lock time from reset over start phases and the divider's phase, with the reset registers."""
+    worst = 0.0
+    for k in range(starts):
+        outcome = cold_start(fit, fref, phase=k / starts, divider_phase=k % DIVIDE)
+        if outcome.lock_time is None:
+            return None, outcome
+        worst = max(worst, outcome.lock_time)
+    return worst, None
+
+
+def cold_starts(fit, frequencies=np.linspace(400e6, 600e6, 21), per_point=10):
+    """Starts over every reference, the search and each forced band, start phases and start vctrl."""
+    starts = np.linspace(fit.limiter if fit.limiter is not None else fit.vslow_trip, fit.vdd, per_point)
+    results = []
+    for fref in frequencies:
+        for force in (None, 0, 1, 2, 3):
+            for k in range(per_point):
+                vctrl = starts[(3 * k) % per_point]
+                outcome = cold_start(fit, fref, phase=k / per_point, vctrl=vctrl, divider_phase=k % DIVIDE, force=force)
+                results.append((fref, force, k, outcome))
+    return results
+
+
+def lockable(fit, fref, band):
+    """Lock vctrl of a band at fref, or None where the lock point would sit outside the flag-free range."""
+    try:
+        vctrl = fit.lock_vctrl(band, 1.0 / fref)
+    except ModelError:
+        return None
+    return vctrl if fit.vslow_trip < vctrl < fit.vfast_trip else None
+
+
+def gains(fit, frequencies=np.linspace(400e6, 600e6, 201)):
+    found = []
+    for fref in frequencies:
+        for band in range(BANDS):
+            vctrl = lockable(fit, fref, band)
+            if vctrl is None:
+                continue
+            icp = 0.5 * (fit.pump_up(vctrl) + fit.pump_down(vctrl))
+            found.append((fref, band, vctrl, loop_gain(icp, fit.delay_gain(band, vctrl), fit.cap)))
+    if not found:
+        raise ModelError("no band locks anywhere between 400 and 600 MHz")
+    return found
+
+
+# LOCK POINT
+
+def search_band(clamped, period, offset):
+    """The band that the search keeps: successive approximation over the band bits on pcmp's answer.
+
+    clamped(band) gives a band's clamped delay, and is asked only for the bands that the search tries.
+    """
+    def fast(band):
+        return clamped(band) - period <= offset
+
+    if fast(2):
+        return 3 if fast(3) else 2
+    if fast(1):
+        return 1
+    return 0 if fast(0) else None
+
+
+@dataclass
+class LockPoint:
+    fref: float
+    band: int
+    vctrl: float
+    kdl: float
+    icp: float
+    icp_up: float
+    icp_down: float
+    cap: float
+    gain: float
+    clamped_delay: float
+    clamp: float
+    vfast_trip: float
+    vslow_trip: float
+    pcmp_offset: float
+    fit: Fit
+
+
+def choose(fit, fref):
+    """Band by the logic's rule from the clamped delays and pcmp's threshold, and the loop at its lock point."""
+    period = 1.0 / fref
+    band = search_band(fit.clamped_delay, period, fit.pcmp_offset)
+    if band is None:
+        raise ModelError(f"band 0 reads slow at {fref / 1e6:.1f} MHz, so the search ends with err 01")
+    vctrl = fit.lock_vctrl(band, period)
+    if not fit.vslow_trip < vctrl < fit.vfast_trip:
+        raise ModelError(f"band {band} locks {fref / 1e6:.1f} MHz at vctrl {vctrl:.3f} V, outside the flag-free "
+                         f"range {fit.vslow_trip:.3f} to {fit.vfast_trip:.3f} V")
+    up, down = fit.pump_up(vctrl), fit.pump_down(vctrl)
+    kdl = fit.delay_gain(band, vctrl)
+    icp = 0.5 * (up + down)
+    return LockPoint(fref, band, vctrl, kdl, icp, up, down, fit.cap, loop_gain(icp, kdl, fit.cap),
+                     fit.clamped_delay(band), fit.clamp, fit.vfast_trip, fit.vslow_trip, fit.pcmp_offset, fit)
+
+
+def lock_point(workdir, header, netlist, vdd, fref, corner=None, log=print):
+    """The reduced fit for the loop bench and the lock point that the logic's rule gives at fref."""
+    def rule(clamped, period, offset):
+        band = search_band(clamped, period, offset)
+        if band is None:
+            raise ModelError(f"band 0 reads slow at {fref / 1e6:.1f} MHz, so the search ends with err 01")
+        return band
+
+    corner = corner or os.environ.get("SIGNOFF_CORNER") or "unnamed"
+    values, clamped = blocks.reduced(workdir, header, netlist, vdd, fref, corner, rule, log)
+    for band, delay in clamped.items():
+        if not values["line_vctrl"][band]:
+            values["line_vctrl"][band], values["line_delay"][band] = [round(values["clamp"], 3)], [delay]
+    return choose(Fit(**values, generated="reduced fit for the loop bench"), fref)
+
+
+def step_response(point, fref, first, count, settle=400):
+    """Model e[n] around a T/8 reference phase step from a settled loop at the lock point.
+
+    Index 0 is the last cycle before the step and carries first (the transistors' settled e), index 1
+    is the step's own cycle. Every later value is first plus the model's reaction.
+    """
+    if count < 3:
+        raise ModelError("a step response needs at least three cycles")
+    analog = Analog(point.fit, fref, vctrl=point.vctrl, released=True)
+    for _ in range(settle):
+        analog.cycle(point.band, 0, 0)
+    settled = analog.error
+    if abs(settled) > 0.01e-12:
+        raise ModelError(f"the model has not settled at the lock point (e = {settled * 1e12:.3f} ps)")
+    e = [settled]
+    analog.step_phase(analog.period / TAPS)
+    for _ in range(count - 1):
+        analog.cycle(point.band, 0, 0)
+        e.append(analog.error)
+    return first + np.array(e) - settled
+
+
+# BENCH
+
+def run_jitter(workdir, header, netlist, vdd, point):
+    try:
+        from hilat import jitter
+    except ImportError as error:
+        raise ModelError(f"the random-jitter estimate cannot run: {error}") from None
+    return jitter.estimate(workdir, header, netlist, vdd, point.fref, point.band, point.vctrl, point.gain)
+
+
+def print_fit(fit):
+    print(f"clamp_v = {fit.clamp:.4f}")
+    print(f"limiter_v = {fit.limiter:.4f}")
+    print(f"vfast_trip_v = {fit.vfast_trip:.4f}")
+    print(f"vslow_trip_v = {fit.vslow_trip:.4f}")
+    print(f"pcmp_offset_ps = {fit.pcmp_offset * 1e12:.2f}")
+    print(f"release_delay_ps = {fit.release_delay * 1e12:.1f}")
+    print(f"clk_delay_ps = {fit.clk_delay * 1e12:.1f}")
+    print(f"clamp_tau_ns = {fit.clamp_tau * 1e9:.2f}")
+    print(f"loop_cap_pf = {fit.cap * 1e12:.4f}")
+    for band in range(BANDS):
+        print(f"band{band}_clamped_ns = {fit.clamped_delay(band) * 1e9:.4f}")
+        print(f"band{band}_slow_end_ns = {fit.line(band, fit.vslow_trip) * 1e9:.4f}")
+
+
+def model_figures(model_fit):
+    """Prints the model's figures at the fit's corner and returns the 500 MHz lock point, or None."""
+    # A figure that the model cannot give (no lock, no lock point) is left out with its reason, so
+    # its row fails while the other rows are still judged. Simulation failures end the bench.
+    started = time.process_time()
+    missing = []
+
+    # LOCK POINT AT 500 MHZ
+    try:
+        point = choose(model_fit, 5e8)
+    except ModelError as error:
+        point = None
+        missing.append(f"500 MHz lock point: {error}")
+    else:
+        print(f"band_500 = {point.band}")
+        print(f"vctrl_lock_500_v = {point.vctrl:.4f}")
+        print(f"kdl_500_ns_per_v = {point.kdl * 1e9:.4f}")
+        print(f"icp_500_ua = {point.icp * 1e6:.2f}")
+        print(f"gain_500 = {point.gain:.4f}")
+
+    # LOCK TIME
+    for fref in (4e8, 6e8):
+        name = f"lock_time_{fref / 1e6:.0f}_us"
+        worst, failed = lock_time(model_fit, fref)
+        if worst is None:
+            missing.append(f"{name}: no lock held within {RUN_LIMIT * 1e6:.0f} us (err {failed.err:02b}, "
+                           f"band {failed.band}, periods {failed.periods:.2f})")
+        else:
+            print(f"{name} = {worst * 1e6:.4f}")
+
+    # COLD STARTS
+    results = cold_starts(model_fit)
+    harmonic = [r for r in results if r[3].harmonic]
+    unsettled = [r for r in results if r[3].lock_time is None and r[3].err == 0]
+    for fref, force, k, outcome in harmonic[:10]:
+        print(f"# harmonic: {fref / 1e6:.0f} MHz, forced band {force}, start {k}, periods {outcome.periods:.2f}")
+    for fref, force, k, outcome in unsettled[:10]:
+        print(f"# not settled: {fref / 1e6:.0f} MHz, forced band {force}, start {k}, periods {outcome.periods:.2f}")
+    for force in (None, 0, 1, 2, 3):
+        group = [r[3] for r in results if r[1] == force]
+        ends = ", ".join(f"err {err:02b} {sum(o.err == err for o in group)}" for err in (1, 2, 3))
+        print(f"# {'search' if force is None else f'forced band {force}'}: "
+              f"{sum(o.lock_time is not None for o in group)} of {len(group)} locked, {ends}")
+    print(f"harmonic_locks = {len(harmonic)}")
+    print(f"cold_starts = {len(results)}")
+    print(f"unsettled_starts = {len(unsettled)}")
+
+    # BANDWIDTH
+    try:
+        points = gains(model_fit)
+    except ModelError as error:
+        missing.append(f"bw_ratio: {error}")
+    else:
+        worst = max(points, key=lambda p: p[3])
+        lowest = min(points, key=lambda p: p[3])
+        print(f"# highest loop gain {worst[3]:.4f} in band {worst[1]} at {worst[0] / 1e6:.0f} MHz, "
+              f"vctrl {worst[2]:.3f} V; lowest {lowest[3]:.4f} in band {lowest[1]} at {lowest[0] / 1e6:.0f} MHz")
+        print(f"gain_max = {worst[3]:.4f}")
+        print(f"gain_min = {lowest[3]:.4f}")
+        print(f"bw_ratio = {bandwidth_ratio(worst[3]):.5f}")
+    print(f"model_cpu_s = {time.process_time() - started:.1f}")
+    for reason in missing:
+        print(f"# not printed, {reason}")
+        print(f"model bench: not printed, {reason}", file=sys.stderr)
+
+    return point
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hilat.model")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--fit-only", action="store_true", help="fit the model and write it to --out")
+    parser.add_argument("--out", help="JSON file for --fit-only")
+    parser.add_argument("--fit", help="by hand only: run the model on a stored fit, with no simulation and no jitter")
+    args = parser.parse_args(argv)
+    if args.fit_only and not args.out:
+        parser.error("--fit-only needs --out")
+    if args.fit:
+        try:
+            model_fit = Fit.load(args.fit)
+        except ModelError as error:
+            print(f"model bench failed: {error}", file=sys.stderr)
+            return 1
+        print(f"# model run on the stored fit {args.fit} ({model_fit.corner} corner); no block simulation "
+              f"in this run and no random-jitter estimate")
+        print_fit(model_fit)
+        model_figures(model_fit)
+        return 0
+    corner = args.corner
+    workdir = Path(args.dir or spice.ROOT / "runs" / "model" / corner).resolve()
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
+    header, netlist = spice.environment(workdir, corner)
+    print(f"# {corner} corner, vdd {vdd} V: model fitted in this run to block simulations of the schematic "
+          f"at this corner ({header})")
+
+    # FIT
+    started = time.process_time() + _children()
+    try:
+        values, timing = blocks.characterise(workdir / "fit", header, netlist, vdd, corner)
+        generated = (f"Generated by `{COMMAND.format(corner=corner)}` (make fits) from block simulations "
+                     f"of the schematic at the {corner} corner. Do not edit.") if args.fit_only else \
+                    f"fitted by the model bench at the {corner} corner"
+        model_fit = Fit(**values, generated=generated)
+    except (spice.SimulationError, measure.MeasureError, ModelError) as error:
+        print(f"model bench failed in the fit: {error}", file=sys.stderr)
+        return 1
+    fit_cpu = time.process_time() + _children() - started
+    print_fit(model_fit)
+    for name, seconds in timing.items():
+        print(f"# {name} simulations {seconds:.1f} s of CPU")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    if args.fit_only:
+        model_fit.save(args.out)
+        print(f"# written to {args.out}")
+        return 0
+
+    point = model_figures(model_fit)
+
+    # RANDOM JITTER
+    if point is None:
+        print("model bench failed: no 500 MHz lock point for the random-jitter estimate", file=sys.stderr)
+        return 1
+    started = time.process_time() + _children()
+    try:
+        estimate = run_jitter(workdir / "jitter", header, netlist, vdd, point)
+    except Exception as error:
+        print(f"model bench failed in the random-jitter estimate: {error}", file=sys.stderr)
+        return 1
+    if "rj_ps" not in estimate:
+        print("model bench failed: the random-jitter estimate returned no rj_ps", file=sys.stderr)
+        return 1
+    print("# random jitter below is an estimate from .noise densities and the cells' sensitivity, not a noise simulation")
+    for name, value in estimate.items():
+        if isinstance(value, (int, float, np.floating, np.integer)) and not isinstance(value, bool):
+            print(f"{name} = {float(value):.6g}")
+    print(f"jitter_cpu_s = {time.process_time() + _children() - started:.1f}")
+    return 0
+
+
+def _children():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+if __name__ == "__main__":
+    sys.exit(main())
