@@ -7,7 +7,7 @@ Rref source refclk 50
 
 * BIAS
 * vctrl is held near the level that gives T/8 a cell at 600 MHz and typical, because this bench runs open loop
-Vctrl vctrl 0 0.5
+Vctrl vctrl 0 0.52
 Xbias vctrl vbn vbp vdd 0 rbias
 
 * LINE

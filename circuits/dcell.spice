@@ -1,29 +1,29 @@
 .subckt dcell inp inn outp outn vbn vbp vdd vss
 
 * INPUT PAIR
-* short channel for speed; its offset is masked by the latches
-XM1 outn inp tail vss sg13_lv_nmos w=2u l=0.13u
-XM2 outp inn tail vss sg13_lv_nmos w=2u l=0.13u
+* wide enough that the static low side sees under 100 ohm through the pair and the tail
+XM1 outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=2
+XM2 outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * TAIL
-* sinks 4.5 load currents; the width keeps its triode resistance low, which holds the static
-* low level under 10 percent at the highest current
-XM3 tail vbn vss vss sg13_lv_nmos w=24u l=0.8u ng=3
+* L of 0.8 um for matching; the width keeps vdsat near 0.1 V at 600 uA, so the tail stays saturated
+* at the output crossing and sinks the falling side's current down to the low level
+XM3 tail vbn vss vss sg13_lv_nmos w=80u l=0.8u ng=8
 
 * LOAD CURRENT
-* 6 um2 of gate keeps the cell-to-cell current match near 1 percent; L 0.5u leaves 0.2 V of headroom at 1.14 V
-XM4 outp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-XM5 outn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+* half the tail current each, so rise and fall are alike at the crossing; L of 0.8 um for matching
+XM4 outp vbp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=4
+XM5 outn vbp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=4
 
 * NMOS LATCH
-* holds the low side against the load current
-XM6 outp outn vss vss sg13_lv_nmos w=1u l=0.3u
-XM7 outn outp vss vss sg13_lv_nmos w=1u l=0.3u
+* 1.23 um2 a device for 5 mV of pair offset sigma; W/L near 4 finishes the low level at 600 MHz at the
+* slow corner, while a stronger pair holds the rising side too long and stops the line at the fast corner
+XM6 outp outn vss vss sg13_lv_nmos w=2.2u l=0.56u
+XM7 outn outp vss vss sg13_lv_nmos w=2.2u l=0.56u
 
 * PMOS LATCH
-* finishes the rising edge at the slow end of band 3; a stronger pair fights the falling side and
-* costs the slow corner its 600 MHz reach
-XM8 outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.3u
-XM9 outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+* 0.39 um2 a device for 5 mV of pair offset sigma; finishes the high level once the other side is low
+XM8 outp outn vdd vdd sg13_lv_pmos w=1.5u l=0.26u
+XM9 outn outp vdd vdd sg13_lv_pmos w=1.5u l=0.26u
 
 .ends dcell

@@ -1,31 +1,127 @@
 .subckt rbias vctrl vbn vbp vdd vss
 
-* FLOOR CURRENT
-* quarter scale, about 16 uA at vctrl 0, so the line tunes 1.7 to 1 over half a volt instead of from zero
-XR1 vdd fref vss rppd w=0.5u l=19u b=0
-XM1 fref fref vss vss sg13_lv_nmos w=4u l=0.8u
-XM2 sum fref vss vss sg13_lv_nmos w=1u l=0.8u
+* RANGE REFERENCE
+* The lock range is set by this diode at high current density, whose vgs stays within 2 percent from
+* slow to fast. vmon holds an identical copy, and the clamp level, the slow-end limiter and both
+* flag thresholds are taps of the same 32-unit ladder (about 30 mV a unit at the slow corner):
+* l28 vfast trip, l27 clamp level, l11 slow end, l10 vslow trip, l9 limiter.
+* Here only l11 is used, for the floor current.
+XRref vdd ref vss rppd w=0.5u l=20u b=0
+XMref ref ref vss vss sg13_lv_nmos w=0.5u l=2u
+XRL32 ref l31 vss rppd w=0.5u l=14u b=0
+XRL31 l31 l30 vss rppd w=0.5u l=14u b=0
+XRL30 l30 l29 vss rppd w=0.5u l=14u b=0
+XRL29 l29 l28 vss rppd w=0.5u l=14u b=0
+XRL28 l28 l27 vss rppd w=0.5u l=14u b=0
+XRL27 l27 l26 vss rppd w=0.5u l=14u b=0
+XRL26 l26 l25 vss rppd w=0.5u l=14u b=0
+XRL25 l25 l24 vss rppd w=0.5u l=14u b=0
+XRL24 l24 l23 vss rppd w=0.5u l=14u b=0
+XRL23 l23 l22 vss rppd w=0.5u l=14u b=0
+XRL22 l22 l21 vss rppd w=0.5u l=14u b=0
+XRL21 l21 l20 vss rppd w=0.5u l=14u b=0
+XRL20 l20 l19 vss rppd w=0.5u l=14u b=0
+XRL19 l19 l18 vss rppd w=0.5u l=14u b=0
+XRL18 l18 l17 vss rppd w=0.5u l=14u b=0
+XRL17 l17 l16 vss rppd w=0.5u l=14u b=0
+XRL16 l16 l15 vss rppd w=0.5u l=14u b=0
+XRL15 l15 l14 vss rppd w=0.5u l=14u b=0
+XRL14 l14 l13 vss rppd w=0.5u l=14u b=0
+XRL13 l13 l12 vss rppd w=0.5u l=14u b=0
+XRL12 l12 l11 vss rppd w=0.5u l=14u b=0
+XRL11 l11 l10 vss rppd w=0.5u l=14u b=0
+XRL10 l10 l9 vss rppd w=0.5u l=14u b=0
+XRL9 l9 l8 vss rppd w=0.5u l=14u b=0
+XRL8 l8 l7 vss rppd w=0.5u l=14u b=0
+XRL7 l7 l6 vss rppd w=0.5u l=14u b=0
+XRL6 l6 l5 vss rppd w=0.5u l=14u b=0
+XRL5 l5 l4 vss rppd w=0.5u l=14u b=0
+XRL4 l4 l3 vss rppd w=0.5u l=14u b=0
+XRL3 l3 l2 vss rppd w=0.5u l=14u b=0
+XRL2 l2 l1 vss rppd w=0.5u l=14u b=0
+XRL1 l1 vss vss rppd w=0.5u l=14u b=0
 
-* VOLTAGE TO CURRENT
-* quarter scale, 9 kohm of degeneration for about 0.25 mA/V at full scale
-XM3 sum vctrl src vss sg13_lv_nmos w=4u l=0.5u
-XR2 src vss vss rppd w=0.5u l=18u b=0
+* AMPLIFIER BIAS
+XRbias vdd nbias vss rppd w=0.5u l=100u b=0
+XMbias nbias nbias vss vss sg13_lv_nmos w=2u l=1u
+XMpbn pbias nbias vss vss sg13_lv_nmos w=2u l=1u
+XMpbp pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u
 
-* LEVEL SHIFT
-* the wide diode at quarter current keeps sum high, so the converter stays saturated up to vctrl 0.9 V
-XM4 sum sum vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4
-XM5 quarter sum vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4
-XM6 quarter quarter vss vss sg13_lv_nmos w=1.33u l=0.8u
+* CONVERTER
+* forces vctrl across rc, so the cell current follows vctrl linearly; complementary input pairs,
+* because vctrl spans 0.25 to 0.96 V and at 1.14 V neither pair alone covers it
+XMn1 na vctrl ntail vss sg13_lv_nmos w=4u l=0.5u
+XMn2 nb x ntail vss sg13_lv_nmos w=4u l=0.5u
+XMnt ntail nbias vss vss sg13_lv_nmos w=4u l=1u
+XMna na na vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMnb nb nb vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMnc nc na vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMnd nc nc vss vss sg13_lv_nmos w=1u l=0.5u
+XMp1 pa vctrl ptail vdd sg13_lv_pmos w=8u l=0.5u
+XMp2 pb x ptail vdd sg13_lv_pmos w=8u l=0.5u
+XMpt ptail pbias vdd vdd sg13_lv_pmos w=8u l=1u
+XMpa pa pa vss vss sg13_lv_nmos w=1u l=0.5u
+XMpb pb pb vss vss sg13_lv_nmos w=1u l=0.5u
+XMpc pd pa vss vss sg13_lv_nmos w=1u l=0.5u
+XMpd pd pd vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMo1 pconv nb vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMo2 pconv nc vss vss sg13_lv_nmos w=1u l=0.5u
+XMo3 pconv pb vss vss sg13_lv_nmos w=1u l=0.5u
+XMo4 pconv pd vdd vdd sg13_lv_pmos w=2u l=0.5u
+XCconv pconv vdd cap_cmim w=10u l=10u
+* wide, so it stays saturated with x at vfast's trip and 1.14 V
+XMout x pconv vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+XRc x vss vss rppd w=0.5u l=13.43u b=0
 
-* LOAD BIAS
-* full-scale diodes drive the heavy vbp and vbn nodes, so both settle within a cycle
-XM7 vbp quarter vss vss sg13_lv_nmos w=5.33u l=0.8u
-XM8 vbp vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+* FLOOR
+* l11 across rf; with the converter this puts the slow end and the clamp level at about 410 and
+* 650 uA of tail current at the slow corner, where band 3's slowest point is still 2.5 ns long and the
+* cell still reaches full levels at 600 MHz
+XMf1 pfloor l11 ftail vdd sg13_lv_pmos w=8u l=0.5u
+XMf2 fb floor ftail vdd sg13_lv_pmos w=8u l=0.5u
+XMft ftail pbias vdd vdd sg13_lv_pmos w=8u l=1u
+XMfa pfloor fb vss vss sg13_lv_nmos w=1u l=0.5u
+XMfb fb fb vss vss sg13_lv_nmos w=1u l=0.5u
+XCfloor pfloor vdd cap_cmim w=10u l=10u
+XMfo floor pfloor vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+XRf floor vss vss rppd w=0.5u l=9.24u b=0
 
 * TAIL BIAS
-* one load copy into 2/9 of the cell tail, so every tail can sink 4.5 load currents and a slow cell
-* still pulls its falling side to the rail within half a 600 MHz period
-XM9 vbn vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-XM10 vbn vbn vss vss sg13_lv_nmos w=5.33u l=0.8u
+* four times the converter and floor branches into a full cell tail, so vbn is a diode as strong as a
+* cell and settles in under a nanosecond with every tail and the pump on it
+XMcc vbn pconv vdd vdd sg13_lv_pmos w=192u l=1u ng=24
+XMfc vbn pfloor vdd vdd sg13_lv_pmos w=128u l=1u ng=16
+XMvbn vbn vbn vss vss sg13_lv_nmos w=80u l=0.8u ng=8
+
+* LOAD BIAS
+* 0.375 of the tail current from vbn as a feedforward, plus the replica amplifier's trim (0.05 to 0.15);
+* the trim device is small, so the amplifier can still turn it nearly off at the slow corner
+XMvbp vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=4
+XMff vbp vbn vss vss sg13_lv_nmos w=30u l=0.8u ng=3
+XMtrim vbp trim vss vss sg13_lv_nmos w=8u l=0.8u
+
+* REPLICA
+* a quarter-scale half cell with its input on and both loads, held at the crossing level (vdd/2):
+* the loads then carry exactly the tail current between them, so rise and fall are alike and the tail
+* keeps the headroom that it has at the crossing. The latch devices are present but off, as they are
+* at the start of every edge.
+XMrl1 xr vbp vdd vdd sg13_lv_pmos w=6u l=0.8u
+XMrl2 xr vbp vdd vdd sg13_lv_pmos w=6u l=0.8u
+XMrin xr vdd rtail vss sg13_lv_nmos w=2u l=0.13u
+XMrt rtail vbn vss vss sg13_lv_nmos w=20u l=0.8u ng=2
+XMrn xr vss vss vss sg13_lv_nmos w=0.55u l=0.56u
+XMrp xr vdd vdd vdd sg13_lv_pmos w=0.4u l=0.26u
+XRm1 vdd mid vss rppd w=0.5u l=20u b=0
+XRm2 mid vss vss rppd w=0.5u l=20u b=0
+
+* REPLICA AMPLIFIER
+* a slow loop: 4 pF on trim and a 2u tail keep its crossing well below the vbp and xr poles, which it
+* otherwise meets near 40 MHz and oscillates; the feedforward from vbn carries every fast change
+XMa trim xr atail vss sg13_lv_nmos w=8u l=0.5u
+XMb ab mid atail vss sg13_lv_nmos w=8u l=0.5u
+XMat atail nbias vss vss sg13_lv_nmos w=2u l=1u
+XMaa trim ab vdd vdd sg13_lv_pmos w=2u l=1u
+XMab ab ab vdd vdd sg13_lv_pmos w=2u l=1u
+XCtrim trim vss cap_cmim w=52u l=52u
 
 .ends rbias

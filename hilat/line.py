@@ -1,136 +1,219 @@
-"""Delay-line tuning curves per band, counted where neither vmon flag trips."""
+"""Delay-line tuning curves per band between the clamp level and the slow end, counted where neither vmon flag trips."""
 
 import argparse
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 from hilat import measure, spice
 
-BANDS = 4
-CLAMP_LEVEL = 0.85
-SLOW_END = 0.35
-VCTRL_STEPS = np.array([0.95, 0.85, 0.80, 0.70, 0.55, 0.45, 0.35, 0.30, 0.25])
-CYCLES = 3.6
+DECK = spice.ROOT / "benches" / "line.sp"
+BANDS = (0, 1, 2, 3)
 DRIVE_HZ = 4e8
-
-LOADS = """
-* IP LOADS ON EVERY CELL OUTPUT
-Xtb{k} o{k}p o{k}n tap{k} vdd 0 tapbuf
-Xmb{k} o{k}p o{k}n mon{k} vdd 0 monbuf
-Xib{k} o{k}p o{k}n ib{k}p ib{k}n vdd 0 ibuf
-Xw{k} o{k}p o{k}n 0 wire_pair
-Ct{k} tap{k} 0 20f
-"""
-
-
-def deck(header, netlist, band, fref=DRIVE_HZ):
-    """One run a vctrl level, each from its own operating point, so no bias settling enters the delay."""
-    period = 1.0 / fref
-    loads = "".join(LOADS.format(k=k) for k in range(9))
-    root = spice.ROOT / "circuits"
-    levels = " ".join(f"{level:.3f}" for level in VCTRL_STEPS)
-    vectors = " ".join(f"v(mon{k})" for k in range(9))
-    return f"""hilat delay line, band {band}
-.include {header}
-.include {netlist}
-.include {root / 'vcdl.spice'}
-.include {root / 'wires.spice'}
-vdd vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} 0 80p 80p {0.5 * period - 80e-12:.4e} {period:.4e})
-rref refsrc refclk 50
-vctrl vctrl 0 {VCTRL_STEPS[0]}
-vb0 b0 0 {{vdd*{band & 1}}}
-vb1 b1 0 {{vdd*{band >> 1}}}
-Xrx refclk rxp rxn vdd 0 rx
-Xbias vctrl vbn vbp vdd 0 rbias
-Xwb vbn vbp 0 wire_bias
-Xline rxp rxn {' '.join(f'o{k}p o{k}n' for k in range(9))} vbn vbp b0 b1 vdd 0 vcdl
-Xvm vctrl vfast vslow vdd 0 vmon
-{loads}
-.control
-set numdgt=12
-foreach level {levels}
-alter vctrl dc = $level
-tran {period / 50:.4e} {CYCLES * period:.4e}
-wrdata band{band}_$level {vectors} v(vfast) v(vslow)
-destroy all
-end
-.endc
-.end
-"""
+CYCLES = 4.2
+SETTLE_CYCLES = 1.5
+STEPS = 50
+LEVELS = 6
+GUARD = 0.030
+LOCK_HZ = 5e8
+SUPPLY_RANGE = (1.14, 1.26)
+TEMP_STEP = 50.0
+TEMP_RANGE = (-40.0, 125.0)
 
 
-def band_curve(workdir, band, vdd, fref=DRIVE_HZ):
-    """Delay of the second reference edge through the eight taps, and both flags, at each level."""
+# DECK
+
+def parameters(band, fref, levels, supply, temp, trips=False):
+    """The run's parameters, written next to the deck's own output files."""
+    tokens = " ".join(f"{level:.3f}" for level in levels)
+    return "\n".join([
+        f".param supply={supply:.4f}",
+        f".param fref={fref:.6e}",
+        f".param bit0={band & 1}",
+        f".param bit1={band >> 1}",
+        f".csparam supply_cs={supply:.4f}",
+        f".csparam run_temp={temp:.2f}",
+        f".csparam do_trips={int(trips)}",
+        f".csparam tstep={1.0 / fref / STEPS:.5e}",
+        f".csparam tstop={CYCLES / fref:.5e}",
+        ".control",
+        f"set levels = ( {tokens} )",
+        f"set band = {band}",
+        ".endc",
+        "",
+    ])
+
+
+def run_deck(workdir, header, netlist, name, band, fref, levels, supply, temp, trips=False):
+    folder = Path(workdir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "line_parameters.spice").write_text(parameters(band, fref, levels, supply, temp, trips))
+    return folder, spice.run(spice.fill(DECK, header, netlist), folder, "line")
+
+
+def level_files(folder, band, levels):
+    """The deck names each output after ngspice's own print of the level, so files are matched by value."""
+    found = {}
+    for path in folder.glob(f"b{band}_*"):
+        try:
+            found[round(float(path.name.split("_", 1)[1]), 3)] = path
+        except ValueError:
+            continue
+    missing = [level for level in levels if round(float(level), 3) not in found]
+    if missing:
+        raise measure.MeasureError(f"{folder}: no output for band {band} at vctrl {missing}")
+    return [found[round(float(level), 3)] for level in levels]
+
+
+def read_curve(folder, band, levels, vdd, fref):
+    """Delay of the third reference edge through the eight taps, and both flags, at each level."""
     names = [f"mon{k}" for k in range(9)] + ["vfast", "vslow"]
     delays, fast, slow = [], [], []
-    for level in VCTRL_STEPS:
-        data = measure.read_wrdata(Path(workdir) / f"band{band}_{level:.3f}", names)
+    for level, path in zip(levels, level_files(folder, band, levels)):
+        data = measure.read_wrdata(path, names)
         t = data["mon0"][0]
         edges = [measure.crossings(t, data[f"mon{k}"][1], vdd / 2) for k in range(9)]
         fast.append(data["vfast"][1][-1] > vdd / 2)
         slow.append(data["vslow"][1][-1] > vdd / 2)
-        ref = edges[0][edges[0] > 0.5 / fref]
+        # the bias shifts by a few percent once the line switches, so the delay is taken from the third
+        # reference edge, after about 4 ns of switching, and not from the operating point's first edges
+        ref = edges[0][edges[0] > SETTLE_CYCLES / fref]
         try:
             delays.append(measure.line_delays(ref[:1], edges[1:])[0])
         except measure.MeasureError:
-            # the slowest points of the slow bands may not pass the lowest reference at all; they are
-            # not lockable, so they are left out of the range like a point where a flag trips
+            # a level where the edge does not reach tap7 cannot lock; it is left out like a flagged point
             print(f"# band {band} vctrl {level:.3f} V: the edge does not pass all eight cells")
             delays.append(np.nan)
     return np.array(delays), np.array(fast), np.array(slow)
 
 
-def tuning_curves(workdir, header, netlist, vdd):
+# TUNING CURVES
+
+def tuning_curves(workdir, header, netlist, vdd, levels, bands=BANDS, fref=DRIVE_HZ):
+    """Per band, the line delay (ref0 to tap7) and the vfast and vslow flags at each vctrl level."""
+    levels = np.asarray(levels, dtype=float)
     curves = {}
-    for band in range(BANDS):
-        spice.run(deck(header, netlist, band), workdir, f"line_band{band}")
-        curves[band] = band_curve(workdir, band, vdd)
+    for band in bands:
+        folder, _ = run_deck(workdir, header, netlist, f"band{band}", band, fref, levels, vdd, temp_of(header))
+        curves[band] = read_curve(folder, band, levels, vdd, fref)
     return curves
 
 
-def summary(curves):
-    """Per band, the delays where neither flag trips; the figures of the line rows."""
-    figures = {}
-    usable = {}
+def temp_of(header):
+    """The corner's temperature as the header sets it."""
+    for line in Path(header).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".temp" and len(fields) > 1:
+            return float(fields[1])
+    raise measure.MeasureError(f"{header} sets no temperature")
+
+
+def usable(curves, levels):
+    """Per band, the levels and delays where neither flag trips and the edge passes."""
+    levels = np.asarray(levels, dtype=float)
+    result = {}
     for band, (delays, fast, slow) in curves.items():
-        clear = ~fast & ~slow & np.isfinite(delays)
+        clear = ~np.asarray(fast) & ~np.asarray(slow) & np.isfinite(delays)
         if clear.sum() < 2:
             raise measure.MeasureError(f"band {band}: fewer than two points with both flags clear")
-        usable[band] = (delays[clear].min(), delays[clear].max())
-        figures[f"band{band}_min_ns"] = usable[band][0] * 1e9
-        figures[f"band{band}_max_ns"] = usable[band][1] * 1e9
-        figures[f"band{band}_tuning"] = usable[band][1] / usable[band][0]
-    overlaps = [(usable[b][1] / usable[b + 1][0] - 1) * 100 for b in range(BANDS - 1)]
-    for band, overlap in enumerate(overlaps):
+        result[band] = (levels[clear], np.asarray(delays)[clear])
+    return result
+
+
+def summary(curves, levels):
+    """The figures of the line rows: reach, per-band range and the overlap of each band with the next."""
+    figures = {}
+    ranges = {}
+    for band, (v, d) in usable(curves, levels).items():
+        ranges[band] = (d.min(), d.max())
+        figures[f"band{band}_min_ns"] = d.min() * 1e9
+        figures[f"band{band}_max_ns"] = d.max() * 1e9
+        figures[f"band{band}_tuning"] = d.max() / d.min()
+    bands = sorted(ranges)
+    overlaps = [(ranges[b][1] / ranges[b + 1][0] - 1) * 100 for b in bands[:-1]]
+    for band, overlap in zip(bands, overlaps):
         figures[f"overlap{band}{band + 1}_pct"] = overlap
     figures["overlap_min_pct"] = min(overlaps)
-    figures["f_high_mhz"] = 1e-6 / min(low for low, _ in usable.values())
-    figures["f_low_mhz"] = 1e-6 / max(high for _, high in usable.values())
+    figures["f_high_mhz"] = 1e-6 / min(low for low, _ in ranges.values())
+    figures["f_low_mhz"] = 1e-6 / max(high for _, high in ranges.values())
     return figures
 
 
-def lock_point(curves, period):
-    """The band whose lock point lies deepest inside its flag-free range, its vctrl and delay gain."""
+def lock_point(curves, levels, period, margin=0.0):
+    """The band that the logic keeps (the slowest whose fastest delay is below T by margin, a fraction
+    of T), the vctrl where its delay is T, and the delay gain there in s/V."""
     best = None
-    for band, (delays, fast, slow) in curves.items():
-        clear = ~fast & ~slow & np.isfinite(delays)
-        d, v = delays[clear], VCTRL_STEPS[clear]
-        if not (d.min() < period < d.max()):
+    for band, (v, d) in sorted(usable(curves, levels).items()):
+        if not d.min() < period * (1.0 - margin) or not period < d.max():
             continue
         order = np.argsort(d)
         vlock = float(np.interp(period, d[order], v[order]))
-        margin = min(vlock - v.min(), v.max() - vlock)
-        index = int(np.clip(np.searchsorted(-v, -vlock), 1, len(v) - 1))
-        gain = abs((d[index] - d[index - 1]) / (v[index] - v[index - 1]))
-        if best is None or margin > best[3]:
-            best = (band, vlock, gain, margin)
+        mid, gains = slope(v, d)
+        gain = float(abs(np.interp(vlock, mid, gains)))
+        best = (band, vlock, gain)
     if best is None:
         raise measure.MeasureError(f"no band reaches a line delay of {period * 1e9:.3f} ns with both flags clear")
-    return best[:3]
+    return best
+
+
+def slope(v, d):
+    """Delay gain between neighbouring levels, placed at their midpoints, in rising vctrl order."""
+    order = np.argsort(v)
+    v, d = v[order], d[order]
+    return (v[1:] + v[:-1]) / 2, np.diff(d) / np.diff(v)
+
+
+def linearity(curves, levels, tail):
+    """Per band, the largest over the smallest of Kdl I / T over its range, with T the delay itself."""
+    figures = {}
+    for band, (v, d) in usable(curves, levels).items():
+        mid, gain = slope(v, d)
+        order = np.argsort(v)
+        delay = np.interp(mid, v[order], d[order])
+        ratio = np.abs(gain) * tail(mid) / delay
+        figures[band] = ratio.max() / ratio.min()
+    return figures
+
+
+# MAIN
+
+def flag_trips(workdir, header, netlist, vdd, temp):
+    folder, found = run_deck(workdir, header, netlist, "trips", 0, DRIVE_HZ, [], vdd, temp, trips=True)
+    for name in ("fast_trip_v", "slow_trip_v"):
+        if name not in found:
+            raise measure.MeasureError(f"{folder}: {name} was not printed")
+    table = np.loadtxt(folder / "tail_current")
+    if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"{folder / 'tail_current'} does not hold vctrl and current columns")
+    vctrl, current = table[:, 0], np.abs(table[:, 1])
+    return found["fast_trip_v"], found["slow_trip_v"], lambda v: np.interp(v, vctrl, current)
+
+
+def point_delay(workdir, header, netlist, name, band, level, supply, temp):
+    folder, _ = run_deck(workdir, header, netlist, name, band, DRIVE_HZ, [level], supply, temp)
+    delays, _, _ = read_curve(folder, band, [level], supply, DRIVE_HZ)
+    if not np.isfinite(delays[0]):
+        raise measure.MeasureError(f"{name}: the edge does not pass at vctrl {level:.3f} V")
+    return float(delays[0])
+
+
+def drift(workdir, header, netlist, vdd, temp, band, level, period):
+    """Supply and temperature sensitivity of the delay at a fixed vctrl, and the worst drift after lock."""
+    nominal = point_delay(workdir, header, netlist, "nominal", band, level, vdd, temp)
+    low, high = (point_delay(workdir, header, netlist, f"supply_{supply:.2f}", band, level, supply, temp)
+                 for supply in SUPPLY_RANGE)
+    other = temp - TEMP_STEP if temp - TEMP_STEP >= TEMP_RANGE[0] else temp + TEMP_STEP
+    shifted = point_delay(workdir, header, netlist, f"temp_{other:.0f}", band, level, vdd, other)
+    figures = {
+        "supply_sens_pct_per_pct": ((high - low) / nominal) / ((SUPPLY_RANGE[1] - SUPPLY_RANGE[0]) / vdd),
+        "temp_sens_ppm_per_c": (shifted - nominal) / nominal / (other - temp) * 1e6,
+        "drift_pct": (abs(high - low) + abs(shifted - nominal)) / period * 100,
+    }
+    return figures
 
 
 def main(argv=None):
@@ -142,18 +225,51 @@ def main(argv=None):
     workdir = Path(args.dir or spice.ROOT / "runs" / f"line_{corner}")
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
     header, netlist = spice.environment(workdir, corner)
-    print(f"# {corner} corner, schematic line with every IP load, vctrl {VCTRL_STEPS[0]} to {VCTRL_STEPS[-1]} V")
+    start = time.time()
+
     try:
-        curves = tuning_curves(workdir, header, netlist, vdd)
-        figures = summary(curves)
-    except (spice.SimulationError, measure.MeasureError) as error:
+        temp = temp_of(header)
+        print(f"# {corner} corner ({vdd} V, {temp} C), schematic line with every IP load, driven at {DRIVE_HZ / 1e6:.0f} MHz")
+        fast_trip, slow_trip, tail = flag_trips(workdir, header, netlist, vdd, temp)
+        clamp, slow_end = fast_trip - GUARD, slow_trip + GUARD
+        levels = np.round(np.linspace(clamp, slow_end, LEVELS), 3)
+        curves = tuning_curves(workdir, header, netlist, vdd, levels)
+        figures = summary(curves, levels)
+
+        period = 1.0 / LOCK_HZ
+        band, vlock, gain = lock_point(curves, levels, period)
+        sense = drift(workdir, header, netlist, vdd, temp, band, vlock, period)
+        kept = lock_point(curves, levels, period, margin=sense["drift_pct"] / 100)
+        if kept[0] != band:
+            band, vlock, gain = kept
+            sense = drift(workdir, header, netlist, vdd, temp, band, vlock, period)
+        lines = linearity(curves, levels, tail)
+    except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
-    for band, (delays, fast, slow) in curves.items():
-        for level, delay, f, s in zip(VCTRL_STEPS, delays, fast, slow):
-            print(f"# band {band} vctrl {level:.3f} V delay {delay * 1e9:.4f} ns vfast {int(f)} vslow {int(s)}")
-    np.savetxt(workdir / "tuning.csv", np.column_stack([VCTRL_STEPS] + [curves[b][0] for b in range(BANDS)]),
-               delimiter=",", header="vctrl_v," + ",".join(f"band{b}_delay_s" for b in range(BANDS)), comments="")
+
+    for b, (delays, fast, slow) in curves.items():
+        for level, delay, f, s in zip(levels, delays, fast, slow):
+            print(f"# band {b} vctrl {level:.3f} V tail {tail(level) * 1e6:.1f} uA delay {delay * 1e9:.4f} ns vfast {int(f)} vslow {int(s)}")
+    np.savetxt(workdir / "tuning.csv", np.column_stack([levels] + [curves[b][0] for b in BANDS]),
+               delimiter=",", header="vctrl_v," + ",".join(f"band{b}_delay_s" for b in BANDS), comments="")
+
+    figures.update({
+        "fast_trip_v": fast_trip,
+        "slow_trip_v": slow_trip,
+        "clamp_level_v": clamp,
+        "slow_end_v": slow_end,
+        "range_v": clamp - slow_end,
+        "lock_band": band,
+        "lock_vctrl_v": vlock,
+        "kdl_ns_per_v": gain * 1e9,
+        "i_tail_ua": float(tail(vlock)) * 1e6,
+        "linearity": max(lines.values()),
+    })
+    figures.update({f"band{b}_linearity": value for b, value in lines.items()})
+    figures.update(sense)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["wall_s"] = time.time() - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
