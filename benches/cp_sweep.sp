@@ -57,13 +57,49 @@ let tailp_mv = (v(vdd)-v(xidle.ftailp)-abs(@n.xidle.xmfpt.nsg13_lv_pmos[vdss]))*
 print iup_ua idn_ua mismatch_pct dump_mv tailn_mv tailp_mv
 
 * SUMMARY
+* over the lock range, 0.25 V to vdd - 0.30 V
+let range_top = v(vdd)[0] - 0.3
 meas dc icp_up_ua find iup_ua at=0.6
 meas dc icp_dn_ua find idn_ua at=0.6
 meas dc pump_current find i(vcp) at=0.6
-meas dc mismatch_max_pct max mismatch_pct from=0.35 to=0.85
-meas dc mismatch_min_pct min mismatch_pct from=0.35 to=0.85
-meas dc dump_max_mv max dump_mv from=0.35 to=0.85
-meas dc dump_min_mv min dump_mv from=0.35 to=0.85
+meas dc mismatch_max_pct max mismatch_pct from=0.25 to=$&range_top
+meas dc mismatch_min_pct min mismatch_pct from=0.25 to=$&range_top
+meas dc dump_max_mv max dump_mv from=0.25 to=$&range_top
+meas dc dump_min_mv min dump_mv from=0.25 to=$&range_top
+
+* MATCHED RANGE
+* the run of points around 0.6 V where up and down stay within 1 percent
+let sweep = v(vc)
+let points = length(sweep)
+let centre = 0
+let i = 0
+while i < points
+  if sweep[i] < 0.6
+    let centre = i
+  end
+  let i = i + 1
+end
+let i = centre
+let low_index = centre
+while i >= 0
+  if abs(mismatch_pct[i]) > 1
+    break
+  end
+  let low_index = i
+  let i = i - 1
+end
+let i = centre
+let high_index = centre
+while i < points
+  if abs(mismatch_pct[i]) > 1
+    break
+  end
+  let high_index = i
+  let i = i + 1
+end
+let matched_low_v = sweep[low_index]
+let matched_high_v = sweep[high_index]
+print matched_low_v matched_high_v
 meas dc vfast_trip when v(vfast)=v(half) cross=1
 meas dc vslow_trip when v(vslow)=v(half) cross=1
 print mismatch_max_pct mismatch_min_pct dump_max_mv dump_min_mv

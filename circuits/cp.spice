@@ -1,27 +1,29 @@
 .subckt cp up upb dn dnb vctrl vbn vdd vss
 
 * OUTPUT BRANCHES
-* a copy of the cell tail, so the pump current follows the line over bands and corners
-XMdn sink vbn vss vss sg13_lv_nmos w=8u l=0.8u ng=8
-* every output device is eight fingers of its replica device, because the kit's model does not scale a single wide finger linearly
-XMup source pgate vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-XSdn vctrl dn sink vss sg13_lv_nmos w=2u l=0.13u ng=8
-XSdnb dump dnb sink vss sg13_lv_nmos w=2u l=0.13u ng=8
-XSup vctrl upb source vdd sg13_lv_pmos w=4u l=0.13u ng=8
-XSupb dump up source vdd sg13_lv_pmos w=4u l=0.13u ng=8
+* The pump current is fourteen unit fingers of 2.5 um at L 0.8 um, on the cell tail's gate, about a
+* third of one cell. The loop gain is set by this finger count alone, and the source and both switch
+* pairs carry the same count so every finger sees the same currents and voltages.
+XMdn sink vbn vss vss sg13_lv_nmos w=35u l=0.8u ng=14
+XMup source pgate vdd vdd sg13_lv_pmos w=42u l=0.3u ng=14
+XSdn vctrl dn sink vss sg13_lv_nmos w=10.5u l=0.13u ng=14
+XSdnb dump dnb sink vss sg13_lv_nmos w=10.5u l=0.13u ng=14
+XSup vctrl upb source vdd sg13_lv_pmos w=10.5u l=0.13u ng=14
+XSupb dump up source vdd sg13_lv_pmos w=10.5u l=0.13u ng=14
 
 * REPLICA BRANCH
-* one finger of each output device, switches held on
-XMrdn rsink vbn vss vss sg13_lv_nmos w=1u l=0.8u
-XMrup rsource pgate vdd vdd sg13_lv_pmos w=10u l=0.5u
-XSrdn replica vdd rsink vss sg13_lv_nmos w=0.25u l=0.13u
-XSrup replica vss rsource vdd sg13_lv_pmos w=0.5u l=0.13u
-* 20 kohm to vctrl bounds the replica node impedance, so its pole stays far above the loop bandwidth whether the sources are saturated or not
-XRload replica vctrl vss rppd w=0.5u l=38u b=0
+* two fingers of each output device, switches held on
+XMrdn rsink vbn vss vss sg13_lv_nmos w=5u l=0.8u ng=2
+XMrup rsource pgate vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2
+XSrdn replica vdd rsink vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XSrup replica vss rsource vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+* 40 kohm to vctrl bounds the replica node so the loop stays stable when the sources leave
+* saturation. An amplifier offset then costs its voltage over 40 kohm against two fingers' current.
+XRload replica vctrl vss rppd w=0.5u l=76u b=0
 
 * BIAS
 * low current density, so every amplifier tail keeps its headroom over the whole of vctrl at 1.14 V
-XMbn pbias vbn vss vss sg13_lv_nmos w=0.5u l=0.8u
+XMbn pbias vbn vss vss sg13_lv_nmos w=2u l=0.8u
 XMbp pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.8u ng=2
 XMbpn nbias pbias vdd vdd sg13_lv_pmos w=8u l=0.8u ng=2
 XMbnn nbias nbias vss vss sg13_lv_nmos w=4u l=0.8u
@@ -50,30 +52,41 @@ XMao4 pgate apa vss vss sg13_lv_nmos w=1u l=2u
 XCpgate1 pgate vdd cap_cmim w=40u l=40u
 XCpgate2 pgate vdd cap_cmim w=40u l=40u
 
-* DUMP FOLLOWER
+* DUMP FOLLOWER, INPUT STAGE
+* Two stages, so the mirrors that set the offset work at the fixed level of fx and not at vctrl.
 * NMOS pair
 XMfn1 fna vctrl ftailn vss sg13_lv_nmos w=8u l=0.5u
 XMfn2 fnb dump ftailn vss sg13_lv_nmos w=8u l=0.5u
 XMfnt ftailn nbias vss vss sg13_lv_nmos w=4u l=0.8u
-XMfna fna fna vdd vdd sg13_lv_pmos w=2u l=0.5u
-XMfnb fnb fnb vdd vdd sg13_lv_pmos w=2u l=0.5u
-XMfnc fnc fnb vdd vdd sg13_lv_pmos w=2u l=0.5u
-XMfnd fnc fnc vss vss sg13_lv_nmos w=1u l=0.5u
+* wide loads hold fna high enough that the pair stays saturated at the top of vctrl at 1.14 V
+XMfna fna fna vdd vdd sg13_lv_pmos w=8u l=1u
+XMfnb fnb fnb vdd vdd sg13_lv_pmos w=8u l=1u
+XMfnc fnc fna vdd vdd sg13_lv_pmos w=8u l=1u
+XMfnd fnc fnc vss vss sg13_lv_nmos w=2u l=2u
 
 * PMOS pair
 XMfp1 fpa vctrl ftailp vdd sg13_lv_pmos w=16u l=0.5u ng=2
 XMfp2 fpb dump ftailp vdd sg13_lv_pmos w=16u l=0.5u ng=2
 XMfpt ftailp pbias vdd vdd sg13_lv_pmos w=8u l=0.8u ng=2
-XMfpa fpa fpa vss vss sg13_lv_nmos w=1u l=0.5u
-XMfpb fpb fpb vss vss sg13_lv_nmos w=1u l=0.5u
-XMfpc fpc fpb vss vss sg13_lv_nmos w=1u l=0.5u
-XMfpd fpc fpc vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMfpa fpa fpa vss vss sg13_lv_nmos w=2u l=2u
+XMfpb fpb fpb vss vss sg13_lv_nmos w=2u l=2u
+XMfpc fpc fpa vss vss sg13_lv_nmos w=2u l=2u
+XMfpd fpc fpc vdd vdd sg13_lv_pmos w=8u l=1u
 
-* output, eight times each branch
-XMfo1 dump fna vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
-XMfo2 dump fpc vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
-XMfo3 dump fnc vss vss sg13_lv_nmos w=8u l=0.5u ng=8
-XMfo4 dump fpa vss vss sg13_lv_nmos w=8u l=0.5u ng=8
+* summing node
+XMx1 fx fnb vdd vdd sg13_lv_pmos w=8u l=1u
+XMx2 fx fpc vdd vdd sg13_lv_pmos w=8u l=1u
+* 4 percent narrower than their diodes, which cancels the extra current that they draw with fx
+* sitting well above the diodes' gate voltage
+XMx3 fx fnc vss vss sg13_lv_nmos w=1.92u l=2u
+XMx4 fx fpb vss vss sg13_lv_nmos w=1.92u l=2u
+
+* DUMP FOLLOWER, OUTPUT STAGE
+* the diodes' current density, so fx sits close to fnb and fpc
+XMop dump fx vdd vdd sg13_lv_pmos w=48u l=1u ng=6
+XMon dump nbias vss vss sg13_lv_nmos w=12u l=0.8u ng=2
+XRz fx fz vss rppd w=0.5u l=5u b=0
+XCc fz dump cap_cmim w=10u l=10u
 XCdump dump vss cap_cmim w=26u l=26u
 
 .ends cp
