@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hilat import line, spice
+from hilat import line, measure, spice
 
 BENCHES = spice.ROOT / "benches"
 BANDS = (0, 1, 2, 3)
@@ -14,6 +14,9 @@ ABOVE_FAST_END = 0.05     # top line level above the higher of vfast's trip and 
 REDUCED_ROUNDS = 7        # pcmp halvings in the reduced fit
 CLAMP_START = 0.25        # .ic of the held clamp in fit_clamp.sp
 SETTLE_BAND = 0.01        # the band that fit_clamp.sp times the clamp's settling into
+LAG_SETTLE = 24           # reference cycles before the vctrl step in fit_lag.sp
+LAG_CYCLES = 16           # reference cycles read after it
+LAG_SKIP = 6              # edges after the operating point that the lag fit leaves out
 
 
 class FitError(spice.SimulationError):
@@ -82,6 +85,37 @@ def passing(band, grid, delays, log):
 
 def line_grid(limiter, top):
     return np.round(np.linspace(limiter, top, LINE_LEVELS), 3)
+
+
+# BIAS LAG
+
+def lag(workdir, header, netlist, fref, band, vctrl, step):
+    """Line delays edge by edge around a vctrl step of step volts at the lock point.
+
+    Returns each edge's midpoint down the line relative to the step (s), its line delay (s) and the
+    run's time points. The first edges after the operating point are left out, because the bias
+    moves by several percent once the line starts to switch.
+    """
+    workdir = Path(workdir)
+    found = run_deck("lag", workdir, header, netlist, ("time_points",), fref=fref, bit0=band & 1,
+                     bit1=band >> 1, vbase=vctrl, step=step, settle=LAG_SETTLE, cycles=LAG_CYCLES)
+    path = workdir / "lag_pairs"
+    data = measure.read_wrdata(path, ["vctrl"] + [f"cell{k}" for k in range(9)])
+    t = data["vctrl"][0]
+
+    moments = measure.crossings(t, data["vctrl"][1], vctrl + step / 2, "rise" if step > 0 else "fall")
+    if moments.size != 1:
+        raise FitError(f"{path}: vctrl crosses half its step {moments.size} times, once expected")
+    ref = measure.crossings(t, data["cell0"][1], 0.0)
+    taps = [measure.crossings(t, data[f"cell{k}"][1], 0.0) for k in range(1, 9)]
+    delays = measure.line_delays(ref, taps)
+    middles = ref[:delays.size] + delays / 2 - moments[0]
+
+    before, after = np.count_nonzero(middles < 0), np.count_nonzero(middles > 0)
+    if before < LAG_SKIP + 3 or after < LAG_CYCLES - 1:
+        raise FitError(f"{path}: {before} edges before the step and {after} after it, "
+                       f"{LAG_SKIP + 3} and {LAG_CYCLES - 1} needed")
+    return middles[LAG_SKIP:], delays[LAG_SKIP:], int(found["time_points"])
 
 
 # WHOLE FIT

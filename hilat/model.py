@@ -1,4 +1,5 @@
 import argparse
+import cmath
 import heapq
 import itertools
 import json
@@ -12,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
+from scipy.linalg import expm
+from scipy.optimize import brentq, least_squares
 
 from hilat import fit as blocks
 from hilat import measure, spice
@@ -38,6 +40,9 @@ class ModelError(ValueError):
 
 SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset")
 OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay")   # left out of a reduced fit
+LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share")
+NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0}
+LAG_STEP = 0.04            # V of vctrl in fit_lag.sp, toward the middle of the flag-free range
 
 
 class Table:
@@ -84,6 +89,10 @@ class Fit:
     pcmp_offset: float           # pcmp threshold minus T (s), below zero for a lean toward slow
     release_delay: float | None  # s from the second clk edge to start falling
     clk_delay: float | None      # s from ref0 to the samplers' and clamp flops' clock
+    lag_tau: float               # s, each of the fast path's two poles
+    trim_period: float           # s, ringing of the replica trim loop
+    trim_damping: float
+    trim_share: float            # share of a vctrl step that the trim loop delivers
     generated: str = ""
     source: str = field(default="", compare=False)
 
@@ -101,6 +110,9 @@ class Fit:
         for name in ("vdd", "cap", "clamp"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{where}: {name} must be positive")
+        for name in LAG:
+            setattr(self, name, _number(where, name, getattr(self, name)))
+        self.bias_lag = Lag(self.lag_tau, self.trim_period, self.trim_damping, self.trim_share, where)
 
         if not isinstance(self.line_vctrl, (list, tuple)) or len(self.line_vctrl) != BANDS \
                 or not isinstance(self.line_delay, (list, tuple)) or len(self.line_delay) != BANDS:
@@ -216,7 +228,8 @@ class Fit:
         names = [item.name for item in fields(cls) if item.name != "source"]
         for name in names:
             if name not in values:
-                raise ModelError(f"{path}: key '{name}' is missing")
+                hint = " (the fit predates the bias lag, so run make fits)" if name in LAG else ""
+                raise ModelError(f"{path}: key '{name}' is missing{hint}")
             if values[name] is None:
                 raise ModelError(f"{path}: key '{name}' is empty")
         extra = sorted(set(values) - set(names))
@@ -256,6 +269,191 @@ def _rising(where, name, values, minimum=1):
     return array
 
 
+# BIAS LAG
+
+REST = np.array([1.0, 1.0, 1.0, 0.0])   # lag state settled at a control level of one
+REST_LIST = [1.0, 1.0, 1.0, 0.0]
+
+
+class Lag:
+    """The control that the cells see, following vctrl through rbias (times in seconds).
+
+        tau x' = v - x
+        tau u' = x - u                                   converter, vbn and the feedforward to vbp
+        w'' = omega^2 (u - w) - 2 zeta omega w'          replica trim loop
+        control = u + share (w - u)
+
+    A zero tau with a zero share is no lag at all.
+    """
+
+    def __init__(self, tau, period, damping, share, where="lag"):
+        if tau < 0:
+            raise ModelError(f"{where}: lag_tau must not be negative")
+        if period <= 0 or damping <= 0:
+            raise ModelError(f"{where}: trim_period and trim_damping must be positive")
+        if tau == 0 and share != 0:
+            raise ModelError(f"{where}: a trim share needs a lag_tau above zero")
+        self.tau, self.period, self.damping, self.share = tau, period, damping, share
+        self._cycles = {}
+
+    @property
+    def none(self):
+        return self.tau == 0
+
+    def system(self):
+        omega = 2.0 * math.pi / self.period
+        a = np.array([
+            [-1.0 / self.tau, 0.0, 0.0, 0.0],
+            [1.0 / self.tau, -1.0 / self.tau, 0.0, 0.0],
+            [0.0, 0.0, 0.0, 1.0],
+            [0.0, omega ** 2, -omega ** 2, -2.0 * self.damping * omega],
+        ])
+        return a, np.array([0.0, 1.0 - self.share, self.share, 0.0])
+
+    def step(self, t):
+        """The control at times t after a unit step of vctrl at t = 0."""
+        t = np.atleast_1d(np.asarray(t, dtype=float))
+        if self.none:
+            return (t >= 0).astype(float)
+        later = np.clip(t, 0.0, None)
+        rate = 1.0 / self.tau
+        fast = 1.0 - (1.0 + rate * later) * np.exp(-rate * later)
+        trim = self._trim(later, rate) if self.share else fast
+        return np.where(t > 0, fast + self.share * (trim - fast), 0.0)
+
+    def _trim(self, t, rate):
+        """The trim loop's output: the fast path's step convolved with its impulse response.
+
+        Done in closed form, one pole at a time, because expm and LAPACK start OpenBLAS threads
+        that spin on every core for matrices this small.
+        """
+        omega = 2.0 * math.pi / self.period
+        root = cmath.sqrt(self.damping ** 2 - 1.0)
+        poles = ((-self.damping + root) * omega, (-self.damping - root) * omega)
+        if abs(poles[0] - poles[1]) < 1e-6 * omega or min(abs(p + rate) for p in poles) < 1e-6 * rate:
+            a, c = self.system()
+            return np.array([1.0 - np.array([0.0, 0.0, 1.0, 0.0]) @ expm(a * x) @ REST for x in t])
+
+        def part(pole):
+            shifted = pole + rate
+            own, fast = np.exp(pole * t), np.exp(-rate * t)
+            return (own - 1.0) / pole - (own - fast) / shifted - rate * (own - fast - shifted * t * fast) / shifted ** 2
+
+        return (omega ** 2 * (part(poles[0]) - part(poles[1])) / (poles[0] - poles[1])).real
+
+    def per_cycle(self, period):
+        """The lag sampled once a reference period, cached by period."""
+        if period not in self._cycles:
+            self._cycles[period] = CycleLag(self, period)
+        return self._cycles[period]
+
+
+class CycleLag:
+    """decay: the state's decay over one period. read: C times its decay over half a period. cell: C."""
+
+    def __init__(self, lag, period):
+        if lag.none:
+            self.decay = np.zeros((4, 4))
+            self.read = np.zeros(4)
+            self.cell = np.array([0.0, 1.0, 0.0, 0.0])
+        else:
+            a, c = lag.system()
+            self.decay = expm(a * period)
+            self.read = c @ expm(a * period / 2.0)
+            self.cell = c
+        # plain floats for the event model, which calls these once a cycle
+        self._decay = [[float(v) for v in row] for row in self.decay]
+        self._read = [float(v) for v in self.read]
+        self._cell = [float(v) for v in self.cell]
+
+    def resolvent(self, w):
+        """(I - M w)^-1 (I - M) 1 w for an array of w, as four arrays.
+
+        M is block lower triangular, because the fast path does not feel the trim loop, so two
+        2 by 2 solves in closed form do, without LAPACK and its threads.
+        """
+        m = self.decay
+        source = (np.eye(4) - m) @ REST
+
+        def solve(block, first, second):
+            k00, k01, k10, k11 = 1.0 - w * block[0, 0], -w * block[0, 1], -w * block[1, 0], 1.0 - w * block[1, 1]
+            det = k00 * k11 - k01 * k10
+            return (k11 * first - k01 * second) / det, (k00 * second - k10 * first) / det
+
+        x0, x1 = solve(m[:2, :2], source[0] * w, source[1] * w)
+        x2, x3 = solve(m[2:, 2:], w * (source[2] + m[2, 0] * x0 + m[2, 1] * x1),
+                       w * (source[3] + m[3, 0] * x0 + m[3, 1] * x1))
+        return x0, x1, x2, x3
+
+    def follow(self, state, level):
+        """The state one period on, with vctrl held at level (a list of four floats)."""
+        offset = [x - level * r for x, r in zip(state, REST_LIST)]
+        return [level * r + sum(m * o for m, o in zip(row, offset)) for row, r in zip(self._decay, REST_LIST)]
+
+    def taps(self, state, level):
+        """Control seen by the taps of an edge launched now, with vctrl at level."""
+        return level + sum(m * (x - level * r) for m, x, r in zip(self._read, state, REST_LIST))
+
+    def seen(self, state):
+        """Control seen by a cell that the edge passes now, cell0 in particular."""
+        return sum(m * x for m, x in zip(self._cell, state))
+
+
+def fit_lag(times, delays, final):
+    """The lag fitted to the line delays of a run with one vctrl step, and the settled change.
+
+    times are each edge's midpoint down the line relative to the step (s), delays the line delays
+    (s), and final the change that the tuning curve gives for the step, which seeds the fit. The
+    edges before the step still carry the trim loop's ringing from the start of switching. That
+    ringing is the same mode as the trim loop's part of the step response, so it is fitted along
+    with it rather than left in the held delay:
+
+        delay = held + a exp(-zeta omega t) cos(omega_d t + phase) + change step(t)
+
+    Several starting points are tried, because the fast time constant and the trim loop's share
+    can trade against each other in the first few cycles.
+    """
+    t = _series("lag times", times)
+    d = _series("lag delays", delays)
+    if t.size != d.size or np.count_nonzero(t < 0) < 3 or np.count_nonzero(t > 0) < 8:
+        raise ModelError(f"the lag fit needs three edges before the step and eight after it, "
+                         f"got {np.count_nonzero(t < 0)} and {np.count_nonzero(t > 0)} of {d.size} delays")
+    if np.any(np.diff(t) <= 0):
+        raise ModelError("the lag times are not rising")
+    if not math.isfinite(final) or abs(final) < 1e-12:
+        raise ModelError(f"a final delay change of {final * 1e12:.3f} ps is too small to fit a lag to")
+    cycle = float(np.median(np.diff(t)))
+    x = t / cycle
+    held = float(d[t < 0][-3:].mean())
+    y = (d - held) / final
+
+    def shape(q):
+        tau, period, damping, share, change, offset, ring, phase = q
+        omega = 2.0 * math.pi / period
+        turning = omega * math.sqrt(max(1.0 - damping ** 2, 1e-6))
+        free = ring * np.exp(-damping * omega * x) * np.cos(turning * x + phase)
+        return offset + free + change * Lag(tau * cycle, period * cycle, damping, share).step(t)
+
+    best = None
+    for guess in ((0.7, 11.0, 0.2, 0.4), (0.4, 14.0, 0.4, 0.2), (1.2, 8.0, 0.6, 0.6)):
+        for phase in (0.0, 2.0, 4.0):
+            result = least_squares(lambda q: shape(q) - y, [*guess, 1.0, 0.0, 0.0, phase],
+                                   bounds=([0.02, 3.0, 0.02, -1.0, 0.5, -0.5, -1.0, -10.0],
+                                           [10.0, 60.0, 0.95, 2.0, 2.0, 0.5, 1.0, 10.0]))
+            if best is None or result.cost < best.cost:
+                best = result
+    tau, period, damping, share, change, offset = best.x[:6]
+    return {
+        "lag_tau": tau * cycle,
+        "trim_period": period * cycle,
+        "trim_damping": damping,
+        "trim_share": share,
+        "change": change * final,
+        "held": held + offset * final,
+        "rms": float(np.sqrt(np.mean(best.fun ** 2))) * abs(final),
+    }
+
+
 # LOOP EQUATIONS
 
 def loop_gain(icp, kdl, cap):
@@ -268,40 +466,98 @@ def first_order(e0, gain, cycles):
     return e0 * (1.0 - gain) ** np.arange(cycles)
 
 
-def near_lock(e_before, e0, gain, cycles):
-    """e[n] with cell0 on vctrl: e[n+1] = e[n](1 - 7g/8) - e[n-1] g/8.
+def near_lock(e_before, e0, gain, cycles, lag=None, step=0.0):
+    """e[n] near lock, with cell0 on vctrl and the bias lag sampled once a period (a CycleLag).
 
-    The correction from comparison n reaches the eight tap cells of edge n+1, but cell0 only from
-    edge n+2 on, because edge n+1 has left cell0 before the pump pulse. ref0's period therefore
-    shortens once by g e[n]/8 and is back to T a cycle later, which is the second term.
+    In delay units, p[n] is the line delay that vctrl asks for when edge n is launched (after
+    comparison n-1) and x[n] is the lag's state then:
+
+        x[n]   = p[n-1] + M (x[n-1] - p[n-1])
+        d[n]   = p[n] + C R (x[n] - p[n])              taps of edge n, read half a period on
+        e[n]   = d[n] + C (x[n] - x[n+1]) / 8
+        p[n+1] = p[n] - g e[n]
+
+    Cell0 reads the bias as each edge enters, so ref0 moves by the change of C x. Without a lag
+    this is e[n+1] = e[n](1 - 7g/8) - e[n-1] g/8. The bias is taken as settled before the
+    comparison that gave e_before. A reference phase step of `step` between ref0 edges 0 and 1
+    adds -step to e[0] alone.
     """
+    lag = lag or CycleLag(Lag(0.0, 1.0, 1.0, 0.0), 1.0)
+    settle = float(lag.read @ REST)
+    moved = float(lag.cell @ lag.decay @ REST)
+    p = e0 - gain * e_before * (settle + (1.0 - moved) / 8.0)
+    x = [(p + gain * e_before) * r for r in REST_LIST]
     e = np.empty(cycles)
-    previous, e[0] = e_before, e0
-    for n in range(1, cycles):
-        e[n] = e[n - 1] * (1.0 - 7.0 * gain / 8.0) - previous * gain / 8.0
-        previous = e[n - 1]
+    for n in range(cycles):
+        following = lag.follow(x, p)
+        e[n] = lag.taps(x, p) + (lag.seen(x) - lag.seen(following)) / 8.0 - (step if n == 0 else 0.0)
+        x, p = following, p - gain * e[n]
     return e
 
 
-def closed_loop(gain, omega, cell0=True):
-    """Share of a line-delay disturbance at omega (rad per reference cycle) that the loop cancels."""
-    w = np.exp(-1j * np.asarray(omega))
-    if cell0:
-        return gain / (1.0 - w + gain * (7.0 * w + w * w) / 8.0)
-    return gain / (1.0 - w + gain * w)
+def closed_loop(gain, omega, cell0=True, lag=None):
+    """Share of a line-delay disturbance at omega (rad per reference cycle) that the loop cancels.
+
+    With w = exp(-j omega), the correction reaches e through G(w), so the share is
+    g w G / (1 - w + g w G). The taps see the delay that vctrl asks for through Hd(w) and cell0
+    through Hc(w), and G = Hd + Hc (1 - 1/w) / 8. Without a lag Hd = 1 and Hc = w, so
+    G = (7 + w) / 8.
+    """
+    w = np.exp(-1j * np.atleast_1d(np.asarray(omega, dtype=float)))
+    if lag is None:
+        taps, cell = np.ones_like(w), w
+    else:
+        # x = (I - M w)^-1 (I - M) 1 w p, from the state equation of near_lock
+        state = lag.resolvent(w)
+        taps = 1.0 - float(lag.read @ REST) + sum(lag.read[k] * state[k] for k in range(4))
+        cell = sum(lag.cell[k] * state[k] for k in range(4))
+    reach = taps + cell * (1.0 - 1.0 / w) / 8.0 if cell0 else taps
+    result = gain * w * reach / (1.0 - w + gain * w * reach)
+    return result if np.ndim(omega) else result[0]
 
 
-def bandwidth_ratio(gain, cell0=True):
+def stable(gain, lag=None):
+    """True when the loop's own reaction dies away, from the spectral radius of the recurrence."""
+    lag = lag or CycleLag(Lag(0.0, 1.0, 1.0, 0.0), 1.0)
+    m, source = lag.decay, (np.eye(4) - lag.decay) @ REST
+    # e = a x + b p, from the equations of near_lock with x[n+1] put in
+    a = lag.read + lag.cell @ (np.eye(4) - m) / 8.0
+    b = 1.0 - lag.read @ REST - lag.cell @ source / 8.0
+    step = np.zeros((5, 5))
+    step[:4, :4], step[:4, 4] = m, source
+    step[4, :4], step[4, 4] = -gain * a, 1.0 - gain * b
+    return bool(np.max(np.abs(np.linalg.eigvals(step))) < 1.0)
+
+
+def reaction_cycles(gain, lag=None, cycles=400):
+    """Time constant of the loop's reaction to a reference phase step, in cycles, as agreement takes it."""
+    return time_constant(near_lock(0.0, 0.0, gain, cycles, lag, step=1.0)[1:])
+
+
+def gain_limit(lag, top=4.0):
+    """Largest loop gain for which the loop with this lag is still stable."""
+    if stable(top, lag):
+        return top
+    low, high = 0.0, top
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if stable(middle, lag) else (low, middle)
+    return low
+
+
+def bandwidth_ratio(gain, cell0=True, lag=None):
     """Closed-loop -3 dB bandwidth over the reference frequency."""
     if gain <= 0:
         raise ModelError(f"loop gain {gain} is not positive")
+    if lag is not None and not stable(gain, lag):
+        raise ModelError(f"the loop with its bias lag is unstable at g = {gain:.4f}")
     omega = np.linspace(1e-6, np.pi, 4001)
-    excess = np.abs(closed_loop(gain, omega, cell0)) - math.sqrt(0.5)
+    excess = np.abs(closed_loop(gain, omega, cell0, lag)) - math.sqrt(0.5)
     below = np.flatnonzero(excess < 0)
     if below.size == 0:
         return 0.5
     k = below[0]
-    crossing = brentq(lambda x: abs(closed_loop(gain, x, cell0)) - math.sqrt(0.5), omega[k - 1], omega[k])
+    crossing = brentq(lambda x: abs(closed_loop(gain, x, cell0, lag)) - math.sqrt(0.5), omega[k - 1], omega[k])
     return crossing / (2.0 * math.pi)
 
 
@@ -397,6 +653,7 @@ class Analog:
         released = knobs.get("released", False)
 
         self.vctrl = fit.clamp if vctrl is None else float(vctrl)
+        self.bias = [self.vctrl * r for r in REST_LIST]    # state of the bias lag
         self.low = fit.limiter if fit.limiter is not None else -math.inf
         self.high = float(fit.pump_vctrl[-1])
         self.time = 0.0
@@ -435,7 +692,17 @@ class Analog:
 
     @property
     def delay(self):
-        return self.line_delay(self.band, self.vctrl)
+        """Line delay of an edge launched now."""
+        return self.line_delay(self.band, self.control)
+
+    @property
+    def control(self):
+        """Control voltage that the taps of an edge launched now will see."""
+        return self.lag.taps(self.bias, self.vctrl)
+
+    @property
+    def lag(self):
+        return self.fit.bias_lag.per_cycle(self.period)
 
     @property
     def vfast(self):
@@ -469,12 +736,16 @@ class Analog:
             end = self.next_edge
             self.next_edge += self.period
             self._advance(end)
+            self.bias = self.lag.follow(self.bias, self.vctrl)
             return Sample(self.smp, self.slow, self.vfast, self.vslow)
 
         entry = self.next_edge
         self.next_edge += self.period
         self._advance(entry)
-        cell0 = self.line_delay(band, self.vctrl) / TAPS if self.cell0_share else 0.0
+        # Near lock vctrl has not moved since the last launch. Far from it a long down pulse is
+        # under way, and cell0 sees part of it, as the transistors do.
+        self.bias = self.lag.follow(self.bias, self.vctrl)
+        cell0 = self.line_delay(band, self.lag.seen(self.bias)) / TAPS if self.cell0_share else 0.0
         edge = entry + cell0
         self._advance(edge)
 
@@ -491,7 +762,7 @@ class Analog:
         if self.pfd > 0:
             # the pulse opened by this edge still changes vctrl while the edge runs down the line
             self.deferred.append(n)
-            self._schedule(edge + 0.5 * self.line_delay(band, self.vctrl), DEADLINE, n)
+            self._schedule(edge + 0.5 * self.line_delay(band, self.control), DEADLINE, n)
         else:
             self._launch(n)
 
@@ -549,7 +820,7 @@ class Analog:
         self.time = until
 
     def _launch(self, n):
-        arrival = self.refs[n] + self.line_delay(self.band, self.vctrl)
+        arrival = self.refs[n] + self.line_delay(self.band, self.control)
         if n - 1 in self.arrivals:
             arrival = max(arrival, self.arrivals[n - 1] + 1e-12)
         self.arrivals[n] = arrival
@@ -613,7 +884,7 @@ class Analog:
         if self.pcmp_done or n != self.pcmp_start + 1:
             return
         k = self.pcmp_start
-        arrival = self.arrivals.get(k, self.refs[k] + self.line_delay(self.band, self.vctrl))
+        arrival = self.arrivals.get(k, self.refs[k] + self.line_delay(self.band, self.control))
         self.slow = arrival - edge > self.fit.pcmp_offset
         if self.pcmp_force is not None:
             self.slow = bool(self.pcmp_force)
@@ -1020,7 +1291,34 @@ def lock_point(workdir, header, netlist, vdd, fref, corner=None, log=print):
     for band, delay in clamped.items():
         if not values["line_vctrl"][band]:
             values["line_vctrl"][band], values["line_delay"][band] = [round(values["clamp"], 3)], [delay]
+    values.update(bias_lag(Path(workdir) / "lag", header, netlist, values, fref, log))
     return choose(Fit(**values, generated="reduced fit for the loop bench"), fref)
+
+
+def bias_lag(workdir, header, netlist, values, fref, log=print):
+    """The lag keys of a fit, from fit_lag.sp at the lock point that the logic's rule gives at fref.
+
+    Where the rule finds no lock point, the step is taken in the middle of the flag-free range of
+    the band that the search keeps, or of band 0, so the rest of the bench can still run.
+    """
+    provisional = Fit(**values, **NO_LAG, generated="without the bias lag")
+    middle = 0.5 * (provisional.vslow_trip + provisional.vfast_trip)
+    try:
+        point = choose(provisional, fref)
+        band, vctrl = point.band, point.vctrl
+    except ModelError as error:
+        band = search_band(provisional.clamped_delay, 1.0 / fref, provisional.pcmp_offset) or 0
+        vctrl = round(middle, 3)
+        log(f"# bias lag taken in band {band} at {vctrl:.3f} V, because {error}")
+    step = LAG_STEP if vctrl < middle else -LAG_STEP
+    times, delays, points = blocks.lag(workdir, header, netlist, fref, band, vctrl, step)
+    curve = provisional.line(band, vctrl + step) - provisional.line(band, vctrl)
+    found = fit_lag(times, delays, curve)
+    log(f"# bias lag: band {band}, vctrl {vctrl:.4f} V stepped by {step * 1e3:+.0f} mV at {fref / 1e6:.0f} MHz, "
+        f"{points} time points; line delay by edge from the seventh (ps) " + " ".join(f"{x * 1e12:.1f}" for x in delays))
+    log(f"# bias lag fitted: held delay {found['held'] * 1e12:.1f} ps, settled change {found['change'] * 1e12:.2f} ps "
+        f"against {curve * 1e12:.2f} ps from the tuning curve, rms residual {found['rms'] * 1e12:.2f} ps")
+    return {name: found[name] for name in LAG}
 
 
 def step_response(point, fref, first, count, settle=400):
@@ -1065,6 +1363,10 @@ def print_fit(fit):
     print(f"clk_delay_ps = {fit.clk_delay * 1e12:.1f}")
     print(f"clamp_tau_ns = {fit.clamp_tau * 1e9:.2f}")
     print(f"loop_cap_pf = {fit.cap * 1e12:.4f}")
+    print(f"lag_tau_ns = {fit.lag_tau * 1e9:.3f}")
+    print(f"trim_period_ns = {fit.trim_period * 1e9:.2f}")
+    print(f"trim_damping = {fit.trim_damping:.3f}")
+    print(f"trim_share = {fit.trim_share:.3f}")
     for band in range(BANDS):
         print(f"band{band}_clamped_ns = {fit.clamped_delay(band) * 1e9:.4f}")
         print(f"band{band}_slow_end_ns = {fit.line(band, fit.vslow_trip) * 1e9:.4f}")
@@ -1089,6 +1391,12 @@ def model_figures(model_fit):
         print(f"kdl_500_ns_per_v = {point.kdl * 1e9:.4f}")
         print(f"icp_500_ua = {point.icp * 1e6:.2f}")
         print(f"gain_500 = {point.gain:.4f}")
+        lag = model_fit.bias_lag.per_cycle(2e-9)
+        print(f"gain_limit_500 = {gain_limit(lag):.4f}")
+        try:
+            print(f"reaction_cycles_500 = {reaction_cycles(point.gain, lag):.2f}")
+        except ModelError as error:
+            missing.append(f"reaction_cycles_500: {error}")
 
     # LOCK TIME
     for fref in (4e8, 6e8):
@@ -1129,7 +1437,15 @@ def model_figures(model_fit):
               f"vctrl {worst[2]:.3f} V; lowest {lowest[3]:.4f} in band {lowest[1]} at {lowest[0] / 1e6:.0f} MHz")
         print(f"gain_max = {worst[3]:.4f}")
         print(f"gain_min = {lowest[3]:.4f}")
-        print(f"bw_ratio = {bandwidth_ratio(worst[3]):.5f}")
+        # the lag peaks the response, so the widest bandwidth need not sit at the highest gain
+        try:
+            widest = max((bandwidth_ratio(g, lag=model_fit.bias_lag.per_cycle(1.0 / f)), f, b)
+                         for f, b, _, g in points)
+        except ModelError as error:
+            missing.append(f"bw_ratio: {error}")
+        else:
+            print(f"# widest bandwidth in band {widest[2]} at {widest[1] / 1e6:.0f} MHz")
+            print(f"bw_ratio = {widest[0]:.5f}")
     print(f"model_cpu_s = {time.process_time() - started:.1f}")
     for reason in missing:
         print(f"# not printed, {reason}")
@@ -1170,6 +1486,9 @@ def main(argv=None):
     started = time.process_time() + _children()
     try:
         values, timing = blocks.characterise(workdir / "fit", header, netlist, vdd, corner)
+        before = time.process_time() + _children()
+        values.update(bias_lag(workdir / "fit" / "lag", header, netlist, values, 5e8))
+        timing["lag"] = time.process_time() + _children() - before
         generated = (f"Generated by `{COMMAND.format(corner=corner)}` (make fits) from block simulations "
                      f"of the schematic at the {corner} corner. Do not edit.") if args.fit_only else \
                     f"fitted by the model bench at the {corner} corner"

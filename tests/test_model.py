@@ -1,14 +1,18 @@
+import cmath
 import dataclasses
 import json
 import math
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 import pytest
 
+from hilat import fit as blocks
+from hilat.measure import MeasureError
 from hilat.model import (
-    WATCHDOG, Analog, Fit, ModelError, Sequence, agreement, bandwidth_ratio, choose, cold_start, first_order,
-    near_lock, step_response,
+    WATCHDOG, Analog, Fit, Lag, ModelError, Sequence, agreement, bandwidth_ratio, choose, cold_start, first_order,
+    fit_lag, gain_limit, near_lock, stable, step_response,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -18,7 +22,11 @@ CLAMPED = (1.45e-9, 1.85e-9, 2.3e-9, 2.85e-9)
 
 # FITS
 
-def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12):
+NO_LAG = {"lag_tau": 0.0, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.0}
+BIAS_LAG = {"lag_tau": 1.3e-9, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.4}
+
+
+def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG):
     """Bands whose 1/delay falls linearly from the clamp level, a flat pump and a 2 pF capacitor."""
     vctrl = np.linspace(0.175, 0.93, 151)
     delays = [(c / (1.0 - 0.7 * (0.854 - vctrl))).tolist() for c in clamped]
@@ -26,7 +34,7 @@ def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12):
     return Fit(corner="synthetic", vdd=1.2, line_vctrl=[vctrl.tolist()] * 4, line_delay=delays,
                pump_vctrl=pump, icp_up=np.full(pump.size, icp), icp_down=np.full(pump.size, icp), cap=cap,
                clamp=0.854, clamp_tau=4.6e-9, limiter=0.175, vfast_trip=0.8795, vslow_trip=0.3195,
-               pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, generated="test case")
+               pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, **lag, generated="test case")
 
 
 def settle_near(fit, fref, offset, cycles, **knobs):
@@ -90,6 +98,176 @@ def test_bandwidth_with_cell0_share():
     assert bandwidth_ratio(0.32) > 1.8 * bandwidth_ratio(0.16)
     with pytest.raises(ModelError):
         bandwidth_ratio(0.0)
+
+
+# BIAS LAG
+
+PERIOD = 2e-9
+
+
+def test_lag_step_of_its_two_parts():
+    fast = Lag(1e-9, 22e-9, 0.2, 0.0)
+    t = np.array([0.5e-9, 1e-9, 2e-9, 4e-9])
+    assert np.allclose(fast.step(t), 1 - (1 + t / 1e-9) * np.exp(-t / 1e-9), atol=1e-9)
+
+    # a fast path far quicker than the trim loop leaves a damped second-order step
+    trim = Lag(1e-12, 20e-9, 0.25, 1.0)
+    omega = 2 * math.pi / 20e-9
+    turning = omega * math.sqrt(1 - 0.25 ** 2)
+    t = np.array([5e-9, 10e-9, 15e-9, 30e-9])
+    expected = 1 - np.exp(-0.25 * omega * t) * (np.cos(turning * t) + 0.25 / math.sqrt(1 - 0.25 ** 2) * np.sin(turning * t))
+    assert np.allclose(trim.step(t), expected, atol=2e-3)
+    assert trim.step([-1e-9])[0] == 0.0
+
+
+def test_first_reaction_with_a_lag_by_hand():
+    # tau = T/2 and no trim share: the taps read the double pole half a period after the pump
+    # pulse, cell0 a whole period after it
+    lag = Lag(PERIOD / 2, 22e-9, 0.2, 0.0).per_cycle(PERIOD)
+    e = near_lock(0.0, 0.0, 0.2, 4, lag, step=1.0)
+    assert e[0] == -1.0
+    assert e[1] == pytest.approx(0.2 * ((1 - 2 / math.e) - (1 - 3 / math.e ** 2) / 8), rel=1e-6)
+    assert near_lock(0.0, 0.0, 0.2, 4, step=1.0)[1] == pytest.approx(0.2 * 7 / 8, rel=1e-9)
+
+
+def test_recurrence_with_lag_follows_the_event_model():
+    fit = synthetic(lag=BIAS_LAG)
+    point = choose(fit, 5e8)
+    analog = Analog(fit, 5e8, vctrl=point.vctrl, released=True)
+    for _ in range(400):
+        analog.cycle(point.band, 0, 0)
+    settled = analog.error
+    step = PERIOD / 64
+    analog.step_phase(step)
+    event = []
+    for _ in range(40):
+        analog.cycle(point.band, 0, 0)
+        event.append(analog.error - settled)
+
+    expected = near_lock(0.0, 0.0, point.gain, 40, fit.bias_lag.per_cycle(PERIOD), step=step)
+    peak = np.abs(expected[1:]).max()
+    assert 0.1 < point.gain < 0.2
+    assert np.abs(np.array(event) - expected).max() < 0.03 * peak
+    plain = near_lock(0.0, 0.0, point.gain, 40, step=step)
+    assert np.abs(plain[1:] - expected[1:]).max() > 0.3 * peak
+
+
+def test_recurrence_with_lag_keeps_the_two_error_start():
+    lag = Lag(1.3e-9, 22e-9, 0.2, 0.4).per_cycle(PERIOD)
+    e = near_lock(3 * PS, 2 * PS, 0.16, 200, lag)
+    assert e[0] == pytest.approx(2 * PS, abs=1e-18)
+    assert abs(e[-1]) < 1e-3 * PS
+
+
+def test_bandwidth_with_a_lag_by_hand():
+    tau, gain = PERIOD / 2, 0.2
+    q, s = math.exp(-PERIOD / tau), PERIOD / tau
+    half, s_half = math.exp(-PERIOD / (2 * tau)), PERIOD / (2 * tau)
+
+    def cancelled(omega):
+        w = cmath.exp(-1j * omega)
+        first = (1 - q) * w / (1 - q * w)
+        second = (s * q * w * first + (1 - q - s * q) * w) / (1 - q * w)
+        taps = 1 - half * (s_half + 1) + half * (s_half * first + second)
+        reach = taps + second * (1 - 1 / w) / 8
+        return abs(gain * w * reach / (1 - w + gain * w * reach))
+
+    low = 1e-4
+    while cancelled(low) > math.sqrt(0.5):
+        low += 1e-3
+    low, high = low - 1e-3, low
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if cancelled(middle) > math.sqrt(0.5) else (low, middle)
+
+    lag = Lag(tau, 22e-9, 0.2, 0.0).per_cycle(PERIOD)
+    assert bandwidth_ratio(gain, lag=lag) == pytest.approx(low / (2 * math.pi), rel=1e-5)
+    assert abs(bandwidth_ratio(gain, lag=lag) / bandwidth_ratio(gain) - 1) > 0.1
+
+
+def test_bandwidth_without_lag_is_unchanged_by_a_vanishing_lag():
+    lag = Lag(1e-15, 22e-9, 0.2, 0.0).per_cycle(PERIOD)
+    assert bandwidth_ratio(0.16, lag=lag) == pytest.approx(bandwidth_ratio(0.16), rel=1e-4)
+
+
+def test_lag_lowers_the_stable_gain():
+    lag = Lag(1.3e-9, 22e-9, 0.2, 0.4).per_cycle(PERIOD)
+    limit = gain_limit(lag)
+    assert stable(0.16, lag) and not stable(1.2 * limit, lag)
+    assert 0.2 < limit < gain_limit(None)
+    with pytest.raises(ModelError, match="unstable"):
+        bandwidth_ratio(1.2 * limit, lag=lag)
+
+
+def known_run(change=80e-12, ring=4e-12):
+    """Line delays around a step, from a known lag, with the trim loop still ringing before it."""
+    lag = Lag(1.3e-9, 22e-9, 0.2, 0.4)
+    t = (np.arange(-14, 16) + 0.43) * PERIOD
+    omega = 2 * math.pi / 22e-9
+    turning = omega * math.sqrt(1 - 0.2 ** 2)
+    free = ring * np.exp(-0.2 * omega * t) * np.cos(turning * t + 1.0)
+    return t, 2.03e-9 + free + change * lag.step(t)
+
+
+def test_fit_of_a_known_lag():
+    t, delays = known_run()
+    found = fit_lag(t, delays, 74e-12)
+    assert found["lag_tau"] == pytest.approx(1.3e-9, rel=0.03)
+    assert found["trim_period"] == pytest.approx(22e-9, rel=0.02)
+    assert found["trim_damping"] == pytest.approx(0.2, rel=0.05)
+    assert found["trim_share"] == pytest.approx(0.4, rel=0.03)
+    assert found["change"] == pytest.approx(80e-12, rel=0.01)
+    assert found["rms"] < 0.05e-12
+
+
+def test_fit_of_a_lag_rejects_bad_runs():
+    t, delays = known_run()
+    with pytest.raises(ModelError):
+        fit_lag(t[:-1], delays, 74e-12)
+    with pytest.raises(ModelError):
+        fit_lag(t, np.where(np.arange(t.size) == 20, np.nan, delays), 74e-12)
+    with pytest.raises(ModelError):
+        fit_lag(t[t > 0], delays[t > 0], 74e-12)
+    with pytest.raises(ModelError):
+        fit_lag(t, delays, 0.0)
+
+
+def write_pairs(path, step_time, starts, delays, step=-0.04, vctrl=0.6):
+    """A lag_pairs file: vctrl and nine cell pairs that cross zero upward at known edge times."""
+    rises = [np.array([s + k * d / 8 for s, d in zip(starts, delays)]) for k in range(9)]
+    grid = np.unique(np.concatenate([np.linspace(0, starts[-1] + 2 * PERIOD, 4001), *rises,
+                                     [step_time - 10e-12, step_time + 10e-12]]))
+    columns = [np.interp(grid, [0, step_time - 10e-12, step_time + 10e-12, grid[-1]], [vctrl, vctrl, vctrl + step, vctrl + step])]
+    for edges in rises:
+        # a triangle through zero at every rise and half a period later
+        knots = np.sort(np.concatenate([edges, edges + PERIOD / 2, edges + PERIOD / 4, edges + 3 * PERIOD / 4]))
+        levels = np.tile([0.0, 1.0, 0.0, -1.0], edges.size)
+        columns.append(np.interp(grid, knots, levels, left=-1.0, right=-1.0))
+    lines = [" ".join(f"{t:.15e} {v:.15e}" for v in values for t in [time])
+             for time, values in zip(grid, np.array(columns).T)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_lag_run_is_read_edge_by_edge(tmp_path):
+    starts = 0.3e-9 + PERIOD * np.arange(44)
+    delays = 2.03e-9 + 1e-12 * np.arange(44)
+    step_time = starts[24] + 0.2e-9
+    write_pairs(tmp_path / "lag_pairs", step_time, starts, delays)
+    with mock.patch.object(blocks, "run_deck", return_value={"time_points": 1234}):
+        middles, found, points = blocks.lag(tmp_path, None, None, 5e8, 3, 0.6, -0.04)
+    assert points == 1234
+    assert np.allclose(found, delays[blocks.LAG_SKIP:], atol=1e-15)
+    assert np.allclose(middles, (starts + delays / 2 - step_time)[blocks.LAG_SKIP:], atol=1e-14)
+
+
+def test_lag_run_without_a_step_or_a_file_fails(tmp_path):
+    starts = 0.3e-9 + PERIOD * np.arange(44)
+    write_pairs(tmp_path / "lag_pairs", starts[24], starts, np.full(44, 2.03e-9), step=0.0)
+    with mock.patch.object(blocks, "run_deck", return_value={"time_points": 1}):
+        with pytest.raises(blocks.FitError, match="crosses half its step"):
+            blocks.lag(tmp_path, None, None, 5e8, 3, 0.6, -0.04)
+        with pytest.raises(MeasureError):
+            blocks.lag(tmp_path / "missing", None, None, 5e8, 3, 0.6, -0.04)
 
 
 # START-UP
@@ -253,6 +431,14 @@ def test_fit_round_trip(tmp_path):
     assert again.pcmp_offset == fit.pcmp_offset
 
 
+def test_fit_round_trip_keeps_the_lag(tmp_path):
+    fit = synthetic(lag=BIAS_LAG)
+    fit.save(tmp_path / "fit.json")
+    again = Fit.load(tmp_path / "fit.json")
+    assert [getattr(again, name) for name in BIAS_LAG] == list(BIAS_LAG.values())
+    assert np.allclose(again.bias_lag.per_cycle(PERIOD).decay, fit.bias_lag.per_cycle(PERIOD).decay)
+
+
 def test_missing_fit_file_fails(tmp_path):
     with pytest.raises(ModelError, match="fit_nokey.json"):
         Fit.load(tmp_path / "fit_nokey.json")
@@ -266,6 +452,13 @@ def test_missing_fit_file_fails(tmp_path):
     (lambda v: v["line_delay"][2].pop(), "band 2"),
     (lambda v: v["line_delay"][1].__setitem__(3, None), "not a number"),
     (lambda v: v.update(pcmp_offset=None), "'pcmp_offset' is empty"),
+    (lambda v: v.pop("lag_tau"), "'lag_tau' is missing .*make fits"),
+    (lambda v: v.pop("trim_share"), "'trim_share' is missing"),
+    (lambda v: v.update(trim_period="22n"), "'trim_period' is not a number"),
+    (lambda v: v.update(lag_tau=-1e-9), "lag_tau must not be negative"),
+    (lambda v: v.update(trim_damping=0.0), "must be positive"),
+    (lambda v: v.update(trim_share=0.4), "needs a lag_tau"),
+    (lambda v: v.update(trim_damping=None), "'trim_damping' is empty"),
 ])
 def test_garbled_fit_file_fails(tmp_path, change, message):
     values = synthetic().to_dict()

@@ -10,7 +10,9 @@ The correction reaches the eight tap cells of edge n+1. It reaches cell0 only fr
 
     e[n+1] = e[n] (1 - 7g/8) - e[n-1] g/8
 
-The first reaction to a reference phase step is 7g/8 of the step, as in Hilat architecture (Loop). The decay after it is set by the slower root of z^2 - (1 - 7g/8) z + g/8, which lies close to 1 - g rather than 1 - 7g/8. At g = 0.16 the time constant is 15 percent shorter than 1 - 7g/8 gives. The event model in hilat/model.py gives this recurrence by itself, and tests/test_model.py checks it against the closed form. The bandwidth ratio uses the same recurrence. It is the -3 dB point of the share of a line-delay disturbance that the loop cancels, g / (1 - w + g (7w + w^2)/8) with w = exp(-j omega T).
+Without the bias lag, the first reaction to a reference phase step is 7g/8 of the step, as in Hilat architecture (Loop). The decay after it is set by the slower root of z^2 - (1 - 7g/8) z + g/8, which lies close to 1 - g rather than 1 - 7g/8. At g = 0.16 the time constant is 15 percent shorter than 1 - 7g/8 gives. The event model in hilat/model.py gives this recurrence by itself, and tests/test_model.py checks it against the closed form. The bandwidth ratio uses the same recurrence. It is the -3 dB point of the share of a line-delay disturbance that the loop cancels, g w G / (1 - w + g w G) with w = exp(-j omega T) and G = (7 + w)/8.
+
+The line follows vctrl only through rbias, whose converter, feedforward and replica trim loop lag by several cycles. The event model, the recurrence and the bandwidth all carry this lag, as the note on the bias lag in the loop model describes.
 
 ## Away from lock
 
@@ -27,7 +29,7 @@ The Python copy of the logic follows rtl/ register for register: the two-flop re
 
 ## Fit
 
-hilat/fit.py runs five plain decks and the line bench's tuning curves, all through the corner's header and netlist.
+hilat/fit.py runs six plain decks and the line bench's tuning curves, all through the corner's header and netlist.
 
 | Deck | Analysis | Gives |
 |---|---|---|
@@ -37,10 +39,11 @@ hilat/fit.py runs five plain decks and the line bench's tuning curves, all throu
 | fit_pcmp.sp | bisection of mon8's delay, nine transients at T/100 (seven in the reduced fit) | pcmp_offset at 500 MHz |
 | fit_pump.sp | DC sweep of the pump in three states, AC of the vctrl node | icp_up, icp_down, cap |
 | line (hilat/line.py) | six vctrl levels from the limiter to 50 mV above vfast's trip, every band | line_delay |
+| fit_lag.sp | 40 reference cycles at T/50 with a 40 mV vctrl step after the 24th, at the 500 MHz lock point | lag_tau, trim_period, trim_damping, trim_share |
 
 The racing flops in pcmp need T/100 or finer (doc/notes/model-pcmp-time-step.md). The capacitance is taken with the pump idle and rbias on the node, at the middle of the flag-free range. It leaves out the clamp's and vmon's devices on vctrl.
 
-The reduced fit for the loop bench runs at the bench's own fref. It simulates the clamped delay only of the bands that the search tries, then the chosen band at three levels spread from vslow's trip to the clamp level, and leaves out fit_clamp.sp and fit_release.sp. It has no limiter, clamp settling, release delay or clk delay, which a released loop near lock does not use.
+The reduced fit for the loop bench runs at the bench's own fref. It simulates the clamped delay only of the bands that the search tries, then the chosen band at three levels spread from vslow's trip to the clamp level, and leaves out fit_clamp.sp and fit_release.sp. It has no limiter, clamp settling, release delay or clk delay, which a released loop near lock does not use. It does run fit_lag.sp, at the bench's own reference and lock point.
 
 ## Fit file
 
@@ -59,6 +62,9 @@ The fit is JSON in SI units, and every band holds at least two levels. Fit.load 
 | pcmp_offset | s | clamped delay at which pcmp turns slow, minus T |
 | release_delay | s | second clk edge to start falling |
 | clk_delay | s | ref0 to clk |
+| lag_tau | s | each of the two poles of the bias's fast path |
+| trim_period, trim_damping | s, | natural period and damping of the replica trim loop |
+| trim_share | | share of a vctrl change that goes through the trim loop |
 
 The committed fits are tests/cases/fit_typical.json, fit_slow.json and fit_fast.json. Each is written by `python3 -m hilat.model --fit-only --corner C --out tests/cases/fit_C.json` and must be written again when a block changes.
 
@@ -81,6 +87,8 @@ fref, vmon_offset, gap, pcmp_force and stopped can be changed between cycles. `s
 
 For the loop bench, `lock_point(workdir, header, netlist, vdd, fref)` runs the reduced fit and returns the band that the logic's rule picks with its lock vctrl, Kdl, Icp, C and g. `step_response(point, fref, first, count)` gives the model's e[n] around a T/8 reference phase step, and `agreement(e_transistor, e_model, step_index)` gives the model agreement figure.
 
+`Fit.bias_lag` is the fit's bias lag. `per_cycle(period)` samples it once a reference period for `near_lock`, `closed_loop`, `bandwidth_ratio`, `stable` and `reaction_cycles`.
+
 ## Bench
 
 `python3 -m hilat.model` (the model bench) fits the corner, prints the fitted numbers and then the figures below. It ends with the random-jitter estimate of hilat/jitter.py at the 500 MHz lock point, and it fails when that estimate cannot run. A figure that the model cannot give, such as a lock time where the search ends with an error, is left out with its reason, so that its row fails. By hand, `--fit FILE` runs the model on a stored fit with no simulation and no jitter, and says so in its first line.
@@ -90,12 +98,14 @@ For the loop bench, `lock_point(workdir, header, netlist, vdd, fref)` runs the r
 | lock_time_400_us, lock_time_600_us | worst over eight start phases, from reset release to the later of lock and \|e\| < 5 ps |
 | harmonic_locks | starts that end released on a harmonic, or declare lock there |
 | cold_starts | 21 references from 400 to 600 MHz, the search and each forced band, ten start phases and start vctrl each |
-| bw_ratio | largest closed-loop bandwidth over fref, every band and reference that the band locks inside the flag-free range |
+| bw_ratio | widest closed-loop bandwidth over fref, with the bias lag, over every band and reference that the band locks inside the flag-free range |
 | gain_min, gain_max | the loop gain over the same points |
+| gain_limit_500 | the largest loop gain that is still stable with the bias lag at 500 MHz |
+| reaction_cycles_500 | time constant of the model's reaction to a phase step at the 500 MHz lock point, as the model agreement takes it |
 
 ## Results
 
-All figures are from the model, fitted to the schematic blocks as they stood in the working tree when each run was made. The committed fits were written by the command above, at typical, slow and fast in turn. The figures in the second table come from `python3 -m hilat.model --fit tests/cases/fit_C.json` on those files.
+All figures are from the model, fitted to the schematic blocks as they stood in the working tree when each run was made. These runs predate the bias lag and the pump scaled for the planned loop gain. The committed fits were written by the command above, at typical, slow and fast in turn. The figures in the second table come from `python3 -m hilat.model --fit tests/cases/fit_C.json` on those files.
 
 | Fit | typical | slow | fast |
 |---|---|---|---|
