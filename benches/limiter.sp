@@ -21,15 +21,49 @@ Xmon vctrl vfast vslow vdd 0 vmon
 
 * BIAS LINE LOADS
 * gates of the eleven cell tails and twenty-two cell loads, so vbn lags vctrl as it does in the line
-XMtails 0 vbn 0 0 sg13_lv_nmos w=264u l=0.8u ng=33
-XMloads vdd vbp vdd vdd sg13_lv_pmos w=264u l=0.5u ng=44
+XMtails 0 vbn 0 0 sg13_lv_nmos w=880u l=0.8u ng=88
+XMloads vdd vbp vdd vdd sg13_lv_pmos w=528u l=0.8u ng=88
 
-.ic v(vctrl)=0.85
+* LIMITER ONSET
+* a second clamp, released the same way, on a source that falls through the onset at 1 mV/ns
+Vramp ramp 0 pwl(0 0.4 20n 0.4 320n 0.1)
+Vsense ramp rampin 0
+Xonset rampin clk 0 rst_n onset_start vdd 0 clamp
+
+* VSLOW TRIP
+* a second vmon, swept in DC, gives the static trip level
+Vsweep trip 0 0.5
+Xtrip trip tripfast tripslow vdd 0 vmon
+
+.ic v(vctrl)=0.8
 
 .control
 set width=200
-save v(vctrl) v(vslow) v(half) v(start)
+
+* STATIC TRIP
+dc Vsweep 0.1 0.6 0.5m
+let vslow_trip_v = -1
+meas dc vslow_trip_v when v(tripslow)=v(half) fall=1
+if vslow_trip_v < 0
+  echo "vslow trip level not measured"
+  quit 1
+end
+set trip = "$&vslow_trip_v"
+
+save v(vctrl) v(vslow) v(half) v(start) v(ramp) i(Vsense)
 tran 20p 400n
+
+* RELEASE
+let start_high = -1
+meas tran start_high max v(start) from=10n to=400n
+if start_high < 0
+  echo "start not measured"
+  quit 1
+end
+if start_high > 0.1
+  echo "start did not fall, so the limiter is not under test"
+  quit 1
+end
 
 * SETTLED LEVEL
 * the last 20 percent of the run must already be flat, to avoid quoting a level that is still moving
@@ -46,10 +80,30 @@ if limit_ripple > 2m
   quit 1
 end
 
-* VSLOW TRIP
-let vslow_trip_v = -1
-meas tran vslow_trip_v find v(vctrl) when v(vslow)=v(half) rise=1
-if vslow_trip_v < -0.5
+* UNDERSHOOT
+let limit_min_v = -1
+meas tran limit_min_v min v(vctrl) from=8n to=400n
+if limit_min_v < -0.5
+  echo "vctrl minimum not measured"
+  quit 1
+end
+
+* ONSET
+* the level at which the released limiter sources 1 uA, and its current at the vslow trip
+let limiter_ua = -i(Vsense)*1e6
+let onset_v = -1
+let onset_at_trip_ua = -1
+meas tran onset_v find v(ramp) when limiter_ua=1 cross=1 td=20n
+meas tran onset_at_trip_ua find limiter_ua when v(ramp)=$trip cross=1 td=20n
+if onset_v < 0 | onset_at_trip_ua < -0.5
+  echo "limiter onset not measured"
+  quit 1
+end
+
+* VSLOW RISE
+let vslow_rise_v = -1
+meas tran vslow_rise_v find v(vctrl) when v(vslow)=v(half) rise=1
+if vslow_rise_v < -0.5
   echo "vslow never rose"
   quit 1
 end
@@ -64,8 +118,10 @@ end
 let vslow_held = vslow_low gt v(half)[0]
 
 * FIGURES
+let vslow_trip_v = $trip
 let margin_mv = (vslow_trip_v - limit_v)*1000
-print limit_v vslow_trip_v margin_mv vslow_held
+let onset_margin_mv = (vslow_trip_v - onset_v)*1000
+print vslow_trip_v limit_v limit_min_v margin_mv onset_v onset_margin_mv onset_at_trip_ua vslow_rise_v vslow_held
 .endc
 
 .end

@@ -104,8 +104,9 @@ Xefh pfin fbh vdd 0 edge_driver
 Xseth refh fbh rst vch vdd 0 pump_set
 
 * LOCK RANGE
-* 0.25 V to vdd - 0.30 V, the monitor paths in the middle
-.ic v(vcl)=0.25 v(vcm)={(vdd-0.05)/2} v(vch)={vdd-0.3} v(vca)={(vdd-0.05)/2}
+* the slow end and the clamp level are taps 11 and 27 of the range reference's ladder, 0.33 and 0.79 V
+* within 10 mV at every corner (vmon and rbias notes); the monitor paths sit in the middle
+.ic v(vcl)=0.33 v(vcm)={(vdd-0.05)/2} v(vch)=0.79 v(vca)={(vdd-0.05)/2}
 
 .control
 set width=200

@@ -127,6 +127,27 @@ def figures(log):
     return found
 
 
+def fill(deck, header, netlist):
+    """A plain deck from benches/ with the kit header and the leaf blocks after its title line.
+
+    Its relative includes are resolved against the deck's own folder where that file exists, and
+    left as they are otherwise, for files that a script writes into the run folder.
+    """
+    deck = Path(deck)
+    try:
+        body = deck.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {deck}: {error}") from None
+
+    def resolve(match):
+        target = deck.parent / match.group(1)
+        return f".include {target.resolve()}" if target.exists() else match.group(0)
+
+    body = re.sub(r"^\.include\s+(\S+)", resolve, body, flags=re.M | re.I)
+    title, _, rest = body.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
 def main(argv=None):
     """python3 -m hilat.spice DECK [--corner C] [--param k=v ...]: one deck with the leaf blocks."""
     import argparse
@@ -140,12 +161,8 @@ def main(argv=None):
     deck = Path(args.deck)
     workdir = Path(args.dir or ROOT / "runs" / "dev" / f"{deck.stem}_{args.corner}")
     header, netlist = environment(workdir, args.corner, **params)
-    body = deck.read_text()
-    body = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {(deck.parent / m.group(1)).resolve()}", body, flags=re.M | re.I)
-    title, _, rest = body.partition("\n")
-    text = f"{title}\n.include {header}\n.include {netlist}\n{rest}"
     try:
-        found = run(text, workdir, deck.stem)
+        found = run(fill(deck, header, netlist), workdir, deck.stem)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1

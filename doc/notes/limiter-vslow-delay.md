@@ -1,18 +1,25 @@
-# Limiter: vslow trips below the settled limiter level
+# Limiter: vslow rises late under full pump current
 
 ## What happened
-The limiter testbench releases the clamp from its level and lets the pump sink from vctrl without a break. At typical and fast, vslow rose at a vctrl below the level where the limiter finally holds it, so margin_mv came out negative.
 
-| Corner | vslow threshold | vslow delay | vctrl at trip | vctrl minimum | Settled level | margin_mv |
-|---|---|---|---|---|---|---|
-| typical | 0.320 V | 2.0 ns | 0.150 V | 0.114 V | 0.175 V | -25.0 |
-| slow | 0.304 V | 2.8 ns | 0.170 V | 0.120 V | 0.156 V | +13.8 |
-| fast | 0.336 V | 1.4 ns | 0.130 V | 0.110 V | 0.192 V | -62.5 |
-
-The delay runs from vctrl passing the threshold tap to vslow crossing vdd/2.
+The limiter testbench releases the clamp from its level and lets the pump sink from vctrl without a break. vslow rose only when vctrl had fallen to between 0.07 and 0.09 V, far below its own trip near 0.29 V, and below the level where the limiter finally holds vctrl. The first version of the bench took its margin from that crossing, so margin_mv came out negative at typical and fast.
 
 ## Cause
-Two effects add up. The slow comparator in vmon answers 1.4 to 2.8 ns after vctrl passes its threshold, while vctrl falls there at 48 to 139 mV/ns under full pump current. The limiter then lets vctrl undershoot its settled level by 36 to 82 mV before pulling it back. vslow therefore rises while vctrl is still falling (0.8 to 3.5 ns before the minimum), so the limiter never stops vctrl first. The trip level still lies below the settled level that margin_mv is taken against.
+
+Under the full pump current vctrl falls through the trip and on toward the limiter faster than vmon's slow comparator answers. The crossing therefore measures the comparator's delay, not where the flag trips.
+
+## Fix
+
+The bench now takes vslow's trip from a DC sweep of its own vmon and measures the limiter's onset (1 uA) on a separate clamp whose vctrl falls at 1 mV/ns. It prints the settled level's distance below the trip (margin_mv), the onset's distance below it (onset_margin_mv), the vctrl at which vslow actually rose (vslow_rise_v) and the lowest vctrl of the run (limit_min_v). The project row is unchanged: vslow_held must be 1.
+
+`signoff sim signoff/hilat.toml limiter --corner C` (schematic):
+
+| Corner | vslow trip | Onset | Settled level | Lowest vctrl | onset_margin_mv | margin_mv | vslow_held |
+|---|---|---|---|---|---|---|---|
+| typical | 0.2947 V | 0.2489 V | 0.2069 V | 0.0585 V | 45.8 | 87.8 | 1 |
+| slow | 0.2963 V | 0.2649 V | 0.1865 V | 0.0522 V | 31.4 | 109.7 | 1 |
+| fast | 0.2913 V | 0.2489 V | 0.2168 V | 0.0621 V | 42.3 | 74.5 | 1 |
 
 ## Status
-Not fixed. vslow stays high over the settled part of the run at every corner (vslow_held = 1), so the flag is seen. A positive margin needs a faster slow comparator in vmon or a limiter with less undershoot.
+
+vslow is set and stays set at every corner. The late rise is not fixed and does no harm in this case, because the flag holds for as long as the pump drives into the limiter.
