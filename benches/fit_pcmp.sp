@@ -1,43 +1,55 @@
-hilat fit: pcmp threshold against the line delay
+hilat fit: pcmp threshold against the line edge from cell9
 
 .include ../circuits/wires.spice
 
 * SUPPLY, PERIOD AND HALVINGS
-* the period and the number of halvings are carried as voltages, so the control section can read them
+* the period, duty and number of halvings are carried as voltages, so the control section can read them
 vdd vdd 0 {vdd}
 vperiod period 0 {1/fref}
+vduty duty 0 {duty}
 vrounds rounds 0 {rounds}
 
 * CELL-LIKE DRIVE
 * Complementary pulses with 100 ps edges stand in for a cell output pair ahead of each monitor buffer.
-* The control section moves mon8's and mon4's sources to sweep the line delay.
+* The control section moves the sources of cell9, cell8 and cell4 to sweep the line delay, keeping
+* cell8 at 8/9 and cell4 at 4/9 of cell9's delay.
 vr0p r0p 0 pulse(0 {vdd} 1n 100p 100p 0.9n 2n)
 vr0n r0n 0 pulse({vdd} 0 1n 100p 100p 0.9n 2n)
 vr4p r4p 0 pulse(0 {vdd} 1.5n 100p 100p 0.9n 2n)
 vr4n r4n 0 pulse({vdd} 0 1.5n 100p 100p 0.9n 2n)
 vr8p r8p 0 pulse(0 {vdd} 2n 100p 100p 0.9n 2n)
 vr8n r8n 0 pulse({vdd} 0 2n 100p 100p 0.9n 2n)
+vr9p r9p 0 pulse(0 {vdd} 2n 100p 100p 0.9n 2n)
+vr9n r9n 0 pulse({vdd} 0 2n 100p 100p 0.9n 2n)
 
 * MONITOR BUFFERS
 Xmb0 r0p r0n ref0 vdd 0 monbuf
 Xmb4 r4p r4n mon4 vdd 0 monbuf
 Xmb8 r8p r8n mon8 vdd 0 monbuf
+Xmb9 r9p r9n mon9 vdd 0 monbuf
 Xwm0 ref0 0 wire_mon
 Xwm8 mon8 0 wire_mon
+Xwm9 mon9 0 wire_mon
 
 * LOADS AS IN THE TOP
-* detector held in reset, clock buffers on mon0 and mon8, sampler pins on mon4 and mon8, dummy pin on mon0
+* Detector held in reset, clock buffers on mon0 and mon8, sampler pins on mon4 and mon8, dummy pin on mon0.
+* mon9 carries the same detector input, clock buffer and flop pin as mon0, all dummies.
 Xpfd ref0 mon8 vdd up upb dn dnb vdd 0 pfd
+Xpfd9 mon9 0 vdd up9 upb9 dn9 dnb9 vdd 0 pfd
 Xcb0 ref0 clk vdd 0 clkbuf
 Xcb8 mon8 clk8 vdd 0 clkbuf
+Xcb9 mon9 clk9 vdd 0 clkbuf
 Xsd0 dum0 dum0n 0 ref0 vdd vdd 0 sg13g2_dfrbp_1
+Xsd9 dum9 dum9n 0 mon9 vdd vdd 0 sg13g2_dfrbp_1
 Xs3 smp3 smp3n 0 mon4 vdd vdd 0 sg13g2_dfrbp_1
 Xs7 smp7 smp7n 0 mon8 vdd vdd 0 sg13g2_dfrbp_1
+Xpd8a pd8a pd8an mon8 0 0 vdd 0 sg13g2_dfrbp_1
+Xpd8b pd8b pd8bn mon8 0 0 vdd 0 sg13g2_dfrbp_1
 
 * COMPARATOR
 * arm rises between ref0 edges 1 and 2, so edge 2 starts the race and edge 3 ends it
 varm arm 0 pwl(0 0 1.5n 0 1.55n {vdd})
-Xpc arm ref0 mon4 mon8 slow vdd 0 pcmp
+Xpc arm ref0 mon4 mon9 slow vdd 0 pcmp
 
 .control
 
@@ -45,15 +57,18 @@ Xpc arm ref0 mon4 mon8 slow vdd 0 pcmp
 op
 let supply = v(vdd)
 let period = v(period)
+let duty = v(duty)
 let rounds = v(rounds)
 set supply = "$&supply"
 set period = "$&period"
 set rounds = "$&rounds"
-let width = $period/2 - 100e-12
+let width = $period*duty - 100e-12
 let first = $period*0.3
 let armed = first + $period*0.6
 let armed_end = armed + 50e-12
-let stop = first + 2.4*$period
+* The run ends 0.9 T after the ref0 edge that closes the race. At the slow corner a clear decision reaches
+* slow 440 ps after that edge and a near tie later still, and an unfinished fast answer reads as slow.
+let stop = first + 2.9*$period
 * the racing flops need T/100 or finer, because at T/50 the threshold moved by 6 ps
 let step = $period/100
 set width = "$&width"
@@ -65,7 +80,7 @@ alter @vr0p[pulse] = [ 0 $supply $first 100p 100p $width $period ]
 alter @vr0n[pulse] = [ $supply 0 $first 100p 100p $width $period ]
 
 * BISECTION ON THE LINE DELAY
-* offsets from T in ps, fast below and slow above, so 9 halvings of 300 ps leave 0.6 ps and 7 leave 2.3 ps
+* cell9's delay as an offset from T in ps, fast below and slow above, so 9 halvings of 300 ps leave 0.6 ps
 set fast_ps = -200
 set slow_ps = 100
 set points = 0
@@ -73,8 +88,12 @@ set round = 0
 while $round < $rounds
   let middle = ($fast_ps + $slow_ps)/2
   set offset_ps = "$&middle"
-  let start8 = $first + $period + $offset_ps*1e-12
-  let start4 = $first + ($period + $offset_ps*1e-12)/2
+  let line9 = $period + $offset_ps*1e-12
+  let start9 = $first + line9
+  let start8 = $first + line9*8/9
+  let start4 = $first + line9*4/9
+  alter @vr9p[pulse] = [ 0 $supply $&start9 100p 100p $width $period ]
+  alter @vr9n[pulse] = [ $supply 0 $&start9 100p 100p $width $period ]
   alter @vr8p[pulse] = [ 0 $supply $&start8 100p 100p $width $period ]
   alter @vr8n[pulse] = [ $supply 0 $&start8 100p 100p $width $period ]
   alter @vr4p[pulse] = [ 0 $supply $&start4 100p 100p $width $period ]

@@ -20,7 +20,7 @@ Rref refsrc refclk 50
 Xrx refclk rxp rxn vdd vss rx
 Xbias vctrl vbn vbp vdd vss rbias
 Xwb vbn vbp vss wire_bias
-Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n
+Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n
 + vbn vbp b0 b1 vdd vss vcdl
 Xt0 o0p o0n ref0 vdd vss isf_taps
 Xt1 o1p o1n tap0 vdd vss isf_taps

@@ -20,7 +20,7 @@ vb1 b1 0 {supply*bit1}
 Xrx refclk rxp rxn vdd 0 rx
 Xbias vctrl vbn vbp vdd 0 rbias
 Xwb vbn vbp 0 wire_bias
-Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n vbn vbp b0 b1 vdd 0 vcdl
+Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n vbn vbp b0 b1 vdd 0 vcdl
 Xvm vctrl vfast vslow vdd 0 vmon
 
 * IP LOADS ON EVERY CELL OUTPUT

@@ -22,7 +22,7 @@ bsn in 0 v = v(stp) > 0.5 ? v(refdn) : v(refn)
 vb0 b0 0 {(band - 2*floor(band/2))*vdd}
 vb1 b1 0 {floor(band/2)*vdd}
 xbias vctrl vbn vbp vdd 0 rbias
-xline ip in o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n vbn vbp b0 b1 vdd 0 vcdl
+xline ip in o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n vbn vbp b0 b1 vdd 0 vcdl
 
 * BUFFER LOADS
 * 9.4 fF a node stands in for the tap, monitor and interpolator buffer inputs and the wire

@@ -20,7 +20,7 @@ Xpump up upb dn dnb vctrl vbn vdd 0 cp
 * BIAS AND ITS LOADS
 Xbias vctrl vbn vbp vdd 0 rbias
 Xwb vbn vbp 0 wire_bias
-Xline vdd 0 o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n
+Xline vdd 0 o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n
 + vbn vbp b0 b1 vdd 0 vcdl
 
 * DETECTOR AT ZERO PHASE ERROR

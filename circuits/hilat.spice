@@ -4,11 +4,11 @@
 
 * RECEIVER AND LINE
 Xrx refclk rxp rxn vdd vss rx
-Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n vbn vbp band0 band1 vdd vss vcdl
+Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n vbn vbp band0 band1 vdd vss vcdl
 Xbias vctrl vbn vbp vdd vss rbias
 
 * TAP BUFFERS
-* ref0 drives a 20 fF dummy receiver, so it matches the taps
+* ref0 and the spare on cell9 drive 20 fF dummy receivers, so they match the taps
 Xtb0 o0p o0n ref0 vdd vss tapbuf
 Xtb1 o1p o1n tap0 vdd vss tapbuf
 Xtb2 o2p o2n tap1 vdd vss tapbuf
@@ -18,7 +18,9 @@ Xtb5 o5p o5n tap4 vdd vss tapbuf
 Xtb6 o6p o6n tap5 vdd vss tapbuf
 Xtb7 o7p o7n tap6 vdd vss tapbuf
 Xtb8 o8p o8n tap7 vdd vss tapbuf
+Xtb9 o9p o9n tap9 vdd vss tapbuf
 Cref0 ref0 vss 20f
+Ctap9 tap9 vss 20f
 
 * MONITOR BUFFERS
 Xmb0 o0p o0n mon0 vdd vss monbuf
@@ -30,6 +32,7 @@ Xmb5 o5p o5n mon5 vdd vss monbuf
 Xmb6 o6p o6n mon6 vdd vss monbuf
 Xmb7 o7p o7n mon7 vdd vss monbuf
 Xmb8 o8p o8n mon8 vdd vss monbuf
+Xmb9 o9p o9n mon9 vdd vss monbuf
 
 * INTERPOLATOR INPUT BUFFERS
 * only cell4 and cell5 feed the interpolator; every other cell drives an identical dummy
@@ -42,6 +45,13 @@ Xib5 o5p o5n ibp ibn vdd vss ibuf
 Xib6 o6p o6n ib6p ib6n vdd vss ibuf
 Xib7 o7p o7n ib7p ib7n vdd vss ibuf
 Xib8 o8p o8n ib8p ib8n vdd vss ibuf
+Xib9 o9p o9n ib9p ib9n vdd vss ibuf
+
+* NEXT CELL INPUT
+* Two gates of the dcell input pair, as MOS capacitors to vss, stand in for the cell that cell9 lacks.
+* They hold cell9's delay within 0.5 percent of cell8's at every corner, at no current.
+XMn9p vss o9p vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMn9n vss o9n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * INTERPOLATOR
 Xint iap ian ibp ibn c0 c1 c2 c3 c4 c5 c6 c7 iop ion vdd vss interp
@@ -53,9 +63,17 @@ Xcp up upb dn dnb vctrl vbn vdd vss cp
 Xlf vctrl vss lf
 
 * LOGIC CLOCK
-* the dummy on mon8 keeps its load equal to mon0's, so the detector and comparator see matched edges
+* the dummy on mon8 keeps its load equal to mon0's, so the detector sees matched edges
 Xcb0 mon0 clk vdd vss clkbuf
 Xcb8 mon8 clk8 vdd vss clkbuf
+
+* MON9 LOADS
+* The comparator races mon9 against mon0, so mon9 carries mon0's detector input, clock buffer and
+* flop pin as dummies. Without them mon9 leads and the threshold moved 45 ps toward fast at typical.
+* The dummy detector is held in reset, as the real one is while the comparator runs.
+Xpfd9 mon9 vss vdd up9 upb9 dn9 dnb9 vdd vss pfd
+Xcb9 mon9 clk9 vdd vss clkbuf
+Xsd9 dum9 dum9n clk9 mon9 rst_n vdd vss sg13g2_dfrbp_1
 
 * SAMPLERS
 * mon0 carries a dummy flop pin equal to mon8's sampler pin
@@ -69,8 +87,13 @@ Xs6 smp6 smp6n clk mon7 rst_n vdd vss sg13g2_dfrbp_1
 Xs7 smp7 smp7n clk mon8 rst_n vdd vss sg13g2_dfrbp_1
 Xsd0 dum0 dum0n clk mon0 rst_n vdd vss sg13g2_dfrbp_1
 
+* COMPARATOR PINS ON MON8
+* two held flop clock pins in place of the comparator's two on mon0
+Xpd8a pd8a pd8an mon8 vss vss vdd vss sg13g2_dfrbp_1
+Xpd8b pd8b pd8bn mon8 vss vss vdd vss sg13g2_dfrbp_1
+
 * PERIOD COMPARATOR, CLAMP, MONITOR, DIVIDER
-Xpc arm mon0 mon4 mon8 slow vdd vss pcmp
+Xpc arm mon0 mon4 mon9 slow vdd vss pcmp
 Xcl vctrl clk start_req rst_n start vdd vss clamp
 Xvm vctrl vfast vslow vdd vss vmon
 Xdiv clk clk_div vdd vss div4
@@ -85,6 +108,7 @@ Xw5 o5p o5n vss wire_pair
 Xw6 o6p o6n vss wire_pair
 Xw7 o7p o7n vss wire_pair
 Xw8 o8p o8n vss wire_pair
+Xw9 o9p o9n vss wire_pair
 Xwt0 tap0 vss wire_tap
 Xwt1 tap1 vss wire_tap
 Xwt2 tap2 vss wire_tap
@@ -97,8 +121,10 @@ Xwtr ref0 vss wire_tap
 Xwti iphase vss wire_tap
 Xwm0 mon0 vss wire_mon
 Xwm8 mon8 vss wire_mon
+Xwm9 mon9 vss wire_mon
 Xwc clk vss wire_clk
 Xwc8 clk8 vss wire_clk
+Xwc9 clk9 vss wire_clk
 Xwb vbn vbp vss wire_bias
 
 * DECOUPLING

@@ -1,38 +1,33 @@
-.subckt pcmp arm ref0 mon4 mon8 slow vdd vss
+.subckt pcmp arm ref0 mon4 line slow vdd vss
 
 * MEASUREMENT SEQUENCE
 Xstart started started_n ref0 arm arm vdd vss sg13g2_dfrbp_1
 Xmidway midway midway_n mon4 started arm vdd vss sg13g2_dfrbp_1
 
 * RACING FLOPS
-* Same cell and the same pin loads on both, so the line edge (mon8) and the
-* next ref0 edge leave with equal clock-to-Q delay.
-Xline lineedge lineedge_n mon8 midway arm vdd vss sg13g2_dfrbp_1
+* Same cell and the same pin loads on both, so the line edge and the next ref0
+* edge leave with equal clock-to-Q delay. The line edge comes from cell9, one cell
+* after tap7, which puts the lean toward slow at one ninth of the line delay.
+Xline lineedge lineedge_n line midway arm vdd vss sg13g2_dfrbp_1
 Xnextref refedge refedge_n ref0 started arm vdd vss sg13g2_dfrbp_1
-Xmon8load mon8spare mon8spare_n mon8 vss arm vdd vss sg13g2_dfrbp_1
+Xlineload linespare linespare_n line vss arm vdd vss sg13g2_dfrbp_1
 
 * LINE PATH
-* XRlean alone sets the lean toward slow. Its length moves the threshold by about
-* 10 ps per um, and 6 um puts it 44 to 54 ps below T over the corners.
 XMl1n lineb lineedge vss vss sg13_lv_nmos w=1u l=0.13u
 XMl1p lineb lineedge vdd vdd sg13_lv_pmos w=2u l=0.13u
-XRlean lineb linerc vss rppd w=0.5u l=6u b=0
-XCline linerc vss cap_cmim w=3.6u l=3.6u
-XMl2n linereq linerc vss vss sg13_lv_nmos w=1u l=0.13u
-XMl2p linereq linerc vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMl2n linereq lineb vss vss sg13_lv_nmos w=1u l=0.13u
+XMl2p linereq lineb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * REF PATH
-* the same inverters and capacitor without the resistor
 XMr1n refb refedge vss vss sg13_lv_nmos w=1u l=0.13u
 XMr1p refb refedge vdd vdd sg13_lv_pmos w=2u l=0.13u
-XCref refb vss cap_cmim w=3.6u l=3.6u
 XMr2n refreq refb vss vss sg13_lv_nmos w=1u l=0.13u
 XMr2p refreq refb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * ARBITER
 * Cross-coupled NAND pair: the first request to rise pulls its own output low and
-* holds it there after the second arrives. A symmetric arbiter has no setup time,
-* so the threshold no longer follows the flop's setup over the corners.
+* holds it there after the second arrives. It has no setup time, so the threshold
+* does not follow the flop's setup over the corners.
 XMa1 lineon linereq vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMa2 lineon refon vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMa3 lineon refon linestack vss sg13_lv_nmos w=0.8u l=0.13u

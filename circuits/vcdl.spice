@@ -1,4 +1,4 @@
-.subckt vcdl inp inn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n vbn vbp b0 b1 vdd vss
+.subckt vcdl inp inn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n vbn vbp b0 b1 vdd vss
 
 * CELLS
 * cell0 makes ref0, cell1 to cell8 make tap0 to tap7
@@ -12,8 +12,8 @@ Xcell6 o5p o5n o6p o6n vbn vbp vdd vss dcell
 Xcell7 o6p o6n o7p o7n vbn vbp vdd vss dcell
 Xcell8 o7p o7n o8p o8n vbn vbp vdd vss dcell
 
-* LOAD CELL
-* cell9 only loads cell8, so tap7 sees the same next stage as every other tap
+* LAST CELL
+* cell9 gives tap7 the same next stage as every other tap, and its output is the comparator's line edge
 Xcell9 o8p o8n o9p o9n vbn vbp vdd vss dcell
 
 * BAND CAPACITORS

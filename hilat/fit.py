@@ -49,8 +49,10 @@ def release(workdir, header, netlist, fref):
     return run_deck("release", workdir, header, netlist, ("release_delay", "clk_delay"), fref=fref)
 
 
-def pcmp(workdir, header, netlist, fref, rounds=9):
-    return run_deck("pcmp", workdir, header, netlist, ("pcmp_offset",), fref=fref, rounds=rounds)["pcmp_offset"]
+def pcmp(workdir, header, netlist, fref, rounds=9, duty=0.5):
+    """pcmp's own offset: the delay of cell9's edge at which pcmp turns slow, minus T."""
+    return run_deck("pcmp", workdir, header, netlist, ("pcmp_offset",), fref=fref, rounds=rounds,
+                    duty=duty)["pcmp_offset"]
 
 
 def pump(workdir, header, netlist, vcap):

@@ -12,6 +12,7 @@ import numpy as np
 from hilat import measure, spice
 
 DECK = spice.ROOT / "benches" / "line.sp"
+STEP_DECK = spice.ROOT / "benches" / "bias_step.sp"
 BANDS = (0, 1, 2, 3)
 DRIVE_HZ = 4e8
 CYCLES = 4.2
@@ -23,6 +24,14 @@ LOCK_HZ = 5e8
 SUPPLY_RANGE = (1.14, 1.26)
 TEMP_STEP = 50.0
 TEMP_RANGE = (-40.0, 125.0)
+STEP_FREQUENCIES = (4e8, 5e8, 6e8)
+STEP_VOLTS = 0.03         # toward the middle of the flag-free range
+STEP_MARGIN = 0.10        # fraction of T by which the kept band's fastest delay lies below T
+STEP_SETTLE = 12          # held reference cycles before the step
+STEP_CYCLES = 16          # reference cycles after it
+STEP_FINAL = 3            # last edges averaged for the settled delay
+HELD_CYCLES = 10          # cycles from start-up by which the held delay must settle
+HELD_TOLERANCE = 1e-12    # edge-to-edge change that counts as settled
 
 
 # DECK
@@ -179,6 +188,110 @@ def linearity(curves, levels, tail):
     return figures
 
 
+# BIAS STEP
+
+def step_deck(workdir, header, netlist, name, band, vctrl, step, fref):
+    """The bias step deck at one lock point, with its parameters after the title line."""
+    folder = Path(workdir) / name
+    text = spice.fill(STEP_DECK, header, netlist)
+    title, _, rest = text.partition("\n")
+    values = {"fref": fref, "bit0": band & 1, "bit1": band >> 1, "vbase": vctrl, "step": step,
+              "settle": STEP_SETTLE, "cycles": STEP_CYCLES}
+    lines = "".join(f".param {key}={value:.9g}\n" for key, value in values.items())
+    found = spice.run(f"{title}\n{lines}{rest}", folder, "bias_step")
+    if "time_points" not in found:
+        raise measure.MeasureError(f"{folder}: the deck printed no time_points")
+    return folder, int(found["time_points"])
+
+
+def step_edges(folder):
+    """Launch time of every edge at cell0 and its delay to cell8, from the cell pairs' zero crossings."""
+    data = measure.read_wrdata(Path(folder) / "step_pairs", ["vctrl"] + [f"cell{k}" for k in range(9)])
+    t = data["vctrl"][0]
+    launches = measure.crossings(t, data["cell0"][1], 0.0)
+    taps = [measure.crossings(t, data[f"cell{k}"][1], 0.0) for k in range(1, 9)]
+    delays = measure.line_delays(launches, taps)
+    return launches[:delays.size], delays
+
+
+def step_figures(launches, delays, step_time, period):
+    """Held settling and the reaction to the step, from edge launch times and line delays.
+
+    Held edges are those that reach cell8 before the step. The change is the mean of the last edges
+    minus the mean of the last two held edges. first and second are the shares of the change seen by
+    the first and second edges launched after the step. overshoot is the largest excursion beyond the
+    settled delay, and backslide the largest move against the change from one edge to the next, both
+    in percent of the change.
+    """
+    launches = np.asarray(launches, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if launches.ndim != 1 or launches.shape != delays.shape or not np.all(np.isfinite(delays)):
+        raise measure.MeasureError("edge launches and line delays must be finite and of equal length")
+    if np.any(np.diff(launches) <= 0):
+        raise measure.MeasureError("edge launches must rise")
+    held = launches + delays < step_time
+    after = np.flatnonzero(launches > step_time)
+    if held.sum() < HELD_CYCLES + 2:
+        raise measure.MeasureError(f"{held.sum()} held edges before the step, {HELD_CYCLES + 2} needed")
+    if after.size < STEP_FINAL + 4:
+        raise measure.MeasureError(f"{after.size} edges after the step, {STEP_FINAL + 4} needed")
+
+    steps = np.abs(np.diff(delays[held]))
+    unsettled = np.flatnonzero(steps > HELD_TOLERANCE)
+    settle_edge = 0 if unsettled.size == 0 else int(unsettled[-1]) + 1
+    settle_cycles = launches[settle_edge] / period
+
+    base = delays[held][-2:].mean()
+    final = delays[after[-STEP_FINAL:]].mean()
+    change = final - base
+    if abs(change) < 1e-12:
+        raise measure.MeasureError(f"the step moved the line delay by {change * 1e12:.3f} ps")
+    share = (delays[after] - base) / change
+    moves = np.diff(share)
+    return {
+        "held_settle_cycles": settle_cycles,
+        "held_last_step_ps": steps[-1] * 1e12,
+        "change_ps": change * 1e12,
+        "first_pct": share[0] * 100,
+        "second_pct": share[1] * 100,
+        "overshoot_pct": max(share.max() - 1.0, 0.0) * 100,
+        "backslide_pct": max(-moves.min(), 0.0) * 100 if moves.size else 0.0,
+    }
+
+
+def tuning_file(path):
+    """Levels and per-band delays from a tuning.csv that the line bench wrote."""
+    try:
+        table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"cannot read the tuning curves from {path}: {error}") from None
+    if table.shape[1] != 1 + len(BANDS) or table.shape[0] < 2:
+        raise measure.MeasureError(f"{path} holds {table.shape} values, a vctrl column and one per band expected")
+    levels = table[:, 0]
+    none = np.zeros(levels.size, dtype=bool)
+    return levels, {band: (table[:, 1 + band], none, none) for band in BANDS}
+
+
+def bias_step(workdir, header, netlist, vdd, levels, curves, log=print):
+    """The step at the lock point of every reference in STEP_FREQUENCIES, with its figures by frequency."""
+    levels = np.asarray(levels, dtype=float)
+    middle = 0.5 * (levels.min() + levels.max())
+    figures = {}
+    for fref in STEP_FREQUENCIES:
+        period = 1.0 / fref
+        band, vlock, _ = lock_point(curves, levels, period, margin=STEP_MARGIN)
+        step = STEP_VOLTS if vlock < middle else -STEP_VOLTS
+        name = f"step_{fref / 1e6:.0f}"
+        folder, points = step_deck(workdir, header, netlist, name, band, vlock, step, fref)
+        launches, delays = step_edges(folder)
+        found = step_figures(launches, delays, (STEP_SETTLE + 0.25) * period, period)
+        found.update({"band": band, "vctrl_v": vlock, "step_mv": step * 1e3, "time_points": points})
+        log(f"# {fref / 1e6:.0f} MHz, band {band}, vctrl {vlock:.3f} V stepped by {step * 1e3:+.0f} mV; "
+            "line delay by edge (ps) " + " ".join(f"{x * 1e12:.1f}" for x in delays))
+        figures.update({f"{name}_{key}": value for key, value in found.items()})
+    return figures
+
+
 # MAIN
 
 def flag_trips(workdir, header, netlist, vdd, temp):
@@ -220,12 +333,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--step", action="store_true", help="run the bias step at each reference instead")
+    parser.add_argument("--tuning", help="tuning.csv of a line bench run at the same corner, for --step")
     args = parser.parse_args(argv)
     corner = args.corner
     workdir = Path(args.dir or spice.ROOT / "runs" / f"line_{corner}")
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
     header, netlist = spice.environment(workdir, corner)
     start = time.time()
+    if args.step:
+        return step_main(workdir, header, netlist, vdd, corner, args.tuning, start)
 
     try:
         temp = temp_of(header)
@@ -268,6 +385,27 @@ def main(argv=None):
     })
     figures.update({f"band{b}_linearity": value for b, value in lines.items()})
     figures.update(sense)
+    figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures["wall_s"] = time.time() - start
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def step_main(workdir, header, netlist, vdd, corner, tuning, start):
+    try:
+        temp = temp_of(header)
+        print(f"# {corner} corner ({vdd} V, {temp} C), bias step on the schematic line with every IP load")
+        if tuning:
+            levels, curves = tuning_file(tuning)
+        else:
+            fast_trip, slow_trip, _ = flag_trips(workdir, header, netlist, vdd, temp)
+            levels = np.round(np.linspace(fast_trip - GUARD, slow_trip + GUARD, LEVELS), 3)
+            curves = tuning_curves(workdir, header, netlist, vdd, levels)
+        figures = bias_step(workdir, header, netlist, vdd, levels, curves)
+    except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"bias step failed: {error}", file=sys.stderr)
+        return 1
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["wall_s"] = time.time() - start
     for name, value in figures.items():

@@ -1,6 +1,7 @@
-"""The loop bench: delay gain and pump current at the lock point, then the whole transistor top in closed loop."""
+"""The loop bench: the model's lock point at this corner, then the whole transistor top in closed loop."""
 
 import argparse
+import math
 import os
 import resource
 import sys
@@ -9,127 +10,69 @@ from pathlib import Path
 
 import numpy as np
 
-from hilat import line, measure, spice
+from hilat import measure, model, spice
 
-LF_CAP = 2e-12
+DECK = spice.ROOT / "benches" / "loop.sp"
 EDGE = 80e-12
-RESET_CYCLES = 3
-RELEASE_CYCLES = 8.3
-SETTLE_CYCLES = 20
-STEP_SETTLE_CYCLES = 20
+RAMP = 50e-12
+RESET_CYCLES = 0.6
+RELEASE_CYCLES = 3
+SETTLED = 1e-12
 LOCK_CYCLES = 32
 WINDOW_CYCLES = 16
-CODE_SETTLE_CYCLES = 8
-# one step size for the whole run: a change of step moves the simulated line delay by a few ps,
-# which the loop then corrects inside the measurement window as if it were a phase step
-STEPS = 200
-LOCK_LEVELS = (0.85, 0.35)
+CODE_SETTLE_CYCLES = 4
+CODE_WINDOW_CYCLES = 12
+STEP_TIME_CONSTANTS = 3.0
+STEP_MARGIN = 1.5
+BEFORE_STEP = 4
 NAMES = ["ref0"] + [f"tap{k}" for k in range(8)] + ["vctrl", "vfast", "vslow"] \
-    + [f"smp{k}" for k in range(8)] + ["clk_div", "iphase", "i(vsup)"]
+    + [f"smp{k}" for k in range(8)] + ["clk_div", "iphase", "start", "i(vsup)"]
+
+
+def steps_per_cycle(fref):
+    """T/200 where a jitter row is judged (500 MHz), T/50 elsewhere, one step size for the whole run."""
+    return 200 if abs(fref - 5e8) < 1e6 else 50
 
 
 class Timeline:
-    """Event times of one loop run, in reference periods from t = 0."""
+    """Event times of one loop run, in reference cycles from t = 0.
 
-    def __init__(self, fref):
+    Reset is released early in the first cycle with start_req already low, so the clamp lets go after
+    two ref0 edges, in the band that the logic's rule picks. The loop settles from the clamp level,
+    holds lock for 32 cycles (jitter window at code 0, then the code change and a window at code 7),
+    and the run ends with a T/8 reference phase step followed by three time constants of the model's
+    reaction, with half as much again in case the transistors' reaction is the slower.
+    """
+
+    def __init__(self, fref, gain, release_error, time_constant):
         self.period = 1.0 / fref
+        self.gain = gain
+        decay = -math.log(1.0 - 7.0 * gain / 8.0)
         self.reset = RESET_CYCLES
         self.release = RELEASE_CYCLES
-        self.step = self.release + SETTLE_CYCLES
-        self.check = self.step + STEP_SETTLE_CYCLES
-        self.window = self.check + LOCK_CYCLES - WINDOW_CYCLES
+        self.settle = math.ceil(math.log(max(abs(release_error), SETTLED) / SETTLED) / decay)
+        self.check = self.release + self.settle
+        self.window = self.check
         self.window_end = self.window + WINDOW_CYCLES
         self.code = self.window_end + 0.5
-        self.code_window = self.code + CODE_SETTLE_CYCLES
-        self.stop = self.code_window + WINDOW_CYCLES + 1
+        self.code_window = self.window_end + CODE_SETTLE_CYCLES
+        self.code_window_end = self.code_window + CODE_WINDOW_CYCLES
+        self.check_end = self.check + LOCK_CYCLES
+        self.step = self.check_end
+        self.after_step = math.ceil(STEP_MARGIN * STEP_TIME_CONSTANTS * time_constant) + 2
+        self.stop = self.step + self.after_step + 1.5
 
     def seconds(self, cycles):
         return cycles * self.period
 
 
-# CHARACTERISATION
-
-def characterise(workdir, header, netlist, vdd, fref):
-    """Band from coarse tuning curves, then the delay gain and pump current at that band's lock point."""
-    period = 1.0 / fref
-    saved = line.VCTRL_STEPS
-    try:
-        line.VCTRL_STEPS = np.array(LOCK_LEVELS)
-        coarse = line.tuning_curves(workdir / "coarse", header, netlist, vdd)
-        reach = {}
-        for band, (delays, fast, slow) in coarse.items():
-            if np.all(np.isfinite(delays)):
-                reach[band] = (delays.min(), delays.max())
-        inside = [b for b, (low, high) in reach.items() if low < period < high]
-        if not inside:
-            raise measure.MeasureError(f"no band spans {period * 1e9:.3f} ns between {LOCK_LEVELS} V")
-
-        # deepest inside its range, on a log scale since delay falls roughly as 1/current
-        band = max(inside, key=lambda b: min(np.log(period / reach[b][0]), np.log(reach[b][1] / period)))
-        delays = coarse[band][0]
-        # delays rise as vctrl falls, so both arrays are taken in order of rising delay
-        order = np.argsort(delays)
-        vlock = float(np.interp(np.log(period), np.log(delays[order]), np.array(LOCK_LEVELS)[order]))
-        line.VCTRL_STEPS = np.array([vlock + 0.04, vlock - 0.04])
-        spice.run(line.deck(header, netlist, band), workdir / "gain", f"line_band{band}")
-        near = line.band_curve(workdir / "gain", band, vdd)[0]
-        gain = float((near[1] - near[0]) / 0.08)
-    finally:
-        line.VCTRL_STEPS = saved
-    icp_up, icp_down, cap = pump(workdir / "pump", header, netlist, vlock, vdd)
-    return band, vlock, gain, icp_up, icp_down, cap
-
-
-def pump(workdir, header, netlist, vlock, vdd):
-    deck = f"""hilat pump at the lock point
-.include {header}
-.include {netlist}
-vdd vdd 0 {{vdd}}
-vc vctrl 0 {vlock:.4f}
-Xbias vctrl vbn vbp vdd 0 rbias
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-Xcp up upb dn dnb vctrl vbn vdd 0 cp
-vlf lfp 0 dc 0 ac 1
-Xlf lfp 0 lf
-.control
-op
-let current = i(vc)
-echo "i_idle = $&current"
-alter vup dc = {vdd}
-alter vupb dc = 0
-op
-let current = i(vc)
-echo "i_up = $&current"
-alter vup dc = 0
-alter vupb dc = {vdd}
-alter vdn dc = {vdd}
-alter vdnb dc = 0
-op
-let current = i(vc)
-echo "i_down = $&current"
-ac lin 1 1e6 1e6
-let cap = abs(imag(i(vlf)))/(2*3.14159265*1e6)
-echo "cap = $&cap"
-.endc
-.end
-"""
-    found = spice.run(deck, workdir, "pump")
-    for name in ("i_idle", "i_up", "i_down", "cap"):
-        if name not in found:
-            raise spice.SimulationError(f"pump bench printed no {name}")
-    return found["i_up"] - found["i_idle"], found["i_idle"] - found["i_down"], found["cap"]
-
-
-# CLOSED LOOP
+# STIMULUS
 
 def reference_pwl(timeline, vdd):
     """refclk edges with 80 ps ramps, delayed by T/8 from the phase step on."""
     period = timeline.period
     points = [(0.0, 0.0)]
-    for k in range(int(timeline.stop) + 1):
+    for k in range(int(timeline.stop) + 2):
         shift = period / 8 if k >= timeline.step else 0.0
         rise = k * period + shift + 10e-12
         fall = rise + period / 2
@@ -137,64 +80,31 @@ def reference_pwl(timeline, vdd):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def level_pwl(points):
-    return " ".join(f"{t:.6e} {v}" for t, v in points)
-
-
-def top_deck(header, netlist, timeline, vdd, band, code):
-    root = spice.ROOT / "circuits"
+def stimulus(timeline, vdd, band, code):
+    """Sources for the logic's outputs and refclk, and the run's step and length."""
     t = timeline.seconds
-    ramp = 50e-12
-    bits = [f"v_c{k} c{k} 0 pwl({level_pwl([(0, 0), (t(timeline.code), 0), (t(timeline.code) + ramp, vdd if k < code else 0)])})"
-            for k in range(8)]
-    vectors = "v(ref0) " + " ".join(f"v(tap{k})" for k in range(8)) + " v(xtop.vctrl) v(vfast) v(vslow) " \
-        + " ".join(f"v(smp{k})" for k in range(8)) + " v(clk_div) v(iphase) i(vsup)"
-    return f"""hilat closed loop, whole transistor top
-.include {header}
-.include {netlist}
-.include {root / 'vcdl.spice'}
-.include {root / 'wires.spice'}
-.include {root / 'hilat.spice'}
+    step = timeline.period / steps_per_cycle(1.0 / timeline.period)
+    reset, code_time = t(timeline.reset), t(timeline.code)
+    lines = [
+        "* generated by hilat/loop.py for one loop run",
+        f"vref refsrc 0 pwl({reference_pwl(timeline, vdd)})",
+        f"vrst rst_n 0 pwl(0 0 {reset:.6e} 0 {reset + RAMP:.6e} {vdd})",
+        "vreq start_req 0 0",
+        "varm arm 0 0",
+        f"vb0 band0 0 {vdd if band & 1 else 0}",
+        f"vb1 band1 0 {vdd if band >> 1 else 0}",
+    ]
+    for k in range(8):
+        high = vdd if k < code else 0
+        lines.append(f"vc{k} c{k} 0 pwl(0 0 {code_time:.6e} 0 {code_time + RAMP:.6e} {high})")
+    lines += [
+        f".csparam tstep={step:.5e}",
+        f".csparam tstop={t(timeline.stop):.6e}",
+    ]
+    return "\n".join(lines) + "\n"
 
-* SUPPLY THROUGH 1 OHM
-vsup vsupply 0 {{vdd}}
-rsup vsupply vdd 1
 
-* REFERENCE FROM 50 OHM
-vref refsrc 0 pwl({reference_pwl(timeline, vdd)})
-rref refsrc refclk 50
-
-* LOGIC OUTPUTS
-* the logic is not in this run, so its outputs are driven as it would drive them: band fixed, start_req released
-vrst rst_n 0 pwl(0 0 {t(timeline.reset):.6e} 0 {t(timeline.reset) + ramp:.6e} {vdd})
-vreq start_req 0 pwl(0 {vdd} {t(timeline.release):.6e} {vdd} {t(timeline.release) + ramp:.6e} 0)
-varm arm 0 0
-vb0 band0 0 {vdd if band & 1 else 0}
-vb1 band1 0 {vdd if band >> 1 else 0}
-{chr(10).join(bits)}
-
-* TOP
-xtop refclk rst_n start_req arm band0 band1 c0 c1 c2 c3 c4 c5 c6 c7
-+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 ref0 iphase clk_div
-+ smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 slow vfast vslow start vdd 0 hilat
-
-* RECEIVER LOADS
-{chr(10).join(f"ct{k} tap{k} 0 20f" for k in range(8))}
-ciph iphase 0 20f
-cdiv clk_div 0 20f
-
-.ic v(xtop.vctrl)=0.85
-.save {vectors}
-.tran {timeline.period / STEPS:.4e} {t(timeline.stop):.6e} 0 {timeline.period / STEPS:.4e}
-.control
-set numdgt=12
-run
-rusage everything
-wrdata loop.dat {vectors}
-.endc
-.end
-"""
-
+# ANALYSIS
 
 def window_edges(edges, start, end):
     return edges[(edges >= start) & (edges < end)]
@@ -207,8 +117,8 @@ def analyse(data, timeline, vdd):
     taps = [measure.crossings(t, data[f"tap{k}"][1], vdd / 2) for k in range(8)]
     figures = {}
 
-    # LOCK CHECK, last 32 cycles before the code change
-    check_start, check_end = seconds(timeline.check - 0.5), seconds(timeline.window_end)
+    # LOCK CHECK, the 32 cycles before the phase step
+    check_end = seconds(timeline.check_end)
     ref_check = ref[ref < check_end][-(LOCK_CYCLES + 1):]
     e_check = measure.phase_errors(ref_check, taps[7])
 
@@ -223,24 +133,29 @@ def analyse(data, timeline, vdd):
     tap3_a = window_edges(taps[3], seconds(timeline.window), seconds(timeline.window_end))
 
     # WINDOW AT CODE 7
-    ref_b = window_edges(ref, seconds(timeline.code_window), seconds(timeline.code_window + WINDOW_CYCLES))
+    ref_b = window_edges(ref, seconds(timeline.code_window), seconds(timeline.code_window_end))
     ref_b_traced = ref_b[:-1]
     in_order_b = measure.taps_in_order(ref_b_traced, taps)
     spacing_b = measure.tap_intervals(ref_b_traced, taps)
-    tap3_b = window_edges(taps[3], seconds(timeline.code_window), seconds(timeline.code_window + WINDOW_CYCLES))
+    tap3_b = window_edges(taps[3], seconds(timeline.code_window), seconds(timeline.code_window_end))
 
     # FLAGS AND LOCK-WINDOW SAMPLERS
-    check = (t >= check_start) & (t <= check_end)
+    check = (t >= seconds(timeline.check)) & (t <= check_end)
     flags_set = bool(np.any(data["vfast"][1][check] > vdd / 2) or np.any(data["vslow"][1][check] > vdd / 2))
     at_end = np.searchsorted(t, check_end) - 1
     samples = [int(data[f"smp{k}"][1][at_end] > vdd / 2) for k in range(8)]
     window_ok = samples[5] == 1 and samples[1] == 0
+    start_low = bool(np.all(data["start"][1][check] < vdd / 2))
 
     # POWER, window at code 0
     in_a = (t >= seconds(timeline.window)) & (t < seconds(timeline.window_end))
     current = -np.trapezoid(data["i(vsup)"][1][in_a], t[in_a]) / (t[in_a][-1] - t[in_a][0])
 
-    locked = measure.is_locked(e_check, last=LOCK_CYCLES) and 0.9 < periods < 1.1
+    # PHASE STEP, from a few settled cycles before it
+    ref_step = ref[ref > seconds(timeline.step - BEFORE_STEP - 1.5)]
+    e_step = measure.phase_errors(ref_step, taps[7])
+
+    locked = measure.is_locked(e_check, last=LOCK_CYCLES) and 0.9 < periods < 1.1 and start_low
     figures["locked"] = int(locked)
     figures["flags_clear"] = int(not flags_set and window_ok)
     figures["vmon_flags_clear"] = int(not flags_set)
@@ -261,10 +176,10 @@ def analyse(data, timeline, vdd):
         figures[f"spacing_c7_{k}_ps"] = spacing_b[:, k].mean() * 1e12
     figures["spacing_error_ps"] = max(measure.spacing_error(spacing_a, timeline.period),
                                       measure.spacing_error(spacing_b, timeline.period)) * 1e12
-    phase_a = np.mean((tap3_a - timeline.period * np.round(tap3_a / timeline.period)))
-    phase_b = np.mean((tap3_b - timeline.period * np.round(tap3_b / timeline.period)))
+    phase_a = np.mean(tap3_a - timeline.period * np.round(tap3_a / timeline.period))
+    phase_b = np.mean(tap3_b - timeline.period * np.round(tap3_b / timeline.period))
     figures["tap3_step_ps"] = (phase_b - phase_a) * 1e12
-    return figures, e_check
+    return figures, e_check, e_step
 
 
 def main(argv=None):
@@ -272,36 +187,48 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF") or 5e8))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--band", type=int, default=None, help="skip the characterisation and force a band")
     parser.add_argument("--code", type=int, default=7)
     args = parser.parse_args(argv)
     workdir = Path(args.dir or spice.ROOT / "runs" / f"loop_{args.corner}_{args.fref / 1e6:.0f}")
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[args.corner]["vdd"])
     header, netlist = spice.environment(workdir, args.corner, fref=args.fref)
+    period = 1.0 / args.fref
     print(f"# {args.corner} corner, {args.fref / 1e6:.0f} MHz, schematic: every block of the top as transistors")
 
     try:
-        if args.band is None:
-            band, vlock, gain, icp_up, icp_down, cap = characterise(workdir, header, netlist, vdd, args.fref)
-            icp = 0.5 * (icp_up + icp_down)
-            print(f"band = {band}")
-            print(f"vctrl_lock_v = {vlock:.4f}")
-            print(f"kdl_ns_per_v = {gain * 1e9:.4f}")
-            print(f"icp_up_ua = {icp_up * 1e6:.3f}")
-            print(f"icp_down_ua = {icp_down * 1e6:.3f}")
-            print(f"loop_cap_pf = {cap * 1e12:.4f}")
-            print(f"loop_gain = {icp * gain / cap:.4f}")
-        else:
-            band = args.band
+        # MODEL AT THIS CORNER
+        point = model.lock_point(workdir / "fit", header, netlist, vdd, args.fref)
+        print(f"band = {point.band}")
+        print(f"vctrl_lock_v = {point.vctrl:.4f}")
+        print(f"kdl_ns_per_v = {point.kdl * 1e9:.4f}")
+        print(f"icp_ua = {point.icp * 1e6:.3f}")
+        print(f"loop_cap_pf = {point.cap * 1e12:.4f}")
+        print(f"loop_gain = {point.gain:.4f}")
+        print(f"headroom_fast_mv = {(point.vfast_trip - point.vctrl) * 1e3:.1f}")
+        print(f"headroom_slow_mv = {(point.vctrl - point.vslow_trip) * 1e3:.1f}")
 
-        timeline = Timeline(args.fref)
+        # TRANSISTOR RUN
+        release_error = point.clamped_delay - period
+        predicted = model.step_response(point, args.fref, 0.0, 400)
+        timeline = Timeline(args.fref, point.gain, release_error, model.time_constant(predicted[2:]))
+        print(f"# released from the clamp level with a line-delay error of {release_error * 1e12:.0f} ps; "
+              f"{steps_per_cycle(args.fref)} steps a cycle; lock check from cycle {timeline.check}, "
+              f"phase step at cycle {timeline.step}, run of {timeline.stop:.1f} cycles")
+        (workdir / "loop_stimulus.spice").write_text(stimulus(timeline, vdd, point.band, args.code))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         wall = time.time()
-        spice.run(top_deck(header, netlist, timeline, vdd, band, args.code), workdir, "loop")
+        spice.run(spice.fill(DECK, header, netlist), workdir, "loop")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         data = measure.read_wrdata(workdir / "loop.dat", NAMES)
-        figures, e_check = analyse(data, timeline, vdd)
-    except (spice.SimulationError, measure.MeasureError) as error:
+        figures, e_check, e_step = analyse(data, timeline, vdd)
+
+        # MODEL AGAINST TRANSISTORS
+        # both start from the transistors' settled error, so only the reactions are compared
+        settled = float(np.mean(e_step[:BEFORE_STEP]))
+        reaction = model.step_response(point, args.fref, settled, e_step.size - BEFORE_STEP + 1)
+        e_model = np.concatenate([np.full(BEFORE_STEP - 1, settled), reaction])
+        figures["model_error_pct"] = model.agreement(e_step, e_model, BEFORE_STEP)
+    except (spice.SimulationError, measure.MeasureError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -309,8 +236,10 @@ def main(argv=None):
     points = [line for line in log.splitlines() if line.startswith("Transient timepoints")]
     print(f"time_points = {int(points[0].split('=')[1]) if points else len(data['ref0'][0])}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"# wall time {time.time() - wall:.0f} s, last 32 phase errors (ps): "
-          + " ".join(f"{x * 1e12:.1f}" for x in e_check[-32:]))
+    print(f"# wall time {time.time() - wall:.0f} s, lock check e (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in e_check))
+    print("# after the step, transistors and model e (ps): "
+          + " ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(e_step, e_model)))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -21,7 +21,9 @@ from hilat import measure, spice
 
 BANDS = 4
 TAPS = 8
+LINE_EDGE = 9 / 8          # pcmp races cell9's edge, one cell past tap7
 DIVIDE = 4                 # reference cycles per clk_div cycle
+CLEAN_CYCLES = 3           # window cycles after a raw vmon flag before the lock pin may rise again
 SETTLED = 5e-12            # |e| below which the loop counts as settled for lock time
 TABLE_STEP = 1e-3          # vctrl grid of the evaluation tables
 PUMP_STEP = 0.2e-9         # longest step when a pump pulse is integrated
@@ -86,7 +88,7 @@ class Fit:
     limiter: float | None        # V, slow-end limit of vctrl
     vfast_trip: float
     vslow_trip: float
-    pcmp_offset: float           # pcmp threshold minus T (s), below zero for a lean toward slow
+    pcmp_offset: float           # delay of cell9's edge at which pcmp turns slow, minus T (s)
     release_delay: float | None  # s from the second clk edge to start falling
     clk_delay: float | None      # s from ref0 to the samplers' and clamp flops' clock
     lag_tau: float               # s, each of the fast path's two poles
@@ -885,7 +887,7 @@ class Analog:
             return
         k = self.pcmp_start
         arrival = self.arrivals.get(k, self.refs[k] + self.line_delay(self.band, self.control))
-        self.slow = arrival - edge > self.fit.pcmp_offset
+        self.slow = not reads_fast(arrival - self.refs[k], edge - self.refs[k], self.fit.pcmp_offset)
         if self.pcmp_force is not None:
             self.slow = bool(self.pcmp_force)
         self.pcmp_done = True
@@ -923,7 +925,12 @@ class Sequence:
         return self.locked
 
     def lock_pin(self, vfast, vslow):
-        return bool(self.locked) and not (vfast or vslow)
+        return bool(self.locked) and self.clean == CLEAN_CYCLES and not (vfast or vslow)
+
+    def flag(self, vfast, vslow):
+        """A raw vmon flag between clock edges, as while the reference is stopped."""
+        if vfast or vslow:
+            self._flag_clear()
 
     # RESET VALUES
 
@@ -942,9 +949,14 @@ class Sequence:
         self._detector_reset()
 
     def _detector_reset(self):
-        self.detector_meta = self.detector_sync = (False, False, False, False)
+        self._flag_clear()
         self.held = self.missed = 0
         self.locked = 0
+
+    def _flag_clear(self):
+        """A raw flag holds the detector's synchronisers and its fresh-window count in reset."""
+        self.detector_meta = self.detector_sync = (False, False, False, False)
+        self.clean = 0
 
     # CLOCK EDGE
 
@@ -970,7 +982,9 @@ class Sequence:
         if detector is None or not self.released:
             self._detector_reset()
         else:
-            self.detector_meta, self.detector_sync, self.held, self.missed, self.locked = detector
+            self.detector_meta, self.detector_sync, self.held, self.missed, self.locked, self.clean = detector
+            if raw[1] or raw[2]:
+                self._flag_clear()
         self._registers_next(writes)
 
     def _registers_next(self, writes):
@@ -1013,6 +1027,7 @@ class Sequence:
         tap5, tap1, fast, slow = self.detector_sync
         window = tap5 and not tap1 and not fast and not slow
         held, missed, locked = self.held, self.missed, self.locked
+        clean = min(self.clean + 1, CLEAN_CYCLES) if window else 0
         if not locked:
             missed = 0
             if not window:
@@ -1028,7 +1043,7 @@ class Sequence:
         else:
             missed += 1
         meta = (bool(smp >> 5 & 1), bool(smp >> 1 & 1), raw[1], raw[2])
-        return meta, self.detector_meta, held, missed, locked
+        return meta, self.detector_meta, held, missed, locked, clean
 
     def _sequencer_next(self, slow, vfast, vslow, lock):
         done = self.active and self.phase == 3 and self.index == 7
@@ -1227,13 +1242,23 @@ def gains(fit, frequencies=np.linspace(400e6, 600e6, 201)):
 
 # LOCK POINT
 
+def reads_fast(delay, period, offset):
+    """pcmp's answer for a line delay (ref0 to tap7): fast when cell9's edge leads T by more than the offset."""
+    return LINE_EDGE * delay - period <= offset
+
+
+def pcmp_threshold(period, offset):
+    """The line delay (ref0 to tap7) at which pcmp turns slow, near 8T/9."""
+    return (period + offset) / LINE_EDGE
+
+
 def search_band(clamped, period, offset):
     """The band that the search keeps: successive approximation over the band bits on pcmp's answer.
 
     clamped(band) gives a band's clamped delay, and is asked only for the bands that the search tries.
     """
     def fast(band):
-        return clamped(band) - period <= offset
+        return reads_fast(clamped(band), period, offset)
 
     if fast(2):
         return 3 if fast(3) else 2

@@ -9,12 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from hilat import line, measure, spice
+from hilat import fit as blocks
+from hilat import line, measure, model, spice
 
 DECK = spice.ROOT / "benches" / "release.sp"
 BANDS = (0, 1, 2, 3)
-# pcmp's designed lean toward slow at 500 MHz: a band is kept only if its clamped delay is this far below T
-LEAN = 50e-12
 STEPS = 50
 RESET_CYCLES = 0.6
 ARM_CYCLES = 0.8
@@ -77,22 +76,29 @@ def levels(workdir, header, netlist, timeline, supply):
     return found
 
 
-def pick_band(workdir, header, netlist, vdd, level, fref, lean=LEAN):
-    """The slowest band whose clamped delay lies below T by the lean, and the delays that were run.
+def pick_band(workdir, header, netlist, vdd, level, fref):
+    """The band that the logic's search keeps, with pcmp's own offset and the clamped delays that it tried.
 
-    The clamped delay grows with the band, so the bands are tried from the slowest down and the first
-    one below the threshold is the rule's.
+    The rule is the model's, on pcmp's offset from fit_pcmp.sp, and only the bands that the search
+    tries are simulated.
     """
-    threshold = 1.0 / fref - lean
+    workdir = Path(workdir)
+    offset = blocks.pcmp(workdir / "pcmp", header, netlist, fref)
     delays = {}
-    for band in reversed(BANDS):
-        curves = line.tuning_curves(workdir, header, netlist, vdd, [level], bands=(band,), fref=fref)
+
+    def clamped(band):
+        curves = line.tuning_curves(workdir / f"band{band}", header, netlist, vdd, [level], bands=(band,), fref=fref)
         delays[band] = float(np.asarray(curves[band][0], dtype=float)[0])
         if not np.isfinite(delays[band]):
             raise BenchError(f"band {band}: the edge does not pass the line at the clamp level")
-        if delays[band] < threshold:
-            return band, delays
-    raise BenchError(f"no band's clamped delay is below {threshold * 1e9:.4f} ns")
+        return delays[band]
+
+    band = model.search_band(clamped, 1.0 / fref, offset)
+    if band is None:
+        threshold = model.pcmp_threshold(1.0 / fref, offset)
+        raise BenchError(f"band 0's clamped delay {delays[0] * 1e9:.4f} ns is above pcmp's threshold "
+                         f"{threshold * 1e9:.4f} ns, so the search ends with err 01")
+    return band, delays, offset
 
 
 # ANALYSIS
@@ -187,9 +193,12 @@ def main(argv=None):
 
         # BAND
         if args.band is None:
-            band, delays = pick_band(workdir / "clamped", header, netlist, vdd, held["clamp_level_v"], args.fref)
-            for tried, delay in delays.items():
+            band, delays, offset = pick_band(workdir / "clamped", header, netlist, vdd, held["clamp_level_v"],
+                                             args.fref)
+            for tried, delay in sorted(delays.items()):
                 print(f"# band {tried} clamped delay {delay * 1e9:.4f} ns")
+            print(f"pcmp_offset_ps = {offset * 1e12:.2f}")
+            print(f"pcmp_threshold_ns = {model.pcmp_threshold(1.0 / args.fref, offset) * 1e9:.4f}")
             print(f"clamped_delay_ns = {delays[band] * 1e9:.4f}")
         else:
             band = args.band
@@ -206,7 +215,7 @@ def main(argv=None):
         trips = levels(workdir / "trips", header, netlist, timeline, figures["supply_v"])
         figures["vfast_trip_v"] = trips["vfast_trip_v"]
         figures["vfast_margin_mv"] = (trips["vfast_trip_v"] - figures["vctrl_peak_v"]) * 1e3
-    except (spice.SimulationError, measure.MeasureError, BenchError) as error:
+    except (spice.SimulationError, measure.MeasureError, model.ModelError, BenchError) as error:
         print(f"release bench failed: {error}", file=sys.stderr)
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -15,14 +15,20 @@ module lock_detect (
 
   logic [3:0] meta;
   logic       tap5_high, tap1_high, fast, slow;
+  logic       clear_n;
+  logic [1:0] clean;     // window cycles since the last raw flag
   logic       window;
   logic [5:0] held;      // consecutive window cycles, less one
   logic [1:0] missed;    // consecutive misses while locked
   logic       locked;
 
   // SYNCHRONISERS
-  always_ff @(posedge clk_div or negedge rst_n) begin
-    if (!rst_n) begin
+  // A raw flag clears them at once, so after a stopped reference no sample taken before
+  // the stop can pass the window when clk_div starts again.
+  assign clear_n = rst_n && !vfast && !vslow;
+
+  always_ff @(posedge clk_div or negedge clear_n) begin
+    if (!clear_n) begin
       meta <= '0;
       {tap5_high, tap1_high, fast, slow} <= '0;
     end else begin
@@ -55,8 +61,16 @@ module lock_detect (
     end
   end
 
+  // FRESH WINDOW AFTER A FLAG
+  always_ff @(posedge clk_div or negedge clear_n) begin
+    if (!clear_n) clean <= '0;
+    else if (!window) clean <= '0;
+    else if (clean != 2'd3) clean <= clean + 2'd1;
+  end
+
   // Either raw flag drops lock at once. A stopped reference also stops clk_div, so
-  // nothing clocked could clear it while vctrl runs to the limiter.
-  assign lock = locked && !vfast && !vslow;
+  // nothing clocked could clear it while vctrl runs to the limiter, and lock returns
+  // only after three window cycles on samples taken since the flag.
+  assign lock = locked && clean == 2'd3 && !vfast && !vslow;
 
 endmodule

@@ -8,6 +8,7 @@ REF_PER_DIV = 4
 CTRL, ICODE, LOCKCNT = 0, 1, 2
 LOCKCNT_RESET = 1
 SYNC_STAGES = 2
+CLEAN_CYCLES = 3           # window cycles after a raw flag before lock may return
 LOSS_MISSES = 4
 SETTLE_CYCLES = 8
 ARM_CYCLES = 3
@@ -94,7 +95,8 @@ class Mirror:
 
     def stopped_cycle(self):
         sequence = self.sequence
-        self.analog.cycle(sequence.band, sequence.start_req, sequence.arm)
+        result = self.analog.cycle(sequence.band, sequence.start_req, sequence.arm)
+        sequence.flag(result.vfast, result.vslow)
 
 
 def lock_edges(samples):
@@ -119,6 +121,8 @@ class ClosedLoop:
 
         # lock rule as the sequence states it, fed from the applied inputs
         self.pipeline = []
+        self.clean = 0
+        self.flagged_while_stopped = False
         self.expect_locked = False
         self.run_length = 0
         self.misses = 0
@@ -251,6 +255,7 @@ class ClosedLoop:
             self.time += 1.0 / analog.fref
             self.drive(result)
             await Timer(1, "ns")
+            self.flagged_while_stopped |= bool(result.vfast or result.vslow)
             if (result.vfast or result.vslow) and int(self.dut.lock.value) == 1:
                 self.case.fail("lock high with a raw vmon flag set while the reference is stopped")
         self.set(stopped=False)
@@ -262,9 +267,12 @@ class ClosedLoop:
         """Expected lock pin from the window, two synchroniser stages late, counted from the release."""
         out = self.outputs
         window = bool(result.smp >> 5 & 1) and not result.smp >> 1 & 1 and not result.vfast and not result.vslow
+        flagged = bool(result.vfast or result.vslow) or self.flagged_while_stopped
+        self.flagged_while_stopped = False
         if before["start_req"] == 0:
             self.pipeline.append(window)
             seen = len(self.pipeline) > SYNC_STAGES and self.pipeline[-1 - SYNC_STAGES]
+            self.clean = min(self.clean + 1, CLEAN_CYCLES) if seen else 0
             if not self.expect_locked:
                 self.run_length = self.run_length + 1 if seen else 0
                 if self.run_length >= lock_count(self.lockcnt):
@@ -279,12 +287,15 @@ class ClosedLoop:
                     self.expect_locked = False
                     self.run_length = 0
                     self.misses = 0
-        if out["start_req"] == 1:
+        # a raw flag holds the synchronisers and the fresh-window count in reset
+        if flagged or out["start_req"] == 1:
             self.pipeline = []
+            self.clean = 0
+        if out["start_req"] == 1:
             self.expect_locked = False
             self.run_length = 0
             self.misses = 0
-        expected = int(self.expect_locked and not result.vfast and not result.vslow)
+        expected = int(self.expect_locked and self.clean == CLEAN_CYCLES and not result.vfast and not result.vslow)
         self.case.check(out["lock"] == expected,
                         f"lock {out['lock']} where the window rule gives {expected} at {self.time * 1e9:.1f} ns")
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import cocotb
 
 from closed_loop import CALIBRATION, CTRL, ICODE, LOCKCNT, Case, ClosedLoop
+from hilat import model
 from hilat.model import Fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +16,7 @@ RUN_TIME = 4e-6
 SETTLED_ERROR = 5e-12
 STOP_TIME = 200e-9
 RELOCK_CYCLES = 16
-STEP_FREF = 6e8
+STEP_SHORTER = 0.97     # the stepped period against the locked band's delay at vfast's trip
 STUCK_FAST = 0.28           # V, vfast trip well below any lock point
 VMON_OFFSET = 0.03
 PAST_VSLOW = 0.003          # V from vslow's trip to a forced band's lock point
@@ -309,15 +310,18 @@ def stopped_reference(relock):
 
 
 def frequency_step(relock):
-    """500 to 600 MHz while locked in the search's band, whose clamped delay is above 1.667 ns at typical."""
+    """From 500 MHz to a reference just faster than the locked band reaches before vfast trips."""
     async def run(dut, case):
         fit = load_fit("typical")
         loop = await locked_loop(dut, case, fit, 5e8)
-        case.check(fit.clamped_delay(loop.last.band) > 1 / STEP_FREF, "the step stays inside the locked band")
+        band = loop.last.band
+        stepped = 1 / (STEP_SHORTER * fit.line(band, fit.vfast_trip))
+        case.check(model.reads_fast(fit.clamped_delay(0), 1 / stepped, fit.pcmp_offset),
+                   f"{stepped / 1e6:.0f} MHz is beyond band 0, so no band could relock")
         if not relock:
             loop.write(CTRL, 0)
             await loop.step()
-        loop.set(fref=STEP_FREF)
+        loop.set(fref=stepped)
         stepped_at = loop.time
         start = len(loop.samples)
         await loop.run(RUN_TIME)

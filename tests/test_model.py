@@ -12,12 +12,12 @@ from hilat import fit as blocks
 from hilat.measure import MeasureError
 from hilat.model import (
     WATCHDOG, Analog, Fit, Lag, ModelError, Sequence, agreement, bandwidth_ratio, choose, cold_start, first_order,
-    fit_lag, gain_limit, near_lock, stable, step_response,
+    fit_lag, gain_limit, near_lock, pcmp_threshold, reads_fast, search_band, stable, step_response,
 )
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
-CLAMPED = (1.45e-9, 1.85e-9, 2.3e-9, 2.85e-9)
+CLAMPED = (1.3e-9, 1.65e-9, 2.1e-9, 2.85e-9)
 
 
 # FITS
@@ -270,6 +270,43 @@ def test_lag_run_without_a_step_or_a_file_fails(tmp_path):
             blocks.lag(tmp_path / "missing", None, None, 5e8, 3, 0.6, -0.04)
 
 
+# BAND SEARCH
+
+def test_pcmp_turns_at_eight_ninths_of_the_period():
+    # 2 ns and an offset of -9 ps put the turn at 8/9 of 1.991 ns, 1.76978 ns
+    assert pcmp_threshold(2e-9, -9 * PS) == pytest.approx(1.76978e-9, abs=0.01 * PS)
+    assert reads_fast(1.769e-9, 2e-9, -9 * PS)
+    assert not reads_fast(1.771e-9, 2e-9, -9 * PS)
+    assert reads_fast(1.777e-9, 2e-9, 0.0)
+    assert not reads_fast(1.779e-9, 2e-9, 0.0)
+
+
+@pytest.mark.parametrize("band1, band2, expected", [
+    (1.769e-9, 1.771e-9, 1),
+    (1.771e-9, 1.9e-9, 0),
+    (1.5e-9, 1.769e-9, 2),
+])
+def test_search_keeps_the_slowest_band_inside_eight_ninths(band1, band2, expected):
+    clamped = {0: 1.3e-9, 1: band1, 2: band2, 3: 2.6e-9}
+    assert search_band(clamped.get, 2e-9, -9 * PS) == expected
+
+
+def test_band_zero_outside_eight_ninths_is_err_01():
+    clamped = {0: 1.771e-9, 1: 2.0e-9, 2: 2.3e-9, 3: 2.6e-9}
+    assert search_band(clamped.get, 2e-9, -9 * PS) is None
+
+
+@pytest.mark.parametrize("clamped, slow", [(1.769e-9, False), (1.771e-9, True)])
+def test_analog_pcmp_uses_the_same_rule(clamped, slow):
+    fit = synthetic(clamped=(1.3e-9, clamped, 2.3e-9, 2.85e-9), offset=-9 * PS)
+    analog = Analog(fit, 5e8)
+    for _ in range(8):
+        analog.cycle(1, 1, 0)
+    samples = [analog.cycle(1, 1, 1) for _ in range(3)]
+    assert samples[0].slow
+    assert samples[1].slow == slow and samples[2].slow == slow
+
+
 # START-UP
 
 def test_release_above_one_period_locks_to_a_harmonic():
@@ -366,7 +403,7 @@ def test_searched_band_locked_while_it_creeps_past_vslow_ends_with_err_10():
 
 def test_flag_after_calibration_is_a_loss_and_relocks():
     # band 1 locked at 500 MHz, then a reference that band 1 can't reach
-    trace = run_sequence(synthetic(), 5e8, 700, change={300: {"fref": 6e8}})
+    trace = run_sequence(synthetic(), 5e8, 700, change={300: {"fref": 6.3e8}})
     assert trace[299][:4] == (1, 0, 1, 0)
     assert len(edges(trace, 1, False)) == 2
     assert trace[-1][:4] == (0, 0, 1, 0)
