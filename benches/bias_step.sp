@@ -26,7 +26,7 @@ Xrx refclk rxp rxn vdd 0 rx
 Xbias vctrl vbn vbp vdd 0 rbias
 Xwb vbn vbp 0 wire_bias
 Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n vbn vbp b0 b1 vdd 0 vcdl
-Xcp 0 vdd 0 vdd vctrl vbn vdd 0 cp
+Xcp 0 vdd 0 vdd vctrl vbn vdd 0 b0 b1 cp
 
 * IP LOADS ON EVERY CELL OUTPUT
 Xtb0 o0p o0n tap0 vdd 0 tapbuf

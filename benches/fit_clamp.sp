@@ -4,15 +4,17 @@ hilat fit: clamp settling from the slow end and the limiter level
 vdd vdd 0 {vdd}
 
 * HELD CLAMP
-* reset stays asserted, so start stays high and the clamp pulls vctrl up from the slow end
+* reset stays asserted, so start stays high and the clamp pulls vctrl up from the slow end, band 3 as
+* after reset
 Xhold vhold 0 vdd 0 start_hold vdd 0 clamp
 Xholdlf vhold 0 lf
 Xholdbias vhold hbn hbp vdd 0 rbias
-Xholdcp 0 vdd 0 vdd vhold hbn vdd 0 cp
+Xholdcp 0 vdd 0 vdd vhold hbn vdd 0 vdd vdd cp
 Xholdmon vhold hfast hslow vdd 0 vmon
 
 * RELEASED CLAMP
-* three clk edges after reset let start fall, then the pump sinks from vctrl without a break
+* three clk edges after reset let start fall, then the pump sinks from vctrl without a break, in band 0
+* with every finger on
 vclk clk 0 pulse(0 {vdd} 3n 50p 50p 0.9n 2n 3)
 vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
 vdn dn 0 pwl(0 0 10n 0 10.05n {vdd})
@@ -20,7 +22,7 @@ vdnb dnb 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 Xlimit vlimit clk 0 rst_n start vdd 0 clamp
 Xlimitlf vlimit 0 lf
 Xlimitbias vlimit lbn lbp vdd 0 rbias
-Xlimitcp 0 vdd dn dnb vlimit lbn vdd 0 cp
+Xlimitcp 0 vdd dn dnb vlimit lbn vdd 0 0 0 cp
 Xlimitmon vlimit lfast lslow vdd 0 vmon
 
 .ic v(vhold)=0.25 v(vlimit)=0.6

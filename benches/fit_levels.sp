@@ -9,11 +9,12 @@ vsweep vctrl 0 0.5
 Xmon vctrl vfast vslow vdd 0 vmon
 
 * HELD CLAMP
-* reset asserted, so start is high and the clamp alone sets vctrl against the idle pump and the bias
+* reset asserted, so start is high and the clamp alone sets vctrl against the idle pump (band 3 as after
+* reset) and the bias
 Xhold vhold 0 vdd 0 start vdd 0 clamp
 Xholdlf vhold 0 lf
 Xholdbias vhold hbn hbp vdd 0 rbias
-Xholdcp 0 vdd 0 vdd vhold hbn vdd 0 cp
+Xholdcp 0 vdd 0 vdd vhold hbn vdd 0 vdd vdd cp
 Xholdmon vhold hfast hslow vdd 0 vmon
 
 .control

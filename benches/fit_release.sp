@@ -35,7 +35,7 @@ vreq start_req 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 Xclamp vctrl clk start_req rst_n start vdd 0 clamp
 Xlf vctrl 0 lf
 Xbias vctrl vbn vbp vdd 0 rbias
-Xcp 0 vdd 0 vdd vctrl vbn vdd 0 cp
+Xcp 0 vdd 0 vdd vctrl vbn vdd 0 vdd vdd cp
 Xmon vctrl vfast vslow vdd 0 vmon
 
 .ic v(vctrl)=0.85

@@ -14,7 +14,8 @@ Vdnb dnb 0 pwl(0 {vdd} 8n {vdd} 8.08n 0)
 
 * CONTROL NODE
 Xbias vctrl vbn vbp vdd 0 rbias
-Xpump 0 vdd dn dnb vctrl vbn vdd 0 cp
+* band 0, so every finger sinks
+Xpump 0 vdd dn dnb vctrl vbn vdd 0 0 0 cp
 Xfilter vctrl 0 lf
 Xclamp vctrl clk 0 rst_n start vdd 0 clamp
 Xmon vctrl vfast vslow vdd 0 vmon

@@ -15,7 +15,7 @@ Vup up 0 0
 Vupb upb 0 {vdd}
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
-Xpump up upb dn dnb vctrl vbn vdd 0 cp
+Xpump up upb dn dnb vctrl vbn vdd 0 b0 b1 cp
 
 * BIAS AND ITS LOADS
 Xbias vctrl vbn vbp vdd 0 rbias
@@ -31,7 +31,7 @@ Rref clock ref 50
 Rfb clock fb 50
 Xpfd ref fb 0 pup pupb pdn pdnb vdd 0 pfd
 Vload load 0 {vlock}
-Xload pup pupb pdn pdnb load vbn vdd 0 cp
+Xload pup pupb pdn pdnb load vbn vdd 0 b0 b1 cp
 
 * noise input only, no path to the output
 Vinput input 0 dc 0 ac 1

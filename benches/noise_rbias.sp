@@ -14,7 +14,7 @@ Xbias vctrl vbn vbp vdd 0 rbias
 Xwb vbn vbp 0 wire_bias
 Xline vdd 0 o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8p o8n o9p o9n
 + vbn vbp b0 b1 vdd 0 vcdl
-Xpump 0 vdd 0 vdd vctrl vbn vdd 0 cp
+Xpump 0 vdd 0 vdd vctrl vbn vdd 0 b0 b1 cp
 
 * DELAY OF TAP7
 * the two gains are tap7's delay per volt on each rail from the line run, in ps/V, so the output

@@ -18,13 +18,14 @@ hilat release of the clamp, whole transistor top
 .if (levels_only == 1)
 
 * HELD CLAMP
-* reset asserted, so start is high and the clamp alone sets vctrl against the idle pump and the bias
+* reset asserted, so start is high and the clamp alone sets vctrl against the idle pump (band 3 as after
+* reset) and the bias
 vlevels vdd 0 {supply}
 vhalf half 0 {supply/2}
 vreset rst_n 0 0
 Xclamp vctrl 0 vdd rst_n start vdd 0 clamp
 Xbias vctrl vbn vbp vdd 0 rbias
-Xpump 0 vdd 0 vdd vctrl vbn vdd 0 cp
+Xpump 0 vdd 0 vdd vctrl vbn vdd 0 vdd vdd cp
 Xfilter vctrl 0 lf
 
 * TRIP LEVELS

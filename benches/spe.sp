@@ -3,8 +3,12 @@ Hilat static phase parts: detector, pump and monitor paths
 * SUPPLY AND THRESHOLD
 Vdd vdd 0 {vdd}
 Vhalf half 0 {vdd/2}
-Vb0 b0 0 0
-Vb1 b1 0 0
+
+* BAND
+* band 0 has every pump finger on; in band 3 both switched groups sit idle, and their switches still toggle
+.param band=0
+Vb0 b0 0 {vdd*(band-2*floor(band/2))}
+Vb1 b1 0 {vdd*floor(band/2)}
 
 * IP LOADS ON A CELL OUTPUT PAIR
 * the monitor buffers are placed with each cell below
@@ -29,9 +33,9 @@ XM4 out mid vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 .ends edge_driver
 
 * DETECTOR AND PUMP AT ONE CONTROL VOLTAGE
-.subckt pump_set ref fb rst vctrl vdd vss
+.subckt pump_set ref fb rst vctrl b0 b1 vdd vss
 Xpfd ref fb rst up upb dn dnb vdd vss pfd
-Xcp up upb dn dnb vctrl vbn vdd vss cp
+Xcp up upb dn dnb vctrl vbn vdd vss b0 b1 cp
 Xlf vctrl vss lf
 Xbias vctrl vbn vbp vdd vss rbias
 .ends pump_set
@@ -73,7 +77,7 @@ Xpload pb2 pb2n mon8 0 0 vdd 0 sg13g2_dfrbp_1
 * detector, pump and bias of the monitor paths, at the middle of the lock range
 Vrsta rsta 0 pwl(0 {vdd} 2.2n {vdd} 2.28n 0)
 Xpfda mon0 mon8 rsta upa upba dna dnba vdd 0 pfd
-Xcpa upa upba dna dnba vca vbn vdd 0 cp
+Xcpa upa upba dna dnba vca vbn vdd 0 b0 b1 cp
 Xlfa vca 0 lf
 Xbiasa vca vbn vbp vdd 0 rbias
 
@@ -95,13 +99,13 @@ Vrst rst 0 pwl(0 {vdd} 0.8n {vdd} 0.88n 0)
 
 Xerl prin refl vdd 0 edge_driver
 Xefl pfin fbl vdd 0 edge_driver
-Xsetl refl fbl rst vcl vdd 0 pump_set
+Xsetl refl fbl rst vcl b0 b1 vdd 0 pump_set
 Xerm prin refm vdd 0 edge_driver
 Xefm pfin fbm vdd 0 edge_driver
-Xsetm refm fbm rst vcm vdd 0 pump_set
+Xsetm refm fbm rst vcm b0 b1 vdd 0 pump_set
 Xerh prin refh vdd 0 edge_driver
 Xefh pfin fbh vdd 0 edge_driver
-Xseth refh fbh rst vch vdd 0 pump_set
+Xseth refh fbh rst vch b0 b1 vdd 0 pump_set
 
 * LOCK RANGE
 * the slow end and the clamp level are taps 11 and 27 of the range reference's ladder, 0.33 and 0.79 V

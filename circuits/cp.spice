@@ -1,15 +1,58 @@
-.subckt cp up upb dn dnb vctrl vbn vdd vss
+.subckt cp up upb dn dnb vctrl vbn vdd vss b0 b1
 
 * OUTPUT BRANCHES
-* The pump current is fourteen unit fingers of 2.5 um at L 0.8 um, on the cell tail's gate, about a
-* third of one cell. The loop gain is set by this finger count alone, and the source and both switch
-* pairs carry the same count so every finger sees the same currents and voltages.
-XMdn sink vbn vss vss sg13_lv_nmos w=35u l=0.8u ng=14
-XMup source pgate vdd vdd sg13_lv_pmos w=42u l=0.3u ng=14
-XSdn vctrl dn sink vss sg13_lv_nmos w=10.5u l=0.13u ng=14
-XSdnb dump dnb sink vss sg13_lv_nmos w=10.5u l=0.13u ng=14
-XSup vctrl upb source vdd sg13_lv_pmos w=10.5u l=0.13u ng=14
-XSupb dump up source vdd sg13_lv_pmos w=10.5u l=0.13u ng=14
+* The pump current is made of unit fingers of 2.5 um at L 0.8 um on the cell tail's gate, 15 uA each
+* at typical. The loop gain is set by the finger count alone, and the source and both switch pairs of
+* every group carry the group's count so every finger sees the same currents and voltages.
+* base group, thirteen fingers, always on
+XMdn sink vbn vss vss sg13_lv_nmos w=32.5u l=0.8u ng=13
+XMup source pgate vdd vdd sg13_lv_pmos w=39u l=0.3u ng=13
+XSdn vctrl dn sink vss sg13_lv_nmos w=9.75u l=0.13u ng=13
+XSdnb dump dnb sink vss sg13_lv_nmos w=9.75u l=0.13u ng=13
+XSup vctrl upb source vdd sg13_lv_pmos w=9.75u l=0.13u ng=13
+XSupb dump up source vdd sg13_lv_pmos w=9.75u l=0.13u ng=13
+
+* BAND GROUPS
+* Kdl grows about as the square of the period, and the search keeps band 3 for the low references and
+* band 0 for the high ones, so b0 low adds two fingers and b1 low adds four. Bands 0 to 3 carry 19, 17,
+* 15 and 13 fingers.
+* A group is turned off at its gates. Its own switch pairs keep the base group's density, so an
+* enabled finger matches the base fingers and the replica.
+* group 0, two fingers on while b0 is low
+XMdn0 sink0 ngate0 vss vss sg13_lv_nmos w=5u l=0.8u ng=2
+XMup0 source0 pgate0 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2
+XSdn0 vctrl dn sink0 vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XSdnb0 dump dnb sink0 vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XSup0 vctrl upb source0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+XSupb0 dump up source0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+
+* group 1, four fingers on while b1 is low
+XMdn1 sink1 ngate1 vss vss sg13_lv_nmos w=10u l=0.8u ng=4
+XMup1 source1 pgate1 vdd vdd sg13_lv_pmos w=12u l=0.3u ng=4
+XSdn1 vctrl dn sink1 vss sg13_lv_nmos w=3u l=0.13u ng=4
+XSdnb1 dump dnb sink1 vss sg13_lv_nmos w=3u l=0.13u ng=4
+XSup1 vctrl upb source1 vdd sg13_lv_pmos w=3u l=0.13u ng=4
+XSupb1 dump up source1 vdd sg13_lv_pmos w=3u l=0.13u ng=4
+
+* GROUP GATES
+* transmission gates from vbn and pgate, and pull-offs to the rails while the bit is high
+XMinv0n on0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMinv0p on0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMtn0n ngate0 on0 vbn vss sg13_lv_nmos w=1u l=0.13u
+XMtn0p ngate0 b0 vbn vdd sg13_lv_pmos w=2u l=0.13u
+XMoff0n ngate0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMtp0n pgate0 on0 pgate vss sg13_lv_nmos w=1u l=0.13u
+XMtp0p pgate0 b0 pgate vdd sg13_lv_pmos w=2u l=0.13u
+XMoff0p pgate0 on0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+XMinv1n on1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMinv1p on1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMtn1n ngate1 on1 vbn vss sg13_lv_nmos w=1u l=0.13u
+XMtn1p ngate1 b1 vbn vdd sg13_lv_pmos w=2u l=0.13u
+XMoff1n ngate1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMtp1n pgate1 on1 pgate vss sg13_lv_nmos w=1u l=0.13u
+XMtp1p pgate1 b1 pgate vdd sg13_lv_pmos w=2u l=0.13u
+XMoff1p pgate1 on1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * REPLICA BRANCH
 * two fingers of each output device, switches held on

@@ -59,7 +59,7 @@ Xtbi iop ion iphase vdd vss tapbuf
 
 * DETECTOR AND PUMP
 Xpfd mon0 mon8 start up upb dn dnb vdd vss pfd
-Xcp up upb dn dnb vctrl vbn vdd vss cp
+Xcp up upb dn dnb vctrl vbn vdd vss band0 band1 cp
 Xlf vctrl vss lf
 
 * LOGIC CLOCK

@@ -5,7 +5,7 @@
 * slow to fast. vmon holds an identical copy, and the clamp level, the slow-end limiter and both
 * flag thresholds are taps of the same 32-unit ladder (about 30 mV a unit at the slow corner):
 * l28 vfast trip, l27 clamp level, l11 slow end, l10 vslow trip, l9 limiter.
-* Here only l11 is used, for the floor current.
+* Here l11 sets the floor current and l15 the trim pair's reference.
 XRref vdd ref vss rppd w=0.5u l=20u b=0
 XMref ref ref vss vss sg13_lv_nmos w=0.5u l=2u
 XRL32 ref l31 vss rppd w=0.5u l=14u b=0
@@ -49,17 +49,18 @@ XMpbp pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u
 
 * CONVERTER
 * forces vctrl across rc, so the cell current follows vctrl linearly; complementary input pairs,
-* because vctrl spans 0.25 to 0.96 V and at 1.14 V neither pair alone covers it
+* because vctrl spans 0.25 to 0.96 V and at 1.14 V neither pair alone covers it. The tails run at
+* twice the bias mirror, so pconv with its 2 pF of gate follows vctrl within about a nanosecond.
 XMn1 na vctrl ntail vss sg13_lv_nmos w=4u l=0.5u
 XMn2 nb x ntail vss sg13_lv_nmos w=4u l=0.5u
-XMnt ntail nbias vss vss sg13_lv_nmos w=4u l=1u
+XMnt ntail nbias vss vss sg13_lv_nmos w=8u l=1u
 XMna na na vdd vdd sg13_lv_pmos w=2u l=0.5u
 XMnb nb nb vdd vdd sg13_lv_pmos w=2u l=0.5u
 XMnc nc na vdd vdd sg13_lv_pmos w=2u l=0.5u
 XMnd nc nc vss vss sg13_lv_nmos w=1u l=0.5u
 XMp1 pa vctrl ptail vdd sg13_lv_pmos w=8u l=0.5u
 XMp2 pb x ptail vdd sg13_lv_pmos w=8u l=0.5u
-XMpt ptail pbias vdd vdd sg13_lv_pmos w=8u l=1u
+XMpt ptail pbias vdd vdd sg13_lv_pmos w=16u l=1u
 XMpa pa pa vss vss sg13_lv_nmos w=1u l=0.5u
 XMpb pb pb vss vss sg13_lv_nmos w=1u l=0.5u
 XMpc pd pa vss vss sg13_lv_nmos w=1u l=0.5u
@@ -94,11 +95,16 @@ XMfc vbn pfloor vdd vdd sg13_lv_pmos w=128u l=1u ng=16
 XMvbn vbn vbn vss vss sg13_lv_nmos w=80u l=0.8u ng=8
 
 * LOAD BIAS
-* 0.375 of the tail current from vbn as a feedforward, plus the replica amplifier's trim (0.05 to 0.15);
-* the trim device is small, so the amplifier can still turn it nearly off at the slow corner
-XMvbp vbp vbp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=4
-XMff vbp vbn vss vss sg13_lv_nmos w=30u l=0.8u ng=3
-XMtrim vbp trim vss vss sg13_lv_nmos w=8u l=0.8u
+* The diode is two loads wide, so vbp's pole with every load gate on it sits near that of vbn.
+* The feedforward from vbn gives a little more than the diode needs, and the trim takes part of it
+* back through a pair fed from vbp itself. The trim is then a fraction of the load current rather than
+* a fixed current, so a change of vctrl reaches vbp without waiting for the replica amplifier.
+XMvbp vbp vbp vdd vdd sg13_lv_pmos w=48u l=0.8u ng=8
+XMff vbp vbn vss vss sg13_lv_nmos w=96u l=0.8u ng=12
+XMps psteer vbp vdd vdd sg13_lv_pmos w=20u l=0.8u ng=2
+XMtrim vbp trim psteer vdd sg13_lv_pmos w=16u l=0.5u ng=2
+* l15 (about 0.45 V) sits in the middle of the range that the amplifier's output can reach
+XMdump vss l15 psteer vdd sg13_lv_pmos w=16u l=0.5u ng=2
 
 * REPLICA
 * a quarter-scale half cell with its input on and both loads, held at the crossing level (vdd/2):
@@ -116,12 +122,15 @@ XRm2 mid vss vss rppd w=0.5u l=20u b=0
 
 * REPLICA AMPLIFIER
 * a slow loop: 4 pF on trim and a 2u tail keep its crossing well below the vbp and xr poles, which it
-* otherwise meets near 40 MHz and oscillates; the feedforward from vbn carries every fast change
+* otherwise meets near 40 MHz and oscillates. It only corrects the ratio of load to tail current.
+* About 2 kohm in series with the capacitor puts a zero near half the loop's natural frequency. Without
+* it the loop rings for tens of nanoseconds after the line starts to switch.
 XMa trim xr atail vss sg13_lv_nmos w=8u l=0.5u
 XMb ab mid atail vss sg13_lv_nmos w=8u l=0.5u
 XMat atail nbias vss vss sg13_lv_nmos w=2u l=1u
 XMaa trim ab vdd vdd sg13_lv_pmos w=2u l=1u
 XMab ab ab vdd vdd sg13_lv_pmos w=2u l=1u
-XCtrim trim vss cap_cmim w=52u l=52u
+XRz trim tz vss rppd w=0.5u l=4u b=0
+XCtrim tz vss cap_cmim w=52u l=52u
 
 .ends rbias

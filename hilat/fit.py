@@ -56,17 +56,26 @@ def pcmp(workdir, header, netlist, fref, rounds=9, duty=0.5):
 
 
 def pump(workdir, header, netlist, vcap):
+    """vctrl levels, up and down currents per band (A), and the capacitance on vctrl (F)."""
     found = run_deck("pump", workdir, header, netlist, ("loop_cap",), vcap=vcap)
-    path = Path(workdir) / "pump_currents"
-    try:
-        table = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise FitError(f"cannot read the pump currents from {path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != 4 or not np.array_equal(table[:, 0], table[:, 2]):
-        raise FitError(f"{path} does not hold vctrl, up current and down current columns")
-    if not np.all(np.isfinite(table)) or np.any(table[:, [1, 3]] <= 0):
-        raise FitError(f"{path} holds a pump current that is not positive and finite")
-    return table[:, 0], table[:, 1], table[:, 3], found["loop_cap"]
+    vctrl, up, down = None, [], []
+    for band in BANDS:
+        path = Path(workdir) / f"pump_currents_{band}"
+        try:
+            table = np.loadtxt(path)
+        except (OSError, ValueError) as error:
+            raise FitError(f"cannot read the band {band} pump currents from {path}: {error}") from None
+        if table.ndim != 2 or table.shape[1] != 4 or not np.array_equal(table[:, 0], table[:, 2]):
+            raise FitError(f"{path} does not hold vctrl, up current and down current columns")
+        if not np.all(np.isfinite(table)) or np.any(table[:, [1, 3]] <= 0):
+            raise FitError(f"{path} holds a pump current that is not positive and finite")
+        if vctrl is None:
+            vctrl = table[:, 0]
+        elif not np.array_equal(vctrl, table[:, 0]):
+            raise FitError(f"{path} is swept over other vctrl levels than band 0")
+        up.append(table[:, 1])
+        down.append(table[:, 3])
+    return vctrl, up, down, found["loop_cap"]
 
 
 # LINE
@@ -157,8 +166,8 @@ def characterise(workdir, header, netlist, vdd, corner, log=print):
         "line_vctrl": line_vctrl,
         "line_delay": line_delay,
         "pump_vctrl": pump_vctrl.tolist(),
-        "icp_up": icp_up.tolist(),
-        "icp_down": icp_down.tolist(),
+        "band_icp_up": [current.tolist() for current in icp_up],
+        "band_icp_down": [current.tolist() for current in icp_down],
         "cap": cap,
         "clamp": found["clamp"],
         "clamp_tau": found["clamp_settle"] / np.log((found["clamp"] - CLAMP_START) / SETTLE_BAND),
@@ -213,8 +222,8 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
         "line_vctrl": line_vctrl,
         "line_delay": line_delay,
         "pump_vctrl": pump_vctrl.tolist(),
-        "icp_up": icp_up.tolist(),
-        "icp_down": icp_down.tolist(),
+        "band_icp_up": [current.tolist() for current in icp_up],
+        "band_icp_down": [current.tolist() for current in icp_down],
         "cap": cap,
         "clamp": found["clamp"],
         "clamp_tau": None,

@@ -44,6 +44,7 @@ SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset")
 OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay")   # left out of a reduced fit
 LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share")
 NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0}
+PUMP = ("band_icp_up", "band_icp_down")
 LAG_STEP = 0.04            # V of vctrl in fit_lag.sp, toward the middle of the flag-free range
 
 
@@ -80,8 +81,8 @@ class Fit:
     line_vctrl: list             # per band, vctrl levels (V), rising
     line_delay: list             # per band, ref0 to tap7 (s) at those levels
     pump_vctrl: np.ndarray
-    icp_up: np.ndarray           # A into vctrl
-    icp_down: np.ndarray         # A out of vctrl
+    band_icp_up: list            # per band, A into vctrl at pump_vctrl
+    band_icp_down: list          # per band, A out of vctrl
     cap: float                   # F on vctrl
     clamp: float                 # V held while start is high
     clamp_tau: float | None      # s, settling toward the clamp level
@@ -129,11 +130,17 @@ class Fit:
                 raise ModelError(f"{where}: band {band} has {self.line_vctrl[band].size} vctrl levels "
                                  f"and {self.line_delay[band].size} delays")
         self.pump_vctrl = _rising(where, "pump_vctrl", self.pump_vctrl, minimum=2)
-        self.icp_up = _array(where, "icp_up", self.icp_up, positive=True)
-        self.icp_down = _array(where, "icp_down", self.icp_down, positive=True)
-        if not self.pump_vctrl.size == self.icp_up.size == self.icp_down.size:
-            raise ModelError(f"{where}: pump_vctrl, icp_up and icp_down differ in length "
-                             f"({self.pump_vctrl.size}, {self.icp_up.size}, {self.icp_down.size})")
+        # the pump's finger count follows the band bits, so every band has its own currents
+        for name in PUMP:
+            currents = getattr(self, name)
+            if not isinstance(currents, (list, tuple)) or len(currents) != BANDS:
+                raise ModelError(f"{where}: {name} must hold {BANDS} bands")
+            currents = [_array(where, f"{name}[{b}]", c, positive=True) for b, c in enumerate(currents)]
+            for band, current in enumerate(currents):
+                if current.size != self.pump_vctrl.size:
+                    raise ModelError(f"{where}: {name}[{band}] has {current.size} currents and pump_vctrl "
+                                     f"{self.pump_vctrl.size} levels")
+            setattr(self, name, currents)
         self._tables()
 
     def _tables(self):
@@ -155,8 +162,8 @@ class Fit:
             grid = fine_grid(v)
             self._delay.append(Table(grid, 1.0 / inverse(grid)))
         grid = fine_grid(self.pump_vctrl)
-        self._up = Table(grid, np.interp(grid, self.pump_vctrl, self.icp_up))
-        self._down = Table(grid, np.interp(grid, self.pump_vctrl, self.icp_down))
+        self._up = [Table(grid, np.interp(grid, self.pump_vctrl, c)) for c in self.band_icp_up]
+        self._down = [Table(grid, np.interp(grid, self.pump_vctrl, c)) for c in self.band_icp_down]
 
     @property
     def reduced(self):
@@ -170,11 +177,19 @@ class Fit:
             raise ModelError(f"band {band} is not in this reduced fit")
         return table(vctrl)
 
-    def pump_up(self, vctrl):
-        return self._up(vctrl)
+    def pump_up(self, band, vctrl):
+        return self._up[band](vctrl)
 
-    def pump_down(self, vctrl):
-        return self._down(vctrl)
+    def pump_down(self, band, vctrl):
+        return self._down[band](vctrl)
+
+    def currents(self, band):
+        """The band's up and down currents as tables of vctrl."""
+        return self._up[band], self._down[band]
+
+    def pump(self, band, vctrl):
+        """Icp: the mean of up and down, as in g."""
+        return 0.5 * (self._up[band](vctrl) + self._down[band](vctrl))
 
     def delay_gain(self, band, vctrl):
         """Kdl: how fast the line delay falls as vctrl rises (s/V, positive)."""
@@ -206,7 +221,7 @@ class Fit:
             if item.name in ("generated", "source"):
                 continue
             value = getattr(self, item.name)
-            if item.name in ("line_vctrl", "line_delay"):
+            if item.name in ("line_vctrl", "line_delay") + PUMP:
                 value = [array.tolist() for array in value]
             elif isinstance(value, np.ndarray):
                 value = value.tolist()
@@ -230,7 +245,11 @@ class Fit:
         names = [item.name for item in fields(cls) if item.name != "source"]
         for name in names:
             if name not in values:
-                hint = " (the fit predates the bias lag, so run make fits)" if name in LAG else ""
+                hint = ""
+                if name in LAG:
+                    hint = " (the fit predates the bias lag, so run make fits)"
+                elif name in PUMP:
+                    hint = " (the fit predates the pump currents by band, so run make fits)"
                 raise ModelError(f"{path}: key '{name}' is missing{hint}")
             if values[name] is None:
                 raise ModelError(f"{path}: key '{name}' is empty")
@@ -809,7 +828,8 @@ class Analog:
             else:
                 self.vctrl = fit.clamp
         elif self.pfd:
-            current = fit.pump_up if self.pfd > 0 else fit.pump_down
+            up, down = fit.currents(self.band)
+            current = up if self.pfd > 0 else down
             sign = float(self.pfd)
             steps = int(span / PUMP_STEP) + 1
             h = span / steps
@@ -1233,7 +1253,7 @@ def gains(fit, frequencies=np.linspace(400e6, 600e6, 201)):
             vctrl = lockable(fit, fref, band)
             if vctrl is None:
                 continue
-            icp = 0.5 * (fit.pump_up(vctrl) + fit.pump_down(vctrl))
+            icp = fit.pump(band, vctrl)
             found.append((fref, band, vctrl, loop_gain(icp, fit.delay_gain(band, vctrl), fit.cap)))
     if not found:
         raise ModelError("no band locks anywhere between 400 and 600 MHz")
@@ -1296,7 +1316,7 @@ def choose(fit, fref):
     if not fit.vslow_trip < vctrl < fit.vfast_trip:
         raise ModelError(f"band {band} locks {fref / 1e6:.1f} MHz at vctrl {vctrl:.3f} V, outside the flag-free "
                          f"range {fit.vslow_trip:.3f} to {fit.vfast_trip:.3f} V")
-    up, down = fit.pump_up(vctrl), fit.pump_down(vctrl)
+    up, down = fit.pump_up(band, vctrl), fit.pump_down(band, vctrl)
     kdl = fit.delay_gain(band, vctrl)
     icp = 0.5 * (up + down)
     return LockPoint(fref, band, vctrl, kdl, icp, up, down, fit.cap, loop_gain(icp, kdl, fit.cap),

@@ -27,12 +27,16 @@ BIAS_LAG = {"lag_tau": 1.3e-9, "trim_period": 22e-9, "trim_damping": 0.2, "trim_
 
 
 def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG):
-    """Bands whose 1/delay falls linearly from the clamp level, a flat pump and a 2 pF capacitor."""
+    """Bands whose 1/delay falls linearly from the clamp level, a flat pump and a 2 pF capacitor.
+
+    icp is one current for every band or a current per band.
+    """
     vctrl = np.linspace(0.175, 0.93, 151)
     delays = [(c / (1.0 - 0.7 * (0.854 - vctrl))).tolist() for c in clamped]
     pump = np.linspace(0.1, 1.1, 101)
+    currents = [np.full(pump.size, i) for i in np.broadcast_to(icp, 4)]
     return Fit(corner="synthetic", vdd=1.2, line_vctrl=[vctrl.tolist()] * 4, line_delay=delays,
-               pump_vctrl=pump, icp_up=np.full(pump.size, icp), icp_down=np.full(pump.size, icp), cap=cap,
+               pump_vctrl=pump, band_icp_up=currents, band_icp_down=list(currents), cap=cap,
                clamp=0.854, clamp_tau=4.6e-9, limiter=0.175, vfast_trip=0.8795, vslow_trip=0.3195,
                pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, **lag, generated="test case")
 
@@ -58,6 +62,25 @@ def test_first_order_loop_follows_its_closed_form():
     assert point.band == 1 and 0.1 < point.gain < 0.2
     assert np.allclose(e[start:start + 30], expected, rtol=0.02, atol=0.01 * PS)
     assert abs(e[start]) > 2 * PS
+
+
+def test_lock_point_takes_the_pump_of_its_band():
+    flat = choose(synthetic(), 5e8)
+    point = choose(synthetic(icp=(360e-6, 240e-6, 180e-6, 150e-6)), 5e8)
+    assert point.band == flat.band == 1
+    assert point.icp == pytest.approx(240e-6)
+    assert point.gain == pytest.approx(1.2 * flat.gain)
+
+
+def test_pump_pulses_use_the_current_of_the_band():
+    e_flat, _ = settle_near(synthetic(), 5e8, 0.004, 30, cell0_share=False)
+    e_other, _ = settle_near(synthetic(icp=(400e-6, 200e-6, 100e-6, 50e-6)), 5e8, 0.004, 30, cell0_share=False)
+    e_scaled, point = settle_near(synthetic(icp=(200e-6, 300e-6, 200e-6, 200e-6)), 5e8, 0.004, 30,
+                                  cell0_share=False)
+    assert np.allclose(e_other, e_flat, rtol=0, atol=1e-3 * PS)
+    expected = first_order(e_scaled[3], point.gain, 20)
+    assert np.allclose(e_scaled[3:23], expected, rtol=0.02, atol=0.01 * PS)
+    assert abs(e_scaled[10]) < abs(e_flat[10])
 
 
 def test_cell0_share_adds_the_second_term():
@@ -485,7 +508,11 @@ def test_missing_fit_file_fails(tmp_path):
     (lambda v: v.pop("cap"), "'cap' is missing"),
     (lambda v: v.update(cap="2p"), "'cap' is not a number"),
     (lambda v: v.update(clamp=float("nan")), "'clamp' is not finite"),
-    (lambda v: v.update(icp_up=v["icp_up"][:-1]), "differ in length"),
+    (lambda v: v["band_icp_up"][1].pop(), r"band_icp_up\[1\] has 100 currents"),
+    (lambda v: v["band_icp_down"].pop(), "band_icp_down must hold 4 bands"),
+    (lambda v: v["band_icp_down"][3].__setitem__(7, 0.0), "not positive"),
+    (lambda v: v.update(icp_up=v.pop("band_icp_up")[0], icp_down=v.pop("band_icp_down")[0]),
+     "'band_icp_up' is missing .*pump currents by band.*make fits"),
     (lambda v: v["line_delay"][2].pop(), "band 2"),
     (lambda v: v["line_delay"][1].__setitem__(3, None), "not a number"),
     (lambda v: v.update(pcmp_offset=None), "'pcmp_offset' is empty"),

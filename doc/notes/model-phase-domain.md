@@ -4,7 +4,7 @@ The model steps the analog part of the IP once per reference cycle and clocks a 
 
 ## Loop near lock
 
-Each reference cycle the detector pairs the tap7 edge from ref0 edge n with ref0 edge n+1, and the pump moves Icp times the pulse width onto the loop capacitance C. With Kdl the line's delay gain at the lock point, the line delay moves by g e[n], where g = Icp Kdl / C.
+Each reference cycle the detector pairs the tap7 edge from ref0 edge n with ref0 edge n+1, and the pump moves Icp times the pulse width onto the loop capacitance C. Icp is the current of the band in use, because the pump's finger count follows the band bits. With Kdl the line's delay gain at the lock point, the line delay moves by g e[n], where g = Icp Kdl / C.
 
 The correction reaches the eight tap cells of edge n+1. It reaches cell0 only from edge n+2 on, because edge n+1 has already left cell0 when the pump pulse starts. ref0's period therefore shortens once by g e[n]/8 and returns to T a cycle later, which gives
 
@@ -34,10 +34,10 @@ hilat/fit.py runs six plain decks and the line bench's tuning curves, all throug
 | Deck | Analysis | Gives |
 |---|---|---|
 | fit_levels.sp | DC sweep of vctrl through vmon, operating point of the held clamp | vfast_trip, vslow_trip, clamp |
-| fit_clamp.sp | 160 ns transient from 0.25 V (held) and under full pump drive (released) | clamp_tau, limiter |
+| fit_clamp.sp | 160 ns transient from 0.25 V (held) and under full pump drive in band 0 (released) | clamp_tau, limiter |
 | fit_release.sp | clk through clkbuf with the top's clock loads, start_req falling | release_delay, clk_delay |
 | fit_pcmp.sp | bisection of mon8's delay, nine transients at T/100 (seven in the reduced fit) | pcmp_offset at 500 MHz |
-| fit_pump.sp | DC sweep of the pump in three states, AC of the vctrl node | icp_up, icp_down, cap |
+| fit_pump.sp | DC sweep of the pump in three states for every band, AC of the vctrl node | band_icp_up, band_icp_down, cap |
 | line (hilat/line.py) | six vctrl levels from the limiter to 50 mV above vfast's trip, every band | line_delay |
 | fit_lag.sp | 40 reference cycles at T/50 with a 40 mV vctrl step after the 24th, at the 500 MHz lock point | lag_tau, trim_period, trim_damping, trim_share |
 
@@ -54,7 +54,7 @@ The fit is JSON in SI units, and every band holds at least two levels. Fit.load 
 | generated | | the command that wrote the file |
 | corner, vdd | V | corner name and supply |
 | line_vctrl, line_delay | V, s | per band, levels and ref0-to-tap7 delays |
-| pump_vctrl, icp_up, icp_down | V, A | pump currents into and out of vctrl |
+| pump_vctrl, band_icp_up, band_icp_down | V, A | per band, pump currents into and out of vctrl |
 | cap | F | capacitance on vctrl |
 | clamp, clamp_tau | V, s | held level, settling time constant |
 | limiter | V | slow-end limit of vctrl |

@@ -12,8 +12,9 @@ tail current with a replica of one half cell. It replaces the fixed-mirror conve
   full-size tail diode, which is vbn.
 - The range reference is an NMOS diode at high current density (0.5u/2u) with a 32-unit rppd ladder
   across it; vmon holds an identical copy (see the note on the flag thresholds).
-- vbp is a load-size PMOS diode fed by 0.375 of the tail current from vbn, plus a trim current from the
-  replica amplifier.
+- vbp is a PMOS diode fed from vbn, with a trim from the replica amplifier. It was first a load-size
+  diode with 0.375 of the tail current and a fixed trim current. It is now two loads wide, and the trim
+  steers a fraction of the load current (see the note on the bias dynamics).
 - The replica is a quarter-scale half cell: input device on, tail on vbn, both loads on vbp, latch
   devices present but off. Its amplifier holds the replica node at vdd/2 (the crossing level), so the
   two loads carry exactly the tail current and rise and fall are alike at the crossing.
