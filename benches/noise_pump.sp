@@ -46,10 +46,13 @@ let half = supply/2
 let stop = 4.5*period
 let tmax = period/100
 tran $&tmax $&stop 0 $&tmax
-meas tran up_width trig v(pup) val=$&half rise=3 targ v(pup) val=$&half fall=3
-meas tran dn_width trig v(pdn) val=$&half rise=3 targ v(pdn) val=$&half fall=3
-let pulse_up_ps = up_width*1e12
-let pulse_dn_ps = dn_width*1e12
+* each width runs from the third rise to the next fall, because a start-up glitch can add a fall
+meas tran up_rise when v(pup)=$&half rise=3
+meas tran dn_rise when v(pdn)=$&half rise=3
+meas tran up_fall when v(pup)=$&half fall=1 from=$&up_rise
+meas tran dn_fall when v(pdn)=$&half fall=1 from=$&dn_rise
+let pulse_up_ps = (up_fall-up_rise)*1e12
+let pulse_dn_ps = (dn_fall-dn_rise)*1e12
 print pulse_up_ps pulse_dn_ps
 
 * PUMP CURRENT

@@ -125,21 +125,142 @@ Second reading
    * - 1
      - With a 40 percent duty reference, smp[4] reads mon5 after it fell, so lock is never declared.
      - Lock is declared on smp[5] high and smp[1] low.
-     - The loop bench counts that window in flags_clear. The logic waits, and the runs at 40 and 60
-       percent duty are not made yet.
+     - Fixed. rtl/lock_detect.sv reads that window, and the logic bench locks with a reference duty of 40
+       and 60 percent on the model. The loop bench prints every sampler at the end of its lock check and
+       counts the window in flags_clear. The transistor runs at 40 and 60 percent duty are listed in
+       signoff/pending.
    * - 2
      - The band search keeps a band whose lock point sits next to vfast, so drift drops lock.
      - Keep a band only if its clamped delay is below T by the worst drift after lock.
-     - Not built yet (logic). The loop bench already picks the band deepest inside its range.
+     - Fixed in part. pcmp races the edge of cell9, one cell past tap7, against the next ref0 edge, so a
+       band is kept only if its clamped delay is below 8T/9. The logic bench's band-edge cases, the
+       model's search tests and the release and loop benches use that rule. The lean of 11 percent covers
+       the line bench's drift over the supply range and 40 C at every corner, but not 50 C at the fast
+       corner (listed).
    * - 3
      - A forced band can lock the line to two periods.
      - Run pcmp on a forced band before every release, and change the force bits only through a restart.
-     - Not built yet (logic).
+     - Fixed. A forced band that reads slow stays clamped with err 11, and the force bits are taken only
+       at a restart. Covered by the logic bench's forced-band cases.
    * - 4
      - Deterministic jitter taken against ref0 hides jitter common to ref0 and tap7.
      - Measure tap7 against the ideal edges of the reference source as well.
-     - Fixed: the loop bench prints dj_e_ps and dj_source_ps, and dj_ps is the larger.
+     - Fixed. The loop bench prints dj_e_ps and dj_source_ps, and dj_ps is the larger.
    * - 5
      - The slow-end limiter can stop vctrl before vslow trips.
-     - The limiter sits below vslow's threshold by more than both blocks' errors.
-     - Checked by the limiter bench, a row of the project's own configuration, at every corner.
+     - The limiter sits below vslow's threshold by more than both blocks' errors, and a raw flag drops lock
+       at once.
+     - Fixed. The limiter bench holds vslow set with the pump sinking into the limiter at every corner
+       (project row limiter_after_vslow). After a stopped reference, lock returns only after three window
+       cycles on samples taken since the flag, which the logic bench's stopped-reference cases check.
+
+Review of the first loop and of the revised plan
+------------------------------------------------
+
+The first transistor loop was read as a whole (every block's netlist, the cell, line and loop benches,
+and the corner runs at 400, 500 and 600 MHz), and the plan as changed by it was read once more. Fifteen
+faults were found. The table keeps each case, the fix taken and the bench or row that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The static phase error (11 to 17 ps) alone puts the wrap interval past the 12 ps spacing limit at
+       slow. upb led up by 15 ps and the reset overlap was 175 to 183 ps.
+     - high
+     - Up and down switches driven through identical paths, a shorter reset loop, and a pump matched over
+       the whole lock range.
+     - The spe bench prints the detector's net pulse, the pump's net charge and the mon0/mon8 skew at
+       every corner, under a project row. The loop bench's static_phase_error row.
+   * - 16
+     - The loop gain spread from 0.079 to 0.33, and the slow corner at 600 MHz did not settle.
+     - high
+     - A vctrl-to-current converter that is linear over the lock range, and a pump on the cell tail's gate
+       scaled by band (19, 17, 15 and 13 fingers for bands 0 to 3). The band kept at a high reference is
+       the one with the low gain, so the scaling takes out most of the spread with frequency, and what is
+       left is the process spread of the converter resistor and the loop capacitor.
+     - The loop bench prints loop_gain, held by the project row loop_gain (0.1 to 0.3) at every corner and
+       frequency.
+   * - 17
+     - rbias had no replica half cell and no amplifier, and the tail sat 270 mV into triode.
+     - high
+     - A quarter-scale replica half cell held at the crossing level by an amplifier that trims the load
+       bias, with vctrl converted to current by complementary input pairs. The load bias follows the tail
+       through a feedforward, and the trim takes back a fraction of it, so a vctrl change reaches both
+       rails without waiting for the replica loop, which is damped by a zero.
+     - The cell bench prints the tail margin at the output crossing and the replica error at every corner.
+       The line bench's bias step (hilat/line.py --step) prints how much of a vctrl step the first edges
+       see. The loop bench at every corner.
+   * - 18
+     - The plain cell's levels were fuller than the latched cell's, and the latched cell reached only
+       57.8 percent high at slow and 600 MHz.
+     - high
+     - Latch pairs sized for level and offset, and a control range that follows the cell current.
+     - cell_high_level and cell_low_level at 400 and 600 MHz at every corner, with the plain cell printed
+       beside them.
+   * - 19
+     - vctrl overshot vfast's trip for a cycle after the clamp's release.
+     - medium
+     - Fixed in the clamp's release.
+     - The release bench prints vctrl's peak, vfast's margin and the flags at every corner, under project
+       rows.
+   * - 20
+     - Flag and clamp thresholds were fixed fractions of vdd.
+     - medium
+     - vfast, vslow, the clamp level and the limiter are taps of one ladder on a replica reference that
+       tracks the range's ends.
+     - The line bench counts range only where neither flag trips, at every corner. The limiter bench.
+   * - 21
+     - A loop point took 27 minutes of one core.
+     - high
+     - The run starts in the band that the logic's rule picks and lasts only as long as the loop gain
+       needs. The clamp's release has its own bench.
+     - The loop bench prints time_points and cpu_s at every point.
+   * - 22
+     - The line's delay followed the supply through a tail in triode.
+     - medium
+     - The replica bias of fault 17.
+     - The line bench prints the delay's supply and temperature sensitivity at the 500 MHz lock point.
+   * - 23
+     - The transistor loop held no logic, so the lock output was never shown on transistors.
+     - medium
+     - The lock detector is its own RTL module (rtl/lock_detect.sv), ready for d_cosim in the loop deck.
+     - Not built yet (listed).
+   * - 24
+     - A module set another's globals, and decks lived as strings in Python.
+     - low
+     - Levels and bands are arguments, and the decks are plain files in benches/ that the scripts fill.
+     - Reading of hilat/ and benches/.
+   * - 25
+     - The line reached 600 MHz at slow with 6 percent to spare, before extraction.
+     - high
+     - More current at the fast end of band 0.
+     - range_high at every corner, and the line bench's f_high_mhz at slow.
+   * - 26
+     - No loop point fit 12 minutes at T/200.
+     - high
+     - Model agreement over three time constants of the slower response, 400 and 600 MHz at T/50.
+     - time_points and cpu_s of every loop point.
+   * - 27
+     - The wrap interval's budget added up to 12.8 ps.
+     - high
+     - The static phase error held within 1 ps systematic and 1 ps sigma.
+     - The spe bench's parts at every corner. The spacing bench waits for the drawn line.
+   * - 28
+     - The reach margin fit neither the bands nor the logic's clock.
+     - high
+     - 690 MHz at slow and 360 MHz at fast on the schematic, bands that span the fast corner's range, and
+       the logic timed at 3.5 ns.
+     - The line bench at every corner. The flow waits for its own part.
+   * - 29
+     - The band rule had no number, and the loop bench locked in another band than the logic would.
+     - medium
+     - The drift margin is built into pcmp as a lean toward slow, and the loop and release benches start
+       from the band that the logic's rule picks.
+     - The loop bench prints the band it ran. The logic bench's band-edge cases.

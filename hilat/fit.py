@@ -1,5 +1,5 @@
-import resource
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +17,7 @@ SETTLE_BAND = 0.01        # the band that fit_clamp.sp times the clamp's settlin
 LAG_SETTLE = 24           # reference cycles before the vctrl step in fit_lag.sp
 LAG_CYCLES = 16           # reference cycles read after it
 LAG_SKIP = 6              # edges after the operating point that the lag fit leaves out
+PARALLEL = 4              # block simulations of a full fit run side by side, one ngspice thread each
 
 
 class FitError(spice.SimulationError):
@@ -131,27 +132,36 @@ def lag(workdir, header, netlist, fref, band, vctrl, step):
 
 # WHOLE FIT
 
-def characterise(workdir, header, netlist, vdd, corner, log=print):
-    """Every fitted number and curve of one corner, as plain floats and lists."""
+def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARALLEL):
+    """Every fitted number and curve of one corner, as plain floats and lists.
+
+    The thresholds come first, because the line's levels and the pump's test level follow from them.
+    The comparator, the release, the pump and each band of the line are then simulated side by side.
+    """
     workdir = Path(workdir)
     timing = {}
 
     def timed(name, action, *args):
-        start = time.process_time()
-        before = _children()
+        start = time.time()
         result = action(workdir / name, header, netlist, *args)
-        timing[name] = time.process_time() - start + _children() - before
+        timing[name] = time.time() - start
         return result
 
     found = timed("levels", levels)
     found.update(timed("clamp", clamp))
-    found.update(timed("release", release, 5e8))
-    found["pcmp_offset"] = timed("pcmp", pcmp, 5e8)
     middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
-    pump_vctrl, icp_up, icp_down, cap = timed("pump", pump, middle)
-
     grid = line_grid(found["limiter"], max(found["vfast_trip"], found["clamp"]) + ABOVE_FAST_END)
-    delays = timed("line", tuning, vdd, grid, BANDS)
+
+    with ThreadPoolExecutor(workers) as pool:
+        offset = pool.submit(timed, "pcmp", pcmp, 5e8)
+        lines = {band: pool.submit(timed, f"line/band{band}", tuning, vdd, grid, (band,)) for band in BANDS}
+        released = pool.submit(timed, "release", release, 5e8)
+        pumped = pool.submit(timed, "pump", pump, middle)
+        delays = {band: future.result()[band] for band, future in lines.items()}
+        found.update(released.result())
+        found["pcmp_offset"] = offset.result()
+        pump_vctrl, icp_up, icp_down, cap = pumped.result()
+
     line_vctrl, line_delay = [], []
     for band in BANDS:
         v, d = passing(band, grid, delays[band], log)
@@ -235,6 +245,3 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
         "clk_delay": None,
     }, clamped
 
-
-def _children():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
