@@ -92,8 +92,12 @@ XMao1 pgate ana vdd vdd sg13_lv_pmos w=8u l=2u
 XMao2 pgate apc vdd vdd sg13_lv_pmos w=8u l=2u
 XMao3 pgate anc vss vss sg13_lv_nmos w=1u l=2u
 XMao4 pgate apa vss vss sg13_lv_nmos w=1u l=2u
-XCpgate1 pgate vdd cap_cmim w=40u l=40u
-XCpgate2 pgate vdd cap_cmim w=40u l=40u
+* 2.4 pF stays on pgate, so the source current holds through every reset overlap. The 4.8 pF behind
+* about 1 kohm put a zero under the mirror poles; without it the loop rang with every move of vctrl.
+XCpgate0 pgate vdd cap_cmim w=40u l=40u
+XRpgate pgate pgatez vss rppd w=1u l=3.8u b=0
+XCpgate1 pgatez vdd cap_cmim w=40u l=40u
+XCpgate2 pgatez vdd cap_cmim w=40u l=40u
 
 * DUMP FOLLOWER, INPUT STAGE
 * Two stages, so the mirrors that set the offset work at the fixed level of fx and not at vctrl.
@@ -129,7 +133,8 @@ XMx4 fx fpb vss vss sg13_lv_nmos w=1.92u l=2u
 XMop dump fx vdd vdd sg13_lv_pmos w=48u l=1u ng=6
 XMon dump nbias vss vss sg13_lv_nmos w=12u l=0.8u ng=2
 XRz fx fz vss rppd w=0.5u l=5u b=0
-XCc fz dump cap_cmim w=10u l=10u
+* three times the first cut's, which oscillated while sourcing the sink current
+XCc fz dump cap_cmim w=30u l=30u
 XCdump dump vss cap_cmim w=26u l=26u
 
 .ends cp

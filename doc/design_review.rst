@@ -245,8 +245,10 @@ faults were found. The table keeps each case, the fix taken and the bench or row
    * - 26
      - No loop point fit 12 minutes at T/200.
      - high
-     - Model agreement over three time constants of the slower response, 400 and 600 MHz at T/50.
-     - time_points and cpu_s of every loop point.
+     - Model agreement over three time constants of the slower response, 400 and 600 MHz at T/50, and
+       KLU in the loop deck.
+     - time_points and cpu_s of every loop point. A 500 MHz point still takes 25 to 38 minutes of one
+       core and a 400 or 600 MHz point about 16, against the 15 and 5 planned (listed).
    * - 27
      - The wrap interval's budget added up to 12.8 ps.
      - high

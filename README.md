@@ -7,47 +7,49 @@ Each cell has cross-coupled latches on both its NMOS and PMOS sides, tied to the
 low levels stay full while a replica-biased current sets only its speed.
 
 ```
-refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (load only)
+refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator edge)
                 |       |             |
              tapbuf  tapbuf        tapbuf  -> ref0 (20 fF dummy), tap0 ... tap7 (20 fF receivers)
-             monbuf  monbuf        monbuf  -> mon0 ... mon8
+             monbuf  monbuf        monbuf  -> mon0 ... mon9
              ibuf    ibuf          ibuf    -> interpolator (cell4, cell5) or dummy
-   mon0, mon8 - pfd - cp - vctrl (lf) - rbias - vbn, vbp to every cell
+   mon0, mon8 - pfd - cp (fingers by band) - vctrl (lf) - rbias (replica) - vbn, vbp to every cell
    mon0 - clkbuf - samplers (mon1..mon8), clamp flops, div4 - clk_div
-   mon0, mon4, mon8 - pcmp;  vctrl - clamp, vmon (vfast, vslow)
+   mon0, mon4, mon9 - pcmp;  vctrl - clamp, vmon (vfast, vslow)
+   smp, slow, vfast, vslow - logic (rtl/, clk_div) - band, start_req, arm, lock, err, code
    ibuf(cell4), ibuf(cell5) - interp - tapbuf - iphase
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from the run named beside it;
-none comes from a model, because the model is not built. The loop figures are from a run with no noise
-sources, so deterministic jitter is not random jitter, which is not estimated yet.
+Every figure below comes from the schematic (no layout is drawn yet) or from the phase-domain model
+fitted to schematic block simulations at the same corner, as the last column says. The loop runs have no
+noise sources, so their jitter is deterministic. Random jitter is an estimate from .noise densities and
+the cells' sensitivity, shaped by the model's loop. The rows still open are listed, with their figures,
+in signoff/pending, which CI prints.
 
-| Figure | Limit | Result | Run |
+| Figure | Limit | typical / slow / fast | Source |
 |---|---|---|---|
-| Lock at typical, 500 MHz (closed transistor loop) | locked | locked, one period (1.007), taps in order, flags clear | L |
-| Lock at slow and fast, 400, 500 and 600 MHz | locked | 5 of 6 points; at slow and 600 MHz still settling at the end of the run | S |
-| Static phase error, 500 MHz (typical / slow / fast) | 50 ps | 13.8 / 17.3 / 11.0 ps | L, S |
-| Deterministic jitter at tap7, 500 MHz (typical / slow / fast) | 4 ps p-p | 0.18 / 0.15 / 0.22 ps p-p | L, S |
-| Power, typical, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 5.53 mW | L |
-| Tap spacing, typical, no mismatch, codes 0 and 7 | (12 ps row is at slow with mismatch) | 6.5 ps worst, wrap interval 243.5 ps | L |
-| tap3 step when the code goes from 0 to 7 | none | 0.07 ps | L |
-| Lock range, flags clear (typical / slow / fast) | 400 to 600 MHz | 266-811 / 215-638 / 353-998 MHz | R |
-| Worst band overlap (typical / slow / fast) | 5 % | 37.3 / 25.5 / 36.2 % | R |
-| Latched cell levels over every band, 600 MHz, typical | high 90 %, low 10 % | 93.5 % / 7.0 % (plain cell 99.4 % / 10.7 %) | C |
-| Latched cell levels, 600 MHz, slow | high 90 %, low 10 % | 57.8 % / 13.1 %, missed | C |
-| Tap duty, 600 MHz, 4 mismatch samples, typical | 46 to 54 % | 48.9 to 51.3 % | B |
-| Interpolator smallest step, typical, 400 to 600 MHz | 1 ps | 19.9 ps | I |
-| Divider ratio, every corner | 4 | 4 | D |
+| Transistor loop locked, 400 / 500 / 600 MHz | locked | no / no / no; no / no / no; no / no / yes (slow 600 only), rings near lock | schematic, L |
+| One period, flags clear, taps in order, every point | 0.9 to 1.1 | 0.996 to 1.000, flags clear, in order | schematic, L |
+| Static phase error, 500 MHz | 50 ps | 7.5 / 2.0 / 6.7 ps | schematic, L |
+| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 22.4 / 20.3 / 16.0 ps (ringing) | schematic, L |
+| Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 / 8.6 / 13.0 mW | schematic, L |
+| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 | 0.200 / 0.161 / 0.169; 0.138 / 0.121 / 0.116; 0.275 / 0.232 / 0.244 | model, L |
+| Lock time from reset, 400 / 600 MHz | 3 us | 1.18 / 0.78; 1.18 / 1.05; 1.18 / 0.78 us | model, M |
+| Harmonic locks in 1,050 cold starts | 0 | 0 / 0 / 0 | model, M |
+| Bandwidth over fref, widest band and reference | 0.1 | 0.081 / 0.050 / 0.123 | model, M |
+| Random jitter estimate, 500 MHz | 2.5 ps rms | 1.57 ps (typical) | model, M |
+| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.86 / 1.26 / 1.26 ps | schematic, P |
+| Lock range, flags clear | 400 to 600 MHz | 372-742 / 382-693 / 369-762 MHz | schematic, R |
+| Worst band overlap | 5 % | 41.7 / 29.8 / 51.6 % | schematic, R |
+| Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 97.9 / 96.9 / 98.4 % high, 6.2 / 9.6 / 4.5 % low | schematic, C |
+| vctrl's margin to vfast after the clamp's release | 10 mV (project) | 34.2 / 32.1 / 33.0 mV | schematic, E |
+| Logic bench, closed around the model (50 cases) | 0 failures | 0 failures, 0 unknowns after reset | RTL, G |
 
 Runs:
-- L: `signoff sim signoff/hilat.toml loop --corner typical --at fref=5e8` (27 minutes of one core for the transistor run, 22,459 time points).
-- S: `signoff sim signoff/hilat.toml loop --corner slow` and `--corner fast` (400, 500 and 600 MHz each).
-- R: `python3 -m hilat.line --corner typical|slow|fast`.
-- C, B, I, D: `signoff sim signoff/hilat.toml cell|buffer|interp|divider --corner typical`, and the same at `--corner slow` and `--corner fast` for the slow cell row and the divider.
-
-The rows still open, with their reasons and figures, are listed in signoff/pending, which CI prints.
+- L: `python3 -m hilat.loop --corner C --fref F` (runs/loop2_C_F, and runs/loop1_slow_5e8, runs/loop1_fast_5e8); a 500 MHz point takes 25 to 38 minutes of one core, a 400 or 600 MHz point about 16.
+- M: `python3 -m hilat.model --corner C` (runs/model2_typical, runs/model1_slow, runs/model1_fast).
+- P: `signoff sim signoff/hilat.toml spe --corner C`; R: `python3 -m hilat.line --corner C`; C: `signoff sim signoff/hilat.toml cell --corner C`; E: `signoff sim signoff/hilat.toml release --corner C`; G: `python3 tb/run.py`.
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -63,19 +65,20 @@ make loop    # the loop locking at typical and 500 MHz, with doc/plots/lock_tran
 make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
-Both install the Python packages of `requirements.txt` first. `make loop` takes about 25 minutes on
-one core. `make test` runs every bench at the three corners and takes about an hour on eight cores.
+Both install the Python packages of `requirements.txt` first. `make loop` takes about 30 minutes on
+one core. `make test` runs every bench at the three corners and takes about 50 minutes on eight cores.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, the top (hilat.spice), the line (vcdl.spice) and estimated wire loads (wires.spice) |
-| benches/ | ngspice decks: cell, buffer, interp, divider, limiter, the pump and bias sweeps, and the behavioural loop reference |
-| hilat/ | measurements (measure.py), the line and loop benches, plots, the ngspice runner |
+| benches/ | plain ngspice decks: the block benches, the fit and noise decks that the model fills, the loop and release decks |
+| hilat/ | measurements, the line, loop and release benches, the phase-domain model and its fit, the random-jitter estimate, plots |
+| rtl/ | the logic in SystemVerilog, one module a file (sequencer, period check, lock detector, registers, synchronisers) |
+| tb/ | the logic bench (cocotb and Icarus, closed around the model) and the reset test |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest cases for the measurements |
+| tests/ | pytest cases, the committed model fits (tests/cases, written by `make fits`) and the planted faults |
 | doc/ | the design review, failure notes, records of the longer sweeps and plots |
 
-The logic, the model, the layout and the flow are not built yet; signoff/pending lists them with every
-unmet row.
+The layout, the flow and the datasheet are not built yet; signoff/pending lists them with every unmet row.
