@@ -186,7 +186,9 @@ faults were found. The table keeps each case, the fix taken and the bench or row
        the one with the low gain, so the scaling takes out most of the spread with frequency, and what is
        left is the process spread of the converter resistor and the loop capacitor.
      - The loop bench prints loop_gain, held by the project row loop_gain (0.1 to 0.3) at every corner and
-       frequency.
+       frequency. With the gain in range the loop still rang until the pump's matching loop got a zero
+       and its dump follower a larger compensation capacitor. It now locks at every corner and
+       frequency (lock_corners).
    * - 17
      - rbias had no replica half cell and no amplifier, and the tail sat 270 mV into triode.
      - high

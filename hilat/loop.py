@@ -23,7 +23,7 @@ WINDOW_CYCLES = 16
 CODE_SETTLE_CYCLES = 4
 CODE_WINDOW_CYCLES = 12
 STEP_TIME_CONSTANTS = 3.0
-STEP_MARGIN = 1.0
+STEP_MARGIN = 1.3
 BEFORE_STEP = 4
 NAMES = ["ref0"] + [f"tap{k}" for k in range(8)] + ["vctrl", "vfast", "vslow"] \
     + [f"smp{k}" for k in range(8)] + ["clk_div", "iphase", "start", "i(vsup)"]
@@ -41,7 +41,8 @@ class Timeline:
     two ref0 edges, in the band that the logic's rule picks. The loop settles from the clamp level,
     holds lock for 32 cycles (jitter window at code 0, then the code change and a window at code 7),
     and the run ends with a T/8 reference phase step followed by three time constants of the model's
-    reaction.
+    reaction and 30 percent more, because the agreement is taken over three time constants of the slower
+    of the two reactions.
     """
 
     def __init__(self, fref, gain, release_error, time_constant):

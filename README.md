@@ -21,35 +21,34 @@ refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator e
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) or from the phase-domain model
-fitted to schematic block simulations at the same corner, as the last column says. The loop runs have no
-noise sources, so their jitter is deterministic. Random jitter is an estimate from .noise densities and
-the cells' sensitivity, shaped by the model's loop. The rows still open are listed, with their figures,
-in signoff/pending, which CI prints.
+Every figure below comes from one run of `signoff run signoff/hilat.toml` (the CI run of the commit
+that damped the pump's matching loop), either from the schematic (no layout is drawn yet) or from the
+phase-domain model fitted to schematic block simulations at the same corner, as the last column says.
+The loop runs have no noise sources, so their jitter is deterministic. Random jitter is an estimate
+from .noise densities and the cells' sensitivity, shaped by the model's loop. The rows still open are
+listed, with their figures, in signoff/pending, which CI prints.
 
 | Figure | Limit | typical / slow / fast | Source |
 |---|---|---|---|
-| Transistor loop locked, 400 / 500 / 600 MHz | locked | no / no / no; no / no / no; no / no / yes (slow 600 only), rings near lock | schematic, L |
-| One period, flags clear, taps in order, every point | 0.9 to 1.1 | 0.996 to 1.000, flags clear, in order | schematic, L |
-| Static phase error, 500 MHz | 50 ps | 7.5 / 2.0 / 6.7 ps | schematic, L |
-| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 22.4 / 20.3 / 16.0 ps (ringing) | schematic, L |
-| Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 / 8.6 / 13.0 mW | schematic, L |
-| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 | 0.200 / 0.161 / 0.169; 0.138 / 0.121 / 0.116; 0.275 / 0.232 / 0.244 | model, L |
-| Lock time from reset, 400 / 600 MHz | 3 us | 1.18 / 0.78; 1.18 / 1.05; 1.18 / 0.78 us | model, M |
-| Harmonic locks in 1,050 cold starts | 0 | 0 / 0 / 0 | model, M |
-| Bandwidth over fref, widest band and reference | 0.1 | 0.081 / 0.050 / 0.123 | model, M |
-| Random jitter estimate, 500 MHz | 2.5 ps rms | 1.57 ps (typical) | model, M |
-| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.86 / 1.26 / 1.26 ps | schematic, P |
-| Lock range, flags clear | 400 to 600 MHz | 372-742 / 382-693 / 369-762 MHz | schematic, R |
-| Worst band overlap | 5 % | 41.7 / 29.8 / 51.6 % | schematic, R |
-| Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 97.9 / 96.9 / 98.4 % high, 6.2 / 9.6 / 4.5 % low | schematic, C |
-| vctrl's margin to vfast after the clamp's release | 10 mV (project) | 34.2 / 32.1 / 33.0 mV | schematic, E |
-| Logic bench, closed around the model (50 cases) | 0 failures | 0 failures, 0 unknowns after reset | RTL, G |
+| Transistor loop locked at 400, 500 and 600 MHz, one period, flags clear, taps in order | locked | every point | schematic, loop |
+| Static phase error, 500 MHz | 50 ps | 5.1 / 0.7 / 2.8 ps | schematic, loop |
+| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.39 / 2.04 / 0.17 ps | schematic, loop |
+| Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 / 8.6 / 13.0 mW | schematic, loop |
+| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.196 / 0.158 / 0.166; 0.135 / 0.118 / 0.113; 0.271 / 0.229 / 0.241 | model, loop |
+| Model against transistors after a T/8 step | 20 % | 53 to 94 %, missed | both, loop |
+| Lock time from reset, 400 / 600 MHz | 3 us | 1.18 / 0.78; 1.18 / 1.05; 1.18 / 0.78 us | model, model |
+| Harmonic locks in 1,050 cold starts | 0 | 0 / 0 / 0 | model, model |
+| Bandwidth over fref, widest band and reference | 0.1 | 0.077 / 0.048 / 0.120 | model, model |
+| Random jitter estimate, 500 MHz | 2.5 ps rms | 1.54 / 1.42 / 1.57 ps | model, model |
+| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.71 / 1.07 / 1.14 ps | schematic, spe |
+| Lock range, flags clear | 400 to 600 MHz | 372-742 / 382-693 / 369-757 MHz | schematic, line |
+| Worst band overlap | 5 % | 41.6 / 30.0 / 51.9 % | schematic, line |
+| Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 97.9 / 96.9 / 98.4 % high, 6.2 / 9.6 / 4.5 % low | schematic, cell |
+| Logic bench, closed around the model (50 cases) | 0 failures | 0 failures, 0 unknowns after reset | RTL, logic |
 
-Runs:
-- L: `python3 -m hilat.loop --corner C --fref F` (runs/loop2_C_F, and runs/loop1_slow_5e8, runs/loop1_fast_5e8); a 500 MHz point takes 25 to 38 minutes of one core, a 400 or 600 MHz point about 16.
-- M: `python3 -m hilat.model --corner C` (runs/model2_typical, runs/model1_slow, runs/model1_fast).
-- P: `signoff sim signoff/hilat.toml spe --corner C`; R: `python3 -m hilat.line --corner C`; C: `signoff sim signoff/hilat.toml cell --corner C`; E: `signoff sim signoff/hilat.toml release --corner C`; G: `python3 tb/run.py`.
+The last column names the bench. A 500 MHz loop point takes 25 to 36 minutes of one core and a 400 or
+600 MHz point 14 to 20. `signoff sim signoff/hilat.toml BENCH --corner C` repeats one bench at one
+corner.
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -66,7 +65,7 @@ make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
 Both install the Python packages of `requirements.txt` first. `make loop` takes about 30 minutes on
-one core. `make test` runs every bench at the three corners and takes about 50 minutes on eight cores.
+one core. `make test` runs every bench at the three corners and takes about 75 minutes on eight cores.
 
 ## Repository
 

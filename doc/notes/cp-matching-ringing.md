@@ -42,9 +42,11 @@ Both loops therefore add to the charge of every pulse in a way that depends on v
 
 ## Fix
 
+The injection and step decks were development decks, kept outside benches/.
+
 - The follower's Miller capacitor (XCc) is 30 um instead of 10 um. With the matching loop damped as well, the follower then settles within about five cycles at both its idle and its full current (runs/pumpstep/f3_fast).
 - The matching loop needs a zero below the amplifier's mirror poles. About 1 kohm in series with all the pgate capacitors gives a well damped loop (mismatch 1.8 % peak, settled in about five cycles, runs/pumpstep/fixed_fast), and the closed loop then locks. However, pgate is then soft during the pulses, so the kicks from the source nodes change the up current inside every overlap and the spe bench's net charge grows, by about 1 ps for every pF taken off pgate.
-- The pump as built keeps 2.4 pF directly on pgate and puts 4.8 pF behind the 1 kohm. In the injection deck vctrl then moves by at most 0.79 mV a cycle after the injection and the ringing decays (runs/pumpdyn/g4a_fast), and the spe bench at typical gives 0.52 ps in band 0 and 0.71 ps in band 3 (`signoff sim signoff/hilat.toml spe --corner typical`, a development run with this pump, schematic). The closed loop with this pump was first run in the CI run of the same commit.
+- The pump as built keeps 2.4 pF directly on pgate and puts 4.8 pF behind the 1 kohm. In the injection deck vctrl then moves by at most 0.79 mV a cycle after the injection and the ringing decays (runs/pumpdyn/g4a_fast), and the spe bench at typical gives 0.52 ps in band 0 and 0.71 ps in band 3 (`signoff sim signoff/hilat.toml spe --corner typical`, a development run with this pump, schematic). In the CI run of that commit the closed loop locked at 400, 500 and 600 MHz at every corner, with 0.39, 2.04 and 0.17 ps of deterministic jitter at 500 MHz at typical, slow and fast (see the note on the loop's ringing).
 
 Runs of the injection deck with one copy (runs/pumpdyn/pumpdyn_a.sp, fast, band 3, schematic):
 
@@ -81,4 +83,4 @@ With the follower change alone the pump sweep at typical (runs/cp_sweep2) gives 
 ## Open
 
 - With 2.4 pF on pgate the matching loop still rings a little. A zero made with a series resistor costs about 1 ps of net charge per pF taken off pgate, so it needs a stiff pgate at the pulse rate and the zero at the loop's rate together, for example a larger capacitor behind the resistor with 2 pF or more left on pgate, or a faster amplifier whose mirror poles sit well above the crossover.
-- The closed loop has not been run with the follower change alone.
+- The closed loop was not run with the follower change alone.

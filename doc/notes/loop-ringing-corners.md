@@ -1,4 +1,4 @@
-# Transistor loop rings at every corner
+# Transistor loop rang at every corner
 
 ## What happened
 
@@ -25,4 +25,12 @@ Two things are left, and neither is in the model.
 
 ## Fix
 
-Not found yet. The lock rows, deterministic jitter and the model agreement stay in signoff/pending with these figures. The model predicts a clean first-order decay (6 to 11 cycles), so the model agreement row measures the gap.
+The charge that followed vctrl's own motion came from the pump: its matching loop rang with every move of vctrl, and the dump follower oscillated while sourcing the sink current (see the note on the pump's matching loop). With a zero in the matching loop and a stable follower, the CI run of that commit (`signoff run signoff/hilat.toml`, schematic) locked every point:
+
+| Corner | 400 MHz dj | 500 MHz dj | 600 MHz dj | spe at 500 MHz | power at 500 MHz |
+|---|---|---|---|---|---|
+| typical | 5.23 ps | 0.39 ps | 1.17 ps | 5.1 ps | 10.7 mW |
+| slow | 0.71 ps | 2.04 ps | 1.82 ps | 0.7 ps | 8.6 mW |
+| fast | 6.46 ps | 0.17 ps | 1.37 ps | 2.8 ps | 13.0 mW |
+
+The bias still reaches the cells a cycle or two late at slow, and the model carries that lag but not the pump's matching loop, so the model agreement row is still missed (53 to 94 percent where it was given).
