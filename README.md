@@ -65,7 +65,7 @@ make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
 Both install the Python packages of `requirements.txt` first. `make loop` takes about 30 minutes on
-one core. `make test` runs every bench at the three corners and takes about 75 minutes on eight cores.
+one core. `make test` runs every bench at the three corners and takes about 80 minutes on eight cores.
 
 ## Repository
 
