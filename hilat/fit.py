@@ -28,10 +28,8 @@ class FitError(spice.SimulationError):
 
 def run_deck(name, workdir, header, netlist, expect, **params):
     """One plain deck from benches/ with its parameters, which must print every expected figure."""
-    text = spice.fill(BENCHES / f"fit_{name}.sp", header, netlist)
-    title, _, rest = text.partition("\n")
-    lines = "".join(f".param {key}={value:.9g}\n" for key, value in params.items())
-    found = spice.run(f"{title}\n{lines}{rest}", Path(workdir), f"fit_{name}")
+    found = spice.run(spice.fill(BENCHES / f"fit_{name}.sp", header, netlist, **params), Path(workdir),
+                      f"fit_{name}")
     missing = [key for key in expect if key not in found]
     if missing:
         raise FitError(f"fit_{name}.sp printed no {', '.join(missing)} (see {Path(workdir) / f'fit_{name}.log'})")

@@ -193,12 +193,9 @@ def linearity(curves, levels, tail):
 def step_deck(workdir, header, netlist, name, band, vctrl, step, fref):
     """The bias step deck at one lock point, with its parameters after the title line."""
     folder = Path(workdir) / name
-    text = spice.fill(STEP_DECK, header, netlist)
-    title, _, rest = text.partition("\n")
-    values = {"fref": fref, "bit0": band & 1, "bit1": band >> 1, "vbase": vctrl, "step": step,
-              "settle": STEP_SETTLE, "cycles": STEP_CYCLES}
-    lines = "".join(f".param {key}={value:.9g}\n" for key, value in values.items())
-    found = spice.run(f"{title}\n{lines}{rest}", folder, "bias_step")
+    text = spice.fill(STEP_DECK, header, netlist, fref=fref, bit0=band & 1, bit1=band >> 1, vbase=vctrl,
+                      step=step, settle=STEP_SETTLE, cycles=STEP_CYCLES)
+    found = spice.run(text, folder, "bias_step")
     if "time_points" not in found:
         raise measure.MeasureError(f"{folder}: the deck printed no time_points")
     return folder, int(found["time_points"])

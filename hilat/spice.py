@@ -127,8 +127,8 @@ def figures(log):
     return found
 
 
-def fill(deck, header, netlist):
-    """A plain deck from benches/ with the kit header and the leaf blocks after its title line.
+def fill(deck, header, netlist, **params):
+    """A plain deck from benches/ with its parameters, the kit header and the leaf blocks after its title line.
 
     Its relative includes are resolved against the deck's own folder where that file exists, and
     left as they are otherwise, for files that a script writes into the run folder.
@@ -145,7 +145,8 @@ def fill(deck, header, netlist):
 
     body = re.sub(r"^\.include\s+(\S+)", resolve, body, flags=re.M | re.I)
     title, _, rest = body.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+    values = "".join(f".param {key}={value:.9g}\n" for key, value in params.items())
+    return f"{title}\n{values}.include {header}\n.include {netlist}\n{rest}"
 
 
 def main(argv=None):
