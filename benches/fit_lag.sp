@@ -1,15 +1,19 @@
-hilat fit: line delay cycle by cycle after a small vctrl step
+hilat fit: line delay cycle by cycle after a small vctrl step and a phase step of refclk
 
 .include ../circuits/vcdl.spice
 .include ../circuits/wires.spice
 
 .csparam tstep={1/fref/50}
-.csparam tstop={(settle + cycles + 0.9)/fref}
+.csparam tstop={(settle + cycles + phase_cycles + 0.9)/fref}
 .csparam step={step}
 
 * SUPPLY AND REFERENCE
+* Once the vctrl step has settled, refclk takes a phase step of T/8 with vctrl held. The switch-over
+* falls where both copies are low.
 vdd vdd 0 {vdd}
-vref refsrc 0 pulse(0 {vdd} 0 80p 80p {0.5/fref-80p} {1/fref})
+vrefa refa 0 pulse(0 {vdd} 0 80p 80p {0.5/fref-80p} {1/fref})
+vrefb refb 0 pulse(0 {vdd} {0.125/fref} 80p 80p {0.5/fref-80p} {1/fref})
+bref refsrc 0 v = time < {(settle + cycles - 0.1)/fref} ? v(refa) : v(refb)
 rref refsrc refclk 50
 
 * CONTROL AND BAND

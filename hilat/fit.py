@@ -17,6 +17,8 @@ SETTLE_BAND = 0.01        # the band that fit_clamp.sp times the clamp's settlin
 LAG_SETTLE = 24           # reference cycles before the vctrl step in fit_lag.sp
 LAG_CYCLES = 16           # reference cycles read after it
 LAG_SKIP = 6              # edges after the operating point that the lag fit leaves out
+PHASE_CYCLES = 8          # reference cycles after the T/8 phase step that ends fit_lag.sp
+PHASE_EDGES = 6           # edges read from the last one launched before that step
 PARALLEL = 4              # block simulations of a full fit run side by side, one ngspice thread each
 
 
@@ -100,15 +102,19 @@ def line_grid(limiter, top):
 # BIAS LAG
 
 def lag(workdir, header, netlist, fref, band, vctrl, step):
-    """Line delays edge by edge around a vctrl step of step volts at the lock point.
+    """Line delays edge by edge around a vctrl step of step volts at the lock point, then around a
+    T/8 phase step of refclk with vctrl held.
 
-    Returns each edge's midpoint down the line relative to the step (s), its line delay (s) and the
-    run's time points. The first edges after the operating point are left out, because the bias
-    moves by several percent once the line starts to switch.
+    Returns each edge's midpoint down the line relative to the vctrl step (s) and its line delay (s),
+    both up to the phase step, the run's time points, and the change of the line delay from the last
+    edge launched before the phase step on (s, PHASE_EDGES of them). The first edges after the
+    operating point are left out, because the bias moves by several percent once the line starts to
+    switch.
     """
     workdir = Path(workdir)
     found = run_deck("lag", workdir, header, netlist, ("time_points",), fref=fref, bit0=band & 1,
-                     bit1=band >> 1, vbase=vctrl, step=step, settle=LAG_SETTLE, cycles=LAG_CYCLES)
+                     bit1=band >> 1, vbase=vctrl, step=step, settle=LAG_SETTLE, cycles=LAG_CYCLES,
+                     phase_cycles=PHASE_CYCLES)
     path = workdir / "lag_pairs"
     data = measure.read_wrdata(path, ["vctrl"] + [f"cell{k}" for k in range(9)])
     t = data["vctrl"][0]
@@ -119,13 +125,21 @@ def lag(workdir, header, netlist, fref, band, vctrl, step):
     ref = measure.crossings(t, data["cell0"][1], 0.0)
     taps = [measure.crossings(t, data[f"cell{k}"][1], 0.0) for k in range(1, 9)]
     delays = measure.line_delays(ref, taps)
-    middles = ref[:delays.size] + delays / 2 - moments[0]
+    launched = ref[:delays.size]
+    middles = launched + delays / 2 - moments[0]
 
-    before, after = np.count_nonzero(middles < 0), np.count_nonzero(middles > 0)
+    switch = (LAG_SETTLE + LAG_CYCLES - 0.1) / fref
+    last = int(np.count_nonzero(launched < switch)) - 1
+    before = np.count_nonzero(middles[:last + 1] < 0)
+    after = np.count_nonzero(middles[:last + 1] > 0)
     if before < LAG_SKIP + 3 or after < LAG_CYCLES - 1:
         raise FitError(f"{path}: {before} edges before the step and {after} after it, "
                        f"{LAG_SKIP + 3} and {LAG_CYCLES - 1} needed")
-    return middles[LAG_SKIP:], delays[LAG_SKIP:], int(found["time_points"])
+    if delays.size < last + PHASE_EDGES:
+        raise FitError(f"{path}: {delays.size - last} edges from the phase step on, {PHASE_EDGES} needed")
+    held = delays[last - 3:last].mean()
+    phase = delays[last:last + PHASE_EDGES] - held
+    return middles[LAG_SKIP:last], delays[LAG_SKIP:last], int(found["time_points"]), phase
 
 
 # WHOLE FIT

@@ -43,8 +43,8 @@ class ModelError(ValueError):
 
 SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset")
 OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay")   # left out of a reduced fit
-LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share")
-NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0}
+LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share", "phase_step")
+NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0, "phase_step": []}
 PUMP = ("band_icp_up", "band_icp_down")
 LAG_STEP = 0.04            # V of vctrl in fit_lag.sp, toward the middle of the flag-free range
 
@@ -97,6 +97,7 @@ class Fit:
     trim_period: float           # s, ringing of the replica trim loop
     trim_damping: float
     trim_share: float            # share of a vctrl step that the trim loop delivers
+    phase_step: list             # s, line delay change after a T/8 refclk step, from the edge before it
     generated: str = ""
     source: str = field(default="", compare=False)
 
@@ -114,8 +115,9 @@ class Fit:
         for name in ("vdd", "cap", "clamp"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{where}: {name} must be positive")
-        for name in LAG:
+        for name in LAG[:4]:
             setattr(self, name, _number(where, name, getattr(self, name)))
+        self.phase_step = _array(where, "phase_step", self.phase_step, minimum=0).tolist()
         self.bias_lag = Lag(self.lag_tau, self.trim_period, self.trim_damping, self.trim_share, where)
 
         if not isinstance(self.line_vctrl, (list, tuple)) or len(self.line_vctrl) != BANDS \
@@ -692,6 +694,7 @@ class Analog:
         self.refs = {}                # ref0 edge times by index
         self.arrivals = {}            # tap7 edge times by index
         self.deferred = []            # edges waiting for the open up pulse to close
+        self.phase_extra = []         # line delay changes still due from a phase step
         self.index = -1
         self.error = 0.0
         self.periods = self.delay / self.period
@@ -749,8 +752,20 @@ class Analog:
         self.smp = 0
 
     def step_phase(self, seconds):
-        """Delays every later reference edge, as a phase step on refclk."""
+        """Delays every later reference edge, as a phase step on refclk.
+
+        A step of T/8 also moves the line delay of the edge in flight and the next few, by the
+        fitted phase_step, because the first cell's switching reaches the last cells of the edge
+        ahead through the shared bias at another moment.
+        """
         self.next_edge += seconds
+        if not self.fit.phase_step or not math.isclose(seconds, self.period / TAPS, rel_tol=1e-6):
+            return
+        changes = list(self.fit.phase_step)
+        n = self.index
+        if n in self.arrivals and n not in self.deferred:
+            self._move_arrival(n, changes.pop(0))
+        self.phase_extra = changes
 
     def cycle(self, band, start_req, arm):
         self.band = band
@@ -842,8 +857,16 @@ class Analog:
             self.vctrl = v
         self.time = until
 
+    def _move_arrival(self, n, seconds):
+        self.arrivals[n] += seconds
+        self.events = [(self.arrivals[n] if kind == TAP_EDGE and data == n else when, order, kind, data)
+                       for when, order, kind, data in self.events]
+        heapq.heapify(self.events)
+
     def _launch(self, n):
         arrival = self.refs[n] + self.line_delay(self.band, self.control)
+        if self.phase_extra:
+            arrival += self.phase_extra.pop(0)
         if n - 1 in self.arrivals:
             arrival = max(arrival, self.arrivals[n - 1] + 1e-12)
         self.arrivals[n] = arrival
@@ -1357,13 +1380,16 @@ def bias_lag(workdir, header, netlist, values, fref, log=print):
         vctrl = round(middle, 3)
         log(f"# bias lag taken in band {band} at {vctrl:.3f} V, because {error}")
     step = LAG_STEP if vctrl < middle else -LAG_STEP
-    times, delays, points = blocks.lag(workdir, header, netlist, fref, band, vctrl, step)
+    times, delays, points, phase = blocks.lag(workdir, header, netlist, fref, band, vctrl, step)
     curve = provisional.line(band, vctrl + step) - provisional.line(band, vctrl)
     found = fit_lag(times, delays, curve)
     log(f"# bias lag: band {band}, vctrl {vctrl:.4f} V stepped by {step * 1e3:+.0f} mV at {fref / 1e6:.0f} MHz, "
         f"{points} time points; line delay by edge from the seventh (ps) " + " ".join(f"{x * 1e12:.1f}" for x in delays))
     log(f"# bias lag fitted: held delay {found['held'] * 1e12:.1f} ps, settled change {found['change'] * 1e12:.2f} ps "
         f"against {curve * 1e12:.2f} ps from the tuning curve, rms residual {found['rms'] * 1e12:.2f} ps")
+    log("# refclk phase step of T/8 with vctrl held, line delay change from the edge before it (ps) "
+        + " ".join(f"{x * 1e12:.1f}" for x in phase))
+    found["phase_step"] = [float(x) for x in phase]
     return {name: found[name] for name in LAG}
 
 
@@ -1418,6 +1444,8 @@ def print_fit(fit):
     print(f"trim_period_ns = {fit.trim_period * 1e9:.2f}")
     print(f"trim_damping = {fit.trim_damping:.3f}")
     print(f"trim_share = {fit.trim_share:.3f}")
+    print("# line delay change after a T/8 refclk step, from the edge before it (ps): "
+          + " ".join(f"{x * 1e12:.1f}" for x in fit.phase_step))
     for band in range(BANDS):
         print(f"band{band}_clamped_ns = {fit.clamped_delay(band) * 1e9:.4f}")
         print(f"band{band}_slow_end_ns = {fit.line(band, fit.vslow_trip) * 1e9:.4f}")

@@ -22,8 +22,8 @@ CLAMPED = (1.3e-9, 1.65e-9, 2.1e-9, 2.85e-9)
 
 # FITS
 
-NO_LAG = {"lag_tau": 0.0, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.0}
-BIAS_LAG = {"lag_tau": 1.3e-9, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.4}
+NO_LAG = {"lag_tau": 0.0, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.0, "phase_step": []}
+BIAS_LAG = {"lag_tau": 1.3e-9, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.4, "phase_step": []}
 
 
 def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG):
@@ -272,20 +272,44 @@ def write_pairs(path, step_time, starts, delays, step=-0.04, vctrl=0.6):
 
 
 def test_lag_run_is_read_edge_by_edge(tmp_path):
-    starts = 0.3e-9 + PERIOD * np.arange(44)
-    delays = 2.03e-9 + 1e-12 * np.arange(44)
+    starts = 0.3e-9 + PERIOD * np.arange(50)
+    starts[40:] += PERIOD / 8
+    delays = 2.03e-9 + 1e-12 * np.arange(50)
+    delays[39:43] += np.array([7.0, 10.0, -11.0, -3.0]) * PS
     step_time = starts[24] + 0.2e-9
     write_pairs(tmp_path / "lag_pairs", step_time, starts, delays)
     with mock.patch.object(blocks, "run_deck", return_value={"time_points": 1234}):
-        middles, found, points = blocks.lag(tmp_path, None, None, 5e8, 3, 0.6, -0.04)
+        middles, found, points, phase = blocks.lag(tmp_path, None, None, 5e8, 3, 0.6, -0.04)
     assert points == 1234
-    assert np.allclose(found, delays[blocks.LAG_SKIP:], atol=1e-15)
-    assert np.allclose(middles, (starts + delays / 2 - step_time)[blocks.LAG_SKIP:], atol=1e-14)
+    assert np.allclose(found, delays[blocks.LAG_SKIP:39], atol=1e-15)
+    assert np.allclose(middles, (starts + delays / 2 - step_time)[blocks.LAG_SKIP:39], atol=1e-14)
+    # the held delay before the phase step is the mean of edges 36 to 38, 2.067 ns
+    expected = np.array([9.0, 13.0, -7.0, 2.0, 6.0, 7.0]) * PS
+    assert np.allclose(phase, expected, atol=1e-15)
+
+
+def test_phase_step_moves_the_edges_in_flight():
+    fit = synthetic(lag=dict(NO_LAG, phase_step=[5 * PS, 8 * PS, -6 * PS]))
+    plain = synthetic()
+    responses = []
+    for model_fit in (fit, plain):
+        analog = Analog(model_fit, 5e8, vctrl=model_fit.lock_vctrl(2, PERIOD), band=2, released=True)
+        for _ in range(300):
+            analog.cycle(2, 0, 0)
+        analog.step_phase(PERIOD / 8)
+        errors = []
+        for _ in range(4):
+            analog.cycle(2, 0, 0)
+            errors.append(analog.error)
+        responses.append(np.array(errors))
+    # the step's own cycle carries the edge in flight, the next two the launches after it
+    assert responses[0][0] - responses[1][0] == pytest.approx(5 * PS, abs=0.5 * PS)
+    assert responses[0][1] - responses[1][1] == pytest.approx(8 * PS, abs=2 * PS)
 
 
 def test_lag_run_without_a_step_or_a_file_fails(tmp_path):
-    starts = 0.3e-9 + PERIOD * np.arange(44)
-    write_pairs(tmp_path / "lag_pairs", starts[24], starts, np.full(44, 2.03e-9), step=0.0)
+    starts = 0.3e-9 + PERIOD * np.arange(50)
+    write_pairs(tmp_path / "lag_pairs", starts[24], starts, np.full(50, 2.03e-9), step=0.0)
     with mock.patch.object(blocks, "run_deck", return_value={"time_points": 1}):
         with pytest.raises(blocks.FitError, match="crosses half its step"):
             blocks.lag(tmp_path, None, None, 5e8, 3, 0.6, -0.04)
