@@ -18,24 +18,28 @@ XSupb dump up source vdd sg13_lv_pmos w=9.75u l=0.13u ng=13
 * 15 and 13 fingers.
 * A group is turned off at its gates. Its own switch pairs keep the base group's density, so an
 * enabled finger matches the base fingers and the replica.
+* Both sides of a group's switch pairs reach vctrl and dump through static transmission gates that
+* open with the group. The switches of an idle group still toggle with every pulse, and without these
+* gates they put about 1 ps of net charge on vctrl in band 3, directly and through dump.
 * group 0, two fingers on while b0 is low
 XMdn0 sink0 ngate0 vss vss sg13_lv_nmos w=5u l=0.8u ng=2
 XMup0 source0 pgate0 vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2
-XSdn0 vctrl dn sink0 vss sg13_lv_nmos w=1.5u l=0.13u ng=2
-XSdnb0 dump dnb sink0 vss sg13_lv_nmos w=1.5u l=0.13u ng=2
-XSup0 vctrl upb source0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
-XSupb0 dump up source0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+XSdn0 vx0 dn sink0 vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XSdnb0 vd0 dnb sink0 vss sg13_lv_nmos w=1.5u l=0.13u ng=2
+XSup0 vx0 upb source0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
+XSupb0 vd0 up source0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=2
 
 * group 1, four fingers on while b1 is low
 XMdn1 sink1 ngate1 vss vss sg13_lv_nmos w=10u l=0.8u ng=4
 XMup1 source1 pgate1 vdd vdd sg13_lv_pmos w=12u l=0.3u ng=4
-XSdn1 vctrl dn sink1 vss sg13_lv_nmos w=3u l=0.13u ng=4
-XSdnb1 dump dnb sink1 vss sg13_lv_nmos w=3u l=0.13u ng=4
-XSup1 vctrl upb source1 vdd sg13_lv_pmos w=3u l=0.13u ng=4
-XSupb1 dump up source1 vdd sg13_lv_pmos w=3u l=0.13u ng=4
+XSdn1 vx1 dn sink1 vss sg13_lv_nmos w=3u l=0.13u ng=4
+XSdnb1 vd1 dnb sink1 vss sg13_lv_nmos w=3u l=0.13u ng=4
+XSup1 vx1 upb source1 vdd sg13_lv_pmos w=3u l=0.13u ng=4
+XSupb1 vd1 up source1 vdd sg13_lv_pmos w=3u l=0.13u ng=4
 
 * GROUP GATES
-* transmission gates from vbn and pgate, and pull-offs to the rails while the bit is high
+* transmission gates from vbn and pgate, pull-offs to the rails while the bit is high, and the
+* group's paths to vctrl and dump
 XMinv0n on0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMinv0p on0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMtn0n ngate0 on0 vbn vss sg13_lv_nmos w=1u l=0.13u
@@ -44,6 +48,10 @@ XMoff0n ngate0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtp0n pgate0 on0 pgate vss sg13_lv_nmos w=1u l=0.13u
 XMtp0p pgate0 b0 pgate vdd sg13_lv_pmos w=2u l=0.13u
 XMoff0p pgate0 on0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMvx0n vx0 on0 vctrl vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMvx0p vx0 b0 vctrl vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMvd0n vd0 on0 dump vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMvd0p vd0 b0 dump vdd sg13_lv_pmos w=12u l=0.13u ng=2
 
 XMinv1n on1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMinv1p on1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -53,6 +61,10 @@ XMoff1n ngate1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMtp1n pgate1 on1 pgate vss sg13_lv_nmos w=1u l=0.13u
 XMtp1p pgate1 b1 pgate vdd sg13_lv_pmos w=2u l=0.13u
 XMoff1p pgate1 on1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMvx1n vx1 on1 vctrl vss sg13_lv_nmos w=12u l=0.13u ng=4
+XMvx1p vx1 b1 vctrl vdd sg13_lv_pmos w=24u l=0.13u ng=4
+XMvd1n vd1 on1 dump vss sg13_lv_nmos w=12u l=0.13u ng=4
+XMvd1p vd1 b1 dump vdd sg13_lv_pmos w=24u l=0.13u ng=4
 
 * REPLICA BRANCH
 * two fingers of each output device, switches held on

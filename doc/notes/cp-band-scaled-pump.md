@@ -97,3 +97,5 @@ The idle groups add about 1.3 ps of net charge in the middle of the range, throu
 ## Fault
 
 The deliberate sink-finger fault (tests/faults/cp_sink_finger.patch) now removes one of the thirteen base sink fingers, so in band 0 the pump sinks about 5 percent less than it sources. The spe bench reads spe_parts_ps = 11.97 ps with it applied (runs/spe_typical_sink_fault), against the row's 1 ps.
+
+The idle groups are now cut off from vctrl and dump by static transmission gates, which keeps the switch drive of band 0 unchanged (see the note on the net charge of the idle groups).
