@@ -46,7 +46,8 @@ OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay")   # left out o
 LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share", "phase_step")
 NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0, "phase_step": []}
 PUMP = ("band_icp_up", "band_icp_down")
-LAG_STEP = 0.04            # V of vctrl in fit_lag.sp, toward the middle of the flag-free range
+LAG_STEP = 0.04            # V of vctrl in fit_lag.sp where no lock point gives the T/8 step's move
+LAG_ROOM = 0.01            # V kept above vslow's trip by a downward step
 
 
 class Table:
@@ -1375,11 +1376,15 @@ def bias_lag(workdir, header, netlist, values, fref, log=print):
     try:
         point = choose(provisional, fref)
         band, vctrl = point.band, point.vctrl
+        move = point.icp * (0.125 / fref) / provisional.cap
     except ModelError as error:
         band = search_band(provisional.clamped_delay, 1.0 / fref, provisional.pcmp_offset) or 0
         vctrl = round(middle, 3)
+        move = LAG_STEP
         log(f"# bias lag taken in band {band} at {vctrl:.3f} V, because {error}")
-    step = LAG_STEP if vctrl < middle else -LAG_STEP
+    # The step is the move of vctrl after a T/8 reference step, downward as it is there, because the
+    # bias follows a fall of the cell current more slowly than a rise.
+    step = -move if vctrl - move > provisional.vslow_trip + LAG_ROOM else move
     times, delays, points, phase = blocks.lag(workdir, header, netlist, fref, band, vctrl, step)
     curve = provisional.line(band, vctrl + step) - provisional.line(band, vctrl)
     found = fit_lag(times, delays, curve)
