@@ -82,6 +82,7 @@ set numdgt=12
 * DELAYS
 * Edges are read as zero crossings of the cell pairs. The monitor buffers' sharp edges at T/50
 * scatter the delay by a few ps between runs, where the pairs agree with T/100 within 0.5 ps.
+save v(vctrl) v(vbase) v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(o5p) v(o5n) v(o6p) v(o6n) v(o7p) v(o7n) v(o8p) v(o8n)
 tran $&tstep $&tstop
 let stepped = v(vctrl)[length(time)-1] - v(vbase)[length(time)-1]
 if abs(stepped - step) > 1e-6

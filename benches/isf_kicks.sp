@@ -55,6 +55,7 @@ Ik32 0 k4p pwl(0 0 {kick32-kick_width} 0 {kick32} {kick_charge/kick_width} {kick
 .control
 set numdgt=12
 let tmax = period/steps
+save v(refsrc) v(r3p) v(r3n) v(r4p) v(r4n) v(rbn) v(rbp) v(rtap) v(ktap)
 tran $&tmax $&stop 0 $&tmax
 wrdata isf_kicks v(refsrc) v(r3p) v(r3n) v(r4p) v(r4n) v(rbn) v(rbp) v(rtap) v(ktap)
 rusage time

@@ -24,6 +24,7 @@ Ibp 0 pbp {inject_bp}
 set numdgt=12
 let tmax = period/steps
 let stop = cycles*period
+save v(refsrc) v(rref0) v(r3p) v(r3n) v(r4p) v(r4n) v(r8p) v(r8n) v(rtap) v(rbn) v(rbp) v(ntap) v(nbn) v(nbp) v(ptap) v(pbn) v(pbp)
 tran $&tmax $&stop 0 $&tmax
 wrdata isf_nominal v(refsrc) v(rref0) v(r3p) v(r3n) v(r4p) v(r4n) v(r8p) v(r8n) v(rtap) v(rbn) v(rbp) v(ntap) v(nbn) v(nbp) v(ptap) v(pbn) v(pbp)
 rusage time

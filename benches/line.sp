@@ -100,7 +100,9 @@ if do_trips > 0
 end
 
 * ONE TRANSIENT A LEVEL
-* each from its own operating point, so no bias settling enters the delay
+* each from its own operating point, so no bias settling enters the delay, and only the nodes that
+* are written out are kept
+save v(mon0) v(mon1) v(mon2) v(mon3) v(mon4) v(mon5) v(mon6) v(mon7) v(mon8) v(vfast) v(vslow)
 foreach level $levels
   alter vctrl dc = $level
   tran $&tstep $&tstop
