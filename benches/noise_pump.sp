@@ -40,6 +40,9 @@ Vinput input 0 dc 0 ac 1
 .csparam supply={vdd}
 .control
 set numdgt=8
+* Every operating point here fails both kinds of gmin stepping before source stepping finds it,
+* so source stepping is taken at once. That cuts the deck from about 70 s to 12 s at the slow corner.
+option noopiter gminsteps=0
 
 * PULSE WIDTH
 let half = supply/2
