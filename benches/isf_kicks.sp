@@ -36,18 +36,6 @@ Ik17 0 k4p pwl(0 0 {kick17-kick_width} 0 {kick17} {kick_charge/kick_width} {kick
 Ik18 0 k4p pwl(0 0 {kick18-kick_width} 0 {kick18} {kick_charge/kick_width} {kick18+kick_width} 0)
 Ik19 0 k4p pwl(0 0 {kick19-kick_width} 0 {kick19} {kick_charge/kick_width} {kick19+kick_width} 0)
 Ik20 0 k4p pwl(0 0 {kick20-kick_width} 0 {kick20} {kick_charge/kick_width} {kick20+kick_width} 0)
-Ik21 0 k4p pwl(0 0 {kick21-kick_width} 0 {kick21} {kick_charge/kick_width} {kick21+kick_width} 0)
-Ik22 0 k4p pwl(0 0 {kick22-kick_width} 0 {kick22} {kick_charge/kick_width} {kick22+kick_width} 0)
-Ik23 0 k4p pwl(0 0 {kick23-kick_width} 0 {kick23} {kick_charge/kick_width} {kick23+kick_width} 0)
-Ik24 0 k4p pwl(0 0 {kick24-kick_width} 0 {kick24} {kick_charge/kick_width} {kick24+kick_width} 0)
-Ik25 0 k4p pwl(0 0 {kick25-kick_width} 0 {kick25} {kick_charge/kick_width} {kick25+kick_width} 0)
-Ik26 0 k4p pwl(0 0 {kick26-kick_width} 0 {kick26} {kick_charge/kick_width} {kick26+kick_width} 0)
-Ik27 0 k4p pwl(0 0 {kick27-kick_width} 0 {kick27} {kick_charge/kick_width} {kick27+kick_width} 0)
-Ik28 0 k4p pwl(0 0 {kick28-kick_width} 0 {kick28} {kick_charge/kick_width} {kick28+kick_width} 0)
-Ik29 0 k4p pwl(0 0 {kick29-kick_width} 0 {kick29} {kick_charge/kick_width} {kick29+kick_width} 0)
-Ik30 0 k4p pwl(0 0 {kick30-kick_width} 0 {kick30} {kick_charge/kick_width} {kick30+kick_width} 0)
-Ik31 0 k4p pwl(0 0 {kick31-kick_width} 0 {kick31} {kick_charge/kick_width} {kick31+kick_width} 0)
-Ik32 0 k4p pwl(0 0 {kick32-kick_width} 0 {kick32} {kick_charge/kick_width} {kick32+kick_width} 0)
 
 .csparam period={1/fref}
 .csparam stop={stop}

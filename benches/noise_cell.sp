@@ -31,16 +31,10 @@ X7 p7 n7 d7 vdd held_cell inp={cell_inp7} inn={cell_inn7} outp={cell_outp7} outn
 X8 p8 n8 d8 vdd held_cell inp={cell_inp8} inn={cell_inn8} outp={cell_outp8} outn={cell_outn8} vbn={cell_vbn8} vbp={cell_vbp8}
 X9 p9 n9 d9 vdd held_cell inp={cell_inp9} inn={cell_inn9} outp={cell_outp9} outn={cell_outn9} vbn={cell_vbn9} vbp={cell_vbp9}
 X10 p10 n10 d10 vdd held_cell inp={cell_inp10} inn={cell_inn10} outp={cell_outp10} outn={cell_outn10} vbn={cell_vbn10} vbp={cell_vbp10}
-X11 p11 n11 d11 vdd held_cell inp={cell_inp11} inn={cell_inn11} outp={cell_outp11} outn={cell_outn11} vbn={cell_vbn11} vbp={cell_vbp11}
-X12 p12 n12 d12 vdd held_cell inp={cell_inp12} inn={cell_inn12} outp={cell_outp12} outn={cell_outn12} vbn={cell_vbn12} vbp={cell_vbp12}
-X13 p13 n13 d13 vdd held_cell inp={cell_inp13} inn={cell_inn13} outp={cell_outp13} outn={cell_outn13} vbn={cell_vbn13} vbp={cell_vbp13}
-X14 p14 n14 d14 vdd held_cell inp={cell_inp14} inn={cell_inn14} outp={cell_outp14} outn={cell_outn14} vbn={cell_vbn14} vbp={cell_vbp14}
-X15 p15 n15 d15 vdd held_cell inp={cell_inp15} inn={cell_inn15} outp={cell_outp15} outn={cell_outn15} vbn={cell_vbn15} vbp={cell_vbp15}
-X16 p16 n16 d16 vdd held_cell inp={cell_inp16} inn={cell_inn16} outp={cell_outp16} outn={cell_outn16} vbn={cell_vbn16} vbp={cell_vbp16}
 
 .control
 set numdgt=8
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+foreach k 1 2 3 4 5 6 7 8 9 10
 foreach out p n d
 noise v($out$k) Vinput dec 10 1k 10g
 setplot previous

@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ INJECT_BP = 1e-6
 SETTLED = 5e-12                 # largest move of tap7's delay over the cycles that are measured
 FIT_RANGE = (1e3, 1e9)
 FIT_TOLERANCE = 0.5
+BESIDE = 1                      # runs beside the main thread's, one ngspice thread each
 
 # A move of vctrl reaches tap7 through nine cells (cell0 to cell8) but the detector through seven,
 # because ref0's own cell moves with it, so the loop's correction lands on tap7 scaled by 9/7.
@@ -495,14 +497,19 @@ def estimate(workdir, header, netlist, vdd, fref, band, vctrl, loop_gain):
     loop_coefficient(loop_gain)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    timing, waveforms = nominal(workdir / "nominal", header, netlist, vdd, fref, band, vctrl)
-    phases, isf_p, isf_n, bias_points = kicks(workdir / "kicks", header, netlist, vdd, fref, band, vctrl, timing)
-    cell = cell_noise(workdir / "cell", header, netlist, phases, isf_p, isf_n, bias_points)
-    buffer_variance, buffer_amplitude, drive = buffer_noise(workdir / "tapbuf", header, netlist, vdd, fref,
-                                                            waveforms)
-    bias = bias_noise(workdir / "rbias", header, netlist, band, vctrl, timing)
-    pump_frequency, pump_density, pump_current, pulse = pump_noise(workdir / "pump", header, netlist,
-                                                                   fref, band, vctrl)
+    # SIMULATIONS
+    # the pump beside the nominal line, the buffer and the rails beside the kicks
+    with ThreadPoolExecutor(BESIDE) as pool:
+        pumped = pool.submit(pump_noise, workdir / "pump", header, netlist, fref, band, vctrl)
+        timing, waveforms = nominal(workdir / "nominal", header, netlist, vdd, fref, band, vctrl)
+        buffered = pool.submit(buffer_noise, workdir / "tapbuf", header, netlist, vdd, fref, waveforms)
+        rails = pool.submit(bias_noise, workdir / "rbias", header, netlist, band, vctrl, timing)
+        phases, isf_p, isf_n, bias_points = kicks(workdir / "kicks", header, netlist, vdd, fref, band, vctrl,
+                                                  timing)
+        cell = cell_noise(workdir / "cell", header, netlist, phases, isf_p, isf_n, bias_points)
+        buffer_variance, buffer_amplitude, drive = buffered.result()
+        bias = rails.result()
+        pump_frequency, pump_density, pump_current, pulse = pumped.result()
     transit = (LINE_CELLS + 1) * timing["cell_delay"]
     grid, densities, rms = combine(fref, loop_gain, cell, (buffer_variance, buffer_amplitude), bias,
                                    (pump_frequency, pump_density, pump_current), transit)

@@ -7,7 +7,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 Both line decks hold the receiver, rbias and the ten cells with their band capacitors. Every cell output carries a tapbuf, a monbuf, an ibuf and its wire, and every tap carries 20 fF and its wire. refclk comes from a 50 ohm source with 80 ps edges at fref. The decks name the blocks by their ports only, so they follow the circuits as they change.
 
 - isf_nominal.sp runs three copies of the line on one time grid for nine cycles. Two of them carry a small DC current into vbn (2 uA) or vbp (1 uA). Their tap7 edges against the clean copy, over the last three cycles, give tap7's delay per volt on each rail. The run also gives the edge times that place the kicks. A point where tap7's delay in the clean copy still moves by more than 5 ps over those three cycles is refused.
-- isf_kicks.sp runs a clean copy and a kicked copy. The kicked copy takes 32 triangles of 0.5 fC on cell4's outp, one in each half period over 16 cycles, at 16 phases. Fourteen phases cover the switching event from 1.3 cell delays before the crossing to 1.5 after it, and one sits in each quiet gap. The shift of each tap7 edge against its twin, over the charge, is the impulse sensitivity (ISF) of that phase.
+- isf_kicks.sp runs a clean copy and a kicked copy. The kicked copy takes 20 triangles of 0.5 fC on cell4's outp, one in each half period over 10 cycles, at 10 phases. Eight phases cover the switching event from 1.3 cell delays before the crossing to 1.5 after it, and one sits in each quiet gap. The shift of each tap7 edge against its twin, over the charge, is the impulse sensitivity (ISF) of that phase.
 - A kick on outp near the falling edge stands for a kick on outn near the rising edge, because the cell is symmetric.
 
 We checked the kicks once at typical, band 1 and vctrl 0.6 V by changing one constant of hilat/jitter.py at a time. The integral of the squared ISF moved by these amounts.
@@ -18,13 +18,13 @@ We checked the kicks once at typical, band 1 and vctrl 0.6 V by changing one con
 | 200 steps a period instead of 100 | +1.6 % | +1.3 % |
 | every kick moved to outn (no symmetry) | +0.4 % | +0.2 % |
 
-The quiet phases read under 3 % of the peak ISF at all three corners, so the 14 phases hold the whole event. The rails' delay per volt depends more on the step. At typical, band 1 and vctrl 0.57 V it came out at 6.51, 6.75 and 7.38 ps/mV of vbp for 100, 200 and 50 steps a period, so the bias part carries about 4 % from the step.
+The quiet phases read under 3 % of the peak ISF at all three corners, so the dense phases hold the whole event. The deck took 32 kicks at first. With 20 the estimate at slow moved by under 1 % (see the note on the model bench's time). The rails' delay per volt depends more on the step. At typical, band 1 and vctrl 0.57 V it came out at 6.51, 6.75 and 7.38 ps/mV of vbp for 100, 200 and 50 steps a period, so the bias part carries about 4 % from the step.
 
 ## Noise sources
 
 | Part | Deck | Simulated | Reaches tap7 |
 |---|---|---|---|
-| cells, thermal and flicker | noise_cell.sp | one dcell at each of the 16 kick phases, with its inputs, outputs and rails held at the clean copy's voltages, and the currents into the held outputs and their difference | through both ISFs with the outp and outn correlation kept, for nine cells (cell1 to cell8 inside the loop, cell0 through ref0) |
+| cells, thermal and flicker | noise_cell.sp | one dcell at each of the 10 kick phases, with its inputs, outputs and rails held at the clean copy's voltages, and the currents into the held outputs and their difference | through both ISFs with the outp and outn correlation kept, for nine cells (cell1 to cell8 inside the loop, cell0 through ref0) |
 | vbn and vbp | noise_rbias.sp | rbias with the static line and an idle pump as loads, and the two rails weighted by tap7's delay per volt into one output | averaged over the edge's passage through the line and high-passed by the loop |
 | pump and vctrl | noise_pump.sp | noise current into vctrl held at the lock level, idle and with both switches on, the pump current, and the up and dn widths from the detector driven at zero phase error | as an error at the detector of (noise current)/(Icp fref), low-passed by the loop |
 | tap7 buffer | noise_tapbuf.sp | the buffer held at six points from 10 % of tap7's rise to its crossing, and the current into the held output | as charge over the drive current at the crossing, not shaped by the loop |
