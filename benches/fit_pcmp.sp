@@ -2,12 +2,15 @@ hilat fit: pcmp threshold against the line edge from cell9
 
 .include ../circuits/wires.spice
 
-* SUPPLY, PERIOD AND HALVINGS
-* the period, duty and number of halvings are carried as voltages, so the control section can read them
+* SUPPLY, PERIOD, BRACKET AND HALVINGS
+* the period, duty, starting bracket and number of halvings are carried as voltages, so the control section
+* can read them
 vdd vdd 0 {vdd}
 vperiod period 0 {1/fref}
 vduty duty 0 {duty}
 vrounds rounds 0 {rounds}
+vfaststart fast_start 0 {fast_start}
+vslowstart slow_start 0 {slow_start}
 
 * CELL-LIKE DRIVE
 * Complementary pulses with 100 ps edges stand in for a cell output pair ahead of each monitor buffer.
@@ -59,9 +62,13 @@ let supply = v(vdd)
 let period = v(period)
 let duty = v(duty)
 let rounds = v(rounds)
+let fast_start = v(fast_start)
+let slow_start = v(slow_start)
 set supply = "$&supply"
 set period = "$&period"
 set rounds = "$&rounds"
+set fast_start = "$&fast_start"
+set slow_start = "$&slow_start"
 let width = $period*duty - 100e-12
 let first = $period*0.3
 let armed = first + $period*0.6
@@ -80,14 +87,39 @@ alter @vr0p[pulse] = [ 0 $supply $first 100p 100p $width $period ]
 alter @vr0n[pulse] = [ $supply 0 $first 100p 100p $width $period ]
 
 * BISECTION ON THE LINE DELAY
-* cell9's delay as an offset from T in ps, fast below and slow above, so 9 halvings of 300 ps leave 0.6 ps
-set fast_ps = -200
-set slow_ps = 100
+* cell9's delay as an offset from T in ps, fast below and slow above. The sweep spans -200 to 100 ps, so
+* 9 halvings leave 0.6 ps. The halving starts in the given bracket, and an end of it that the last
+* bracket still touches is raced afterwards. Where that end gives the other answer, the halving goes
+* on between it and the end of the sweep.
+let resolution = 300
+let halving = 0
+while halving < $rounds
+  let resolution = resolution/2
+  let halving = halving + 1
+end
+set resolution = "$&resolution"
+set fast_ps = $fast_start
+set slow_ps = $slow_start
+set fast_known = 0
+set slow_known = 0
 set points = 0
-set round = 0
-while $round < $rounds
-  let middle = ($fast_ps + $slow_ps)/2
-  set offset_ps = "$&middle"
+set races = 0
+set open = 1
+while $open
+  let span = $slow_ps - $fast_ps
+  set check = 0
+  if span gt $resolution*1.001
+    let middle = ($fast_ps + $slow_ps)/2
+    set offset_ps = "$&middle"
+  else
+    if $fast_known eq 0
+      set offset_ps = $fast_ps
+      set check = 1
+    else
+      set offset_ps = $slow_ps
+      set check = 2
+    end
+  end
   let line9 = $period + $offset_ps*1e-12
   let start9 = $first + line9
   let start8 = $first + line9*8/9
@@ -103,14 +135,42 @@ while $round < $rounds
   let count = $points + length(time)
   set points = "$&count"
   let answer = v(slow)[length(time)-1] gt $supply/2
-  if answer
-    set slow_ps = $offset_ps
-  else
-    set fast_ps = $offset_ps
-  end
+  set answer = "$&answer"
   destroy all
-  let next = $round + 1
-  set round = "$&next"
+  let next = $races + 1
+  set races = "$&next"
+
+  * ANSWER
+  if $answer
+    if $check eq 1
+      set slow_ps = $fast_ps
+      set fast_ps = -200
+      set fast_known = 1
+    else
+      set slow_ps = $offset_ps
+    end
+    set slow_known = 1
+  else
+    if $check eq 2
+      set fast_ps = $slow_ps
+      set slow_ps = 100
+      set slow_known = 1
+    else
+      set fast_ps = $offset_ps
+    end
+    set fast_known = 1
+  end
+  set open = 0
+  let span = $slow_ps - $fast_ps
+  if span gt $resolution*1.001
+    set open = 1
+  end
+  if $fast_known eq 0
+    set open = 1
+  end
+  if $slow_known eq 0
+    set open = 1
+  end
 end
 
 * RESULT
@@ -123,5 +183,6 @@ end
 let pcmp_offset = threshold_ps*1e-12
 echo "pcmp_offset = $&pcmp_offset"
 echo "time_points = $points"
+echo "races = $races"
 .endc
 .end

@@ -12,6 +12,10 @@ LINE_LEVELS = 6
 LINE_DRIVE = 4e8
 ABOVE_FAST_END = 0.05     # top line level above the higher of vfast's trip and the clamp level
 REDUCED_ROUNDS = 7        # pcmp halvings in the reduced fit
+# pcmp's starting bracket in ps, the cell of the -200 to 100 ps sweep six halvings deep that holds
+# zero. Every corner has put the threshold inside it, so the first six halvings are skipped with the
+# same result. fit_pcmp.sp races an end of it only where the last bracket touches that end.
+PCMP_BRACKET = (-3.125, 1.5625)
 CLAMP_START = 0.25        # .ic of the held clamp in fit_clamp.sp
 SETTLE_BAND = 0.01        # the band that fit_clamp.sp times the clamp's settling into
 LAG_SETTLE = 24           # reference cycles before the vctrl step in fit_lag.sp
@@ -51,7 +55,7 @@ def release(workdir, header, netlist, fref):
 def pcmp(workdir, header, netlist, fref, rounds=9, duty=0.5):
     """pcmp's own offset: the delay of cell9's edge at which pcmp turns slow, minus T."""
     return run_deck("pcmp", workdir, header, netlist, ("pcmp_offset",), fref=fref, rounds=rounds,
-                    duty=duty)["pcmp_offset"]
+                    duty=duty, fast_start=PCMP_BRACKET[0], slow_start=PCMP_BRACKET[1])["pcmp_offset"]
 
 
 def pump(workdir, header, netlist, vcap):
