@@ -18,7 +18,7 @@ We checked the kicks once at typical, band 1 and vctrl 0.6 V by changing one con
 | 200 steps a period instead of 100 | +1.6 % | +1.3 % |
 | every kick moved to outn (no symmetry) | +0.4 % | +0.2 % |
 
-The quiet phases read under 3 % of the peak ISF at all three corners, so the dense phases hold the whole event. The deck took 32 kicks at first. With 20 the estimate at slow moved by under 1 % (see the note on the model bench's time). The rails' delay per volt depends more on the step. At typical, band 1 and vctrl 0.57 V it came out at 6.51, 6.75 and 7.38 ps/mV of vbp for 100, 200 and 50 steps a period, so the bias part carries about 4 % from the step.
+The quiet phases read under 3 % of the peak ISF at all three corners, so the dense phases hold the whole event. The deck took 32 kicks at first. With 20 the total at slow moved by 1.0 % and the cells' thermal part by 2.5 % (see the note on the model bench's run time). The rails' delay per volt depends more on the step. At typical, band 1 and vctrl 0.57 V it came out at 6.51, 6.75 and 7.38 ps/mV of vbp for 100, 200 and 50 steps a period, so the bias part carries about 4 % from the step.
 
 ## Noise sources
 
