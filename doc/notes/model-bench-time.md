@@ -32,12 +32,13 @@ Each of the five operating points in noise_pump.sp failed dynamic and true gmin 
 
 ## Results
 
-Both runs are at the slow corner on the schematic, with three block simulations side by side.
+The runs below are at the slow corner on the schematic, with three block simulations side by side.
 
 | Figure | Before | After | Limit |
 |---|---|---|---|
-| CPU of the model bench (s, user and system) | 1,206 | 1,068 | |
-| fit_cpu_s | 1164.5 | 1031.9 | |
+| CPU of the model bench (s, user and system) | 1,206 | 920 | |
+| fit_cpu_s | 1164.5 | 889.1 | |
+| pcmp races and time points | 9, 4,365 | 3, 1,521 | |
 | CPU of the reduced fit at 500 MHz (s) | 323 | 236 | |
 | bw_ratio | 0.04821 | 0.04821 | 2 % |
 | lock_time_400_us | 1.1791 | 1.1791 | 5 % |
@@ -48,7 +49,9 @@ Both runs are at the slow corner on the schematic, with three block simulations 
 | largest change of a fitted line delay (ps) | | 0.000 | 1 ps |
 | lag_tau_ns, trim_period_ns, trim_damping, trim_share | 0.556, 13.26, 0.832, 0.976 | the same | 5 % |
 
-The model bench runs are runs/model_before_slow and runs/model_after_slow, and the reduced fits are runs/lockpoint_before and runs/lockpoint_after. The after run of the model bench still used the first form of the pcmp bracket (5 races instead of 3, with the same result), so the bench now takes about 28 s less than the table shows. Only the random-jitter estimate moved, by 1.0 %, because the kicks sample the cell's sensitivity at 10 phases instead of 16.
+The model bench runs are runs/model_before_slow and runs/model_final_slow, and the reduced fits are runs/lockpoint_before and runs/lockpoint_after. runs/model_after_slow is an earlier run with 5 pcmp races instead of 3 and the same figures. It took 1,068 s, and the two races account for only about 30 s of the difference, so the load on the machine moves the CPU time by about 10 %. The line bench gave the same figures before and after (runs/line_before and runs/line_after). Only the random-jitter estimate moved, by 1.0 %, because the kicks sample the cell's sensitivity at 10 phases instead of 16.
+
+At typical and fast the model bench took 1,125 s and 1,165 s (runs/model_after_typical and runs/model_after_fast). pcmp's threshold sat inside the bracket there too (0.10 and 0.68 ps), so each took 3 races. No run of the unchanged tree at those corners was made on the present pump.
 
 ## What was left
 
