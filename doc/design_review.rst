@@ -221,8 +221,8 @@ faults were found. The table keeps each case, the fix taken and the bench or row
    * - 21
      - A loop point took 27 minutes of one core.
      - high
-     - The run starts in the band that the logic's rule picks and lasts only as long as the loop gain
-       needs. The clamp's release has its own bench.
+     - The run starts in the band that the logic's rule picks, from a preset vctrl 15 ps of line delay
+       off lock, and lasts only as long as the loop gain needs. The clamp's release has its own bench.
      - The loop bench prints time_points and cpu_s at every point.
    * - 22
      - The line's delay followed the supply through a tail in triode.
@@ -249,8 +249,9 @@ faults were found. The table keeps each case, the fix taken and the bench or row
      - high
      - Model agreement over three time constants of the slower response, 400 and 600 MHz at T/50, and
        KLU in the loop deck.
-     - time_points and cpu_s of every loop point. A 500 MHz point still takes 25 to 38 minutes of one
-       core and a 400 or 600 MHz point about 16, against the 15 and 5 planned (listed).
+     - time_points and cpu_s of every loop point. With the preset start a 500 MHz point still took 32
+       minutes of one core at slow and a 400 or 600 MHz point 14 to 16, against the 15 and 5 planned
+       (listed).
    * - 27
      - The wrap interval's budget added up to 12.8 ps.
      - high

@@ -21,6 +21,7 @@ SETTLE_BAND = 0.01        # the band that fit_clamp.sp times the clamp's settlin
 LAG_SETTLE = 24           # reference cycles before the vctrl step in fit_lag.sp
 LAG_CYCLES = 16           # reference cycles read after it
 LAG_SKIP = 6              # edges after the operating point that the lag fit leaves out
+PULSE_EXTRA = 100e-12     # s of net up pulse in fit_pulse.sp
 PHASE_CYCLES = 8          # reference cycles after the T/8 phase step that ends fit_lag.sp
 PHASE_EDGES = 6           # edges read from the last one launched before that step
 PARALLEL = 4              # block simulations of a full fit run side by side, one ngspice thread each
@@ -60,6 +61,10 @@ def pcmp(workdir, header, netlist, fref, rounds=9, duty=0.5):
                     duty=duty, fast_start=PCMP_BRACKET[0], slow_start=PCMP_BRACKET[1])["pcmp_offset"]
 
 
+def _current(vctrl, current):
+    return lambda level: float(np.interp(level, vctrl, current))
+
+
 def pump(workdir, header, netlist, vcap):
     """vctrl levels, up and down currents per band (A), and the capacitance on vctrl (F)."""
     found = run_deck("pump", workdir, header, netlist, ("loop_cap",), vcap=vcap)
@@ -81,6 +86,19 @@ def pump(workdir, header, netlist, vcap):
         up.append(table[:, 1])
         down.append(table[:, 3])
     return vctrl, up, down, found["loop_cap"]
+
+
+def pulse_gain(workdir, header, netlist, band, vcap, up, cap):
+    """Charge of a net up pulse over the DC up current times its length, in one band.
+
+    up is the band's DC up current as a function of vctrl and cap the capacitance on vctrl.
+    """
+    found = run_deck("pulse", workdir, header, netlist, ("pulse_dv", "pulse_level"), bit0=band & 1,
+                     bit1=band >> 1, vcap=vcap, extra=PULSE_EXTRA)
+    gain = cap * found["pulse_dv"] / (up(found["pulse_level"]) * PULSE_EXTRA)
+    if not 0.5 < gain < 1.5:
+        raise FitError(f"band {band}: a net pulse gives {gain:.3f} of the DC charge (see {Path(workdir) / 'fit_pulse.log'})")
+    return float(gain)
 
 
 # LINE
@@ -177,6 +195,9 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         found.update(released.result())
         found["pcmp_offset"] = offset.result()
         pump_vctrl, icp_up, icp_down, cap = pumped.result()
+        pulses = [pool.submit(timed, f"pulse/band{band}", pulse_gain, band, middle,
+                              _current(pump_vctrl, icp_up[band]), cap) for band in BANDS]
+        gains = [future.result() for future in pulses]
 
     line_vctrl, line_delay = [], []
     for band in BANDS:
@@ -194,6 +215,7 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         "pump_vctrl": pump_vctrl.tolist(),
         "band_icp_up": [current.tolist() for current in icp_up],
         "band_icp_down": [current.tolist() for current in icp_down],
+        "band_pulse_gain": gains,
         "cap": cap,
         "clamp": found["clamp"],
         "clamp_tau": found["clamp_settle"] / np.log((found["clamp"] - CLAMP_START) / SETTLE_BAND),
@@ -242,6 +264,8 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
     line_vctrl = [[] for _ in BANDS]
     line_delay = [[] for _ in BANDS]
     line_vctrl[band], line_delay[band] = v.tolist(), d.tolist()
+    # the other bands hold no line curve here, so they take the searched band's pulse gain
+    gain = pulse_gain(workdir / "pulse", header, netlist, band, middle, _current(pump_vctrl, icp_up[band]), cap)
     return {
         "corner": corner,
         "vdd": float(vdd),
@@ -250,6 +274,7 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
         "pump_vctrl": pump_vctrl.tolist(),
         "band_icp_up": [current.tolist() for current in icp_up],
         "band_icp_down": [current.tolist() for current in icp_down],
+        "band_pulse_gain": [gain] * len(BANDS),
         "cap": cap,
         "clamp": found["clamp"],
         "clamp_tau": None,

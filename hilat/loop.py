@@ -209,6 +209,7 @@ def main(argv=None):
         print(f"vctrl_lock_v = {point.vctrl:.4f}")
         print(f"kdl_ns_per_v = {point.kdl * 1e9:.4f}")
         print(f"icp_ua = {point.icp * 1e6:.3f}")
+        print(f"pulse_gain = {point.fit.pulse_gain(point.band):.4f}")
         print(f"loop_cap_pf = {point.cap * 1e12:.4f}")
         print(f"loop_gain = {point.gain:.4f}")
         print(f"headroom_fast_mv = {(point.vfast_trip - point.vctrl) * 1e3:.1f}")

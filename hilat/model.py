@@ -85,6 +85,7 @@ class Fit:
     pump_vctrl: np.ndarray
     band_icp_up: list            # per band, A into vctrl at pump_vctrl
     band_icp_down: list          # per band, A out of vctrl
+    band_pulse_gain: list        # per band, charge of a net pulse over the DC current times its length
     cap: float                   # F on vctrl
     clamp: float                 # V held while start is high
     clamp_tau: float | None      # s, settling toward the clamp level
@@ -145,6 +146,10 @@ class Fit:
                     raise ModelError(f"{where}: {name}[{band}] has {current.size} currents and pump_vctrl "
                                      f"{self.pump_vctrl.size} levels")
             setattr(self, name, currents)
+        gains = _array(where, "band_pulse_gain", self.band_pulse_gain, positive=True)
+        if gains.size != BANDS:
+            raise ModelError(f"{where}: band_pulse_gain must hold {BANDS} bands")
+        self.band_pulse_gain = gains.tolist()
         self._tables()
 
     def _tables(self):
@@ -194,6 +199,9 @@ class Fit:
     def pump(self, band, vctrl):
         """Icp: the mean of up and down, as in g."""
         return 0.5 * (self._up[band](vctrl) + self._down[band](vctrl))
+
+    def pulse_gain(self, band):
+        return self.band_pulse_gain[band]
 
     def delay_gain(self, band, vctrl):
         """Kdl: how fast the line delay falls as vctrl rises (s/V, positive)."""
@@ -847,7 +855,8 @@ class Analog:
         elif self.pfd:
             up, down = fit.currents(self.band)
             current = up if self.pfd > 0 else down
-            sign = float(self.pfd)
+            # a net pulse delivers less than the DC current times its length
+            sign = float(self.pfd) * fit.pulse_gain(self.band)
             steps = int(span / PUMP_STEP) + 1
             h = span / steps
             v = self.vctrl
@@ -1278,7 +1287,7 @@ def gains(fit, frequencies=np.linspace(400e6, 600e6, 201)):
             vctrl = lockable(fit, fref, band)
             if vctrl is None:
                 continue
-            icp = fit.pump(band, vctrl)
+            icp = fit.pump(band, vctrl) * fit.pulse_gain(band)
             found.append((fref, band, vctrl, loop_gain(icp, fit.delay_gain(band, vctrl), fit.cap)))
     if not found:
         raise ModelError("no band locks anywhere between 400 and 600 MHz")
@@ -1344,7 +1353,8 @@ def choose(fit, fref):
     up, down = fit.pump_up(band, vctrl), fit.pump_down(band, vctrl)
     kdl = fit.delay_gain(band, vctrl)
     icp = 0.5 * (up + down)
-    return LockPoint(fref, band, vctrl, kdl, icp, up, down, fit.cap, loop_gain(icp, kdl, fit.cap),
+    gain = loop_gain(icp * fit.pulse_gain(band), kdl, fit.cap)
+    return LockPoint(fref, band, vctrl, kdl, icp, up, down, fit.cap, gain,
                      fit.clamped_delay(band), fit.clamp, fit.vfast_trip, fit.vslow_trip, fit.pcmp_offset, fit)
 
 
@@ -1376,7 +1386,7 @@ def bias_lag(workdir, header, netlist, values, fref, log=print):
     try:
         point = choose(provisional, fref)
         band, vctrl = point.band, point.vctrl
-        move = point.icp * (0.125 / fref) / provisional.cap
+        move = point.gain / point.kdl * (0.125 / fref)
     except ModelError as error:
         band = search_band(provisional.clamped_delay, 1.0 / fref, provisional.pcmp_offset) or 0
         vctrl = round(middle, 3)

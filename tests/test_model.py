@@ -26,7 +26,7 @@ NO_LAG = {"lag_tau": 0.0, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share
 BIAS_LAG = {"lag_tau": 1.3e-9, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.4, "phase_step": []}
 
 
-def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG):
+def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG, pulse_gain=1.0):
     """Bands whose 1/delay falls linearly from the clamp level, a flat pump and a 2 pF capacitor.
 
     icp is one current for every band or a current per band.
@@ -36,7 +36,8 @@ def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG
     pump = np.linspace(0.1, 1.1, 101)
     currents = [np.full(pump.size, i) for i in np.broadcast_to(icp, 4)]
     return Fit(corner="synthetic", vdd=1.2, line_vctrl=[vctrl.tolist()] * 4, line_delay=delays,
-               pump_vctrl=pump, band_icp_up=currents, band_icp_down=list(currents), cap=cap,
+               pump_vctrl=pump, band_icp_up=currents, band_icp_down=list(currents),
+               band_pulse_gain=[pulse_gain] * 4, cap=cap,
                clamp=0.854, clamp_tau=4.6e-9, limiter=0.175, vfast_trip=0.8795, vslow_trip=0.3195,
                pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, **lag, generated="test case")
 
@@ -571,3 +572,20 @@ def test_committed_fits_load(corner):
     assert f"--corner {corner} --out tests/cases/fit_{corner}.json" in fit.generated
     assert fit.vslow_trip < fit.vfast_trip
     assert all(fit.clamped_delay(band) < fit.clamped_delay(band + 1) for band in range(3))
+
+
+def test_pulse_gain_scales_the_loop_gain_and_the_pump_charge():
+    full, lossy = synthetic(), synthetic(pulse_gain=0.9)
+    assert choose(lossy, 5e8).gain == pytest.approx(0.9 * choose(full, 5e8).gain, rel=1e-9)
+    moves = []
+    for model_fit in (full, lossy):
+        analog = Analog(model_fit, 5e8, vctrl=0.5, band=2, released=True)
+        analog.pfd = 1
+        analog._integrate(100e-12)
+        moves.append(analog.vctrl - 0.5)
+    assert moves[1] == pytest.approx(0.9 * moves[0], rel=1e-6)
+
+
+def test_pulse_gain_that_is_not_positive_fails():
+    with pytest.raises(ModelError, match="band_pulse_gain"):
+        synthetic(pulse_gain=-0.5)

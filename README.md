@@ -46,9 +46,21 @@ listed, with their figures, in signoff/pending, which CI prints.
 | Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 97.9 / 96.9 / 98.4 % high, 6.2 / 9.6 / 4.5 % low | schematic, cell |
 | Logic bench, closed around the model (50 cases) | 0 failures | 0 failures, 0 unknowns after reset | RTL, logic |
 
-The last column names the bench. A 500 MHz loop point takes 25 to 36 minutes of one core and a 400 or
-600 MHz point 14 to 20. `signoff sim signoff/hilat.toml BENCH --corner C` repeats one bench at one
-corner.
+The last column names the bench. `signoff sim signoff/hilat.toml BENCH --corner C` repeats one bench
+at one corner.
+
+Since that run the pump's idle band groups are cut off from vctrl and dump, the loop points start from
+a preset vctrl, and the model carries the line's response to a refclk phase step, the whole vctrl
+capacitance and the pump's pulse gain. These figures come from development runs of the present design,
+not from CI:
+
+| Figure | Limit | typical / slow / fast | Source |
+|---|---|---|---|
+| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.50 / 0.76 / 0.34 ps | schematic, spe (runs/spe2_C) |
+| Bandwidth over fref, widest band and reference | 0.1 | 0.065 / 0.046 / 0.095 | model, committed fits (`make fits`) |
+| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.172 / 0.158 / 0.171; 0.123 / 0.115 / 0.107; 0.237 / 0.223 / 0.218 | model, committed fits |
+| Model against transistors after a T/8 step | 20 % | 19.8 % (400 MHz) / 12.6 % (500 MHz) / 21.5 % (600 MHz), before the pulse gain | both, loop (runs/loop5_C_F) |
+| Loop point time, one core | | 1,932 s at slow and 500 MHz, 843 to 964 s at 400 and 600 MHz | schematic, loop (runs/loop5_C_F) |
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -65,7 +77,8 @@ make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
 Both install the Python packages of `requirements.txt` first. `make loop` takes about 30 minutes on
-one core. `make test` runs every bench at the three corners and takes about 80 minutes on eight cores.
+one core. `make test` runs every bench at the three corners; it took 95 minutes on eight cores in the
+CI run of the commit that damped the pump's matching loop, before the preset start of the loop points.
 
 ## Repository
 
