@@ -95,9 +95,9 @@ First review
      - high
      - 50 steps a cycle while settling, 200 only in the jitter window, and the gain and pump current
        measured at the lock point only.
-     - The loop bench prints time_points and cpu_s. A point takes about 27 minutes of one core for its
-       transistor run at typical and 500 MHz, over the 15 minutes planned (see the failure note on the
-       loop's run time).
+     - The loop bench prints time_points and cpu_s. Every point settles, holds lock and takes the T/8 step
+       in a run at T/50; the 500 MHz points add a window run at T/200 beside it for the jitter rows (see
+       the failure notes on the loop's run time and on the window run).
    * - 13
      - Duty cycle needs latches sized for offset.
      - medium
@@ -247,11 +247,10 @@ faults were found. The table keeps each case, the fix taken and the bench or row
    * - 26
      - No loop point fit 12 minutes at T/200.
      - high
-     - Model agreement over three time constants of the slower response, 400 and 600 MHz at T/50, and
-       KLU in the loop deck.
-     - time_points and cpu_s of every loop point. With the preset start a 500 MHz point still took 32
-       minutes of one core at slow and a 400 or 600 MHz point 14 to 16, against the 15 and 5 planned
-       (listed).
+     - Model agreement over three time constants of the slower response, KLU in the loop deck, and every
+       point's settling run at T/50; only the 500 MHz window run, which carries the jitter rows, runs at
+       T/200, beside the settling run.
+     - time_points and cpu_s of every loop point, and CI's total time (listed while over its limits).
    * - 27
      - The wrap interval's budget added up to 12.8 ps.
      - high

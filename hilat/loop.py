@@ -1,4 +1,11 @@
-"""The loop bench: the model's lock point at this corner, then the whole transistor top in closed loop."""
+"""The loop bench: the model's lock point at this corner, then the whole transistor top in closed loop.
+
+Every point makes a settling run at T/50: from the band that the logic's rule picks and a preset vctrl
+with a phase error, through a 16-cycle lock check, to a T/8 reference phase step and three time
+constants of the reaction. The 500 MHz points, which carry the jitter rows, add a window run at T/200
+from the same preset, side by side with it: a 16-cycle window at interpolator code 0, then the code
+change and a window at code 7. Each figure says which run it comes from.
+"""
 
 import argparse
 import math
@@ -6,6 +13,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,49 +27,59 @@ RELEASE_CYCLES = 1
 PRESET_ERROR = 15e-12      # line delay above T at the preset vctrl
 MODEL_SPREAD = 15e-12      # the model's lock vctrl against the transistors', as line delay
 SETTLED = 1e-12
-LOCK_CYCLES = 32
 WINDOW_CYCLES = 16
 CODE_SETTLE_CYCLES = 4
-CODE_WINDOW_CYCLES = 12
+CODE_WINDOW_CYCLES = 8
 STEP_TIME_CONSTANTS = 3.0
 STEP_MARGIN = 1.3
 BEFORE_STEP = 4
+SETTLING_STEPS = 50        # T/50 where no jitter row is judged
+SETTLING_TRTOL = 14        # twice ngspice's default truncation tolerance, in the settling run alone (see its note)
+WINDOW_STEPS = 200         # T/200 for the jitter rows at 500 MHz
 NAMES = ["ref0"] + [f"tap{k}" for k in range(8)] + ["vctrl", "vfast", "vslow"] \
     + [f"smp{k}" for k in range(8)] + ["clk_div", "iphase", "start", "i(vsup)"]
 
 
-def steps_per_cycle(fref):
-    """T/200 where a jitter row is judged (500 MHz), T/50 elsewhere, one step size for the whole run."""
-    return 200 if abs(fref - 5e8) < 1e6 else 50
+def has_window_run(fref):
+    """The jitter rows are judged at 500 MHz alone, so only that point runs at T/200."""
+    return abs(fref - 5e8) < 1e6
 
 
 class Timeline:
     """Event times of one loop run, in reference cycles from t = 0.
 
     The top starts released, in the band that the logic's rule picks and at a preset vctrl, and the
-    detector's first comparison pairs ref0 edge 1 with tap7's edge 0. The loop settles from the preset,
-    holds lock for 32 cycles (jitter window at code 0, then the code change and a window at code 7),
-    and the run ends with a T/8 reference phase step followed by three time constants of the model's
-    reaction and 30 percent more, because the agreement is taken over three time constants of the slower
-    of the two reactions.
+    detector's first comparison pairs ref0 edge 1 with tap7's edge 0. The loop settles from the preset
+    and then holds lock through a 16-cycle window. A settling run ends with a T/8 reference phase step
+    followed by three time constants of the model's reaction and 30 percent more, because the agreement
+    is taken over three time constants of the slower of the two reactions. A window run instead changes
+    the interpolator code from 0 to 7 after its window and holds lock through a second window.
     """
 
-    def __init__(self, fref, gain, start_error, time_constant):
+    def __init__(self, fref, gain, start_error, steps, time_constant=None, code_change=False):
         self.period = 1.0 / fref
+        self.steps = steps
         self.gain = gain
         decay = -math.log(1.0 - 7.0 * gain / 8.0)
         self.release = RELEASE_CYCLES
         self.settle = math.ceil(math.log(max(abs(start_error), SETTLED) / SETTLED) / decay)
-        self.check = self.release + self.settle
-        self.window = self.check
+        self.window = self.release + self.settle
         self.window_end = self.window + WINDOW_CYCLES
-        self.code = self.window_end + 0.5
-        self.code_window = self.window_end + CODE_SETTLE_CYCLES
-        self.code_window_end = self.code_window + CODE_WINDOW_CYCLES
-        self.check_end = self.check + LOCK_CYCLES
-        self.step = self.check_end
-        self.after_step = math.ceil(STEP_MARGIN * STEP_TIME_CONSTANTS * time_constant) + 2
-        self.stop = self.step + self.after_step + 1.5
+        self.code = self.code_window = self.code_window_end = None
+        self.check_end = self.window_end
+        if code_change:
+            self.code = self.window_end + 0.5
+            self.code_window = self.window_end + CODE_SETTLE_CYCLES
+            self.code_window_end = self.code_window + CODE_WINDOW_CYCLES
+            self.check_end = self.code_window_end
+        self.lock_cycles = self.check_end - self.window
+        self.step = None
+        if time_constant is None:
+            self.stop = self.check_end + 1.5
+        else:
+            self.step = self.check_end
+            self.after_step = math.ceil(STEP_MARGIN * STEP_TIME_CONSTANTS * time_constant) + 2
+            self.stop = self.step + self.after_step + 1.5
 
     def seconds(self, cycles):
         return cycles * self.period
@@ -69,23 +87,24 @@ class Timeline:
 
 # STIMULUS
 
+CODE = 7   # the window run's second code, the far end of the interpolator's range
+
+
 def reference_pwl(timeline, vdd):
-    """refclk edges with 80 ps ramps, delayed by T/8 from the phase step on."""
+    """refclk edges with 80 ps ramps, delayed by T/8 from the phase step on where the run has one."""
     period = timeline.period
     points = [(0.0, 0.0)]
     for k in range(int(timeline.stop) + 2):
-        shift = period / 8 if k >= timeline.step else 0.0
+        shift = period / 8 if timeline.step is not None and k >= timeline.step else 0.0
         rise = k * period + shift + 10e-12
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def stimulus(timeline, vdd, band, code, preset):
+def stimulus(timeline, vdd, band, preset):
     """Sources for the logic's outputs and refclk, the preset state, and the run's step and length."""
     t = timeline.seconds
-    step = timeline.period / steps_per_cycle(1.0 / timeline.period)
-    code_time = t(timeline.code)
     lines = [
         "* generated by hilat/loop.py for one loop run",
         f"vref refsrc 0 pwl({reference_pwl(timeline, vdd)})",
@@ -102,10 +121,15 @@ def stimulus(timeline, vdd, band, code, preset):
         f"vb1 band1 0 {vdd if band >> 1 else 0}",
     ]
     for k in range(8):
-        high = vdd if k < code else 0
-        lines.append(f"vc{k} c{k} 0 pwl(0 0 {code_time:.6e} 0 {code_time + RAMP:.6e} {high})")
+        if timeline.code is None or k >= CODE:
+            lines.append(f"vc{k} c{k} 0 0")
+        else:
+            code_time = t(timeline.code)
+            lines.append(f"vc{k} c{k} 0 pwl(0 0 {code_time:.6e} 0 {code_time + RAMP:.6e} {vdd})")
+    if timeline.steps == SETTLING_STEPS:
+        lines.append(f".options trtol={SETTLING_TRTOL}")
     lines += [
-        f".csparam tstep={step:.5e}",
+        f".csparam tstep={timeline.period / timeline.steps:.5e}",
         f".csparam tstop={t(timeline.stop):.6e}",
     ]
     return "\n".join(lines) + "\n"
@@ -117,76 +141,99 @@ def window_edges(edges, start, end):
     return edges[(edges >= start) & (edges < end)]
 
 
-def analyse(data, timeline, vdd):
-    t = data["ref0"][0]
-    seconds = timeline.seconds
-    ref = measure.crossings(t, data["ref0"][1], vdd / 2)
-    taps = [measure.crossings(t, data[f"tap{k}"][1], vdd / 2) for k in range(8)]
-    figures = {}
+class Run:
+    """One transient of the top: its waveforms, edges and the figures that every run gives."""
 
-    # LOCK CHECK, the 32 cycles before the phase step
-    check_end = seconds(timeline.check_end)
-    ref_check = ref[ref < check_end][-(LOCK_CYCLES + 1):]
-    e_check = measure.phase_errors(ref_check, taps[7])
+    def __init__(self, workdir, name, timeline, vdd):
+        self.name, self.timeline, self.vdd = name, timeline, vdd
+        data = measure.read_wrdata(workdir / "loop.dat", NAMES)
+        log = (workdir / "loop.log").read_text().splitlines()
+        points = [line for line in log if line.startswith("Transient timepoints")]
+        self.time_points = int(points[0].split("=")[1]) if points else len(data["ref0"][0])
+        seconds = [line for line in log if line.strip().startswith("Transient analysis time")]
+        self.analysis_s = float(seconds[0].split("=")[1]) if seconds else float("nan")
+        self.data = data
+        self.t = data["ref0"][0]
+        self.ref = measure.crossings(self.t, data["ref0"][1], vdd / 2)
+        self.taps = [measure.crossings(self.t, data[f"tap{k}"][1], vdd / 2) for k in range(8)]
 
-    # WINDOW AT CODE 0
-    ref_a = window_edges(ref, seconds(timeline.window), seconds(timeline.window_end))
-    e_a = measure.phase_errors(ref_a, taps[7])
-    ref_a_traced = ref_a[:-1]
-    periods = measure.periods(ref_a_traced, taps)
-    in_order_a = measure.taps_in_order(ref_a_traced, taps)
-    spacing_a = measure.tap_intervals(ref_a_traced, taps)
-    tap7_a = window_edges(taps[7], seconds(timeline.window), seconds(timeline.window_end))
-    tap3_a = window_edges(taps[3], seconds(timeline.window), seconds(timeline.window_end))
+    def lock_check(self):
+        """Lock, the count of periods, flags, samplers and tap order over the lock check."""
+        tl, seconds, data, vdd = self.timeline, self.timeline.seconds, self.data, self.vdd
+        t = self.t
+        check_end = seconds(tl.check_end)
+        ref_check = self.ref[self.ref < check_end][-(tl.lock_cycles + 1):]
+        e_check = measure.phase_errors(ref_check, self.taps[7])
+        ref_a = window_edges(self.ref, seconds(tl.window), seconds(tl.window_end))[:-1]
+        periods = measure.periods(ref_a, self.taps)
+        in_order = measure.taps_in_order(ref_a, self.taps)
+        if tl.code is not None:
+            ref_b = window_edges(self.ref, seconds(tl.code_window), seconds(tl.code_window_end))[:-1]
+            in_order = in_order and measure.taps_in_order(ref_b, self.taps)
+        check = (t >= seconds(tl.window)) & (t <= check_end)
+        flags_set = bool(np.any(data["vfast"][1][check] > vdd / 2) or np.any(data["vslow"][1][check] > vdd / 2))
+        at_end = np.searchsorted(t, check_end) - 1
+        samples = [int(data[f"smp{k}"][1][at_end] > vdd / 2) for k in range(8)]
+        window_ok = samples[5] == 1 and samples[1] == 0
+        start_low = bool(np.all(data["start"][1][check] < vdd / 2))
+        locked = measure.is_locked(e_check, last=tl.lock_cycles) and 0.9 < periods < 1.1 and start_low
+        self.e_check = e_check
+        figures = {
+            "locked": int(locked),
+            "flags_clear": int(not flags_set and window_ok),
+            "vmon_flags_clear": int(not flags_set),
+            "lock_window_ok": int(window_ok),
+            "periods": periods,
+            "taps_in_order": int(in_order),
+        }
+        figures.update({f"smp{k}": value for k, value in enumerate(samples)})
+        return figures
 
-    # WINDOW AT CODE 7
-    ref_b = window_edges(ref, seconds(timeline.code_window), seconds(timeline.code_window_end))
-    ref_b_traced = ref_b[:-1]
-    in_order_b = measure.taps_in_order(ref_b_traced, taps)
-    spacing_b = measure.tap_intervals(ref_b_traced, taps)
-    tap3_b = window_edges(taps[3], seconds(timeline.code_window), seconds(timeline.code_window_end))
+    def window(self):
+        """Static phase error, jitter, power and tap spacing in the 16-cycle window at code 0."""
+        tl, seconds, vdd, t = self.timeline, self.timeline.seconds, self.vdd, self.t
+        start, end = seconds(tl.window), seconds(tl.window_end)
+        ref_a = window_edges(self.ref, start, end)
+        e_a = measure.phase_errors(ref_a, self.taps[7])
+        spacing_a = measure.tap_intervals(ref_a[:-1], self.taps)
+        tap7_a = window_edges(self.taps[7], start, end)
+        in_a = (t >= start) & (t < end)
+        current = -np.trapezoid(self.data["i(vsup)"][1][in_a], t[in_a]) / (t[in_a][-1] - t[in_a][0])
+        figures = {
+            "spe_ps": abs(measure.static_phase_error(e_a)) * 1e12,
+            "spe_signed_ps": measure.static_phase_error(e_a) * 1e12,
+            "dj_e_ps": measure.peak_to_peak(e_a) * 1e12,
+            "dj_source_ps": measure.edge_jitter_pp(tap7_a, tl.period) * 1e12,
+            "power_mw": current * vdd * 1e3,
+        }
+        figures["dj_ps"] = max(figures["dj_e_ps"], figures["dj_source_ps"])
+        figures.update({f"spacing_c0_{k}_ps": spacing_a[:, k].mean() * 1e12 for k in range(8)})
+        error = measure.spacing_error(spacing_a, tl.period)
+        if tl.code is not None:
+            ref_b = window_edges(self.ref, seconds(tl.code_window), seconds(tl.code_window_end))
+            spacing_b = measure.tap_intervals(ref_b[:-1], self.taps)
+            figures.update({f"spacing_c7_{k}_ps": spacing_b[:, k].mean() * 1e12 for k in range(8)})
+            error = max(error, measure.spacing_error(spacing_b, tl.period))
+            tap3_a = window_edges(self.taps[3], start, end)
+            tap3_b = window_edges(self.taps[3], seconds(tl.code_window), seconds(tl.code_window_end))
+            phase_a = np.mean(tap3_a - tl.period * np.round(tap3_a / tl.period))
+            phase_b = np.mean(tap3_b - tl.period * np.round(tap3_b / tl.period))
+            figures["tap3_step_ps"] = (phase_b - phase_a) * 1e12
+        figures["spacing_error_ps"] = error * 1e12
+        return figures
 
-    # FLAGS AND LOCK-WINDOW SAMPLERS
-    check = (t >= seconds(timeline.check)) & (t <= check_end)
-    flags_set = bool(np.any(data["vfast"][1][check] > vdd / 2) or np.any(data["vslow"][1][check] > vdd / 2))
-    at_end = np.searchsorted(t, check_end) - 1
-    samples = [int(data[f"smp{k}"][1][at_end] > vdd / 2) for k in range(8)]
-    window_ok = samples[5] == 1 and samples[1] == 0
-    start_low = bool(np.all(data["start"][1][check] < vdd / 2))
+    def step_errors(self):
+        """e from a few settled cycles before the phase step to the end of the run."""
+        ref_step = self.ref[self.ref > self.timeline.seconds(self.timeline.step - BEFORE_STEP - 1.5)]
+        return measure.phase_errors(ref_step, self.taps[7])
 
-    # POWER, window at code 0
-    in_a = (t >= seconds(timeline.window)) & (t < seconds(timeline.window_end))
-    current = -np.trapezoid(data["i(vsup)"][1][in_a], t[in_a]) / (t[in_a][-1] - t[in_a][0])
 
-    # PHASE STEP, from a few settled cycles before it
-    ref_step = ref[ref > seconds(timeline.step - BEFORE_STEP - 1.5)]
-    e_step = measure.phase_errors(ref_step, taps[7])
-
-    locked = measure.is_locked(e_check, last=LOCK_CYCLES) and 0.9 < periods < 1.1 and start_low
-    figures["locked"] = int(locked)
-    figures["flags_clear"] = int(not flags_set and window_ok)
-    figures["vmon_flags_clear"] = int(not flags_set)
-    figures["lock_window_ok"] = int(window_ok)
-    for k, value in enumerate(samples):
-        figures[f"smp{k}"] = value
-    figures["spe_ps"] = abs(measure.static_phase_error(e_a)) * 1e12
-    figures["spe_signed_ps"] = measure.static_phase_error(e_a) * 1e12
-    figures["dj_e_ps"] = measure.peak_to_peak(e_a) * 1e12
-    figures["dj_source_ps"] = measure.edge_jitter_pp(tap7_a, timeline.period) * 1e12
-    figures["dj_ps"] = max(figures["dj_e_ps"], figures["dj_source_ps"])
-    figures["power_mw"] = current * vdd * 1e3
-    figures["periods"] = periods
-    figures["taps_in_order"] = int(in_order_a and in_order_b)
-    for k in range(8):
-        figures[f"spacing_c0_{k}_ps"] = spacing_a[:, k].mean() * 1e12
-    for k in range(8):
-        figures[f"spacing_c7_{k}_ps"] = spacing_b[:, k].mean() * 1e12
-    figures["spacing_error_ps"] = max(measure.spacing_error(spacing_a, timeline.period),
-                                      measure.spacing_error(spacing_b, timeline.period)) * 1e12
-    phase_a = np.mean(tap3_a - timeline.period * np.round(tap3_a / timeline.period))
-    phase_b = np.mean(tap3_b - timeline.period * np.round(tap3_b / timeline.period))
-    figures["tap3_step_ps"] = (phase_b - phase_a) * 1e12
-    return figures, e_check, e_step
+def transient(workdir, header, netlist, timeline, vdd, band, preset, name):
+    """One run of the top in its own folder."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "loop_stimulus.spice").write_text(stimulus(timeline, vdd, band, preset))
+    spice.run(spice.fill(DECK, header, netlist), workdir, "loop")
+    return Run(workdir, name, timeline, vdd)
 
 
 def main(argv=None):
@@ -194,13 +241,12 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF") or 5e8))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--code", type=int, default=7)
     args = parser.parse_args(argv)
     workdir = Path(args.dir or spice.ROOT / "runs" / f"loop_{args.corner}_{args.fref / 1e6:.0f}")
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[args.corner]["vdd"])
     header, netlist = spice.environment(workdir, args.corner, fref=args.fref)
-    period = 1.0 / args.fref
     print(f"# {args.corner} corner, {args.fref / 1e6:.0f} MHz, schematic: every block of the top as transistors")
+    wall = time.time()
 
     try:
         # MODEL AT THIS CORNER
@@ -215,21 +261,38 @@ def main(argv=None):
         print(f"headroom_fast_mv = {(point.vfast_trip - point.vctrl) * 1e3:.1f}")
         print(f"headroom_slow_mv = {(point.vctrl - point.vslow_trip) * 1e3:.1f}")
 
-        # TRANSISTOR RUN
+        # TRANSISTOR RUNS
+        # Both start from the same preset at the same time, one ngspice thread each: the settling run
+        # at T/50 and, at 500 MHz, the window run at T/200.
         preset = point.vctrl - PRESET_ERROR / point.kdl
         predicted = model.step_response(point, args.fref, 0.0, 400)
-        timeline = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, model.time_constant(predicted[2:]))
+        settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, SETTLING_STEPS,
+                            time_constant=model.time_constant(predicted[2:]))
         print(f"preset_vctrl_v = {preset:.4f}")
-        print(f"# preset for a line-delay error of {PRESET_ERROR * 1e12:.0f} ps; "
-              f"{steps_per_cycle(args.fref)} steps a cycle; lock check from cycle {timeline.check}, "
-              f"phase step at cycle {timeline.step}, run of {timeline.stop:.1f} cycles")
-        (workdir / "loop_stimulus.spice").write_text(stimulus(timeline, vdd, point.band, args.code, preset))
+        print(f"# preset for a line-delay error of {PRESET_ERROR * 1e12:.0f} ps, settling planned from "
+              f"{(PRESET_ERROR + MODEL_SPREAD) * 1e12:.0f} ps")
+        print(f"# settling run: T/{SETTLING_STEPS}, lock check from cycle {settling.window} to "
+              f"{settling.check_end}, phase step at cycle {settling.step}, {settling.stop:.1f} cycles")
+        jobs = [(workdir, settling, "settling")]
+        if has_window_run(args.fref):
+            windowed = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, WINDOW_STEPS, code_change=True)
+            print(f"# window run: T/{WINDOW_STEPS}, window from cycle {windowed.window}, code {CODE} at cycle "
+                  f"{windowed.code}, {windowed.stop:.1f} cycles")
+            jobs.append((workdir / "window", windowed, "window"))
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        wall = time.time()
-        spice.run(spice.fill(DECK, header, netlist), workdir, "loop")
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            futures = [pool.submit(transient, folder, header, netlist, timeline, vdd, point.band, preset, name)
+                       for folder, timeline, name in jobs]
+            runs = [future.result() for future in futures]
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        data = measure.read_wrdata(workdir / "loop.dat", NAMES)
-        figures, e_check, e_step = analyse(data, timeline, vdd)
+        run_s = runs[0]
+        lock_s = run_s.lock_check()
+        window_s = run_s.window()
+        e_step = run_s.step_errors()
+        lock_w = window_w = None
+        if len(runs) > 1:
+            lock_w = runs[1].lock_check()
+            window_w = runs[1].window()
 
         # MODEL AGAINST TRANSISTORS
         # Both start from the transistors' settled error, so only the reactions are compared. Where
@@ -237,20 +300,45 @@ def main(argv=None):
         settled = float(np.mean(e_step[:BEFORE_STEP]))
         reaction = model.step_response(point, args.fref, settled, e_step.size - BEFORE_STEP + 1)
         e_model = np.concatenate([np.full(BEFORE_STEP - 1, settled), reaction])
+        agreement = {}
         try:
-            figures["model_error_pct"] = model.agreement(e_step, e_model, BEFORE_STEP)
+            agreement["model_error_pct"] = model.agreement(e_step, e_model, BEFORE_STEP)
         except model.ModelError as error:
             print(f"# model_error_pct not given: {error}")
     except (spice.SimulationError, measure.MeasureError, model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    log = (workdir / "loop.log").read_text()
-    points = [line for line in log.splitlines() if line.startswith("Transient timepoints")]
-    print(f"time_points = {int(points[0].split('=')[1]) if points else len(data['ref0'][0])}")
+    # FIGURES
+    # Lock, periods, flags and tap order hold in every run; spe, jitter, power and spacing come from
+    # the window run where there is one.
+    figures = {}
+    for key, value in lock_s.items():
+        figures[f"{key}_settling"] = value
+    if lock_w:
+        for key, value in lock_w.items():
+            figures[f"{key}_window"] = value
+    both = [lock_s] + ([lock_w] if lock_w else [])
+    figures["locked"] = int(all(f["locked"] for f in both))
+    figures["flags_clear"] = int(all(f["flags_clear"] for f in both))
+    figures["vmon_flags_clear"] = int(all(f["vmon_flags_clear"] for f in both))
+    figures["lock_window_ok"] = int(all(f["lock_window_ok"] for f in both))
+    figures["taps_in_order"] = int(all(f["taps_in_order"] for f in both))
+    figures["periods"] = lock_s["periods"]
+    for k in range(8):
+        figures[f"smp{k}"] = (lock_w or lock_s)[f"smp{k}"]
+    figures.update(window_w or window_s)
+    figures.update(agreement)
+    source = "window run (T/200)" if window_w else "settling run (T/50)"
+    print(f"# locked, flags_clear, taps_in_order: every run; periods, model_error_pct: settling run (T/50); "
+          f"spe, dj, power and spacing: {source}")
+    for run in runs:
+        print(f"time_points_{run.name} = {run.time_points}")
+        print(f"analysis_s_{run.name} = {run.analysis_s:.1f}")
+        print(f"# {run.name} run, lock check e (ps): " + " ".join(f"{x * 1e12:.1f}" for x in run.e_check))
+    print(f"time_points = {sum(run.time_points for run in runs)}")
     print(f"cpu_s = {cpu:.1f}")
-    print(f"# wall time {time.time() - wall:.0f} s, lock check e (ps): "
-          + " ".join(f"{x * 1e12:.1f}" for x in e_check))
+    print(f"# wall time {time.time() - wall:.0f} s")
     print("# after the step, transistors and model e (ps): "
           + " ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(e_step, e_model)))
     for name, value in figures.items():

@@ -13,3 +13,5 @@ Each time point costs about 90 ms because the top holds about 1,540 PSP transist
 ## Fix
 
 The run now uses one maximum step, T/200, from start to end, with no dummy source, and the timeline is cut to 106 cycles (20 to settle after the clamp's release, 20 after the T/8 step, 32 for the lock check with the 16-cycle jitter window at its end, then the code change, 8 cycles and a second window). A loop point takes more than 15 minutes on one core (see the loop bench's cpu_s and time_points).
+
+Since then the settling and the T/8 step run at T/50 and only the 500 MHz window run at T/200; see the note on the window run.
