@@ -21,46 +21,36 @@ refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator e
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/hilat.toml` (the CI run of the commit
-that damped the pump's matching loop), either from the schematic (no layout is drawn yet) or from the
-phase-domain model fitted to schematic block simulations at the same corner, as the last column says.
-The loop runs have no noise sources, so their jitter is deterministic. Random jitter is an estimate
-from .noise densities and the cells' sensitivity, shaped by the model's loop. The rows still open are
-listed, with their figures, in signoff/pending, which CI prints.
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/hilat.toml`) on
+the commit that split each loop point into a settling run at T/50 and, at 500 MHz, a window run at
+T/200. Each comes either from the schematic (no layout is drawn yet) or from the phase-domain model
+fitted to schematic block simulations at the same corner, as the last column says. The loop runs have
+no noise sources, so their jitter is deterministic. Random jitter is an estimate from .noise densities
+and the cells' sensitivity, shaped by the model's loop. The rows still open are listed, with their
+figures, in signoff/pending, which CI prints.
 
 | Figure | Limit | typical / slow / fast | Source |
 |---|---|---|---|
 | Transistor loop locked at 400, 500 and 600 MHz, one period, flags clear, taps in order | locked | every point | schematic, loop |
-| Static phase error, 500 MHz | 50 ps | 5.1 / 0.7 / 2.8 ps | schematic, loop |
-| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.39 / 2.04 / 0.17 ps | schematic, loop |
-| Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 / 8.6 / 13.0 mW | schematic, loop |
-| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.196 / 0.158 / 0.166; 0.135 / 0.118 / 0.113; 0.271 / 0.229 / 0.241 | model, loop |
-| Model against transistors after a T/8 step | 20 % | 53 to 94 %, missed | both, loop |
+| Static phase error, 500 MHz | 50 ps | 4.7 / 2.7 / 1.9 ps | schematic, loop (window run) |
+| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.22 / 0.39 / 1.14 ps | schematic, loop (window run) |
+| Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 mW at typical | schematic, loop (window run) |
+| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.183 / 0.147 / 0.152; 0.131 / 0.114 / 0.107; 0.243 / 0.205 / 0.210 | model, loop |
+| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 13.9 / 12.3 / 18.1; 13.3 / 14.5 / 11.8; 18.7 / 15.4 / 25.8 %, missed at fast and 600 MHz | both, loop (settling run) |
 | Lock time from reset, 400 / 600 MHz | 3 us | 1.18 / 0.78; 1.18 / 1.05; 1.18 / 0.78 us | model, model |
 | Harmonic locks in 1,050 cold starts | 0 | 0 / 0 / 0 | model, model |
-| Bandwidth over fref, widest band and reference | 0.1 | 0.077 / 0.048 / 0.120 | model, model |
-| Random jitter estimate, 500 MHz | 2.5 ps rms | 1.54 / 1.42 / 1.57 ps | model, model |
-| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.71 / 1.07 / 1.14 ps | schematic, spe |
+| Bandwidth over fref, widest band and reference | 0.1 | 0.065 / 0.046 / 0.095 | model, model |
+| Random jitter estimate, 500 MHz | 2.5 ps rms (stretch 1.5) | 1.54 / 1.44 / 1.60 ps | model, model |
+| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.50 / 0.76 / 0.34 ps | schematic, spe |
+| Static phase parts, worst of the range's middle and ends | 1 ps (project) | 1.27 / 5.40 / 0.98 ps, missed | schematic, spe |
 | Lock range, flags clear | 400 to 600 MHz | 372-742 / 382-693 / 369-757 MHz | schematic, line |
 | Worst band overlap | 5 % | 41.6 / 30.0 / 51.9 % | schematic, line |
 | Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 97.9 / 96.9 / 98.4 % high, 6.2 / 9.6 / 4.5 % low | schematic, cell |
+| Tap duty under mismatch, 600 MHz, four samples | 46 to 54 % | 49.3-50.9 / 48.7-50.8 / 49.2-50.6 % | schematic, buffer |
 | Logic bench, closed around the model (50 cases) | 0 failures | 0 failures, 0 unknowns after reset | RTL, logic |
 
 The last column names the bench. `signoff sim signoff/hilat.toml BENCH --corner C` repeats one bench
 at one corner.
-
-Since that run the pump's idle band groups are cut off from vctrl and dump, the loop points start from
-a preset vctrl, and the model carries the line's response to a refclk phase step, the whole vctrl
-capacitance and the pump's pulse gain. These figures come from development runs of the present design,
-not from CI:
-
-| Figure | Limit | typical / slow / fast | Source |
-|---|---|---|---|
-| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.50 / 0.76 / 0.34 ps | schematic, spe (runs/spe2_C) |
-| Bandwidth over fref, widest band and reference | 0.1 | 0.065 / 0.046 / 0.095 | model, committed fits (`make fits`) |
-| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.172 / 0.158 / 0.171; 0.123 / 0.115 / 0.107; 0.237 / 0.223 / 0.218 | model, committed fits |
-| Model against transistors after a T/8 step | 20 % | 19.8 % (400 MHz) / 12.6 % (500 MHz) / 21.5 % (600 MHz), before the pulse gain | both, loop (runs/loop5_C_F) |
-| Loop point time, one core | | 1,932 s at slow and 500 MHz, 843 to 964 s at 400 and 600 MHz | schematic, loop (runs/loop5_C_F) |
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -76,9 +66,10 @@ make loop    # the loop locking at typical and 500 MHz, with doc/plots/lock_tran
 make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
-Both install the Python packages of `requirements.txt` first. `make loop` takes about 30 minutes on
-one core. `make test` runs every bench at the three corners; it took 95 minutes on eight cores in the
-CI run of the commit that damped the pump's matching loop, before the preset start of the loop points.
+Both install the Python packages of `requirements.txt` first. `make loop` takes about 25 minutes on
+two cores (the reduced fit, then the settling run at T/50 beside the window run at T/200). `make test`
+runs every bench at the three corners; it took 79.5 minutes on eight cores in the clean-clone run of
+the commit that split the loop runs, against the 60 minutes that CI allows (listed in signoff/pending).
 
 ## Repository
 

@@ -31,3 +31,7 @@ The rebound of the matching loop is not modelled.
 | typical, 400 MHz | 65.1 % | 40.0 % | 19.8 % | runs/loop3, loop4, loop5_typical_4e8 |
 
 The third column's runs had no pulse gain yet. What is left is mostly the tail: from the sixth cycle after the step the transistors decay more slowly than the model, by 4 to 5 ps at fast and 600 MHz, which fits the matching loop's rebound.
+
+## With the settling run at T/50
+
+Since the loop points settle and take the step in a run at T/50 with a truncation tolerance of 14 (the note on the window run), the clean-clone CI run of that commit gave 13.9 / 12.3 / 18.1 percent at typical (400 / 500 / 600 MHz), 13.3 / 14.5 / 11.8 at slow and 18.7 / 15.4 / 25.8 at fast (loop bench, schematic, model fitted in each run). At fast and 600 MHz the gap is largest in the second cycle after the step: the transistors react by 12.0 ps where the model gives 21.3 ps, against a peak of 34.8 ps. That is the early part of the reaction, which the phase-step keys of the lag deck carry, not the tail. The row stays listed with these figures after the three attempts above.
