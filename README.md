@@ -66,8 +66,9 @@ make loop    # the loop locking at typical and 500 MHz, with doc/plots/lock_tran
 make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
-Both install the Python packages of `requirements.txt` first. `make loop` takes about 25 minutes on
-two cores (the reduced fit, then the settling run at T/50 beside the window run at T/200). `make test`
+Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit, then
+the settling run at T/50 beside the window run at T/200, on two cores; the same point took 35 minutes
+from start to end under CI's load (2,106 s, clean-clone run of the commit that split the loop runs). `make test`
 runs every bench at the three corners; it took 79.5 minutes on eight cores in the clean-clone run of
 the commit that split the loop runs, against the 60 minutes that CI allows (listed in signoff/pending).
 

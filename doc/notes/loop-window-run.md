@@ -28,3 +28,5 @@ A window run at T/200 preset at the vctrl that the settling run had locked at, a
 At slow and 500 MHz the point took 1,493 s from start to end, its reduced fit included, and 1,735 s of CPU in its two transistor runs. It locked in both runs with flags clear and taps in order; spe 2.69 ps, dj 0.39 ps, power 8.56 mW from the window run; model_error_pct 14.5 from the settling run. The lock check's e sat near -0.1 ps at T/50 and near -2.7 ps at T/200: the step size's own shift of the delay.
 
 In the clean-clone CI run of this commit every point locked in every run with flags clear and taps in order. Under CI's load a 500 MHz point took 1,648 to 1,954 s of CPU in its two transistor runs and 1,779 to 2,106 s from start to end with its reduced fit; a 400 or 600 MHz point took 542 to 709 s of CPU and 1,201 to 1,634 s in all. The whole run still took over 60 minutes (signoff/pending, ci_time).
+
+The truncation tolerance of 14 was compared with the default only at typical and 500 MHz. At fast and 600 MHz model_error_pct came out at 25.8 percent in CI, against 21.5 in a development run with the default tolerance and before the pulse gain (note on the model's step agreement), so part of that move may come from the tolerance; the two were not separated.
