@@ -12,6 +12,7 @@ LINE_LEVELS = 6
 LINE_DRIVE = 4e8
 ABOVE_FAST_END = 0.05     # top line level above the higher of vfast's trip and the clamp level
 REDUCED_ROUNDS = 7        # pcmp halvings in the reduced fit
+SEARCH_FIRST = (2, 3, 1)  # the bands that the logic's search can try before band 0
 # pcmp's starting bracket in ps, the cell of the -200 to 100 ps sweep six halvings deep that holds
 # zero. Every corner has put the threshold inside it, so the first six halvings are skipped with the
 # same result. fit_pcmp.sp races an end of it only where the last bracket touches that end.
@@ -24,7 +25,7 @@ LAG_SKIP = 6              # edges after the operating point that the lag fit lea
 PULSE_EXTRA = 100e-12     # s of net up pulse in fit_pulse.sp
 PHASE_CYCLES = 8          # reference cycles after the T/8 phase step that ends fit_lag.sp
 PHASE_EDGES = 6           # edges read from the last one launched before that step
-PARALLEL = 4              # block simulations of a full fit run side by side, one ngspice thread each
+PARALLEL = 8              # block simulations of a full fit run side by side, one ngspice thread each
 
 
 class FitError(spice.SimulationError):
@@ -170,7 +171,9 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
     """Every fitted number and curve of one corner, as plain floats and lists.
 
     The thresholds come first, because the line's levels and the pump's test level follow from them.
-    The comparator, the release, the pump and each band of the line are then simulated side by side.
+    The clamp, the comparator, the release and the pump are then simulated side by side, each band of
+    the line as soon as the clamp gives its lowest level, and the pulse gains as soon as the pump's
+    currents are known.
     """
     workdir = Path(workdir)
     timing = {}
@@ -182,21 +185,22 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         return result
 
     found = timed("levels", levels)
-    found.update(timed("clamp", clamp))
     middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
-    grid = line_grid(found["limiter"], max(found["vfast_trip"], found["clamp"]) + ABOVE_FAST_END)
 
     with ThreadPoolExecutor(workers) as pool:
-        offset = pool.submit(timed, "pcmp", pcmp, 5e8)
-        lines = {band: pool.submit(timed, f"line/band{band}", tuning, vdd, grid, (band,)) for band in BANDS}
-        released = pool.submit(timed, "release", release, 5e8)
+        held = pool.submit(timed, "clamp", clamp)
         pumped = pool.submit(timed, "pump", pump, middle)
-        delays = {band: future.result()[band] for band, future in lines.items()}
-        found.update(released.result())
-        found["pcmp_offset"] = offset.result()
+        offset = pool.submit(timed, "pcmp", pcmp, 5e8)
+        released = pool.submit(timed, "release", release, 5e8)
+        found.update(held.result())
+        grid = line_grid(found["limiter"], max(found["vfast_trip"], found["clamp"]) + ABOVE_FAST_END)
+        lines = {band: pool.submit(timed, f"line/band{band}", tuning, vdd, grid, (band,)) for band in BANDS}
         pump_vctrl, icp_up, icp_down, cap = pumped.result()
         pulses = [pool.submit(timed, f"pulse/band{band}", pulse_gain, band, middle,
                               _current(pump_vctrl, icp_up[band]), cap) for band in BANDS]
+        delays = {band: future.result()[band] for band, future in lines.items()}
+        found.update(released.result())
+        found["pcmp_offset"] = offset.result()
         gains = [future.result() for future in pulses]
 
     line_vctrl, line_delay = [], []
@@ -233,30 +237,43 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
     """The lock point's neighbourhood only, for the loop bench.
 
     search(clamped, period, offset) is the logic's band rule. It asks clamped(band) for the bands it
-    tries, so only those are simulated. The chosen band then gets three more levels across the
+    tries, and only those enter the fit. The chosen band then gets three more levels across the
     flag-free range, and the other bands are left empty.
     """
     workdir = Path(workdir)
     period = 1.0 / fref
     found = levels(workdir / "levels", header, netlist)
-    found["pcmp_offset"] = pcmp(workdir / "pcmp", header, netlist, fref, rounds=REDUCED_ROUNDS)
     middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
-    pump_vctrl, icp_up, icp_down, cap = pump(workdir / "pump", header, netlist, middle)
-
     level = round(found["clamp"], 3)
-    clamped = {}
 
-    def clamped_delay(band):
-        if band not in clamped:
-            delay = tuning(workdir / f"clamped{band}", header, netlist, vdd, [level], (band,), fref)[band][0]
-            if not np.isfinite(delay):
-                raise FitError(f"band {band}: the edge does not pass the line at the clamp level")
-            clamped[band] = float(delay)
-        return clamped[band]
+    def simulate_clamped(band):
+        delay = tuning(workdir / f"clamped{band}", header, netlist, vdd, [level], (band,), fref)[band][0]
+        if not np.isfinite(delay):
+            raise FitError(f"band {band}: the edge does not pass the line at the clamp level")
+        return float(delay)
 
-    band = search(clamped_delay, period, found["pcmp_offset"])
-    spread = np.round(found["vslow_trip"] + (level - found["vslow_trip"]) * np.array([0.0, 1 / 3, 2 / 3]), 3)
-    delays = tuning(workdir / "curve", header, netlist, vdd, spread, (band,), fref)[band]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        offset = pool.submit(pcmp, workdir / "pcmp", header, netlist, fref, rounds=REDUCED_ROUNDS)
+        pumped = pool.submit(pump, workdir / "pump", header, netlist, middle)
+        # the search tries band 2 and then band 3 or band 1, so those three start beside pcmp
+        ahead = {band: pool.submit(simulate_clamped, band) for band in SEARCH_FIRST}
+        clamped = {}
+
+        def clamped_delay(band):
+            if band not in clamped:
+                clamped[band] = ahead[band].result() if band in ahead else simulate_clamped(band)
+            return clamped[band]
+
+        found["pcmp_offset"] = offset.result()
+        band = search(clamped_delay, period, found["pcmp_offset"])
+        spread = np.round(found["vslow_trip"] + (level - found["vslow_trip"]) * np.array([0.0, 1 / 3, 2 / 3]), 3)
+        curve = pool.submit(tuning, workdir / "curve", header, netlist, vdd, spread, (band,), fref)
+        pump_vctrl, icp_up, icp_down, cap = pumped.result()
+        # the other bands hold no line curve here, so they take the searched band's pulse gain
+        pulse = pool.submit(pulse_gain, workdir / "pulse", header, netlist, band, middle,
+                            _current(pump_vctrl, icp_up[band]), cap)
+        delays = curve.result()[band]
+        gain = pulse.result()
     v, d = passing(band, np.append(spread, level), np.append(delays, clamped[band]), log)
     if v.size < 3:
         raise FitError(f"band {band}: the edge passes the line at fewer than three vctrl levels")
@@ -264,8 +281,6 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
     line_vctrl = [[] for _ in BANDS]
     line_delay = [[] for _ in BANDS]
     line_vctrl[band], line_delay[band] = v.tolist(), d.tolist()
-    # the other bands hold no line curve here, so they take the searched band's pulse gain
-    gain = pulse_gain(workdir / "pulse", header, netlist, band, middle, _current(pump_vctrl, icp_up[band]), cap)
     return {
         "corner": corner,
         "vdd": float(vdd),

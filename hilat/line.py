@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,7 @@ STEP_CYCLES = 16          # reference cycles after it
 STEP_FINAL = 3            # last edges averaged for the settled delay
 HELD_CYCLES = 10          # cycles from start-up by which the held delay must settle
 HELD_TOLERANCE = 1e-12    # edge-to-edge change that counts as settled
+PARALLEL = 4              # ngspice runs side by side, one thread each
 
 
 # DECK
@@ -105,11 +107,13 @@ def read_curve(folder, band, levels, vdd, fref):
 def tuning_curves(workdir, header, netlist, vdd, levels, bands=BANDS, fref=DRIVE_HZ):
     """Per band, the line delay (ref0 to tap7) and the vfast and vslow flags at each vctrl level."""
     levels = np.asarray(levels, dtype=float)
-    curves = {}
-    for band in bands:
-        folder, _ = run_deck(workdir, header, netlist, f"band{band}", band, fref, levels, vdd, temp_of(header))
-        curves[band] = read_curve(folder, band, levels, vdd, fref)
-    return curves
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = {band: pool.submit(run_deck, workdir, header, netlist, f"band{band}", band, fref, levels, vdd,
+                                  temp_of(header))
+                for band in bands}
+
+    # read in band order, so that notes and the first error come out as in a serial run
+    return {band: read_curve(run.result()[0], band, levels, vdd, fref) for band, run in runs.items()}
 
 
 def temp_of(header):
@@ -303,8 +307,7 @@ def flag_trips(workdir, header, netlist, vdd, temp):
     return found["fast_trip_v"], found["slow_trip_v"], lambda v: np.interp(v, vctrl, current)
 
 
-def point_delay(workdir, header, netlist, name, band, level, supply, temp):
-    folder, _ = run_deck(workdir, header, netlist, name, band, DRIVE_HZ, [level], supply, temp)
+def point_delay(folder, name, band, level, supply):
     delays, _, _ = read_curve(folder, band, [level], supply, DRIVE_HZ)
     if not np.isfinite(delays[0]):
         raise measure.MeasureError(f"{name}: the edge does not pass at vctrl {level:.3f} V")
@@ -313,11 +316,17 @@ def point_delay(workdir, header, netlist, name, band, level, supply, temp):
 
 def drift(workdir, header, netlist, vdd, temp, band, level, period):
     """Supply and temperature sensitivity of the delay at a fixed vctrl, and the worst drift after lock."""
-    nominal = point_delay(workdir, header, netlist, "nominal", band, level, vdd, temp)
-    low, high = (point_delay(workdir, header, netlist, f"supply_{supply:.2f}", band, level, supply, temp)
-                 for supply in SUPPLY_RANGE)
     other = temp - TEMP_STEP if temp - TEMP_STEP >= TEMP_RANGE[0] else temp + TEMP_STEP
-    shifted = point_delay(workdir, header, netlist, f"temp_{other:.0f}", band, level, vdd, other)
+    points = [("nominal", vdd, temp)]
+    points += [(f"supply_{supply:.2f}", supply, temp) for supply in SUPPLY_RANGE]
+    points.append((f"temp_{other:.0f}", vdd, other))
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = [pool.submit(run_deck, workdir, header, netlist, name, band, DRIVE_HZ, [level], supply, point_temp)
+                for name, supply, point_temp in points]
+
+    # read in the listed order, as the band curves are
+    nominal, low, high, shifted = (point_delay(run.result()[0], name, band, level, supply)
+                                   for run, (name, supply, _) in zip(runs, points))
     figures = {
         "supply_sens_pct_per_pct": ((high - low) / nominal) / ((SUPPLY_RANGE[1] - SUPPLY_RANGE[0]) / vdd),
         "temp_sens_ppm_per_c": (shifted - nominal) / nominal / (other - temp) * 1e6,

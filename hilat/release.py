@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,7 @@ FLOP_CYCLES = 2
 AFTER_RELEASE_CYCLES = 20
 # how far the detector's dn-to-up spacing may stray from the edge gap that it measures
 PAIRING_TOLERANCE = 30e-12
+SEARCH_FIRST = (2, 3, 1)  # the bands that the logic's search can try before band 0
 NAMES = ["ref0"] + [f"tap{k}" for k in range(8)] + ["vctrl", "vfast", "vslow", "start", "slow", "up", "dn", "vdd"]
 
 
@@ -76,29 +78,36 @@ def levels(workdir, header, netlist, timeline, supply):
     return found
 
 
-def pick_band(workdir, header, netlist, vdd, level, fref):
-    """The band that the logic's search keeps, with pcmp's own offset and the clamped delays that it tried.
+def pick_band(workdir, header, netlist, vdd, level, fref, offset):
+    """The band that the logic's search keeps, with the clamped delays that it tried.
 
-    The rule is the model's, on pcmp's offset from fit_pcmp.sp, and only the bands that the search
-    tries are simulated.
+    The rule is the model's, on pcmp's offset from fit_pcmp.sp. The search tries band 2 and then
+    band 3 or band 1, so those three are simulated side by side at once, and only the bands that the
+    search asks for are used.
     """
     workdir = Path(workdir)
-    offset = blocks.pcmp(workdir / "pcmp", header, netlist, fref)
-    delays = {}
 
-    def clamped(band):
+    def simulate(band):
         curves = line.tuning_curves(workdir / f"band{band}", header, netlist, vdd, [level], bands=(band,), fref=fref)
-        delays[band] = float(np.asarray(curves[band][0], dtype=float)[0])
-        if not np.isfinite(delays[band]):
+        delay = float(np.asarray(curves[band][0], dtype=float)[0])
+        if not np.isfinite(delay):
             raise BenchError(f"band {band}: the edge does not pass the line at the clamp level")
-        return delays[band]
+        return delay
 
-    band = model.search_band(clamped, 1.0 / fref, offset)
+    delays = {}
+    with ThreadPoolExecutor(len(SEARCH_FIRST)) as pool:
+        ahead = {band: pool.submit(simulate, band) for band in SEARCH_FIRST}
+
+        def clamped(band):
+            delays[band] = ahead[band].result() if band in ahead else simulate(band)
+            return delays[band]
+
+        band = model.search_band(clamped, 1.0 / fref, offset.result())
     if band is None:
-        threshold = model.pcmp_threshold(1.0 / fref, offset)
+        threshold = model.pcmp_threshold(1.0 / fref, offset.result())
         raise BenchError(f"band 0's clamped delay {delays[0] * 1e9:.4f} ns is above pcmp's threshold "
                          f"{threshold * 1e9:.4f} ns, so the search ends with err 01")
-    return band, delays, offset
+    return band, delays, offset.result()
 
 
 # ANALYSIS
@@ -186,15 +195,19 @@ def main(argv=None):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     wall = time.time()
+    pool = ThreadPoolExecutor(1)
     try:
         # HELD LEVEL AT THE CORNER'S SUPPLY
+        # pcmp's offset is needed only by the band search, so it runs beside the held levels
+        offset = None if args.band is not None else \
+            pool.submit(blocks.pcmp, workdir / "clamped" / "pcmp", header, netlist, args.fref)
         held = levels(workdir / "held", header, netlist, timeline, vdd)
         print(f"clamp_level_v = {held['clamp_level_v']:.4f}")
 
         # BAND
         if args.band is None:
             band, delays, offset = pick_band(workdir / "clamped", header, netlist, vdd, held["clamp_level_v"],
-                                             args.fref)
+                                             args.fref, offset)
             for tried, delay in sorted(delays.items()):
                 print(f"# band {tried} clamped delay {delay * 1e9:.4f} ns")
             print(f"pcmp_offset_ps = {offset * 1e12:.2f}")
@@ -218,6 +231,8 @@ def main(argv=None):
     except (spice.SimulationError, measure.MeasureError, model.ModelError, BenchError) as error:
         print(f"release bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     figures["time_points"] = len(data["ref0"][0])
