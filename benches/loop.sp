@@ -1,7 +1,7 @@
 hilat closed loop, whole transistor top
 * hilat/loop.py runs this deck. It puts the kit header and the leaf blocks after this line, and writes
 * loop_stimulus.spice into the run folder: refclk with its phase step, the logic's outputs, the preset
-* vctrl and the run's parameters (tstep, tstop).
+* vctrl or a start run's state, and the run's parameters (tstep, tstop, snapshot).
 .include ../circuits/vcdl.spice
 .include ../circuits/wires.spice
 .include ../circuits/hilat.spice
@@ -40,8 +40,18 @@ cdiv clk_div 0 20f
 
 .control
 set numdgt=12
+
+* START RUN
+* it keeps every node, and the runs that go on from its state read the last point
+if snapshot > 0
+  save all
+end
 tran $&tstep $&tstop 0 $&tstep
 rusage everything
+if snapshot > 0
+  set filetype=binary
+  write snapshot.raw
+end
 wrdata loop.dat v(ref0) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(xtop.vctrl) v(vfast) v(vslow) v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7) v(clk_div) v(iphase) v(start) i(vsup)
 .endc
 .end

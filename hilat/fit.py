@@ -170,10 +170,9 @@ def lag(workdir, header, netlist, fref, band, vctrl, step):
 def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARALLEL):
     """Every fitted number and curve of one corner, as plain floats and lists.
 
-    The thresholds come first, because the line's levels and the pump's test level follow from them.
-    The clamp, the comparator, the release and the pump are then simulated side by side, each band of
-    the line as soon as the clamp gives its lowest level, and the pulse gains as soon as the pump's
-    currents are known.
+    The clamp, the comparator and the release start beside the thresholds, the pump once the
+    thresholds give its test level, each band of the line once the clamp gives its lowest level, and
+    the pulse gains once the pump's currents are known.
     """
     workdir = Path(workdir)
     timing = {}
@@ -184,21 +183,24 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         timing[name] = time.time() - start
         return result
 
-    found = timed("levels", levels)
-    middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
-
     with ThreadPoolExecutor(workers) as pool:
         held = pool.submit(timed, "clamp", clamp)
-        pumped = pool.submit(timed, "pump", pump, middle)
         offset = pool.submit(timed, "pcmp", pcmp, 5e8)
         released = pool.submit(timed, "release", release, 5e8)
+        found = timed("levels", levels)
+        middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
+        pumped = pool.submit(timed, "pump", pump, middle)
         found.update(held.result())
         grid = line_grid(found["limiter"], max(found["vfast_trip"], found["clamp"]) + ABOVE_FAST_END)
-        lines = {band: pool.submit(timed, f"line/band{band}", tuning, vdd, grid, (band,)) for band in BANDS}
+        # each band's levels in two decks, because the line decks are the longest of the fit
+        halves = (grid[:LINE_LEVELS // 2], grid[LINE_LEVELS // 2:])
+        lines = {band: [pool.submit(timed, f"line/band{band}/part{part}", tuning, vdd, half, (band,))
+                        for part, half in enumerate(halves)]
+                 for band in BANDS}
         pump_vctrl, icp_up, icp_down, cap = pumped.result()
         pulses = [pool.submit(timed, f"pulse/band{band}", pulse_gain, band, middle,
                               _current(pump_vctrl, icp_up[band]), cap) for band in BANDS]
-        delays = {band: future.result()[band] for band, future in lines.items()}
+        delays = {band: np.concatenate([future.result()[band] for future in parts]) for band, parts in lines.items()}
         found.update(released.result())
         found["pcmp_offset"] = offset.result()
         gains = [future.result() for future in pulses]

@@ -13,9 +13,18 @@ from hilat import loop, measure
 
 
 def lock_transient(run, output):
-    """vctrl and the phase error from the clamp's release to the end of the loop run."""
+    """vctrl and the phase error from the clamp's release to the end of the loop run.
+
+    Where a start run settled from the preset first, its waveforms come first and the settling run's
+    follow from where it stopped.
+    """
     run = Path(run)
     data = measure.read_wrdata(run / "loop.dat", loop.NAMES)
+    if (run / "start" / "loop.dat").exists():
+        start = measure.read_wrdata(run / "start" / "loop.dat", loop.NAMES)
+        offset = start["ref0"][0][-1]
+        data = {name: (np.concatenate([start[name][0], data[name][0][1:] + offset]),
+                       np.concatenate([start[name][1], data[name][1][1:]])) for name in ("ref0", "tap7", "vctrl")}
     t, ref0 = data["ref0"]
     vdd = float(np.max(ref0))
     ref = measure.crossings(t, ref0, vdd / 2)

@@ -41,7 +41,7 @@ hilat/fit.py runs six plain decks and the line bench's tuning curves, all throug
 | line (hilat/line.py) | six vctrl levels from the limiter to 50 mV above vfast's trip, every band | line_delay |
 | fit_lag.sp | 40 reference cycles at T/50 with a 40 mV vctrl step after the 24th, at the 500 MHz lock point | lag_tau, trim_period, trim_damping, trim_share |
 
-The racing flops in pcmp need T/100 or finer (doc/notes/model-pcmp-time-step.md). The capacitance is taken with the pump idle and rbias on the node, at the middle of the flag-free range. It leaves out the clamp's and vmon's devices on vctrl.
+The racing flops in pcmp need T/100 or finer (the note 'pcmp threshold moved with the time step'). The capacitance is taken with the pump idle and rbias on the node, at the middle of the flag-free range. It leaves out the clamp's and vmon's devices on vctrl.
 
 The reduced fit for the loop bench runs at the bench's own fref. It simulates the clamped delay only of the bands that the search tries, then the chosen band at three levels spread from vslow's trip to the clamp level, and leaves out fit_clamp.sp and fit_release.sp. It has no limiter, clamp settling, release delay or clk delay, which a released loop near lock does not use. It does run fit_lag.sp, at the bench's own reference and lock point.
 
@@ -125,6 +125,6 @@ All figures are from the model, fitted to the schematic blocks as they stood in 
 | gain_min, gain_max | 0.022, 0.033 | 0.016, 0.027 | 0.032, 0.062 | |
 | bw_ratio | 0.0054 | 0.0043 | 0.0103 | 0.1 |
 
-The loop gain lies far below the plan's 0.1 to 0.3 at every corner, because the pump, which copies the cell tail through vbn, gives about 40 to 50 uA at the lock points with the new rbias. The unsettled starts are forced bands whose lock point sits just beyond vslow's trip (doc/notes/model-forced-band-relock.md).
+The loop gain lies far below the plan's 0.1 to 0.3 at every corner, because the pump, which copies the cell tail through vbn, gives about 40 to 50 uA at the lock points with the new rbias. The unsettled starts are forced bands whose lock point sits just beyond vslow's trip (the note 'Forced band relocks without end next to vslow').
 
 The whole bench (`python3 -m hilat.model --corner typical`, seven line levels at the time) took 11 min 4 s of one core: 427 s of fit, 12 s of model and 223 s of random-jitter estimate, which gave rj_ps = 1.62 as an estimate. With six line levels the fit takes 270 to 350 s. At slow (`--corner slow`) the fit took 294 s and the model 12 s, and the bench then failed in the random-jitter estimate, which reported the line unsettled at the 500 MHz lock point, after 6 min 19 s in all.
