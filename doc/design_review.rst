@@ -96,8 +96,9 @@ First review
      - 50 steps a cycle while settling, 200 only in the jitter window, and the gain and pump current
        measured at the lock point only.
      - The loop bench prints time_points and cpu_s. Every point settles, holds lock and takes the T/8 step
-       in a run at T/50; the 500 MHz points add a window run at T/200 beside it for the jitter rows (see
-       the failure notes on the loop's run time and on the window run).
+       at T/50; at 500 MHz a start run settles from the preset, and the settling run and a window run at
+       T/200 for the jitter rows go on side by side from its state (see the failure notes on the loop's
+       run time and on the window run).
    * - 13
      - Duty cycle needs latches sized for offset.
      - medium
@@ -249,7 +250,7 @@ faults were found. The table keeps each case, the fix taken and the bench or row
      - high
      - Model agreement over three time constants of the slower response, KLU in the loop deck, and every
        point's settling run at T/50; only the 500 MHz window run, which carries the jitter rows, runs at
-       T/200, beside the settling run.
+       T/200, beside the settling run and from the state at the end of the start run.
      - time_points and cpu_s of every loop point, and CI's total time (listed while over its limits).
    * - 27
      - The wrap interval's budget added up to 12.8 ps.

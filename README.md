@@ -22,8 +22,9 @@ refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator e
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/hilat.toml`) on
-the commit that split each loop point into a settling run at T/50 and, at 500 MHz, a window run at
-T/200. Each comes either from the schematic (no layout is drawn yet) or from the phase-domain model
+the commit that restarts the 500 MHz loop runs from a start run's state: every loop point settles and
+takes the T/8 step at T/50, and at 500 MHz a window run at T/200 goes on beside it from the state in
+which a start run has settled from the preset. Each comes either from the schematic (no layout is drawn yet) or from the phase-domain model
 fitted to schematic block simulations at the same corner, as the last column says. The loop runs have
 no noise sources, so their jitter is deterministic. Random jitter is an estimate from .noise densities
 and the cells' sensitivity, shaped by the model's loop. The rows still open are listed, with their
@@ -32,11 +33,11 @@ figures, in signoff/pending, which CI prints.
 | Figure | Limit | typical / slow / fast | Source |
 |---|---|---|---|
 | Transistor loop locked at 400, 500 and 600 MHz, one period, flags clear, taps in order | locked | every point | schematic, loop |
-| Static phase error, 500 MHz | 50 ps | 4.7 / 2.7 / 1.9 ps | schematic, loop (window run) |
-| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.22 / 0.39 / 1.14 ps | schematic, loop (window run) |
+| Static phase error, 500 MHz | 50 ps | 4.6 / 2.9 / 1.9 ps | schematic, loop (window run) |
+| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.57 / 0.25 / 0.22 ps | schematic, loop (window run) |
 | Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 mW at typical | schematic, loop (window run) |
 | Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.183 / 0.147 / 0.152; 0.131 / 0.114 / 0.107; 0.243 / 0.205 / 0.210 | model, loop |
-| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 13.9 / 12.3 / 18.1; 13.3 / 14.5 / 11.8; 18.7 / 15.4 / 25.8 %, missed at fast and 600 MHz | both, loop (settling run) |
+| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 13.9 / 12.4 / 18.1; 13.3 / 14.1 / 11.8; 18.7 / 14.7 / 25.8 %, missed at fast and 600 MHz | both, loop (settling run) |
 | Lock time from reset, 400 / 600 MHz | 3 us | 1.18 / 0.78; 1.18 / 1.05; 1.18 / 0.78 us | model, model |
 | Harmonic locks in 1,050 cold starts | 0 | 0 / 0 / 0 | model, model |
 | Bandwidth over fref, widest band and reference | 0.1 | 0.065 / 0.046 / 0.095 | model, model |
@@ -66,11 +67,12 @@ make loop    # the loop locking at typical and 500 MHz, with doc/plots/lock_tran
 make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
-Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit, then
-the settling run at T/50 beside the window run at T/200, on two cores; the same point took 35 minutes
-from start to end under CI's load (2,106 s, clean-clone run of the commit that split the loop runs). `make test`
-runs every bench at the three corners; it took 79.5 minutes on eight cores in the clean-clone run of
-the commit that split the loop runs, against the 60 minutes that CI allows (listed in signoff/pending).
+Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit and the
+start run, then the settling run at T/50 beside the window run at T/200, on two cores. It took 14
+minutes on an otherwise idle machine (846 s), and the same point took 28 minutes under CI's load (1,659 s,
+clean-clone run of the commit that restarts the 500 MHz runs from a start run's state). `make test` runs every bench at the three corners; it took
+53.9 minutes on eight cores in that run (spec 42.0, faults 11.8), within the 60 minutes that CI allows
+and above its aim of 30 (listed in signoff/pending).
 
 ## Repository
 

@@ -2,12 +2,14 @@
 
 ## What happened
 
-CI's run of `signoff run signoff/hilat.toml` takes longer than the 60 minutes that CI allows this project on eight cores, with 30 as the aim.
+CI's run of `signoff run signoff/hilat.toml` took longer than the 60 minutes that CI allows this project on eight cores, with 30 as the aim.
 
 | Attempt | Change | .ci/run on a clean clone |
 |---|---|---|
 | 1 | loop points start from a preset vctrl, cheaper block fits in the model bench (the notes on the preset start and on the model bench's run time) | 95 minutes, before the change (CI run of the commit that damped the pump's matching loop); the rehearsal of the changed tree was cut off before its end |
 | 2 | every loop point settles and takes the T/8 step at T/50, the 500 MHz window run at T/200 beside it (the note on the window run) | 79.5 minutes (clean-clone run of the commit that split the loop runs) |
+| 3a | benches run their independent decks side by side: the model bench's blocks as soon as their inputs are known, the bands that the search can try beside pcmp in the reduced fit and the release bench, the line bench's bands and drift points at once | 62.7 minutes: spec 49.3, faults 13.3 (clean-clone run of the commit that ran the decks side by side) |
+| 3b | at 500 MHz a start run settles from the preset and the settling and window runs restart from its state (second fix in the note on the window run); the model bench splits each band's line levels into two decks, starts the clamp beside the thresholds and computes the model's figures beside the jitter estimate | 53.9 minutes: spec 42.0, faults 11.8 (clean-clone run of the commit that restarts the 500 MHz runs from a start run's state) |
 
 ## Where the time went in attempt 2
 
@@ -25,8 +27,26 @@ Minutes from the start of the spec check, read from the run folders' file times.
 
 The spec check took 58 minutes, with the machine loaded to between 9 and 13 runnable jobs for its first 45. The faults took 21 more: signoff reruns a fault's row at every corner two jobs at a time, and lf_units reruns the model bench, which took about ten minutes a corner (levels 15 s, clamp 30 s, the four bands of the line side by side 175 s, the pulse gains 52 s after them, then the lag deck beside the random-jitter estimate 280 s), in two rounds. cp_sink_finger (six spe runs) and logic_lock_window ended inside that time.
 
+## Where the time went in attempt 3
+
+Minutes from the start of the spec check in the run of attempt 3b, read in the same way.
+
+| Jobs | Start | End | Each |
+|---|---|---|---|
+| line bench, three corners (bands and drift points side by side) | 0 | 8.5 to 10.2 | 8.5 to 10.2 |
+| model bench, three corners (up to eight ngspice threads each) | 0 | 13.0 to 14.5 | 13.0 to 14.5 |
+| loop, typical 400 and 500 MHz | 0 | 23.8, 27.7 | 23.8, 27.7 |
+| loop, the seven other points | 8.5 to 23.8 | 24.7 to 37.1 | 13.3 to 21.1 (slow 500 MHz) |
+| buffer (twelve samples), cell, interp, divider, logic | 24.6 to 33.7 | 26.1 to 34.7 | under 2.6 |
+| limiter, spe (six runs) | 33.7 to 36.5 | 36.0 to 39.0 | under 4 |
+| release, three corners | 36.6 to 37.1 | 40.4 to 42.0 | 3.8 to 4.9 |
+
+The load average reached 39 while the line and model benches ran, because each runs its decks side by side, and stayed between 9 and 14 until the loop points ended at 37 minutes. A 500 MHz point took 1,050 to 1,214 s of CPU in its three transistor runs and a 400 or 600 MHz point 451 to 543 s, against about 1,650 to 1,950 and 540 to 710 before. The faults took 11.8 minutes: lf_units reruns the model bench at two corners at once (6.6 minutes, beside cp_sink_finger's spe runs) and then at the third (about 5.2 minutes).
+
 ## What is left to try
 
-- The model bench's own wall time, which sets the fault stage: start the pulse-gain decks as soon as the pump's currents are known, beside the line's bands, and start the random-jitter estimate's simulations once the line gives the 500 MHz lock point, since only its final shaping needs the loop gain. The jitter chain (nominal line, kicks, cell noise) is the longest part.
-- The reduced fit of every loop point runs its decks one after another (levels, comparator, pump, clamped delays, three line levels, pulse gain, lag), about five minutes under load; the comparator, the pump and the clamped delays can run side by side.
-- The release bench comes last, because its rows are the project's, and sets the end of the spec check.
+CI is now within its 60 minutes and misses its aim of 30.
+
+- The fault stage is two rounds of the model bench. Its longest chain after the fit is the jitter estimate's nominal line run and its kicks, one after the other (about 200 s), beside the lag deck (about 190 s).
+- The 400 and 600 MHz points still settle from the preset in one run of 60 to 80 cycles at T/50.
+- The release bench still comes last and its release run takes about three minutes.

@@ -30,3 +30,25 @@ At slow and 500 MHz the point took 1,493 s from start to end, its reduced fit in
 In the clean-clone CI run of this commit every point locked in every run with flags clear and taps in order. Under CI's load a 500 MHz point took 1,648 to 1,954 s of CPU in its two transistor runs and 1,779 to 2,106 s from start to end with its reduced fit; a 400 or 600 MHz point took 542 to 709 s of CPU and 1,201 to 1,634 s in all. The whole run still took over 60 minutes (signoff/pending, ci_time).
 
 The truncation tolerance of 14 was compared with the default only at typical and 500 MHz. At fast and 600 MHz model_error_pct came out at 25.8 percent in CI, against 21.5 in a development run with the default tolerance and before the pulse gain (note on the model's step agreement), so part of that move may come from the tolerance; the two were not separated.
+
+## Second fix: a start run, and both runs restarted from its state
+
+The window run still spent about half its cycles settling from the preset at T/200 (34 of 63.5 cycles at slow and 500 MHz), and the ringing after any preset was why a window run started from a locked vctrl alone could not skip it. A restart from the voltage of every circuit node does not ring:
+
+- At 500 MHz a start run now settles from the preset at T/50 and stops on a reference cycle's boundary, with refclk low. It saves every vector and writes them to a binary raw file, from which the bench takes the last point and then deletes the file (about 120 MB at slow: 6,991 vectors, 2,119 points).
+- The settling run (lock check and T/8 step, T/50) and the window run (T/200) start from that state side by side, with an .ic on every circuit node and none on the devices' internal nodes, which the operating point solves. Refclk starts its next cycle at t = 0 and there is no release.
+- The settling run plans its settling from 2 ps and the window run from 3 ps. In a trial at slow and 500 MHz (runs/proto, schematic, state from a 34-cycle start run) the T/50 restart read -1.1 ps at its first comparison and -0.1 ps from the second on, and the T/200 restart started at -2.2 ps and sat at -2.8 ps within five cycles: the step size's own shift of the delay, most of it at once.
+- The 400 and 600 MHz points keep one settling run from the preset, because they have no window run.
+
+The first restarts failed with "KLU mode cannot create a new element" followed by "doAnalyses: out of memory". The taps of the resistor ladders in rbias, the clamp and vmon (l1 to l31) join only the kit's r3_cmc resistors, and KLU holds no diagonal element for an .ic there (found by halving the .ic list at slow, runs/proto/klu2_*). Those nodes, and the nodes that a source drives, are left to the operating point. A restart that still meets the message fails with its own error.
+
+| Slow, 500 MHz, schematic | Before (runs/loopab_slow_5e8) | Start run and restarts (runs/loop_snap_slow500) |
+|---|---|---|
+| Time points, start / settling / window | none / 6,179 / 13,477 | 2,119 / 4,505 / 8,601 |
+| Cycles, start / settling / window | none / 99.5 / 63.5 | 34 / 72.5 / 40.5 |
+| CPU of the transistor runs | 1,735 s | 1,190 s |
+| Start to end, reduced fit included | 1,493 s | 1,001 s |
+| spe, dj, power (window run) | 2.69 ps, 0.39 ps, 8.56 mW | 2.92 ps, 0.25 ps, 8.56 mW |
+| model_error_pct (settling run) | 14.5 | 14.1 |
+
+Both runs locked with flags clear and taps in order. The lock check's e drifted by 0.7 ps in the settling run and by 0.3 ps in the window run. dj is the larger of e's and tap7's peak-to-peak spread in the window, so that drift is part of it; the old run's 0.39 ps was not split into its parts. `make loop` draws the start run and the settling run end to end in the lock transient.
