@@ -48,5 +48,5 @@ The load average reached 39 while the line and model benches ran, because each r
 CI is now within its 60 minutes and misses its aim of 30.
 
 - The fault stage is two rounds of the model bench. Its longest chain after the fit is the jitter estimate's nominal line run and its kicks, one after the other (about 200 s), beside the lag deck (about 190 s).
-- The 400 and 600 MHz points still settle from the preset in one run of 60 to 80 cycles at T/50.
+- The 400 and 600 MHz points still settle from the preset in one run of 54.5 to 106.5 cycles at T/50.
 - The release bench still comes last and its release run takes about three minutes.
