@@ -23,7 +23,6 @@ FLOP_CYCLES = 2
 AFTER_RELEASE_CYCLES = 20
 # how far the detector's dn-to-up spacing may stray from the edge gap that it measures
 PAIRING_TOLERANCE = 30e-12
-SEARCH_FIRST = (2, 3, 1)  # the bands that the logic's search can try before band 0
 NAMES = ["ref0"] + [f"tap{k}" for k in range(8)] + ["vctrl", "vfast", "vslow", "start", "slow", "up", "dn", "vdd"]
 
 
@@ -95,8 +94,8 @@ def pick_band(workdir, header, netlist, vdd, level, fref, offset):
         return delay
 
     delays = {}
-    with ThreadPoolExecutor(len(SEARCH_FIRST)) as pool:
-        ahead = {band: pool.submit(simulate, band) for band in SEARCH_FIRST}
+    with ThreadPoolExecutor(len(blocks.SEARCH_FIRST)) as pool:
+        ahead = {band: pool.submit(simulate, band) for band in blocks.SEARCH_FIRST}
 
         def clamped(band):
             delays[band] = ahead[band].result() if band in ahead else simulate(band)
