@@ -49,6 +49,7 @@ module sequencer (
   logic [1:0] slow_count;
   logic [2:0] lost_count;
   logic [6:0] watchdog_count;  // cycles since the release, held at the last
+  logic [6:0] lock_held;       // cycles of lock in a row, held at the last
 
   logic       slow_sync, vfast_sync, vslow_sync, lock_sync;
   logic       check_start, check_done, check_slow;
@@ -97,11 +98,13 @@ module sequencer (
       slow_count     <= '0;
       lost_count     <= '0;
       watchdog_count <= '0;
+      lock_held      <= '0;
     end else if (state != RUN) begin
       fast_count     <= '0;
       slow_count     <= '0;
       lost_count     <= '0;
       watchdog_count <= '0;
+      lock_held      <= '0;
     end else begin
       if (!vfast_sync) fast_count <= '0;
       else if (fast_count != 2'd3) fast_count <= fast_count + 2'd1;
@@ -110,6 +113,8 @@ module sequencer (
       if (lock_sync || !locked_once) lost_count <= '0;
       else if (lost_count != 3'd7) lost_count <= lost_count + 3'd1;
       if (watchdog_count != WATCHDOG_LAST) watchdog_count <= watchdog_count + 7'd1;
+      if (!lock_sync) lock_held <= '0;
+      else if (lock_held != WATCHDOG_LAST) lock_held <= lock_held + 7'd1;
     end
   end
 
@@ -142,6 +147,7 @@ module sequencer (
       case (state)
 
         // Relocks come through here as well and keep the force bits and retry count.
+        // The count is cleared only by a reset, a restart or a lock held for the watchdog time.
         START: begin
           band         <= forced ? forced_choice : 2'd2;
           searching    <= !forced;
@@ -228,6 +234,9 @@ module sequencer (
         // end the sequence at any time.
         RUN: begin
           if (lock_sync) locked_once <= 1'b1;
+
+          // A lock that held this long was a calibrated loop, so a later loss gets every retry again.
+          if (lock_held == WATCHDOG_LAST) retries <= '0;
 
           if (fast_held && (forced || calibrating)) begin
             start_req <= 1'b1;
