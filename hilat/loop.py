@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hilat import measure, model, spice
+from hilat import analog, measure, model, spice
 
 DECK = spice.ROOT / "benches" / "loop.sp"
 EDGE = 80e-12
@@ -341,7 +341,7 @@ def main(argv=None):
         # run at T/200 start from the state at its end, side by side, one ngspice thread each.
         preset = point.vctrl - PRESET_ERROR / point.kdl
         predicted = model.step_response(point, args.fref, 0.0, 400)
-        time_constant = model.time_constant(predicted[2:])
+        time_constant = analog.time_constant(predicted[2:])
         print(f"preset_vctrl_v = {preset:.4f}")
         print(f"# preset for a line-delay error of {PRESET_ERROR * 1e12:.0f} ps, settling planned from "
               f"{(PRESET_ERROR + MODEL_SPREAD) * 1e12:.0f} ps")
@@ -388,10 +388,10 @@ def main(argv=None):
         e_model = np.concatenate([np.full(BEFORE_STEP - 1, settled), reaction])
         agreement = {}
         try:
-            agreement["model_error_pct"] = model.agreement(e_step, e_model, BEFORE_STEP)
-        except model.ModelError as error:
+            agreement["model_error_pct"] = analog.agreement(e_step, e_model, BEFORE_STEP)
+        except analog.ModelError as error:
             print(f"# model_error_pct not given: {error}")
-    except (spice.SimulationError, measure.MeasureError, model.ModelError) as error:
+    except (spice.SimulationError, measure.MeasureError, analog.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 

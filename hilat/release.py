@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from hilat import fit as blocks
-from hilat import line, measure, model, spice
+from hilat import analog, line, measure, sequence, spice
 
 DECK = spice.ROOT / "benches" / "release.sp"
 BANDS = (0, 1, 2, 3)
@@ -101,9 +101,9 @@ def pick_band(workdir, header, netlist, vdd, level, fref, offset):
             delays[band] = ahead[band].result() if band in ahead else simulate(band)
             return delays[band]
 
-        band = model.search_band(clamped, 1.0 / fref, offset.result())
+        band = sequence.search_band(clamped, 1.0 / fref, offset.result())
     if band is None:
-        threshold = model.pcmp_threshold(1.0 / fref, offset.result())
+        threshold = analog.pcmp_threshold(1.0 / fref, offset.result())
         raise BenchError(f"band 0's clamped delay {delays[0] * 1e9:.4f} ns is above pcmp's threshold "
                          f"{threshold * 1e9:.4f} ns, so the search ends with err 01")
     return band, delays, offset.result()
@@ -210,7 +210,7 @@ def main(argv=None):
             for tried, delay in sorted(delays.items()):
                 print(f"# band {tried} clamped delay {delay * 1e9:.4f} ns")
             print(f"pcmp_offset_ps = {offset * 1e12:.2f}")
-            print(f"pcmp_threshold_ns = {model.pcmp_threshold(1.0 / args.fref, offset) * 1e9:.4f}")
+            print(f"pcmp_threshold_ns = {analog.pcmp_threshold(1.0 / args.fref, offset) * 1e9:.4f}")
             print(f"clamped_delay_ns = {delays[band] * 1e9:.4f}")
         else:
             band = args.band
@@ -227,7 +227,7 @@ def main(argv=None):
         trips = levels(workdir / "trips", header, netlist, timeline, figures["supply_v"])
         figures["vfast_trip_v"] = trips["vfast_trip_v"]
         figures["vfast_margin_mv"] = (trips["vfast_trip_v"] - figures["vctrl_peak_v"]) * 1e3
-    except (spice.SimulationError, measure.MeasureError, model.ModelError, BenchError) as error:
+    except (spice.SimulationError, measure.MeasureError, analog.ModelError, BenchError) as error:
         print(f"release bench failed: {error}", file=sys.stderr)
         return 1
     finally:

@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 from cocotb.triggers import Timer
 
-from hilat.model import WATCHDOG, Analog, Sequence
+from hilat.analog import Analog
+from hilat.sequence import WATCHDOG, Sequence
 
 REF_PER_DIV = 4
 CTRL, ICODE, LOCKCNT = 0, 1, 2

@@ -6,8 +6,8 @@ from pathlib import Path
 import cocotb
 
 from closed_loop import CALIBRATION, CTRL, ICODE, LOCKCNT, Case, ClosedLoop
-from hilat import model
-from hilat.model import Fit
+from hilat import analog
+from hilat.analog import Fit
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typical", "slow", "fast")
@@ -316,7 +316,7 @@ def frequency_step(relock):
         loop = await locked_loop(dut, case, fit, 5e8)
         band = loop.last.band
         stepped = 1 / (STEP_SHORTER * fit.line(band, fit.vfast_trip))
-        case.check(model.reads_fast(fit.clamped_delay(0), 1 / stepped, fit.pcmp_offset),
+        case.check(analog.reads_fast(fit.clamped_delay(0), 1 / stepped, fit.pcmp_offset),
                    f"{stepped / 1e6:.0f} MHz is beyond band 0, so no band could relock")
         if not relock:
             loop.write(CTRL, 0)

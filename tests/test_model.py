@@ -10,10 +10,12 @@ import pytest
 
 from hilat import fit as blocks
 from hilat.measure import MeasureError
-from hilat.model import (
-    WATCHDOG, Analog, Fit, Lag, ModelError, Sequence, agreement, bandwidth_ratio, choose, cold_start, first_order,
-    fit_lag, gain_limit, near_lock, pcmp_threshold, reads_fast, search_band, stable, step_response,
+from hilat.analog import (
+    Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit, near_lock,
+    pcmp_threshold, reads_fast, stable,
 )
+from hilat.model import choose, step_response
+from hilat.sequence import WATCHDOG, Sequence, cold_start, search_band
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12

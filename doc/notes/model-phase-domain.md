@@ -10,7 +10,7 @@ The correction reaches the eight tap cells of edge n+1. It reaches cell0 only fr
 
     e[n+1] = e[n] (1 - 7g/8) - e[n-1] g/8
 
-Without the bias lag, the first reaction to a reference phase step is 7g/8 of the step, as in Hilat architecture (Loop). The decay after it is set by the slower root of z^2 - (1 - 7g/8) z + g/8, which lies close to 1 - g rather than 1 - 7g/8. At g = 0.16 the time constant is 15 percent shorter than 1 - 7g/8 gives. The event model in hilat/model.py gives this recurrence by itself, and tests/test_model.py checks it against the closed form. The bandwidth ratio uses the same recurrence. It is the -3 dB point of the share of a line-delay disturbance that the loop cancels, g w G / (1 - w + g w G) with w = exp(-j omega T) and G = (7 + w)/8.
+Without the bias lag, the first reaction to a reference phase step is 7g/8 of the step, as in Hilat architecture (Loop). The decay after it is set by the slower root of z^2 - (1 - 7g/8) z + g/8, which lies close to 1 - g rather than 1 - 7g/8. At g = 0.16 the time constant is 15 percent shorter than 1 - 7g/8 gives. The event model in hilat/analog.py gives this recurrence by itself, and tests/test_model.py checks it against the closed form. The bandwidth ratio uses the same recurrence. It is the -3 dB point of the share of a line-delay disturbance that the loop cancels, g w G / (1 - w + g w G) with w = exp(-j omega T) and G = (7 + w)/8.
 
 The line follows vctrl only through rbias, whose converter, feedforward and replica trim loop lag by several cycles. The event model, the recurrence and the bandwidth all carry this lag, as the note on the bias lag in the loop model describes.
 
