@@ -3,10 +3,14 @@ from dataclasses import dataclass
 from cocotb.triggers import Timer
 
 from hilat.analog import Analog
-from hilat.sequence import WATCHDOG, Sequence
+from hilat.sequence import WATCHDOG, Sequence, search_band
 
 REF_PER_DIV = 4
-CTRL, ICODE, LOCKCNT = 0, 1, 2
+CTRL, ICODE, LOCKCNT, STATUS = 0, 1, 2, 3
+RESTART = 0x01
+RELOCK = 0x02
+FORCE = 0x04
+RESTART_ALONE = 0x1F       # ctrl bits that a restart written alone leaves clear
 LOCKCNT_RESET = 1
 SYNC_STAGES = 2
 CLEAN_CYCLES = 3           # window cycles after a raw flag before lock may return
@@ -31,6 +35,7 @@ class Sample:
     lock: int
     err: int
     icode: int
+    rdata: int
     smp: int
     slow: bool
     vfast: bool
@@ -43,6 +48,8 @@ class Sample:
 @dataclass
 class Outputs:
     band: int
+    start_req: int
+    arm: int
     lock: int
     err: int
 
@@ -65,12 +72,38 @@ class Case:
         return condition
 
 
+class MirrorSequence(Sequence):
+    """The model's sequence with two repairs that the RTL carries and the model's copy does not yet.
+
+    The retry count is cleared once the synchronised lock pin has held for the watchdog time, and a
+    restart written alone (0x01) leaves relock and the force bits as they are.
+    """
+
+    def _sequencer_reset(self):
+        super()._sequencer_reset()
+        self.lock_held = 0
+
+    def clock(self, sample):
+        running = self.reset_done and self.state == "run"
+        lock, held, restart = self.sync[3], self.lock_held, self.restart
+        super().clock(sample)
+        if running and not restart and held == WATCHDOG - 1:
+            self.retries = 0
+        self.lock_held = min(held + 1, WATCHDOG - 1) if running and lock else 0
+
+    def _registers_next(self, writes):
+        kept = self.relock, self.force_band, self.forced_band
+        super()._registers_next(writes)
+        if any(address == CTRL and data & RESTART_ALONE == RESTART for address, data in writes):
+            self.relock, self.force_band, self.forced_band = kept
+
+
 class Mirror:
-    """The model's Sequence closed around its own copy of the analog model, stepped beside the RTL."""
+    """The model's sequence closed around its own copy of the analog model, stepped beside the RTL."""
 
     def __init__(self, analog):
         self.analog = analog
-        self.sequence = Sequence()
+        self.sequence = MirrorSequence()
         self.samples = []
 
     def reference_cycles(self):
@@ -92,12 +125,21 @@ class Mirror:
             self.sequence.write(*write)
         sequence = self.sequence
         sequence.clock(result)
-        self.samples.append(Outputs(sequence.band, int(sequence.lock_pin(result.vfast, result.vslow)), sequence.err))
+        self.samples.append(Outputs(sequence.band, sequence.start_req, sequence.arm,
+                                    int(sequence.lock_pin(result.vfast, result.vslow)), sequence.err))
 
     def stopped_cycle(self):
         sequence = self.sequence
         result = self.analog.cycle(sequence.band, sequence.start_req, sequence.arm)
         sequence.flag(result.vfast, result.vslow)
+
+
+def searched_band(analog):
+    """The band that the search rule keeps under the analog model's present knobs, None where err 01 is due."""
+    if analog.pcmp_force is not None:
+        return None if analog.pcmp_force else 3
+    fit = analog.fit
+    return search_band(lambda band: analog.line_delay(band, fit.clamp), analog.period, fit.pcmp_offset)
 
 
 def lock_edges(samples):
@@ -119,6 +161,7 @@ class ClosedLoop:
         self.edges = 0
         self.lockcnt = LOCKCNT_RESET
         self.outputs = None
+        self.read_address = STATUS
 
         # lock rule as the sequence states it, fed from the applied inputs
         self.pipeline = []
@@ -134,12 +177,20 @@ class ClosedLoop:
         self.grace = 0
         self.settle_left = 0
         self.arm_run = 0
+        self.diverged = False
+
+        # searches and the ctrl bits, as the bench wrote them
+        self.relock = True
+        self.force_bit = False
+        self.forced = False          # force bit taken at the last restart
+        self.searching = False
+        self.search_pending = False
 
     # OUTPUTS AND INPUTS
 
     def read_outputs(self):
         values = {}
-        for name in ("band", "start_req", "arm", "lock", "err", "icode"):
+        for name in ("band", "start_req", "arm", "lock", "err", "icode", "reg_rdata"):
             value = getattr(self.dut, name).value
             if not value.is_resolvable:
                 self.case.fail(f"{name} is unknown ({value}) at {self.time * 1e9:.1f} ns")
@@ -162,6 +213,7 @@ class ClosedLoop:
         dut.reg_we.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
+        self.read_address = STATUS
         await Timer(1, "ns")
         self.outputs = self.read_outputs()
         for _ in range(cycles):
@@ -173,6 +225,8 @@ class ClosedLoop:
         self.edges = 0
         self.time = 0.0
         self.outputs = self.read_outputs()
+        self.relock, self.force_bit, self.forced = True, False, False
+        self.searching, self.search_pending = True, False
 
     async def clock(self):
         dut = self.dut
@@ -199,6 +253,7 @@ class ClosedLoop:
         result = self.reference_cycles()
         self.drive(result)
         write = None
+        dut.reg_addr.value = self.read_address
         if self.pending_write is not None and self.edges >= FIRST_WRITE:
             write = address, data = self.pending_write
             dut.reg_we.value = 1
@@ -207,6 +262,8 @@ class ClosedLoop:
             self.pending_write = None
             if address == LOCKCNT:
                 self.lockcnt = data & 3
+            if address == CTRL:
+                self.written_ctrl(data)
         self.mirror.step(write)
         await Timer(1, "ns")
         flags = result.vfast or result.vslow
@@ -218,9 +275,11 @@ class ClosedLoop:
         self.outputs = out = self.read_outputs()
         self.follow_lock_rule(result, before)
         self.check_sequence(before, out)
+        self.check_search(before, out)
+        self.check_mirror(out)
 
         sample = Sample(self.time, out["band"], out["start_req"], out["arm"], out["lock"], out["err"],
-                        out["icode"], result.smp, result.slow, result.vfast, result.vslow,
+                        out["icode"], out["reg_rdata"], result.smp, result.slow, result.vfast, result.vslow,
                         self.analog.vctrl, self.analog.periods, self.analog.error)
         self.samples.append(sample)
         if out["lock"]:
@@ -230,6 +289,10 @@ class ClosedLoop:
 
     def write(self, address, data):
         self.pending_write = (address, data)
+
+    def read(self, address):
+        """Register read: reg_rdata shows this address from the next clk_div edge on."""
+        self.read_address = address
 
     def set(self, **values):
         """Changes the analog model under both the RTL and the model's sequence."""
@@ -329,6 +392,59 @@ class ClosedLoop:
         elif out["err"]:
             case.check(out["start_req"] == 1, f"err {out['err']:02b} with the clamp released {now}")
             self.frozen = (out["band"], out["start_req"], out["arm"], out["err"])
+
+    def check_mirror(self, out):
+        """band, start_req, arm and err as the model's sequence gives them, every cycle until the first gap."""
+        if self.diverged:
+            return
+        mirrored = self.mirror.samples[-1]
+        ours = (out["band"], out["start_req"], out["arm"], out["err"])
+        theirs = (mirrored.band, mirrored.start_req, mirrored.arm, mirrored.err)
+        if ours != theirs:
+            self.diverged = True
+            self.case.fail(f"band, start_req, arm and err {ours} in the RTL and {theirs} in the model's sequence "
+                           f"at {self.time * 1e9:.1f} ns")
+
+    # SEARCH AGAINST THE RULE
+
+    def written_ctrl(self, data):
+        if data & RESTART_ALONE != RESTART:
+            self.relock, self.force_bit = bool(data & RELOCK), bool(data & FORCE)
+        if data & RESTART:
+            self.forced = self.force_bit
+            self.searching, self.search_pending = not self.forced, False
+
+    def check_search(self, before, out):
+        """The band of the release that ends each search, against the search rule on the analog model.
+
+        A search starts at reset, at a restart with the force bit clear, and where the clamp closes in
+        band 3 and moves to band 2 on the next edge (a relock, or a new start after the watchdog).
+        """
+        case = self.case
+        now = f"at {self.time * 1e9:.1f} ns"
+        if self.search_pending:
+            self.search_pending = False
+            if out["start_req"] and out["band"] == 2 and not self.forced:
+                self.searching = True
+        if not before["start_req"] and out["start_req"] and out["band"] == 3:
+            self.search_pending = True
+        if not self.searching:
+            return
+        expected = searched_band(self.analog)
+        if before["start_req"] and not out["start_req"]:
+            self.searching = False
+            if expected is None:
+                case.fail(f"clamp released in band {out['band']} {now}, where band 0 reads slow and err 01 is due")
+            else:
+                case.check(out["band"] == expected,
+                           f"search released band {out['band']} {now}, where the search rule keeps band {expected}")
+        elif out["err"] and not before["err"]:
+            self.searching = False
+            if expected is None:
+                case.check(out["err"] == 0b01, f"search ended with err {out['err']:02b} {now}, where band 0 reads slow "
+                                               "and err 01 is due")
+            else:
+                case.fail(f"search ended with err {out['err']:02b} {now}, where the search rule keeps band {expected}")
 
     def restarted(self):
         """A restart written by the case may clear err, which takes the write and the sequencer's own cycle."""

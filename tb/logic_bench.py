@@ -5,9 +5,10 @@ from pathlib import Path
 
 import cocotb
 
-from closed_loop import CALIBRATION, CTRL, ICODE, LOCKCNT, Case, ClosedLoop
-from hilat import analog
-from hilat.analog import Fit
+from closed_loop import (CALIBRATION, CTRL, FIRST_WRITE, FORCE, ICODE, LOCKCNT, RELOCK, RESTART, STATUS, SYNC_STAGES,
+                         Case, ClosedLoop)
+from hilat import analog, sequence
+from hilat.analog import LINE_EDGE, Fit
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typical", "slow", "fast")
@@ -22,9 +23,8 @@ VMON_OFFSET = 0.03
 PAST_VSLOW = 0.003          # V from vslow's trip to a forced band's lock point
 PAST_VFAST = 0.02
 PAST_REACH = 0.001          # V, small enough for lock to come before vslow at typical
-RESTART = 0x01
-RELOCK = 0x02
-FORCE = 0x04
+READ_CYCLES = 2             # clk_div edges from a read address to its data on reg_rdata
+LOCK_READ_CYCLES = 3        # the same for the lock bit, which passes a synchroniser too
 
 
 def load_fit(corner):
@@ -37,14 +37,8 @@ def slow_end_delay(fit, band):
     return fit.line(band, fit.vslow_trip)
 
 
-def pcmp_threshold(fit, period):
-    return period + fit.pcmp_offset
-
-
 def search_band(fit, period):
-    """Slowest band that pcmp reads fast, as the search should find it."""
-    fast = [band for band in range(4) if fit.clamped_delay(band) < pcmp_threshold(fit, period)]
-    return max(fast) if fast else None
+    return sequence.search_band(fit.clamped_delay, period, fit.pcmp_offset)
 
 
 # COMMON CHECKS
@@ -189,7 +183,7 @@ def forced_band(slower):
         if slower:
             band = 3
             threshold = 0.5 * (fit.clamped_delay(2) + fit.clamped_delay(3))
-            fref = 1.0 / (threshold - fit.pcmp_offset)
+            fref = 1.0 / (LINE_EDGE * threshold - fit.pcmp_offset)
             case.check(search_band(fit, 1.0 / fref) == 2, "band 3 does not read slow above band 2")
         else:
             fref = 5e8
@@ -367,6 +361,174 @@ async def icode_while_locked(dut, case):
     case.check(all(s.lock for s in loop.samples[start:]), "lock fell after the register write")
 
 
+# REGISTERS AND RETRIES
+
+REGISTER_NAMES = {CTRL: "ctrl", ICODE: "icode", LOCKCNT: "lockcnt", STATUS: "status"}
+
+
+async def read_register(loop, address):
+    """reg_rdata one clk_div edge after the address is driven."""
+    loop.read(address)
+    sample = await loop.step()
+    return sample.rdata
+
+
+def check_status(loop, case, start):
+    """Status read back against the outputs: band and err one edge late, lock three edges late.
+
+    The lock bit passes a synchroniser, so it is judged only where the lock pin held for four edges.
+    """
+    samples = loop.samples
+    for k in range(max(start, 4), len(samples)):
+        rdata, before = samples[k].rdata, samples[k - 1]
+        band, err, lock = rdata >> 3 & 3, rdata >> 1 & 3, rdata & 1
+        now = f"at {samples[k].time * 1e9:.1f} ns"
+        case.check(rdata >> 5 == 0, f"status {rdata:#04x} sets bits above band {now}")
+        case.check((band, err) == (before.band, before.err),
+                   f"status reads band {band} and err {err:02b} {now}, the outputs gave band {before.band} "
+                   f"and err {before.err:02b}")
+        steady = {s.lock for s in samples[k - 4:k]}
+        if len(steady) == 1:
+            case.check(lock == before.lock, f"status reads lock {lock} {now} after four edges of lock {before.lock}")
+
+
+async def register_read_back(dut, case):
+    """Reset values, written values with the unused bits dropped, and the status through a search, a lock and err 01."""
+    fit = load_fit("typical")
+    loop = ClosedLoop(dut, case, fit, 5e8)
+    await loop.reset()
+    for _ in range(FIRST_WRITE):
+        await loop.step()
+    for address, expected in ((CTRL, RELOCK), (ICODE, 0x00), (LOCKCNT, 0x01)):
+        value = await read_register(loop, address)
+        case.check(value == expected, f"{REGISTER_NAMES[address]} reads {value:#04x} after reset, "
+                                      f"expected {expected:#04x}")
+
+    # every field written, restart and the unused bits left out of the read
+    writes = ((CTRL, 0xE0 | RELOCK | FORCE | 1 << 3, RELOCK | FORCE | 1 << 3),
+              (ICODE, 0xFD, 0x05), (LOCKCNT, 0xFE, 0x02), (CTRL, RELOCK | 2 << 3, RELOCK | 2 << 3))
+    for address, data, expected in writes:
+        loop.write(address, data)
+        while loop.pending_write is not None:
+            await loop.step()
+        value = await read_register(loop, address)
+        case.check(value == expected, f"{REGISTER_NAMES[address]} reads {value:#04x} after writing {data:#04x}, "
+                                      f"expected {expected:#04x}")
+    case.check(loop.last.icode == 0x1F, f"icode {loop.last.icode:#04x} after writing code 5, expected 0x1f")
+
+    loop.read(STATUS)
+    await loop.step()
+    start = len(loop.samples)
+    await loop.run(RUN_TIME, until=lambda s: s.lock)
+    await loop.run(CALIBRATION / loop.analog.fref * 4)
+    case.check(any(s.rdata & 1 for s in loop.samples[start:]), "status never read lock")
+    case.check(loop.last.rdata >> 3 & 3 == search_band(fit, 2e-9), "status does not read the searched band at lock")
+    check_status(loop, case, start)
+
+    # a reference beyond band 0, so the search ends with err 01
+    loop = ClosedLoop(dut, case, fit, 1.15 / fit.clamped_delay(0))
+    await loop.reset()
+    await loop.run(RUN_TIME, until=lambda s: s.err != 0)
+    await loop.run(8 / loop.analog.fref * 4)
+    check_clamped(loop, case, 0b01)
+    case.check(loop.last.rdata == 0x02, f"status {loop.last.rdata:#04x} with err 01 in band 0, expected 0x02")
+    check_status(loop, case, 0)
+
+
+async def restart_alone_keeps_relock(dut, case):
+    """0x01 restarts with relock left set, so a later step past the band's reach still relocks."""
+    fit = load_fit("typical")
+    loop = await locked_loop(dut, case, fit, 5e8)
+    loop.write(CTRL, RESTART)
+    loop.restarted()
+    start = len(loop.samples)
+    await loop.run(RUN_TIME, until=lambda s: s.start_req)
+    await loop.run(RUN_TIME, until=lambda s: s.lock)
+    case.check(releases(loop, start) == 1, f"{releases(loop, start)} releases after 0x01, expected a restart "
+                                           "and one release")
+    for _ in range(CALIBRATION):
+        await loop.step()
+    value = await read_register(loop, CTRL)
+    case.check(value == RELOCK, f"ctrl reads {value:#04x} after 0x01, expected {RELOCK:#04x}")
+
+    loop.set(fref=1 / (STEP_SHORTER * fit.line(loop.last.band, fit.vfast_trip)))
+    stepped_at = loop.time
+    start = len(loop.samples)
+    await loop.run(RUN_TIME)
+    case.check(bool(loop.losses), "no loss of lock after the step")
+    check_relock(loop, case, True, start)
+    check_locked(loop, case, since=stepped_at)
+
+
+async def restart_alone_keeps_force(dut, case):
+    """Force bits written without a restart, then 0x01: the restart takes the forced band."""
+    fit = load_fit("typical")
+    band = search_band(fit, 2e-9) - 1
+    if not case.check(band >= 0 and analog.lockable(fit, 5e8, band) is not None,
+                      "no band below the searched one locks at 500 MHz"):
+        return
+    loop = await locked_loop(dut, case, fit, 5e8)
+    written = RELOCK | FORCE | band << 3
+    loop.write(CTRL, written)
+    while loop.pending_write is not None:
+        await loop.step()
+    loop.write(CTRL, RESTART)
+    loop.restarted()
+    start = len(loop.samples)
+    restarted_at = loop.time
+    await loop.run(RUN_TIME)
+    armed = {s.band for s in loop.samples[start:] if s.arm}
+    case.check(armed == {band}, f"pcmp ran on bands {sorted(armed)} after 0x01, expected the forced {band}")
+    case.check(loop.last.band == band, f"band {loop.last.band} at the end, expected the forced {band}")
+    check_locked(loop, case, since=restarted_at)
+    value = await read_register(loop, CTRL)
+    case.check(value == written, f"ctrl reads {value:#04x} after 0x01, expected {written:#04x}")
+
+
+async def run_to_retry(loop, band):
+    """Runs until the clamp closes in the given band straight from a release, as a retry to it does."""
+    end = loop.time + RUN_TIME
+    while loop.time < end:
+        released = bool(loop.samples) and not loop.last.start_req
+        sample = await loop.step()
+        if released and sample.start_req and sample.band == band:
+            return True
+    return False
+
+
+async def retries_cleared_after_lock(dut, case):
+    """Three starts that each need a retry, the second and third after lock held for the watchdog time.
+
+    vfast is held set until the retry to the next faster band, which then locks. With the count
+    kept across relocks the third retry ends with err 11.
+    """
+    fit = load_fit("typical")
+    fref = 5e8
+    searched = search_band(fit, 1 / fref)
+    faster = searched - 1 if searched else -1
+    if not case.check(faster >= 0 and analog.lockable(fit, fref, faster) is not None,
+                      "no band below the searched one locks at 500 MHz"):
+        return
+    stuck = STUCK_FAST - fit.vfast_trip
+    loop = ClosedLoop(dut, case, fit, fref, vmon_offset=stuck)
+    await loop.reset()
+    for start in range(3):
+        if not case.check(await run_to_retry(loop, faster), f"no retry to band {faster} in start {start + 1}"):
+            return
+        loop.set(vmon_offset=0.0)
+        begun = loop.time
+        locked = await loop.run(RUN_TIME, until=lambda s: s.lock)
+        if not case.check(locked is not None and loop.time - begun <= LOCK_TIME,
+                          f"no lock within {LOCK_TIME * 1e6:.0f} us of the retry in start {start + 1}"):
+            return
+        held = [await loop.step() for _ in range(CALIBRATION + SYNC_STAGES)]
+        case.check(all(s.lock for s in held), f"lock did not hold for the watchdog time in start {start + 1}")
+        if start < 2:
+            loop.set(vmon_offset=stuck)
+    case.check(loop.last.err == 0 and loop.last.band == faster,
+               f"err {loop.last.err:02b} in band {loop.last.band} at the end, expected a lock in band {faster}")
+
+
 CASES = {}
 for corner in CORNERS:
     for fref in (4e8, 5e8, 6e8):
@@ -400,6 +562,10 @@ for corner in CORNERS:
     for setting in (0, 2, 3):
         CASES[f"lockcnt_{16 * (setting + 1)}_{corner}_400mhz"] = lockcnt_case(setting, corner, 4e8)
 CASES["icode_while_locked"] = icode_while_locked
+CASES["register_read_back"] = register_read_back
+CASES["restart_alone_keeps_relock"] = restart_alone_keeps_relock
+CASES["restart_alone_keeps_force"] = restart_alone_keeps_force
+CASES["retries_cleared_after_lock"] = retries_cleared_after_lock
 
 
 @cocotb.test()
