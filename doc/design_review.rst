@@ -33,7 +33,9 @@ First review
      - high
      - Compare only the reaction after the step's own cycle, normalised to the transistors' peak reaction,
        with a step of T/8.
-     - Waits for the model. The loop bench already applies the T/8 step and records e[n].
+     - The loop bench's model_error_pct under the model_agreement row at every corner and frequency
+       (missed at fast and 600 MHz, listed), and pytest cases of the figure with known answers. Fault 35
+       below shows that it is still blind to a 20 percent gain error.
    * - 3
      - The interpolator's load on cell4 and cell5 follows its code.
      - high
@@ -51,7 +53,9 @@ First review
      - high
      - A slower band is tried only after the comparator reads its clamped delay below T. A vslow followed
        by a vfast, or a third retry, ends clamped with err 11.
-     - Waits for the logic and its bench.
+     - The logic bench's band_gap_narrow and band_gap_wide cases (a gap between bands 1 and 2 narrower
+       and wider than the release delay) end clamped with err 11 within 3 us, as do
+       calibration_retries_run_out and calibration_slower_then_faster.
    * - 6
      - A stopped reference parks vctrl at the rail for good.
      - high
@@ -64,7 +68,9 @@ First review
      - high
      - The flags mark references outside the line's reach at that corner, and the logic is timed for the
        fastest clk_div any corner can lock.
-     - Waits for the logic bench and the flow.
+     - The logic bench's above_reach and below_reach cases end clamped with err 01 and 10 on each
+       corner's fit, and below_reach_at_band_3_edge puts band 3's lock point 1 mV past vslow's trip.
+       The flow at 3.5 ns is not built (listed).
    * - 8
      - The latched cell cannot have both a full low level and a saturated tail.
      - high
@@ -109,8 +115,9 @@ First review
      - medium
      - pcmp races rising edges only, with matched paths from mon0 and mon8, and its threshold lies 16 to
        32 ps under T.
-     - pcmp is in the loop deck. Its threshold was found by a development sweep. The logic bench and the
-       ten-cycle run with tap7 moved 50 ps late wait for the logic.
+     - pcmp is in the loop deck. Its threshold was found by a development sweep at duty 40, 50 and 60
+       percent. The logic bench locks with a reference duty of 40 and 60 percent (duty_40, duty_60). The
+       ten-cycle transistor run at 600 MHz and slow with tap7 moved 50 ps late is not made.
 
 Second reading
 --------------
@@ -269,3 +276,129 @@ faults were found. The table keeps each case, the fix taken and the bench or row
      - The drift margin is built into pcmp as a lean toward slow, and the loop and release benches start
        from the band that the logic's rule picks.
      - The loop bench prints the band it ran. The logic bench's band-edge cases.
+
+Review of the corners
+---------------------
+
+The tree as it stood after every corner first ran was read as a whole: circuits, benches, logic, model,
+notes and the figures of one clean-clone CI run. The jitter estimate was read again with the model, and
+the tests with the logic bench. Eight faults stand. The fixes below are those planned for each, and the
+last column names the bench or row that must show it. Only the logic bench's part of fault 37 is in the
+tree so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - At a fixed vctrl the line's delay falls by 1925 ppm/C at typical, 1959 at fast and 869 at slow.
+       The corners pair slow process with heat and fast with cold, so the effects cancel there. At the
+       crossings they add: band 3's slowest delay at fast and 125 C falls to about 1.8 to 2.1 ns (lowest
+       reference 480 to 545 MHz), and band 0 at slow and -40 C reaches only 555 to 615 MHz. A lock taken
+       cold at 400 MHz reaches vslow after about 65 C of warming, and the relock ends with err 10.
+     - high
+     - A delay that follows temperature far less at a fixed vctrl, for example a cell current that falls
+       with temperature as much as the cell speeds up. The range is met at -40 and 125 C at every corner's
+       process and supply, and a lock taken at either end of the temperature range holds to the other
+       end without a band change.
+     - The line bench's range_low_temp, range_high_temp and temp_hold rows, with the delay's temperature
+       coefficient at the lock point. A logic-bench case that ramps the fitted line from -40 to 125 C while
+       locked needs a model line that follows temperature.
+   * - 31
+     - The detector is blind for 1.0 to 1.4 ns after each comparison (reset ends 743 ps at typical and
+       1016 ps at slow after the later edge, arm returns at 1276 and 1369 ps). At slow and 600 MHz band 0's
+       clamped delay clears that time at the release by 55 ps, and the release bench ran at 500 MHz only.
+       The model takes every edge, so the logic bench and the cold starts cannot see a lost edge.
+     - medium
+     - A detector whose blind time is well under T/4 at 600 MHz (about 400 ps) at every corner, or both
+       detector inputs divided. The model's detector drops edges for the measured blind time at each
+       corner.
+     - The spe bench's blind-time row. The release bench at 400, 500 and 600 MHz at every corner. The
+       logic bench and the cold starts rerun with the blind time in the model. Transistor runs with refclk
+       stopped for 200 ns and for two cycles at lock, recorded.
+   * - 32
+     - The pump's source and sink only mirror a two-finger replica, so up and down differ by about 3.5
+       percent sigma, which over a 268, 377 and 199 ps overlap is 9, 13 and 7 ps of static phase error
+       sigma (typical, slow, fast). The mon0 and mon8 buffers add their own skew. The spacing budget
+       allows 1 ps sigma.
+     - high
+     - A shorter overlap (fault 31), a pump matched at its full size rather than through a replica, and
+       monitor buffers sized for about 1 ps sigma.
+     - The spe bench with mismatch samples at slow, printing the sigma of the pump's net charge and of
+       the mon0 to mon8 skew under the spe-sigma row (1 ps), then the spacing bench.
+   * - 33
+     - With current-source loads and a tail at twice the load current, the unlatched cell sits at the
+       rails at any current (98.9 to 100 percent high, 6.3 to 9.9 low), so the cell bench cannot show
+       what the latches buy. Its metric, the highest and lowest value of a cycle, also passes a sine, and
+       its range stops at the slow end while the loop can run down to the limiter.
+     - high
+     - The conventional symmetric-load replica-bias cell with its own replica as a second comparison
+       cell, at the same delay range and tail current. The bench measures what the next stage sees (the
+       level when the next cell starts to switch, the time within 5 percent of each rail, the crossing
+       common mode) from the clamp level to the limiter and at the crossings. If the latches still buy
+       nothing, the datasheet says so and weighs them against their temperature coefficient, power and
+       the risk of a stopped line.
+     - The cell bench's comparison cells, with their figures in the datasheet.
+   * - 34
+     - The settling runs at T/50 with a truncation tolerance of 14 move e by 5.7 ps peak to peak at fast
+       and 400 MHz, 2.8 ps at typical and 400 MHz and 1.7 ps at fast and 600 MHz, against 0.2 ps in the
+       window runs at T/200. The model-agreement reaction peaks at 20 to 60 ps, so that noise alone is 5 to
+       25 percent of it, and the one missed point is a noisy one.
+     - medium
+     - Runs that give a judged figure use a step and tolerance whose own edge noise is under 5 percent of
+       the figure's margin, and the loop bench prints that noise for every run.
+     - The loop bench's numerical-noise figure beside model_error_pct at every point.
+   * - 35
+     - The fitted phase_step acts only on a step of exactly T/8, the row's own stimulus. On the model
+       against itself at g = 0.147, a loop gain of 0.8 g or 1.2 g reads 19.7 percent, inside the 20
+       percent row.
+     - high
+     - The correction acts on any step through the mechanism it stands for. A second stimulus (a T/16
+       step or a frequency step) is judged too, and the ratio of the first reactions, model over
+       transistors, stays within 10 percent.
+     - The loop bench's second agreement figure and first-reaction ratio, under project rows.
+   * - 36
+     - The jitter estimate shapes every source with a = 7g/8 and a fixed 9/7 and no bias lag. With the
+       fitted lag the noise left at tap7 peaks 1.8 to 2.6 times in power near 26 to 55 MHz. The figures
+       behind 1.44, 1.54 and 1.60 ps have no record by source, and the worst came from the cold fast corner
+       while kT at 125 C is 1.71 times larger.
+     - medium
+     - Transfers from the model's closed loop with the lag, the parts by source printed at each corner,
+       and the estimate recorded at fast and typical process at 125 C.
+     - Tests of the jitter transfers against the model, the model bench's parts by source, and the
+       recorded hot runs.
+   * - 37
+     - The logic bench judged the band search by its final band and err and by a sequence that mirrors
+       the RTL register for register, so a band 0 reading that releases the clamp before err 01, or a
+       search that keeps band 1 where band 0 is due, copied into both, passed every case. The line
+       module behind range_low, range_high and band_overlap had no test, nor had the model's worst-case
+       pickers or the loop bench's lock check and window figures. The cell bench's running extremes
+       started at the passing values 100 and 0, and the committed fits were never compared with CI's
+       fresh ones.
+     - high
+     - The band at each search's release checked against search_band on the fit, no release before a
+       due err 01, and start_req and arm checked every cycle. Known-answer tests in both orders for the
+       line, the pickers and the loop figures. Deck measurements that start on the failing side, with a
+       PWL-only known-answer deck. The gap between fresh and committed fits printed under a project row.
+     - The logic bench, whose checks are in (make logic-mutants records each deliberate test bug and the
+       check that caught it). The tests of the line, the pickers, the loop figures and the decks. The
+       fit-gap rows.
+
+Smaller points from the same reading:
+
+- The sequencer kept its retry count across relocks. It now clears the count once lock has held for
+  the watchdog time (logic bench case retries_cleared_after_lock).
+- A restart written as 0x01 cleared relock and the force bits, and the registers could not be read. A
+  restart written alone now leaves them, and every register and a status register can be read back
+  (cases restart_alone_keeps_relock, restart_alone_keeps_force and register_read_back).
+- The buffer bench biases band 0 at every corner, though typical and fast lock at 600 MHz in band 1.
+- The clamp level sits 22 mV from vfast's trip at slow, with three separate reference diodes and no
+  mismatch run.
+- The spe bench leaves out the clamp's limiter leakage at the slow end.
+- This page's first table still said that some cases waited for the model or the logic. It now names
+  what covers them.
