@@ -1,5 +1,5 @@
-hilat latched cell beside the plain replica-bias cell
-* The plain cell is the same cell without its two latches. It is kept here as the comparison and is not in the IP.
+hilat latched cell beside the plain and the symmetric-load replica-bias cells
+* The plain cell is the same cell without its two latches. It is kept here as a comparison and is not in the IP.
 .subckt dcell_plain inp inn outp outn vbn vbp vdd vss
 XM1 outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=2
 XM2 outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=2
@@ -46,37 +46,56 @@ Xpla pap pan b0 b1 vdd 0 cell_load
 Xplo pop pon b0 b1 vdd 0 cell_load
 Xplc pcp pcn b0 b1 vdd 0 cell_load
 
+* SYMMETRIC-LOAD CELL
+* its tails sit on the latched cell's vbn and its own replica sets its vbp
+Xsbias vbn sbp vdd 0 rbias_symmetric
+Xsa rxp rxn sap san vbn sbp vdd 0 dcell_symmetric
+Xsdut sap san sop son vbn sbp vdd 0 dcell_symmetric
+Xsc sop son scp scn vbn sbp vdd 0 dcell_symmetric
+Xsla sap san b0 b1 vdd 0 cell_load
+Xslo sop son b0 b1 vdd 0 cell_load
+Xslc scp scn b0 b1 vdd 0 cell_load
+
 .csparam fclk={fref}
-.csparam vsupply={vdd}
-.save v(op) v(on) v(pop) v(pon) v(xbias.xr) v(xbias.mid) v(xbias.l27) v(xbias.l11)
+.csparam supply={vdd}
+.save v(ap) v(an) v(op) v(on) v(cp) v(pap) v(pan) v(pop) v(pon) v(pcp) v(sap) v(san) v(sop) v(son) v(scp)
++ v(xlo.tap) v(xplo.tap) v(xslo.tap) v(sbp) v(xsbias.xr) v(xbias.xr) v(xbias.mid) v(xbias.l27) v(xbias.l11) v(xbias.l9)
 + @n.xdut.xm3.nsg13_lv_nmos[vds] @n.xdut.xm3.nsg13_lv_nmos[vdss]
 .control
-* running extremes and the range live in the const plot, so every analysis's plot can reach them
-let high = 100
-let low = 0
-let plain_high = 100
-let plain_low = 0
-let margin = 1
-let replica = 0
-let clamp = 0
-let span = 0
-let level = 0
+.include $ROOT/benches/cell_start.inc
+
+* BIAS FIGURES
+* running extremes like the cells' own, from the failing side
+let bias_points = 0
+let margin = -1
+let replica = 1
+let symmetric_replica = 1
+
+* TIMING
+let vsupply = supply
 let period = 1/fclk
-let settle = 3*period
 let stop = 4.2*period
 let tstep = period/100
 
 * CONTROL RANGE
-* rbias holds the same range reference as vmon and the clamp: l27 is the clamp level and l11 the slow end
+* rbias holds the same range reference as vmon and the clamp: l27 is the clamp level, l11 the slow
+* end and l9 the limiter, which holds vctrl at the bottom of the range that the loop can reach
+let clamp = 0
+let slow = 0
+let limiter = 0
+let level = 0
 op
 let const.clamp = v(xbias.l27)
-let const.span = v(xbias.l27) - v(xbias.l11)
-if const.span < 0.3
+let const.slow = v(xbias.l11)
+let const.limiter = v(xbias.l9)
+if const.clamp - const.slow < 0.3 | const.slow - const.limiter < 0.02
   echo "the control range was not read from rbias"
   quit 1
 end
+let span = const.clamp - const.slow
 echo "clamp_level_v = $&const.clamp"
-echo "range_v = $&const.span"
+echo "limiter_level_v = $&const.limiter"
+echo "range_v = $&span"
 destroy all
 
 foreach band 0 1 2 3
@@ -96,58 +115,88 @@ foreach band 0 1 2 3
     alter vb0 dc = $&const.vsupply
     alter vb1 dc = $&const.vsupply
   end
-  foreach share 0 0.5 1
-    let const.level = const.clamp - $share*const.span
+  foreach rung 27 11 9
+    if $rung = 27
+      let const.level = const.clamp
+    end
+    if $rung = 11
+      let const.level = const.slow
+    end
+    if $rung = 9
+      let const.level = const.limiter
+    end
     alter vctrl dc = $&const.level
     tran $&const.tstep $&const.stop
-    let hi = -1
-    let lo = -1
-    let phi = -1
-    let plo = -1
+    echo "point band $band vctrl $&const.level at l$rung"
+
+    * CELLS
+    foreach cell 0 1 2
+      let const.cell = $cell
+      if $cell = 0
+        let prev_p = v(ap)
+        let prev_n = v(an)
+        let dut_p = v(op)
+        let dut_n = v(on)
+        let next_p = v(cp)
+        let tap = v(xlo.tap)
+      end
+      if $cell = 1
+        let prev_p = v(pap)
+        let prev_n = v(pan)
+        let dut_p = v(pop)
+        let dut_n = v(pon)
+        let next_p = v(pcp)
+        let tap = v(xplo.tap)
+      end
+      if $cell = 2
+        let prev_p = v(sap)
+        let prev_n = v(san)
+        let dut_p = v(sop)
+        let dut_n = v(son)
+        let next_p = v(scp)
+        let tap = v(xslo.tap)
+      end
+.include $ROOT/benches/cell_measure.inc
+    end
+
+    * LATCHED TAIL AT THE OUTPUT CROSSING AND REPLICA ERRORS
     let tx = -1
-    let mx = -1
-    meas tran hi max v(op) from=$&const.settle to=$&const.stop
-    meas tran lo min v(op) from=$&const.settle to=$&const.stop
-    meas tran phi max v(pop) from=$&const.settle to=$&const.stop
-    meas tran plo min v(pop) from=$&const.settle to=$&const.stop
     meas tran tx when v(op)=v(on) cross=last
-    if hi < 0 | lo < -0.5 | phi < 0 | plo < -0.5 | tx < 0
-      echo "a level or the output crossing was not measured"
+    if tx < 0
+      echo "the latched cell's output crossing was not measured"
       quit 1
     end
     let headroom = @n.xdut.xm3.nsg13_lv_nmos[vds] - @n.xdut.xm3.nsg13_lv_nmos[vdss]
-    meas tran mx find headroom at=tx
+    let mx = -1e9
+    meas tran mx find headroom at=$&tx
+    if mx < -1e8
+      echo "the latched cell's tail margin was not measured"
+      quit 1
+    end
     let offset = abs(v(xbias.xr)[0] - v(xbias.mid)[0])
-    echo "point band $band vctrl $&const.level high $&hi low $&lo plain_high $&phi plain_low $&plo tail_margin $&mx replica_offset $&offset"
-    if hi/const.vsupply*100 < const.high
-      let const.high = hi/const.vsupply*100
-    end
-    if lo/const.vsupply*100 > const.low
-      let const.low = lo/const.vsupply*100
-    end
-    if phi/const.vsupply*100 < const.plain_high
-      let const.plain_high = phi/const.vsupply*100
-    end
-    if plo/const.vsupply*100 > const.plain_low
-      let const.plain_low = plo/const.vsupply*100
-    end
-    if mx < const.margin
+    let symmetric_offset = abs(v(xsbias.xr)[0] - v(sbp)[0])
+    echo "bias tail_margin $&mx replica_offset $&offset symmetric_replica_offset $&symmetric_offset"
+    let first = const.bias_points eq 0
+    if first | mx < const.margin
       let const.margin = mx
     end
-    if offset > const.replica
+    if first | offset > const.replica
       let const.replica = offset
     end
+    if first | symmetric_offset > const.symmetric_replica
+      let const.symmetric_replica = symmetric_offset
+    end
+    let const.bias_points = const.bias_points + 1
     destroy all
   end
 end
-setplot const
+
+.include $ROOT/benches/cell_report.inc
 let tail_margin_mv = margin*1000
 let replica_error_mv = replica*1000
-echo "high_min_pct = $&high"
-echo "low_max_pct = $&low"
-echo "plain_high_min_pct = $&plain_high"
-echo "plain_low_max_pct = $&plain_low"
+let symmetric_replica_error_mv = symmetric_replica*1000
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "replica_error_mv = $&replica_error_mv"
+echo "symmetric_replica_error_mv = $&symmetric_replica_error_mv"
 .endc
 .end
