@@ -95,45 +95,7 @@ Vc7 c7 0 0
 
 .control
 run
-
-* TIMING FROM THE BENCH SOURCES
-let period = 1/v(fref)[0]
-let half = v(vdd)[0]/2
-let start = 5*period
-let window = 3*period
-
-* DELAY PER CODE
-* the first tap3 edge after one settling cycle is measured, so its iphase edge ends before the next code change
-let delay = vector(8)
-let k = 0
-while k < 8
-  let tw = start + k*window + period
-  meas tran ttap when v(tap3)=$&half rise=1 td=$&tw
-  meas tran tphase when v(iphase)=$&half rise=1 td=$&ttap
-  let delay[k] = (tphase - ttap)*1e12
-  let k = k + 1
-end
-
-* STEPS
-let steps = delay[1,7] - delay[0,6]
-let step_min_ps = vecmin(steps)
-let step_max_ps = vecmax(steps)
-echo delay_ps $&delay
-print step_max_ps
-print step_min_ps
-
-* INTERVAL AND POWER
-meas tran ttap4 when v(tap4)=$&half rise=1 td=$&ttap
-let tap_interval_ps = (ttap4 - ttap)*1e12
-let t0 = start + 7*window
-let t1 = t0 + window
-meas tran iinterp avg i(Vdi) from=$&t0 to=$&t1
-meas tran ibuffer avg i(Vdb) from=$&t0 to=$&t1
-let interp_power_uw = -iinterp*v(vdd)[0]*1e6
-let ibuf_pair_power_uw = -ibuffer*v(vdd)[0]*1e6
-print tap_interval_ps
-print interp_power_uw
-print ibuf_pair_power_uw
+.include $ROOT/benches/interp_measure.inc
 .endc
 
 .end
