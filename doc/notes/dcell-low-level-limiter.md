@@ -14,6 +14,10 @@ percent, where the bench used to stop. Every other corner, frequency and band me
 | slow end (l11) | 0.326 V | 316 ps | 96.9 % | 9.3 % | 8.6 % |
 | limiter (l9) | 0.267 V | 333 ps | 96.1 % | 10.3 % | 6.5 % |
 
+At the crossing of slow process with -40 C (`make cell-temperature`, doc/records/cell_temperature.txt,
+schematic) the same point gives 12.32 percent, and band 3 at the slow end 9.89 percent, because the
+latched cell is slower when cold (435 ps a cell at the limiter).
+
 ## Cause
 
 It is the mechanism of the note on the 600 MHz low level: a cell that takes a third of a nanosecond
@@ -24,7 +28,8 @@ too slow at any vctrl and the loop would drive vctrl up.
 
 ## Status
 
-Not fixed, and listed on signoff/pending. The cell and rbias are being reworked for the line's
+Not fixed. Both cases are listed on signoff/pending; the cold one is not judged in CI, which runs the
+slow corner at 125 C. The cell and rbias are being reworked for the line's
 temperature behaviour, and the bench follows whatever rbias gives, so the row is rerun as it stands.
 The unlatched cell reaches 9.0 percent at the same point, because at the same current it is twice as
 fast (181 ps).
