@@ -10,13 +10,13 @@ The cell bench compares the latched cell with two cells that are not in the IP, 
 current and with the IP's load on every output. Against the conventional symmetric-load replica-bias
 cell (Maneatis, "Low-jitter process-independent DLL and PLL based on self-biased techniques"), whose
 low level is its vbp, the latches buy full levels. From the clamp level down to the limiter that
-cell's low level sits at 35 to 55 percent of vdd and its outputs cross at 69 to 76 percent, its tap
+cell's low level sits at 35 to 56 percent of vdd and its outputs cross at 69 to 77 percent, its tap
 buffer's duty is off by up to 5 points, and at the same current its slowest delay is only 1.4 to 1.5
 times its fastest (1.9 to 2.3 for the latched cell), too little for 400 to 600 MHz. Against the same
 cell without its latches they buy nothing in level at the corners, because current-source loads
 against a tail of twice their current hold the levels full on their own; only at fast process and
 125 C does that cell's low level pass 10 percent (11.1 at 1.14 V). The latches move the crossing to
-mid-supply (40 to 57 percent against 59 to 66) and make the next cell wait until its inputs are
+mid-supply (40 to 57 percent against 58 to 66) and make the next cell wait until its inputs are
 further apart. They cost twice the delay at the same current, a delay that falls with temperature
 about five times as fast under the same bias (-2100 against -390 ppm/C at the slow end, typical),
 and a line that stops if they are made too strong. These are schematic figures from the cell bench
