@@ -1,12 +1,12 @@
 hilat latched cell beside the plain and the symmetric-load replica-bias cells
-* The plain cell is the same cell without its two latches. It is kept here as a comparison and is not in the IP.
-.subckt dcell_plain inp inn outp outn vbn vbp vdd vss
+* The unlatched cell is the same cell without its two latches. It is kept here as a comparison and is not in the IP.
+.subckt dcell_unlatched inp inn outp outn vbn vbp vdd vss
 XM1 outn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=2
 XM2 outp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=2
 XM3 tail vbn vss vss sg13_lv_nmos w=80u l=0.8u ng=8
 XM4 outp vbp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=4
 XM5 outn vbp vdd vdd sg13_lv_pmos w=24u l=0.8u ng=4
-.ends dcell_plain
+.ends dcell_unlatched
 
 * IP LOAD ON ONE CELL OUTPUT PAIR
 .subckt cell_load p n b0 b1 vdd vss
@@ -39,9 +39,9 @@ Xlo op on b0 b1 vdd 0 cell_load
 Xlc cp cn b0 b1 vdd 0 cell_load
 
 * PLAIN CELL: same chain without latches
-Xpa rxp rxn pap pan vbn vbp vdd 0 dcell_plain
-Xpdut pap pan pop pon vbn vbp vdd 0 dcell_plain
-Xpc pop pon pcp pcn vbn vbp vdd 0 dcell_plain
+Xpa rxp rxn pap pan vbn vbp vdd 0 dcell_unlatched
+Xpdut pap pan pop pon vbn vbp vdd 0 dcell_unlatched
+Xpc pop pon pcp pcn vbn vbp vdd 0 dcell_unlatched
 Xpla pap pan b0 b1 vdd 0 cell_load
 Xplo pop pon b0 b1 vdd 0 cell_load
 Xplc pcp pcn b0 b1 vdd 0 cell_load
@@ -69,7 +69,7 @@ Xslc scp scn b0 b1 vdd 0 cell_load
 let bias_points = 0
 let margin = -1
 let replica = 1
-let symmetric_replica = 1
+let plain_replica = 1
 
 * TIMING
 let vsupply = supply
@@ -174,8 +174,8 @@ foreach band 0 1 2 3
       quit 1
     end
     let offset = abs(v(xbias.xr)[0] - v(xbias.mid)[0])
-    let symmetric_offset = abs(v(xsbias.xr)[0] - v(sbp)[0])
-    echo "bias tail_margin $&mx replica_offset $&offset symmetric_replica_offset $&symmetric_offset"
+    let plain_offset = abs(v(xsbias.xr)[0] - v(sbp)[0])
+    echo "bias tail_margin $&mx replica_offset $&offset plain_replica_offset $&plain_offset"
     let first = const.bias_points eq 0
     if first | mx < const.margin
       let const.margin = mx
@@ -183,8 +183,8 @@ foreach band 0 1 2 3
     if first | offset > const.replica
       let const.replica = offset
     end
-    if first | symmetric_offset > const.symmetric_replica
-      let const.symmetric_replica = symmetric_offset
+    if first | plain_offset > const.plain_replica
+      let const.plain_replica = plain_offset
     end
     let const.bias_points = const.bias_points + 1
     destroy all
@@ -194,9 +194,9 @@ end
 .include $ROOT/benches/cell_report.inc
 let tail_margin_mv = margin*1000
 let replica_error_mv = replica*1000
-let symmetric_replica_error_mv = symmetric_replica*1000
+let plain_replica_error_mv = plain_replica*1000
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "replica_error_mv = $&replica_error_mv"
-echo "symmetric_replica_error_mv = $&symmetric_replica_error_mv"
+echo "plain_replica_error_mv = $&plain_replica_error_mv"
 .endc
 .end

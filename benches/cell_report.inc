@@ -30,58 +30,58 @@ echo "tap_swing_min_pct = $&figure"
 let figure = tap_duty[0]
 echo "tap_duty_error_max_pct = $&figure"
 
-* PLAIN
+* UNLATCHED
 let figure = points[1]
-echo "plain_points = $&figure"
+echo "unlatched_points = $&figure"
 let figure = high[1]
-echo "plain_high_min_pct = $&figure"
+echo "unlatched_high_min_pct = $&figure"
 let figure = low[1]
-echo "plain_low_max_pct = $&figure"
+echo "unlatched_low_max_pct = $&figure"
 let figure = rail_high[1]
-echo "plain_rail_high_min_pct = $&figure"
+echo "unlatched_rail_high_min_pct = $&figure"
 let figure = rail_low[1]
-echo "plain_rail_low_min_pct = $&figure"
+echo "unlatched_rail_low_min_pct = $&figure"
 let figure = switch_high[1]
-echo "plain_switch_high_min_pct = $&figure"
+echo "unlatched_switch_high_min_pct = $&figure"
 let figure = switch_low[1]
-echo "plain_switch_low_max_pct = $&figure"
+echo "unlatched_switch_low_max_pct = $&figure"
 let figure = crossing_low[1]
-echo "plain_crossing_min_pct = $&figure"
+echo "unlatched_crossing_min_pct = $&figure"
 let figure = crossing_high[1]
-echo "plain_crossing_max_pct = $&figure"
+echo "unlatched_crossing_max_pct = $&figure"
 let figure = delay_fast[1]
-echo "plain_delay_min_ps = $&figure"
+echo "unlatched_delay_min_ps = $&figure"
 let figure = delay_slow[1]
-echo "plain_delay_max_ps = $&figure"
+echo "unlatched_delay_max_ps = $&figure"
 let figure = tap_swing[1]
-echo "plain_tap_swing_min_pct = $&figure"
+echo "unlatched_tap_swing_min_pct = $&figure"
 let figure = tap_duty[1]
-echo "plain_tap_duty_error_max_pct = $&figure"
+echo "unlatched_tap_duty_error_max_pct = $&figure"
 
-* SYMMETRIC
+* SYMMETRIC LOAD, THE PLAIN REPLICA-BIAS CELL
 let figure = points[2]
-echo "symmetric_points = $&figure"
+echo "plain_points = $&figure"
 let figure = high[2]
-echo "symmetric_high_min_pct = $&figure"
+echo "plain_high_min_pct = $&figure"
 let figure = low[2]
-echo "symmetric_low_max_pct = $&figure"
+echo "plain_low_max_pct = $&figure"
 let figure = rail_high[2]
-echo "symmetric_rail_high_min_pct = $&figure"
+echo "plain_rail_high_min_pct = $&figure"
 let figure = rail_low[2]
-echo "symmetric_rail_low_min_pct = $&figure"
+echo "plain_rail_low_min_pct = $&figure"
 let figure = switch_high[2]
-echo "symmetric_switch_high_min_pct = $&figure"
+echo "plain_switch_high_min_pct = $&figure"
 let figure = switch_low[2]
-echo "symmetric_switch_low_max_pct = $&figure"
+echo "plain_switch_low_max_pct = $&figure"
 let figure = crossing_low[2]
-echo "symmetric_crossing_min_pct = $&figure"
+echo "plain_crossing_min_pct = $&figure"
 let figure = crossing_high[2]
-echo "symmetric_crossing_max_pct = $&figure"
+echo "plain_crossing_max_pct = $&figure"
 let figure = delay_fast[2]
-echo "symmetric_delay_min_ps = $&figure"
+echo "plain_delay_min_ps = $&figure"
 let figure = delay_slow[2]
-echo "symmetric_delay_max_ps = $&figure"
+echo "plain_delay_max_ps = $&figure"
 let figure = tap_swing[2]
-echo "symmetric_tap_swing_min_pct = $&figure"
+echo "plain_tap_swing_min_pct = $&figure"
 let figure = tap_duty[2]
-echo "symmetric_tap_duty_error_max_pct = $&figure"
+echo "plain_tap_duty_error_max_pct = $&figure"

@@ -11,8 +11,8 @@ BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = ([-+0-9.eE]+)$")
 TOLERANCE = 1e-3  # figures are straight-line interpolations printed to six digits
 
-# Cell 0 is printed with no prefix, cell 1 as plain_ and cell 2, which the deck never measures, as
-# symmetric_. Shares and levels are percent of 1.2 V.
+# Cell 0 is printed with no prefix, cell 1 as unlatched_ and cell 2, which the deck never measures, as
+# plain_. Shares and levels are percent of 1.2 V.
 CELL_FIGURES = {
     "points": 2,
     "high_min_pct": 92.5,         # 1.11 V in point 1
@@ -27,32 +27,32 @@ CELL_FIGURES = {
     "delay_max_ps": 400,
     "tap_duty_error_max_pct": 5,      # point 0: high for 45 percent of the period
     "tap_swing_min_pct": 83.3333,     # point 1: 0.1 to 1.1 V
-    "plain_points": 2,
-    "plain_high_min_pct": 101.5,  # every high level is above vdd
-    "plain_low_max_pct": -1,      # every low level is below ground
-    "plain_rail_high_min_pct": 31.9024,  # point 0: 0.874634 to 1.512683 ns
-    "plain_rail_low_min_pct": 32.0096,   # point 1
-    "plain_switch_high_min_pct": 29.35,
-    "plain_switch_low_max_pct": 71.15,
-    "plain_crossing_min_pct": 50.25,
-    "plain_crossing_max_pct": 50.25,
-    "plain_delay_min_ps": 150,
-    "plain_delay_max_ps": 500,
-    "plain_tap_duty_error_max_pct": 3,  # point 1: 47 percent
-    "plain_tap_swing_min_pct": 90,      # point 0: 0.06 to 1.14 V
-    "symmetric_points": 0,
-    "symmetric_high_min_pct": 0,
-    "symmetric_low_max_pct": 100,
-    "symmetric_rail_high_min_pct": 0,
-    "symmetric_rail_low_min_pct": 0,
-    "symmetric_switch_high_min_pct": 0,
-    "symmetric_switch_low_max_pct": 100,
-    "symmetric_crossing_min_pct": 0,
-    "symmetric_crossing_max_pct": 100,
-    "symmetric_delay_min_ps": 0,
-    "symmetric_delay_max_ps": 0,
-    "symmetric_tap_duty_error_max_pct": 100,
-    "symmetric_tap_swing_min_pct": 0,
+    "unlatched_points": 2,
+    "unlatched_high_min_pct": 101.5,  # every high level is above vdd
+    "unlatched_low_max_pct": -1,      # every low level is below ground
+    "unlatched_rail_high_min_pct": 31.9024,  # point 0: 0.874634 to 1.512683 ns
+    "unlatched_rail_low_min_pct": 32.0096,   # point 1
+    "unlatched_switch_high_min_pct": 29.35,
+    "unlatched_switch_low_max_pct": 71.15,
+    "unlatched_crossing_min_pct": 50.25,
+    "unlatched_crossing_max_pct": 50.25,
+    "unlatched_delay_min_ps": 150,
+    "unlatched_delay_max_ps": 500,
+    "unlatched_tap_duty_error_max_pct": 3,  # point 1: 47 percent
+    "unlatched_tap_swing_min_pct": 90,      # point 0: 0.06 to 1.14 V
+    "plain_points": 0,
+    "plain_high_min_pct": 0,
+    "plain_low_max_pct": 100,
+    "plain_rail_high_min_pct": 0,
+    "plain_rail_low_min_pct": 0,
+    "plain_switch_high_min_pct": 0,
+    "plain_switch_low_max_pct": 100,
+    "plain_crossing_min_pct": 0,
+    "plain_crossing_max_pct": 100,
+    "plain_delay_min_ps": 0,
+    "plain_delay_max_ps": 0,
+    "plain_tap_duty_error_max_pct": 100,
+    "plain_tap_swing_min_pct": 0,
 }
 
 INTERP_FIGURES = {
@@ -138,12 +138,12 @@ def test_cell_measure_fails_on_a_cell_that_does_not_switch(tmp_path):
 
 
 @pytest.mark.parametrize("patch, caught", [
-    ("cell_measure_passing_start.patch", {"plain_high_min_pct", "plain_low_max_pct",
-                                          "symmetric_high_min_pct", "symmetric_low_max_pct"}),
-    ("cell_measure_share_twice.patch", {"rail_low_min_pct", "plain_rail_high_min_pct",
-                                        "plain_rail_low_min_pct", "tap_duty_error_max_pct"}),
-    ("cell_measure_swapped_rail.patch", {"rail_low_min_pct", "plain_rail_high_min_pct",
-                                         "plain_rail_low_min_pct"}),
+    ("cell_measure_passing_start.patch", {"unlatched_high_min_pct", "unlatched_low_max_pct",
+                                          "plain_high_min_pct", "plain_low_max_pct"}),
+    ("cell_measure_share_twice.patch", {"rail_low_min_pct", "unlatched_rail_high_min_pct",
+                                        "unlatched_rail_low_min_pct", "tap_duty_error_max_pct"}),
+    ("cell_measure_swapped_rail.patch", {"rail_low_min_pct", "unlatched_rail_high_min_pct",
+                                         "unlatched_rail_low_min_pct"}),
 ])
 def test_cell_measure_catches_planted_bug(tmp_path, patch, caught):
     code, figures, log = run_deck(project_copy(tmp_path, patch), "cell_measure_pwl.sp")

@@ -7,7 +7,7 @@ cell under test and the next cell, every output pair loaded as in the line (two 
 monitor and interpolator input buffers, 20 fF on the tap and 3 fF of wire). The chains are:
 
 - latched: dcell on rbias, as in the IP;
-- plain: dcell without its two latches (dcell_plain, in the deck), on the same vbn and vbp, so its
+- unlatched (the note calls it plain below): dcell without its two latches (dcell_unlatched, in the deck), on the same vbn and vbp, so its
   loads are current sources at half the tail current;
 - symmetric-load: dcell_symmetric with its own replica bias, rbias_symmetric. This is the conventional
   replica-biased cell (Maneatis, "Low-jitter process-independent DLL and PLL based on self-biased
@@ -43,8 +43,10 @@ prints the worst over the twelve points:
 | tap duty error | the tap buffer's output high time minus half the period, percent of the period | largest |
 | tap swing | the tap buffer's highest minus lowest output, percent of vdd | lowest |
 
-The latched cell's names carry no prefix (high_min_pct, low_max_pct), the others plain_ and
-symmetric_. The measurement lines are in benches/cell_measure.inc, which tests/cases/cell_measure_pwl.sp
+The latched cell's names carry no prefix (high_min_pct, low_max_pct). The symmetric-load cell, which
+is the plain replica-bias cell of the specification's comparison, prints as plain_ (so the locked
+stretch rows plain_cell_high_level and plain_cell_low_level judge it), and the cell without latches as
+unlatched_. The measurement lines are in benches/cell_measure.inc, which tests/cases/cell_measure_pwl.sp
 runs on straight-line waveforms with known answers (tests/test_cell_interp_decks.py).
 
 Schematic, `signoff sim -j 1 --out build/signoff/cell_CORNER signoff/hilat.toml cell --corner CORNER`,
@@ -172,4 +174,4 @@ The bench now shows where the plain replica-bias cell of the specification's com
 symmetric-load cell) distorts. The latched cell's own low level misses 10 percent at the limiter in
 band 3 at 600 MHz, at the slow corner (10.3 percent) and more so cold (12.3 percent); both are listed
 (see the note on the low level at the limiter). The locked stretch rows plain_cell_high_level and
-plain_cell_low_level still print the cell without latches.
+plain_cell_low_level print the symmetric-load cell.
