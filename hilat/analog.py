@@ -509,24 +509,33 @@ def near_lock(e_before, e0, gain, cycles, lag=None, step=0.0):
     return e
 
 
+def reach(omega, lag=None):
+    """Hd and Hc: how the delay that vctrl asks for reaches the taps and cell0 at omega.
+
+    With w = exp(-j omega), the taps see it through Hd(w) and cell0 through Hc(w), as arrays.
+    Without a lag Hd = 1 and Hc = w.
+    """
+    w = np.exp(-1j * np.atleast_1d(np.asarray(omega, dtype=float)))
+    if lag is None:
+        return np.ones_like(w), w
+    # x = (I - M w)^-1 (I - M) 1 w p, from the state equation of near_lock
+    state = lag.resolvent(w)
+    taps = 1.0 - float(lag.read @ REST) + sum(lag.read[k] * state[k] for k in range(4))
+    cell = sum(lag.cell[k] * state[k] for k in range(4))
+    return taps, cell
+
+
 def closed_loop(gain, omega, cell0=True, lag=None):
     """Share of a line-delay disturbance at omega (rad per reference cycle) that the loop cancels.
 
     With w = exp(-j omega), the correction reaches e through G(w), so the share is
-    g w G / (1 - w + g w G). The taps see the delay that vctrl asks for through Hd(w) and cell0
-    through Hc(w), and G = Hd + Hc (1 - 1/w) / 8. Without a lag Hd = 1 and Hc = w, so
+    g w G / (1 - w + g w G), with G = Hd + Hc (1 - 1/w) / 8 from reach(). Without a lag
     G = (7 + w) / 8.
     """
     w = np.exp(-1j * np.atleast_1d(np.asarray(omega, dtype=float)))
-    if lag is None:
-        taps, cell = np.ones_like(w), w
-    else:
-        # x = (I - M w)^-1 (I - M) 1 w p, from the state equation of near_lock
-        state = lag.resolvent(w)
-        taps = 1.0 - float(lag.read @ REST) + sum(lag.read[k] * state[k] for k in range(4))
-        cell = sum(lag.cell[k] * state[k] for k in range(4))
-    reach = taps + cell * (1.0 - 1.0 / w) / 8.0 if cell0 else taps
-    result = gain * w * reach / (1.0 - w + gain * w * reach)
+    taps, cell = reach(omega, lag)
+    detector = taps + cell * (1.0 - 1.0 / w) / 8.0 if cell0 else taps
+    result = gain * w * detector / (1.0 - w + gain * w * detector)
     return result if np.ndim(omega) else result[0]
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hilat import measure, spice
+from hilat import analog, measure, spice
 
 BENCHES = spice.ROOT / "benches"
 BAND = (1e4, 2.5e8)
@@ -26,49 +26,46 @@ FIT_RANGE = (1e3, 1e9)
 FIT_TOLERANCE = 0.5
 BESIDE = 1                      # runs beside the main thread's, one ngspice thread each
 
-# A move of vctrl reaches tap7 through nine cells (cell0 to cell8) but the detector through seven,
-# because ref0's own cell moves with it, so the loop's correction lands on tap7 scaled by 9/7.
-CORRECTION_AT_TAP7 = 9.0 / 7.0
-
 
 # LOOP SHAPING
 
-def loop_coefficient(gain):
-    gain = measure._scalar("loop gain", gain, positive=True)
-    coefficient = 7.0 * gain / 8.0
-    if not coefficient < 2.0:
-        raise measure.MeasureError(f"loop gain {gain} makes e[n+1] = e[n](1 - 7g/8) unstable")
-    return coefficient
+def loop_terms(frequency, fref, gain, lag=None):
+    """The model's closed loop at each frequency: w, the share H of a line-delay disturbance that
+    the loop cancels at the detector, and how a move of vctrl reaches the detector (G) and tap7 (R).
 
-
-def _z(frequency, fref):
+    lag is the bias lag sampled once a period (a CycleLag of hilat.analog), or None for no lag.
+    The taps take the move through Hd and cell0 through Hc. The detector sees cell0 on ref0 edge
+    n + 1 against edge n, so G = Hd + Hc (1 - 1/w) / 8, while tap7 against the reference source
+    carries cell0 and the eight cells after it, so R = Hd + Hc / 8.
+    """
     frequency = measure._values("frequency", frequency)
     fref = measure._scalar("fref", fref, positive=True)
-    return np.exp(2j * np.pi * frequency / fref)
+    gain = measure._scalar("loop gain", gain, positive=True)
+    if not analog.stable(gain, lag):
+        raise measure.MeasureError(f"the model's loop is unstable at g = {gain:.4f}")
+    omega = 2.0 * np.pi * frequency / fref
+    w = np.exp(-1j * omega)
+    taps, cell = analog.reach(omega, lag)
+    share = analog.closed_loop(gain, omega, lag=lag)
+    return w, share, taps + cell * (1.0 - 1.0 / w) / 8.0, taps + cell / LINE_CELLS
 
 
-def loop_low_pass(frequency, fref, gain):
-    """The first-order loop's response to an error at the detector, a / (z - 1 + a) with a = 7g/8."""
-    a = loop_coefficient(gain)
-    z = _z(frequency, fref)
-    return a / (z - 1.0 + a)
+def transfers(frequency, fref, gain, lag=None):
+    """Power transfer of each source's timing noise to tap7 against the reference source's edges.
 
-
-def loop_high_pass(frequency, fref, gain):
-    return 1.0 - loop_low_pass(frequency, fref, gain)
-
-
-def transfers(frequency, fref, gain):
-    """Power transfer of each source's timing noise to tap7 against the reference source's edges."""
-    low = loop_low_pass(frequency, fref, gain)
-    z = _z(frequency, fref)
+    The loop's correction of a disturbance at the detector is H/G of it in vctrl's delay, which
+    reaches tap7 through R. A source enters the detector as follows: the line's cells whole, cell0
+    as (1 - 1/w), the rails (all nine cells) as 8/9 + (1 - 1/w)/9, and the pump's noise as an
+    error that tap7 sees only through the correction.
+    """
+    w, share, detector, tap7 = loop_terms(frequency, fref, gain, lag)
+    correction = share * tap7 / detector
     return {
-        "line": np.abs(1.0 - CORRECTION_AT_TAP7 * low) ** 2,
-        # cell0 moves ref0 edge n+1 against tap7 edge n at the detector
-        "head": np.abs(1.0 + CORRECTION_AT_TAP7 * (z - 1.0) * low) ** 2,
-        "bias": np.abs(1.0 - low) ** 2,
-        "pump": (CORRECTION_AT_TAP7 * np.abs(low)) ** 2,
-        "tapbuf": np.ones_like(np.abs(low)),
+        "line": np.abs(1.0 - correction) ** 2,
+        "head": np.abs(1.0 - correction * (1.0 - 1.0 / w)) ** 2,
+        "bias": np.abs(1.0 - correction * (1.0 - 1.0 / (9.0 * w))) ** 2,
+        "pump": np.abs(correction) ** 2,
+        "tapbuf": np.ones(w.size),
     }
 
 
@@ -460,44 +457,41 @@ def pump_noise(workdir, header, netlist, fref, band, vctrl):
 
 # ESTIMATE
 
-def combine(fref, gain, cell, tapbuf, bias, pump, transit):
+def combine(fref, gain, cell, tapbuf, bias, pump, transit, lag=None):
     """Timing density of each part at tap7 on the band's grid, and its rms in seconds.
 
     cell and tapbuf are (edge variance, flicker amplitude) of one cell and of the buffer; bias is
-    (frequency, density) of tap7's delay from the rails; pump is (frequency, density, current) of the
-    pump's noise current into vctrl; transit is the edge's time through the line.
+    (frequency, density) of tap7's delay from the rails; pump is (frequency, density, charge rate)
+    of the pump's noise current into vctrl, the rate being the charge of a net pulse per second of
+    it; transit is the edge's time through the line; lag is the model's bias lag once a period.
     """
     grid = band_grid(fref)
-    shape = transfers(grid, fref, gain)
+    shape = transfers(grid, fref, gain, lag)
     cells = LINE_CELLS * shape["line"] + shape["head"]
     (cell_variance, cell_amplitude), (buffer_variance, buffer_amplitude) = cell, tapbuf
     bias_frequency, bias_density = bias
-    pump_frequency, pump_density, pump_current = pump
+    pump_frequency, pump_density, pump_rate = pump
     densities = {
         "cell_thermal": cells * 2.0 * cell_variance / fref,
         "cell_flicker": cells * cell_amplitude ** 2 / grid,
         "bias": resample(bias_frequency, bias_density, grid) * transit_average(grid, transit) * shape["bias"],
-        "pump": resample(pump_frequency, pump_density, grid) / (pump_current * fref) ** 2 * shape["pump"],
+        "pump": resample(pump_frequency, pump_density, grid) / (pump_rate * fref) ** 2 * shape["pump"],
         "tapbuf": edge_density(grid, fref, buffer_variance, buffer_amplitude) * shape["tapbuf"],
     }
     rms = {part: np.sqrt(integrate(grid, density)) for part, density in densities.items()}
     return grid, densities, rms
 
 
-def estimate(workdir, header, netlist, vdd, fref, band, vctrl, loop_gain):
-    """Random jitter at tap7 from .noise and the cells' sensitivity, an estimate and labelled as one.
+def simulate(workdir, header, netlist, vdd, fref, band, vctrl):
+    """Every run of the estimate at one lock point, and what each gives.
 
-    Returns rj_ps and its parts in ps rms over 10 kHz to 250 MHz (or fref/2 where lower), the figures
-    behind them, and the phase noise of each part in dBc/Hz on frequency_hz. Any failed run or
-    missing figure raises spice.SimulationError or measure.MeasureError.
+    Any failed run or missing figure raises spice.SimulationError or measure.MeasureError.
     """
     workdir = Path(workdir)
     vdd = measure._scalar("vdd", vdd, positive=True)
     fref = measure._scalar("fref", fref, positive=True)
-    loop_coefficient(loop_gain)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    # SIMULATIONS
     # the pump beside the nominal line, the buffer and the rails beside the kicks
     with ThreadPoolExecutor(BESIDE) as pool:
         pumped = pool.submit(pump_noise, workdir / "pump", header, netlist, fref, band, vctrl)
@@ -510,27 +504,48 @@ def estimate(workdir, header, netlist, vdd, fref, band, vctrl, loop_gain):
         buffer_variance, buffer_amplitude, drive = buffered.result()
         bias = rails.result()
         pump_frequency, pump_density, pump_current, pulse = pumped.result()
-    transit = (LINE_CELLS + 1) * timing["cell_delay"]
-    grid, densities, rms = combine(fref, loop_gain, cell, (buffer_variance, buffer_amplitude), bias,
-                                   (pump_frequency, pump_density, pump_current), transit)
+    np.savetxt(workdir / "isf.csv", np.column_stack([phases, isf_p, isf_n]), delimiter=",",
+               header="phase_s,isf_outp_s_per_c,isf_outn_s_per_c", comments="")
+    return {
+        "fref": fref, "band": band, "vctrl": vctrl, "timing": timing, "phases": phases, "isf_p": isf_p,
+        "isf_n": isf_n, "cell": cell, "tapbuf": (buffer_variance, buffer_amplitude), "drive": drive,
+        "bias": bias, "pump": (pump_frequency, pump_density, pump_current), "pulse": pulse,
+        "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before,
+    }
 
+
+def summarise(runs, gain, lag=None, pulse_gain=1.0):
+    """rj_ps and its parts in ps rms over 10 kHz to 250 MHz (or fref/2 where lower), the figures
+    behind them, and the phase noise of each part in dBc/Hz on frequency_hz.
+
+    gain is the loop gain at the lock point, lag the model's bias lag sampled once a period (None
+    for no lag), and pulse_gain the charge of a net pump pulse over its DC current times its length.
+    """
+    fref, timing = runs["fref"], runs["timing"]
+    pulse_gain = measure._scalar("pulse gain", pulse_gain, positive=True)
+    transit = (LINE_CELLS + 1) * timing["cell_delay"]
+    pump_frequency, pump_density, pump_current = runs["pump"]
+    grid, densities, rms = combine(fref, gain, runs["cell"], runs["tapbuf"], runs["bias"],
+                                   (pump_frequency, pump_density, pump_current * pulse_gain), transit, lag)
+
+    isf = np.concatenate([runs["isf_p"], runs["isf_n"]])
+    quiet = np.abs(np.concatenate([runs["isf_p"][[0, -1]], runs["isf_n"][[0, -1]]])).max()
     result = {f"rj_{part}_ps": value * 1e12 for part, value in rms.items()}
     result["rj_ps"] = float(np.sqrt(sum(value ** 2 for value in rms.values()))) * 1e12
-    quiet = np.abs(np.concatenate([isf_p[[0, -1]], isf_n[[0, -1]]])).max()
     result.update({
         "line_periods": (timing["tap7_rise"] - timing["ref0_rise"]) * fref,
         "cell_delay_ps": timing["cell_delay"] * 1e12,
         "delay_per_vbn_ps_per_mv": timing["delay_per_vbn"] * 1e9,
         "delay_per_vbp_ps_per_mv": timing["delay_per_vbp"] * 1e9,
-        "isf_peak_ps_per_fc": np.abs(np.concatenate([isf_p, isf_n])).max() * 1e-3,
-        "isf_quiet_ratio": quiet / np.abs(np.concatenate([isf_p, isf_n])).max(),
-        "cell_edge_jitter_fs": np.sqrt(cell[0]) * 1e15,
-        "tapbuf_edge_jitter_fs": np.sqrt(buffer_variance) * 1e15,
-        "tapbuf_drive_ua": drive * 1e6,
+        "isf_peak_ps_per_fc": np.abs(isf).max() * 1e-3,
+        "isf_quiet_ratio": quiet / np.abs(isf).max(),
+        "cell_edge_jitter_fs": np.sqrt(runs["cell"][0]) * 1e15,
+        "tapbuf_edge_jitter_fs": np.sqrt(runs["tapbuf"][0]) * 1e15,
+        "tapbuf_drive_ua": runs["drive"] * 1e6,
         "icp_ua": pump_current * 1e6,
-        "pump_pulse_ps": pulse * 1e12,
-        "kicks": 2 * phases.size,
-        "estimate_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before,
+        "pump_pulse_ps": runs["pulse"] * 1e12,
+        "kicks": 2 * runs["phases"].size,
+        "estimate_cpu_s": runs["cpu_s"],
     })
     for name, value in result.items():
         if not np.isfinite(value):
@@ -538,9 +553,13 @@ def estimate(workdir, header, netlist, vdd, fref, band, vctrl, loop_gain):
     result["frequency_hz"] = grid
     result["phase_noise_dbc_hz"] = {part: phase_noise_dbc(density, fref) for part, density in densities.items()}
     result["phase_noise_dbc_hz"]["total"] = phase_noise_dbc(sum(densities.values()), fref)
-    np.savetxt(workdir / "isf.csv", np.column_stack([phases, isf_p, isf_n]), delimiter=",",
-               header="phase_s,isf_outp_s_per_c,isf_outn_s_per_c", comments="")
     return result
+
+
+def estimate(workdir, header, netlist, vdd, fref, band, vctrl, loop_gain, lag=None, pulse_gain=1.0):
+    """Random jitter at tap7 from .noise and the cells' sensitivity, an estimate and labelled as one."""
+    loop_terms([BAND[0]], fref, loop_gain, lag)
+    return summarise(simulate(workdir, header, netlist, vdd, fref, band, vctrl), loop_gain, lag, pulse_gain)
 
 
 # PLOT
@@ -578,22 +597,31 @@ def plot(result, output, title="Phase noise at tap7, estimate"):
 # COMMAND
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vctrl", type=float, required=True)
-    parser.add_argument("--gain", type=float, required=True)
+    parser = argparse.ArgumentParser(prog="python3 -m hilat.jitter")
+    parser.add_argument("--fit", required=True, help="a stored fit, whose lock point, loop gain and lag are used")
     parser.add_argument("--fref", type=float, default=5e8)
     parser.add_argument("--dir", default=None)
     parser.add_argument("--plot", default=None)
+    parser.add_argument("--title", default=None, help="the run's name in the plot's title")
     args = parser.parse_args(argv)
-    workdir = Path(args.dir or spice.ROOT / "runs" / "jitter" / args.corner)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[args.corner]["vdd"])
-    header, netlist = spice.environment(workdir, args.corner)
-    print(f"# {args.corner} corner, {args.fref / 1e6:.0f} MHz, band {args.band}, vctrl {args.vctrl} V, "
-          f"loop gain {args.gain}: random jitter estimate from .noise and the cells' sensitivity, schematic")
+    from hilat import model
     try:
-        result = estimate(workdir, header, netlist, vdd, args.fref, args.band, args.vctrl, args.gain)
+        fit = analog.Fit.load(args.fit)
+        point = model.choose(fit, args.fref)
+    except analog.ModelError as error:
+        print(f"jitter estimate failed: {error}", file=sys.stderr)
+        return 1
+    corner = fit.corner
+    workdir = Path(args.dir or spice.ROOT / "runs" / "jitter" / corner)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[corner]["vdd"])
+    header, netlist = spice.environment(workdir, corner)
+    lag = fit.bias_lag.per_cycle(1.0 / args.fref)
+    print(f"# {corner} corner, {args.fref / 1e6:.0f} MHz, band {point.band}, vctrl {point.vctrl:.4f} V, "
+          f"loop gain {point.gain:.4f} with the bias lag of {args.fit}: random jitter estimate from .noise "
+          f"and the cells' sensitivity, schematic")
+    try:
+        result = estimate(workdir, header, netlist, vdd, args.fref, point.band, point.vctrl, point.gain, lag,
+                          fit.pulse_gain(point.band))
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"jitter estimate failed: {error}", file=sys.stderr)
         return 1
@@ -601,7 +629,7 @@ def main(argv=None):
         if np.isscalar(value):
             print(f"{name} = {value:.6g}")
     if args.plot:
-        plot(result, args.plot, f"Phase noise at tap7, estimate, {args.corner}, schematic")
+        plot(result, args.plot, f"Phase noise at tap7, estimate, {args.title or corner}, schematic")
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hilat import fit as blocks
-from hilat import measure, spice
+from hilat import jitter, measure, spice
 from hilat.analog import (
     BANDS, LAG, NO_LAG, TAPS, Analog, Fit, ModelError, bandwidth_ratio, fit_lag, gain_limit, gains, loop_gain,
     reaction_cycles,
@@ -135,17 +135,19 @@ def step_response(point, fref, first, count, settle=400):
 
 # BENCH
 
-def run_jitter(workdir, header, netlist, vdd, point):
-    try:
-        from hilat import jitter
-    except ImportError as error:
-        raise ModelError(f"the random-jitter estimate cannot run: {error}") from None
-    return jitter.estimate(workdir, header, netlist, vdd, point.fref, point.band, point.vctrl, point.gain)
+def jitter_runs(workdir, header, netlist, vdd, fit):
+    """The random-jitter estimate's runs at the 500 MHz lock point of the logic's rule."""
+    point = choose(fit, 5e8)
+    return jitter.simulate(workdir, header, netlist, vdd, point.fref, point.band, point.vctrl)
 
 
-def jitter_at(workdir, header, netlist, vdd, fit):
-    """The random-jitter estimate at the 500 MHz lock point of the logic's rule."""
-    return run_jitter(workdir, header, netlist, vdd, choose(fit, 5e8))
+def jitter_estimate(runs, point):
+    """The estimate shaped by the model's closed loop at the lock point, with the fitted lag."""
+    if (runs["band"], runs["vctrl"]) != (point.band, point.vctrl):
+        raise ModelError(f"the jitter runs sit in band {runs['band']} at {runs['vctrl']:.4f} V, the lock point "
+                         f"in band {point.band} at {point.vctrl:.4f} V")
+    lag = point.fit.bias_lag.per_cycle(1.0 / point.fref)
+    return jitter.summarise(runs, point.gain, lag, point.fit.pulse_gain(point.band))
 
 
 def print_fit(fit):
@@ -292,8 +294,8 @@ def main(argv=None):
     begun = time.time()
     with ThreadPoolExecutor(2) as pool:
         lag = pool.submit(bias_lag, workdir / "fit" / "lag", header, netlist, values, 5e8)
-        jitter = None if args.fit_only else pool.submit(jitter_at, workdir / "jitter", header, netlist, vdd,
-                                                        provisional)
+        runs = None if args.fit_only else pool.submit(jitter_runs, workdir / "jitter", header, netlist, vdd,
+                                                      provisional)
         try:
             values.update(lag.result())
             timing["lag"] = time.time() - begun
@@ -312,7 +314,7 @@ def main(argv=None):
         point = model_figures(model_fit)
 
         try:
-            estimate = jitter.result()
+            runs = runs.result()
         except (spice.SimulationError, measure.MeasureError, ModelError) as error:
             print(f"model bench failed in the random-jitter estimate: {error}", file=sys.stderr)
             return 1
@@ -325,10 +327,18 @@ def main(argv=None):
     if point is None:
         print("model bench failed: no 500 MHz lock point for the random-jitter estimate", file=sys.stderr)
         return 1
+    try:
+        estimate = jitter_estimate(runs, point)
+    except (measure.MeasureError, ModelError) as error:
+        print(f"model bench failed in the random-jitter estimate: {error}", file=sys.stderr)
+        return 1
     if "rj_ps" not in estimate:
         print("model bench failed: the random-jitter estimate returned no rj_ps", file=sys.stderr)
         return 1
-    print("# random jitter below is an estimate from .noise densities and the cells' sensitivity, not a noise simulation")
+    print("# random jitter below is an estimate from .noise densities and the cells' sensitivity, not a noise "
+          "simulation, shaped by the model's closed loop with the fitted bias lag at the 500 MHz lock point")
+    print("# parts by source, each an estimate: " + ", ".join(f"rj_{part}_ps {label}"
+                                                            for part, label in jitter.LABELS.items() if part != "total"))
     for name, value in estimate.items():
         if isinstance(value, (int, float, np.floating, np.integer)) and not isinstance(value, bool):
             print(f"{name} = {float(value):.6g}")

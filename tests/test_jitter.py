@@ -4,22 +4,15 @@ import numpy as np
 import pytest
 
 from hilat import jitter, spice
+from hilat.analog import CycleLag, Lag, closed_loop, gain_limit
 from hilat.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 FREF = 5e8
 GAIN = 0.16
-A = 7 * GAIN / 8
-
-
-def closed_low_pass(f, a=A, fref=FREF):
-    s = np.sin(np.pi * f / fref) ** 2
-    return a ** 2 / (a ** 2 + 4 * (1 - a) * s)
-
-
-def closed_high_pass(f, a=A, fref=FREF):
-    s = np.sin(np.pi * f / fref) ** 2
-    return 4 * s / (a ** 2 + 4 * (1 - a) * s)
+# a bias lag of the fitted kind: both fast poles near half a period, a trim loop ringing over
+# several periods that carries part of the move
+LAG = Lag(1.0e-9, 16e-9, 0.7, 0.5).per_cycle(1 / FREF)
 
 
 def write_spectrum(path, frequency, density):
@@ -29,53 +22,98 @@ def write_spectrum(path, frequency, density):
 
 # LOOP SHAPING
 
-@pytest.mark.parametrize("f", [1e4, 1e6, A * FREF / (2 * np.pi), 5e7, FREF / 4, FREF / 2])
-def test_low_pass_against_closed_form(f):
-    response = np.abs(jitter.loop_low_pass([f], FREF, GAIN)[0]) ** 2
-    assert response == pytest.approx(closed_low_pass(f), rel=1e-9)
+def response(source, frequency, gain=GAIN, lag=None, cycles=3000, kept=2000):
+    """Power at tap7 (against the source's edges) and at the detector of a unit sinusoid placed at
+    one source, from the model's recurrence near lock (as near_lock in hilat/analog.py), run cycle
+    by cycle and fitted over its last cycles."""
+    lag = lag or CycleLag(Lag(0.0, 1.0, 1.0, 0.0), 1.0)
+    omega = 2 * np.pi * frequency / FREF
+    wave = np.cos(omega * np.arange(cycles + 1))
+    x, p = [0.0] * 4, 0.0
+    tap7, detector = np.empty(cycles), np.empty(cycles)
+    for n in range(cycles):
+        following = lag.follow(x, p)
+        taps, cell0, cell0_next = lag.taps(x, p), lag.seen(x) / 8, lag.seen(following) / 8
+        now, later = wave[n], wave[n + 1]
+        line = {"line": now, "head": 0.0, "bias": 8 * now / 9}.get(source, 0.0)
+        head = {"head": (now, later), "bias": (now / 9, later / 9)}.get(source, (0.0, 0.0))
+        tap7[n] = taps + cell0 + line + head[0]
+        detector[n] = taps + cell0 - cell0_next + line + head[0] - head[1]
+        noise = now if source == "pump" else 0.0
+        x, p = following, p - gain * (detector[n] + noise)
+    n = np.arange(cycles)[-kept:]
+    rows = np.column_stack([np.cos(omega * n), np.sin(omega * n), np.ones(n.size)])
+
+    def power(series):
+        (a, b, _), *_ = np.linalg.lstsq(rows, series[-kept:], rcond=None)
+        return a ** 2 + b ** 2
+
+    return power(tap7), power(detector)
 
 
-@pytest.mark.parametrize("f", [1e4, 1e6, A * FREF / (2 * np.pi), 5e7, FREF / 4, FREF / 2])
-def test_high_pass_against_closed_form(f):
-    response = np.abs(jitter.loop_high_pass([f], FREF, GAIN)[0]) ** 2
-    assert response == pytest.approx(closed_high_pass(f), rel=1e-9)
+@pytest.mark.parametrize("lag", [None, LAG], ids=["no lag", "lag"])
+@pytest.mark.parametrize("f", [3e6, 27e6, 45e6, 1.2e8, 2.3e8])
+@pytest.mark.parametrize("source", ["line", "head", "bias", "pump"])
+def test_transfers_follow_the_model_cycle_by_cycle(source, f, lag):
+    expected = jitter.transfers([f], FREF, GAIN, lag)[source][0]
+    assert response(source, f, lag=lag)[0] == pytest.approx(expected, rel=1e-3, abs=1e-9)
 
 
-def test_loop_corner_follows_seven_eighths_of_the_gain():
-    # at f = a fref / 2pi the first-order loop is about 3 dB down, with a = 7g/8 and not g
-    corner = A * FREF / (2 * np.pi)
-    low = np.abs(jitter.loop_low_pass([corner], FREF, GAIN)[0]) ** 2
-    assert 0.45 < low < 0.55
-    wrong = np.abs(jitter.loop_low_pass([corner], FREF, GAIN * 8 / 7)[0]) ** 2
-    assert wrong > 0.55
+@pytest.mark.parametrize("lag", [None, LAG], ids=["no lag", "lag"])
+@pytest.mark.parametrize("f", [3e6, 45e6, 2.3e8])
+def test_line_noise_left_at_the_detector_is_one_minus_the_closed_loop(f, lag):
+    left = abs(1 - closed_loop(GAIN, 2 * np.pi * f / FREF, lag=lag)) ** 2
+    assert response("line", f, lag=lag)[1] == pytest.approx(left, rel=1e-3)
+    w, share, _, _ = jitter.loop_terms([f], FREF, GAIN, lag)
+    assert share[0] == pytest.approx(closed_loop(GAIN, 2 * np.pi * f / FREF, lag=lag), rel=1e-12)
 
 
-def test_shapes_at_the_band_ends():
-    low, high = jitter.loop_low_pass([1e3, FREF / 2], FREF, GAIN)
-    assert abs(low) ** 2 == pytest.approx(1.0, abs=1e-6)
-    assert abs(high) ** 2 == pytest.approx(A ** 2 / (2 - A) ** 2, rel=1e-9)
-    hp = np.abs(jitter.loop_high_pass([1e3], FREF, GAIN)[0]) ** 2
-    assert hp < 1e-6
+@pytest.mark.parametrize("f", [1e4, 3e6, 45e6, 2.3e8])
+def test_transfers_without_lag_in_closed_form(f):
+    # tap7 takes the correction through nine cells, (8 + w)/8, the detector through (7 + w)/8
+    w = np.exp(-2j * np.pi * f / FREF)
+    correction = closed_loop(GAIN, 2 * np.pi * f / FREF) * (8 + w) / (7 + w)
+    shape = jitter.transfers([f], FREF, GAIN)
+    assert shape["line"][0] == pytest.approx(abs(1 - correction) ** 2, rel=1e-9)
+    assert shape["head"][0] == pytest.approx(abs(1 - correction * (1 - 1 / w)) ** 2, rel=1e-9)
+    assert shape["bias"][0] == pytest.approx(abs(1 - correction * (1 - 1 / (9 * w))) ** 2, rel=1e-9, abs=1e-12)
+    assert shape["pump"][0] == pytest.approx(abs(correction) ** 2, rel=1e-9)
 
 
-def test_transfers_to_tap7():
-    f = np.array([1e3, FREF / 2])
-    shape = jitter.transfers(f, FREF, GAIN)
-    low = jitter.loop_low_pass(f, FREF, GAIN)
-
-    # slow line noise is corrected through nine cells but seen through seven
-    assert shape["line"][0] == pytest.approx((2 / 7) ** 2, rel=1e-4)
-    assert shape["line"][1] == pytest.approx(abs(1 - 9 / 7 * low[1]) ** 2, rel=1e-9)
-    assert shape["pump"][0] == pytest.approx((9 / 7) ** 2, rel=1e-4)
-    assert shape["head"][0] == pytest.approx(1.0, rel=1e-4)
-    np.testing.assert_allclose(shape["bias"], closed_high_pass(f), rtol=1e-9)
-    np.testing.assert_allclose(shape["tapbuf"], 1.0)
+@pytest.mark.parametrize("lag", [None, LAG], ids=["no lag", "lag"])
+def test_transfers_at_low_frequency(lag):
+    # the loop holds ref0 to tap7 at T, so tap7 against the source keeps an eighth of a line
+    # disturbance, not 2/7 of it, and the pump's error reaches tap7 through nine cells of eight
+    shape = jitter.transfers([1e3], FREF, GAIN, lag)
+    assert shape["line"][0] == pytest.approx((1 / 8) ** 2, rel=1e-3)
+    assert shape["pump"][0] == pytest.approx((9 / 8) ** 2, rel=1e-3)
+    assert shape["head"][0] == pytest.approx(1.0, rel=1e-3)
+    assert shape["bias"][0] < 1e-6
+    assert shape["tapbuf"][0] == 1.0
 
 
-@pytest.mark.parametrize("gain", [0.0, -0.1, 16 / 7, 3.0, np.nan, "x"])
+def test_lag_peaks_the_noise_left_at_tap7():
+    # with the lag the line's noise at tap7 peaks near twice its power some tens of MHz up, and
+    # without it near 1.2 times above 80 MHz
+    f = np.geomspace(1e6, 2.5e8, 2000)
+    lagged = jitter.transfers(f, FREF, GAIN, LAG)["line"]
+    plain = jitter.transfers(f, FREF, GAIN)["line"]
+    assert 1.6 < lagged.max() < 2.8 and 15e6 < f[np.argmax(lagged)] < 60e6
+    assert 1.1 < plain.max() < 1.4 and f[np.argmax(plain)] > 8e7
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.1, np.nan, "x"])
 def test_loop_gain_out_of_range_fails(gain):
     with pytest.raises(MeasureError):
-        jitter.loop_low_pass([1e6], FREF, gain)
+        jitter.transfers([1e6], FREF, gain)
+
+
+@pytest.mark.parametrize("lag", [None, LAG], ids=["no lag", "lag"])
+def test_unstable_loop_fails(lag):
+    limit = gain_limit(lag)
+    jitter.transfers([1e6], FREF, 0.98 * limit, lag)
+    with pytest.raises(MeasureError, match="unstable"):
+        jitter.transfers([1e6], FREF, 1.02 * limit, lag)
 
 
 # INTEGRATION
