@@ -662,6 +662,14 @@ def gains(fit, frequencies=np.linspace(400e6, 600e6, 201)):
     return found
 
 
+def widest_bandwidth(fit, points):
+    """The widest closed-loop bandwidth ratio over lock points (fref, band, vctrl, g), with its fref and band.
+
+    The lag peaks the response, so the widest bandwidth need not sit at the highest gain.
+    """
+    return max((bandwidth_ratio(g, lag=fit.bias_lag.per_cycle(1.0 / f)), f, b) for f, b, _, g in points)
+
+
 
 # PCMP
 

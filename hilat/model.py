@@ -12,8 +12,8 @@ import numpy as np
 from hilat import fit as blocks
 from hilat import jitter, measure, spice
 from hilat.analog import (
-    BANDS, LAG, NO_LAG, TAPS, Analog, Fit, ModelError, bandwidth_ratio, fit_lag, gain_limit, gains, loop_gain,
-    reaction_cycles,
+    BANDS, LAG, NO_LAG, TAPS, Analog, Fit, ModelError, fit_lag, gain_limit, gains, loop_gain, reaction_cycles,
+    widest_bandwidth,
 )
 from hilat.sequence import RUN_LIMIT, cold_starts, lock_time, search_band
 
@@ -236,10 +236,8 @@ def model_figures(model_fit):
               f"vctrl {worst[2]:.3f} V; lowest {lowest[3]:.4f} in band {lowest[1]} at {lowest[0] / 1e6:.0f} MHz")
         print(f"gain_max = {worst[3]:.4f}")
         print(f"gain_min = {lowest[3]:.4f}")
-        # the lag peaks the response, so the widest bandwidth need not sit at the highest gain
         try:
-            widest = max((bandwidth_ratio(g, lag=model_fit.bias_lag.per_cycle(1.0 / f)), f, b)
-                         for f, b, _, g in points)
+            widest = widest_bandwidth(model_fit, points)
         except ModelError as error:
             missing.append(f"bw_ratio: {error}")
         else:

@@ -11,11 +11,11 @@ import pytest
 from hilat import fit as blocks
 from hilat.measure import MeasureError
 from hilat.analog import (
-    Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit, near_lock,
-    pcmp_threshold, reads_fast, stable,
+    Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit, gains, near_lock,
+    pcmp_threshold, reads_fast, stable, widest_bandwidth,
 )
 from hilat.model import choose, step_response
-from hilat.sequence import WATCHDOG, Sequence, cold_start, search_band
+from hilat.sequence import WATCHDOG, Outcome, Sequence, cold_start, lock_time, search_band
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -457,6 +457,52 @@ def test_flag_after_calibration_is_a_loss_and_relocks():
     assert trace[299][:4] == (1, 0, 1, 0)
     assert len(edges(trace, 1, False)) == 2
     assert trace[-1][:4] == (0, 0, 1, 0)
+
+
+# WORST-CASE PICKERS
+
+RATIOS = {0.11: 0.031, 0.25: 0.052, 0.17: 0.064}   # the lag can widen a lower gain's bandwidth most
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_widest_bandwidth_in_any_order(order):
+    # fails on the narrowest taken (max as min), on the first or last point taken, or on the
+    # highest gain's point taken as the widest
+    points = [(4.1e8, 0, 0.5, 0.11), (5.0e8, 1, 0.5, 0.17), (6.0e8, 2, 0.5, 0.25)]
+    ordered = [points[k] for k in order]
+    with mock.patch("hilat.analog.bandwidth_ratio", side_effect=lambda g, lag: RATIOS[g]):
+        ratio, fref, band = widest_bandwidth(synthetic(), ordered)
+    assert (ratio, fref, band) == (0.064, 5.0e8, 1)
+
+
+def test_widest_bandwidth_of_real_points_in_both_orders():
+    fit = synthetic(lag=BIAS_LAG)
+    points = [p for p in gains(fit, frequencies=np.linspace(4e8, 6e8, 9)) if p[1] in (1, 2)]
+    ratios = [bandwidth_ratio(g, lag=fit.bias_lag.per_cycle(1 / f)) for f, _, _, g in points]
+    assert max(ratios) > 1.05 * min(ratios)
+    assert widest_bandwidth(fit, points)[0] == max(ratios)
+    assert widest_bandwidth(fit, points[::-1])[0] == max(ratios)
+
+
+def outcomes(times):
+    return [Outcome(t, False, 0, 1, 1.0, 100) for t in times]
+
+
+@pytest.mark.parametrize("times", [(1.1e-6, 2.3e-6, 1.7e-6), (2.3e-6, 1.7e-6, 1.1e-6), (1.7e-6, 1.1e-6, 2.3e-6)])
+def test_lock_time_takes_the_slowest_start_in_any_order(times):
+    # fails on the fastest start taken (max as min) and on the first or last start taken as the worst
+    with mock.patch("hilat.sequence.cold_start", side_effect=outcomes(times)):
+        worst, failed = lock_time(synthetic(), 5e8, starts=3)
+    assert worst == 2.3e-6 and failed is None
+
+
+@pytest.mark.parametrize("position", [0, 2])
+def test_lock_time_of_a_start_that_never_locks_is_none(position):
+    times = [1.1e-6, 2.3e-6, 1.7e-6]
+    times[position] = None
+    with mock.patch("hilat.sequence.cold_start", side_effect=outcomes(times)):
+        worst, failed = lock_time(synthetic(), 5e8, starts=3)
+    assert worst is None and failed.lock_time is None
 
 
 # MODEL AGREEMENT
