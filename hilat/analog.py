@@ -25,7 +25,7 @@ class ModelError(ValueError):
 # FITTED PARAMETERS
 
 SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset")
-OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay")   # left out of a reduced fit
+OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay", "pfd_blind")   # left out of a reduced fit
 LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share", "phase_step")
 NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0, "phase_step": []}
 PUMP = ("band_icp_up", "band_icp_down")
@@ -76,6 +76,7 @@ class Fit:
     pcmp_offset: float           # delay of cell9's edge at which pcmp turns slow, minus T (s)
     release_delay: float | None  # s from the second clk edge to start falling
     clk_delay: float | None      # s from ref0 to the samplers' and clamp flops' clock
+    pfd_blind: float | None      # s after a comparison's later edge in which the detector takes no edge
     lag_tau: float               # s, each of the fast path's two poles
     trim_period: float           # s, ringing of the replica trim loop
     trim_damping: float
@@ -98,6 +99,8 @@ class Fit:
         for name in ("vdd", "cap", "clamp"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{where}: {name} must be positive")
+        if self.pfd_blind is not None and self.pfd_blind < 0:
+            raise ModelError(f"{where}: pfd_blind must not be negative")
         for name in LAG[:4]:
             setattr(self, name, _number(where, name, getattr(self, name)))
         self.phase_step = _array(where, "phase_step", self.phase_step, minimum=0).tolist()
@@ -243,6 +246,8 @@ class Fit:
                     hint = " (the fit predates the bias lag, so run make fits)"
                 elif name in PUMP:
                     hint = " (the fit predates the pump currents by band, so run make fits)"
+                elif name == "pfd_blind":
+                    hint = " (the fit predates the detector's blind time, so run make fits)"
                 raise ModelError(f"{path}: key '{name}' is missing{hint}")
             if values[name] is None:
                 raise ModelError(f"{path}: key '{name}' is empty")
@@ -735,6 +740,7 @@ class Analog:
         # A loop released from the outset starts its detector just after its second ref0 edge, so an
         # older edge is in flight as after the clamp's release. With none the first pairing is wrong.
         self.detector_waits = 2 if released else 0
+        self.blind_until = -math.inf   # the detector takes no edge before this time
         self.events = []
         self.order = itertools.count()
         self.refs = {}                # ref0 edge times by index
@@ -837,9 +843,9 @@ class Analog:
         self.refs[n] = edge
         if self.detector_waits:
             self.detector_waits -= 1
-        elif not self.start:
+        elif not self.start and self._registers(edge):
             if self.pfd < 0:
-                self.pfd = 0
+                self._compared(edge)
             elif self.pfd == 0:
                 self.pfd = 1
         if self.pfd > 0:
@@ -925,13 +931,29 @@ class Analog:
             self._launch(n)
 
     def _tap(self, n):
-        if self.start or self.detector_waits:
+        if self.start or self.detector_waits or not self._registers(self.time):
             return
         if self.pfd > 0:
-            self.pfd = 0
+            self._compared(self.time)
             self._release_deferred()
         elif self.pfd == 0:
             self.pfd = -1
+
+    def _compared(self, later):
+        """The later edge of a comparison: the pulse closes and the detector's reset and arms recover."""
+        self.pfd = 0
+        blind = self.fit.pfd_blind
+        # A reduced fit has no blind time. It guards half a period instead and refuses an edge
+        # inside it, which a loop near lock never brings.
+        self.blind_until = later + (0.5 * self.period if blind is None else blind)
+
+    def _registers(self, time):
+        if time >= self.blind_until:
+            return True
+        if self.fit.pfd_blind is None:
+            raise ModelError(f"an edge {(self.blind_until - time) * 1e12:.0f} ps before the end of half a period "
+                             f"after a comparison, and a reduced fit has no blind time to judge it by")
+        return False
 
     def _set_start(self, value):
         self.start = value

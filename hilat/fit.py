@@ -56,6 +56,11 @@ def release(workdir, header, netlist, fref):
     return run_deck("release", workdir, header, netlist, ("release_delay", "clk_delay"), fref=fref)
 
 
+def blind(workdir, header, netlist, vcap):
+    """The detector's blind time: from a comparison's later edge until it can take a new edge (s)."""
+    return run_deck("blind", workdir, header, netlist, ("blind",), bit0=0, bit1=0, vcap=vcap)["blind"]
+
+
 def pcmp(workdir, header, netlist, fref, rounds=9, duty=0.5):
     """pcmp's own offset: the delay of cell9's edge at which pcmp turns slow, minus T."""
     return run_deck("pcmp", workdir, header, netlist, ("pcmp_offset",), fref=fref, rounds=rounds,
@@ -190,6 +195,7 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         found = timed("levels", levels)
         middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
         pumped = pool.submit(timed, "pump", pump, middle)
+        detector = pool.submit(timed, "blind", blind, middle)
         found.update(held.result())
         grid = line_grid(found["limiter"], max(found["vfast_trip"], found["clamp"]) + ABOVE_FAST_END)
         # each band's levels in two decks, because the line decks are the longest of the fit
@@ -203,6 +209,7 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         delays = {band: np.concatenate([future.result()[band] for future in parts]) for band, parts in lines.items()}
         found.update(released.result())
         found["pcmp_offset"] = offset.result()
+        found["pfd_blind"] = detector.result()
         gains = [future.result() for future in pulses]
 
     line_vctrl, line_delay = [], []
@@ -231,6 +238,7 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         "pcmp_offset": found["pcmp_offset"],
         "release_delay": found["release_delay"],
         "clk_delay": found["clk_delay"],
+        "pfd_blind": found["pfd_blind"],
     }
     return values, timing
 
@@ -301,5 +309,6 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
         "pcmp_offset": found["pcmp_offset"],
         "release_delay": None,
         "clk_delay": None,
+        "pfd_blind": None,
     }, clamped
 

@@ -158,6 +158,7 @@ def print_fit(fit):
     print(f"pcmp_offset_ps = {fit.pcmp_offset * 1e12:.2f}")
     print(f"release_delay_ps = {fit.release_delay * 1e12:.1f}")
     print(f"clk_delay_ps = {fit.clk_delay * 1e12:.1f}")
+    print(f"pfd_blind_ps = {fit.pfd_blind * 1e12:.1f}")
     print(f"clamp_tau_ns = {fit.clamp_tau * 1e9:.2f}")
     print(f"loop_cap_pf = {fit.cap * 1e12:.4f}")
     print(f"lag_tau_ns = {fit.lag_tau * 1e9:.3f}")

@@ -28,7 +28,7 @@ NO_LAG = {"lag_tau": 0.0, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share
 BIAS_LAG = {"lag_tau": 1.3e-9, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.4, "phase_step": []}
 
 
-def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG, pulse_gain=1.0):
+def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG, pulse_gain=1.0, blind=0.76e-9):
     """Bands whose 1/delay falls linearly from the clamp level, a flat pump and a 2 pF capacitor.
 
     icp is one current for every band or a current per band.
@@ -41,7 +41,8 @@ def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG
                pump_vctrl=pump, band_icp_up=currents, band_icp_down=list(currents),
                band_pulse_gain=[pulse_gain] * 4, cap=cap,
                clamp=0.854, clamp_tau=4.6e-9, limiter=0.175, vfast_trip=0.8795, vslow_trip=0.3195,
-               pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, **lag, generated="test case")
+               pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, pfd_blind=blind, **lag,
+               generated="test case")
 
 
 def settle_near(fit, fref, offset, cycles, **knobs):
@@ -357,6 +358,56 @@ def test_analog_pcmp_uses_the_same_rule(clamped, slow):
     assert samples[1].slow == slow and samples[2].slow == slow
 
 
+# DETECTOR BLIND TIME
+
+def net_pulse(blind, late, cycles=20):
+    """Net up time a cycle of a released loop whose line is late by `late`, with a pump too weak to move it."""
+    fit = synthetic(icp=1e-9, blind=blind)
+    band = 2 if late < 0.8e-9 else 3
+    analog = Analog(fit, 5e8, vctrl=fit.lock_vctrl(band, PERIOD + late), band=band, released=True,
+                    cell0_share=False)
+    for _ in range(5):
+        analog.cycle(band, 0, 0)
+    start = analog.vctrl
+    for _ in range(cycles):
+        analog.cycle(band, 0, 0)
+    return (analog.vctrl - start) * fit.cap / (1e-9 * cycles)
+
+
+@pytest.mark.parametrize("blind, late, pulse", [
+    # tap7's next edge comes inside the blind time after ref0 closed the down pulse, so it is lost
+    # and ref0 pairs with the one after: up for the lateness
+    (0.76e-9, 0.70e-9, 0.70e-9),
+    (0.76e-9, 0.50e-9, 0.50e-9),
+    # outside it the down pairing of the release holds: down for T minus the lateness
+    (0.76e-9, 0.80e-9, -1.20e-9),
+    (0.38e-9, 0.50e-9, -1.50e-9),
+    (0.0, 0.50e-9, -1.50e-9),
+])
+def test_detector_drops_edges_in_its_blind_time(blind, late, pulse):
+    # fails on a blind time counted from the early edge (never lost), halved or ignored
+    assert net_pulse(blind, late) == pytest.approx(pulse, abs=1 * PS)
+
+
+def test_reduced_fit_refuses_an_edge_it_cannot_judge():
+    fit = dataclasses.replace(synthetic(icp=1e-9), pfd_blind=None, clamp_tau=None, limiter=None,
+                              release_delay=None, clk_delay=None)
+    band = 2
+    analog = Analog(fit, 5e8, vctrl=fit.lock_vctrl(band, PERIOD + 0.7e-9), band=band, released=True,
+                    cell0_share=False)
+    with pytest.raises(ModelError, match="no blind time"):
+        for _ in range(10):
+            analog.cycle(band, 0, 0)
+
+
+def test_reduced_fit_near_lock_runs_without_a_blind_time():
+    fit = dataclasses.replace(synthetic(), pfd_blind=None, clamp_tau=None, limiter=None,
+                              release_delay=None, clk_delay=None)
+    e_reduced, _ = settle_near(fit, 5e8, 0.004, 40)
+    e_full, _ = settle_near(synthetic(), 5e8, 0.004, 40)
+    assert np.allclose(e_reduced, e_full, rtol=0, atol=1e-6 * PS)
+
+
 # START-UP
 
 def test_release_above_one_period_locks_to_a_harmonic():
@@ -596,6 +647,9 @@ def test_missing_fit_file_fails(tmp_path):
     (lambda v: v.update(trim_damping=0.0), "must be positive"),
     (lambda v: v.update(trim_share=0.4), "needs a lag_tau"),
     (lambda v: v.update(trim_damping=None), "'trim_damping' is empty"),
+    (lambda v: v.pop("pfd_blind"), "'pfd_blind' is missing .*blind time.*make fits"),
+    (lambda v: v.update(pfd_blind=-1e-10), "pfd_blind must not be negative"),
+    (lambda v: v.update(pfd_blind="760p"), "'pfd_blind' is not a number"),
 ])
 def test_garbled_fit_file_fails(tmp_path, change, message):
     values = synthetic().to_dict()
@@ -637,3 +691,4 @@ def test_pulse_gain_scales_the_loop_gain_and_the_pump_charge():
 def test_pulse_gain_that_is_not_positive_fails():
     with pytest.raises(ModelError, match="band_pulse_gain"):
         synthetic(pulse_gain=-0.5)
+
