@@ -18,6 +18,7 @@ from hilat.analog import (
 from hilat.sequence import RUN_LIMIT, cold_starts, lock_time, search_band
 
 COMMAND = "python3 -m hilat.model --fit-only --corner {corner} --out tests/cases/fit_{corner}.json"
+COMMITTED = spice.ROOT / "tests" / "cases" / "fit_{corner}.json"
 LAG_STEP = 0.04            # V of vctrl in fit_lag.sp where no lock point gives the T/8 step's move
 LAG_ROOM = 0.01            # V kept above vslow's trip by a downward step
 
@@ -148,6 +149,47 @@ def jitter_estimate(runs, point):
                          f"in band {point.band} at {point.vctrl:.4f} V")
     lag = point.fit.bias_lag.per_cycle(1.0 / point.fref)
     return jitter.summarise(runs, point.gain, lag, point.fit.pulse_gain(point.band))
+
+
+# FIT GAP
+
+GAP = ("fit_gap_levels_mv", "fit_gap_delay_ps", "fit_gap_pcmp_ps", "fit_gap_blind_ps", "fit_gap_cap_pct")
+
+
+def fit_gap(fresh, committed):
+    """How far a committed fit has drifted from a fresh one, largest change of each kind."""
+    if fresh.corner != committed.corner:
+        raise ModelError(f"the committed fit is of the {committed.corner} corner, the fresh one of {fresh.corner}")
+    levels = max(abs(getattr(fresh, name) - getattr(committed, name))
+                 for name in ("clamp", "limiter", "vfast_trip", "vslow_trip"))
+    delays = max(abs(fresh.clamped_delay(band) - committed.clamped_delay(band)) for band in range(BANDS))
+    return {
+        "fit_gap_levels_mv": levels * 1e3,
+        "fit_gap_delay_ps": delays * 1e12,
+        "fit_gap_pcmp_ps": abs(fresh.pcmp_offset - committed.pcmp_offset) * 1e12,
+        "fit_gap_blind_ps": abs(fresh.pfd_blind - committed.pfd_blind) * 1e12,
+        "fit_gap_cap_pct": abs(fresh.cap - committed.cap) / committed.cap * 100.0,
+    }
+
+
+def print_gap(fit, path):
+    """The gap to the committed fit that the logic bench uses, or its figures left out with the reason."""
+    try:
+        committed = Fit.load(path)
+        gap = fit_gap(fit, committed)
+    except ModelError as error:
+        print(f"# not printed, fit gap: {error}")
+        print(f"model bench: not printed, fit gap: {error}", file=sys.stderr)
+        return
+    corner = spice.corners()[fit.corner]
+    for name, unit in (("temp", "C"), ("vdd", "V")):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is not None and float(value) != float(corner[name]):
+            print(f"# this run is at {name} {value} {unit} and the committed fit at the corner's own "
+                  f"{corner[name]} {unit}, so the gap below holds that change too")
+    print(f"# fresh fit against the committed {path}")
+    for name, value in gap.items():
+        print(f"{name} = {value:.4g}")
 
 
 def print_fit(fit):
@@ -310,6 +352,7 @@ def main(argv=None):
             model_fit.save(args.out)
             print(f"# written to {args.out}")
             return 0
+        print_gap(model_fit, str(COMMITTED).format(corner=corner))
         point = model_figures(model_fit)
 
         try:

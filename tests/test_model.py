@@ -14,7 +14,7 @@ from hilat.analog import (
     Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit, gains, near_lock,
     pcmp_threshold, reads_fast, stable, widest_bandwidth,
 )
-from hilat.model import choose, step_response
+from hilat.model import GAP, choose, fit_gap, print_gap, step_response
 from hilat.sequence import WATCHDOG, Outcome, Sequence, cold_start, lock_time, search_band
 
 CASES = Path(__file__).parent / "cases"
@@ -692,3 +692,43 @@ def test_pulse_gain_that_is_not_positive_fails():
     with pytest.raises(ModelError, match="band_pulse_gain"):
         synthetic(pulse_gain=-0.5)
 
+
+# FIT GAP
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_fit_gap_takes_the_largest_change_of_each_kind(swap):
+    # fails on the smallest change taken, on a signed change, or on a gap taken in the wrong unit
+    fresh = synthetic()
+    first = dataclasses.replace(fresh, clamp=fresh.clamp + 1.5e-3, vslow_trip=fresh.vslow_trip - 3e-3)
+    second = dataclasses.replace(fresh, clamp=fresh.clamp - 3e-3, vslow_trip=fresh.vslow_trip + 1.5e-3)
+    committed = second if swap else first
+    clamped = (CLAMPED[0] + 2 * PS, CLAMPED[1] - 5 * PS, *CLAMPED[2:])
+    if swap:
+        clamped = (CLAMPED[0] - 5 * PS, CLAMPED[1] + 2 * PS, *CLAMPED[2:])
+    moved = synthetic(clamped=clamped, offset=-21.5 * PS, cap=2.1e-12, blind=0.70e-9)
+    gap = fit_gap(fresh, committed)
+    assert gap["fit_gap_levels_mv"] == pytest.approx(3.0, rel=1e-9)
+    gap = fit_gap(fresh, moved)
+    assert gap["fit_gap_delay_ps"] == pytest.approx(5.0, rel=1e-6)
+    assert gap["fit_gap_pcmp_ps"] == pytest.approx(1.5, rel=1e-9)
+    assert gap["fit_gap_blind_ps"] == pytest.approx(60.0, rel=1e-9)
+    assert gap["fit_gap_cap_pct"] == pytest.approx(100 * 0.1 / 2.1, rel=1e-9)
+    assert fit_gap(fresh, fresh) == dict.fromkeys(GAP, 0.0)
+
+
+def test_fit_gap_of_another_corner_fails():
+    with pytest.raises(ModelError, match="corner"):
+        fit_gap(synthetic(), dataclasses.replace(synthetic(), corner="nokit"))
+
+
+@pytest.mark.parametrize("change", [None, lambda v: v.pop("pfd_blind")])
+def test_fit_gap_without_a_committed_fit_prints_no_figure(tmp_path, capsys, change):
+    path = tmp_path / "fit_synthetic.json"
+    if change:
+        values = synthetic().to_dict()
+        change(values)
+        write(path, values)
+    print_gap(synthetic(), path)
+    out, err = capsys.readouterr()
+    assert "fit_gap_" not in "".join(line for line in out.splitlines() if not line.startswith("#"))
+    assert "not printed, fit gap" in err and "fit_synthetic.json" in err
