@@ -176,8 +176,8 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
     """Every fitted number and curve of one corner, as plain floats and lists.
 
     The clamp, the comparator and the release start beside the thresholds, the pump once the
-    thresholds give its test level, each band of the line once the clamp gives its lowest level, and
-    the pulse gains once the pump's currents are known.
+    thresholds give its test level, each band of the line once the clamp gives its lowest level, the
+    detector's blind time behind the line, and the pulse gains once the pump's currents are known.
     """
     workdir = Path(workdir)
     timing = {}
@@ -195,7 +195,6 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         found = timed("levels", levels)
         middle = 0.5 * (found["vslow_trip"] + found["vfast_trip"])
         pumped = pool.submit(timed, "pump", pump, middle)
-        detector = pool.submit(timed, "blind", blind, middle)
         found.update(held.result())
         grid = line_grid(found["limiter"], max(found["vfast_trip"], found["clamp"]) + ABOVE_FAST_END)
         # each band's levels in two decks, because the line decks are the longest of the fit
@@ -203,6 +202,7 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         lines = {band: [pool.submit(timed, f"line/band{band}/part{part}", tuning, vdd, half, (band,))
                         for part, half in enumerate(halves)]
                  for band in BANDS}
+        detector = pool.submit(timed, "blind", blind, middle)
         pump_vctrl, icp_up, icp_down, cap = pumped.result()
         pulses = [pool.submit(timed, f"pulse/band{band}", pulse_gain, band, middle,
                               _current(pump_vctrl, icp_up[band]), cap) for band in BANDS]

@@ -420,3 +420,10 @@ def test_decks_hold_matching_slots():
     points = jitter._slots(r"\{cell_inp(\d+)\}", "noise_cell")
     assert kicks == 2 * points and kicks <= 50
     assert jitter._slots(r"\{buffer_inp(\d+)\}", "noise_tapbuf") >= 2
+
+
+# COMMAND
+
+def test_command_without_a_readable_fit_fails(tmp_path, capsys):
+    assert jitter.main(["--fit", str(tmp_path / "fit_nokit.json")]) == 1
+    assert "fit_nokit.json" in capsys.readouterr().err
