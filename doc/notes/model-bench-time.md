@@ -56,3 +56,9 @@ At typical and fast the model bench took 1,125 s and 1,165 s (runs/model_after_t
 ## What was left
 
 The line levels still cost about 110 s a band in the full fit, and the lag deck costs about 95 s of the 236 s reduced fit. The lag deck's 24 settling cycles are kept for the reasons in the note on the lag fit's time. A T/40 step instead of T/50 saved only 7 % of its points and moved the lag keys by up to 1.7 % (runs/exp/lag40), so we kept T/50. Each line level could stop about 1.5 ns earlier at 400 MHz, but a level whose edge does not reach tap7 in time is left out of the curve without an error, so we kept the line bench's run length.
+
+## Blind-time deck and the estimate's shaping
+
+The model bench now also runs fit_blind.sp, the detector's blind time (the note on the detector blind time in the model). It is queued behind the line levels and takes about 20 to 45 s of one core when run alone (development runs at the three corners), against about 1,150 s for the whole bench. The random-jitter estimate's decks still run beside the lag deck, and the shaping by the model's loop with the fitted lag, done once both have ended, takes well under a second.
+
+`python3 -m hilat.model --corner slow --dir runs/model_slow`, pinned to one core with every deck sharing it, took 1,149 s of CPU and 1,164 s from start to end (fit_cpu_s = 1148.3). The blind deck took 191.6 s of wall time there beside seven others. Its figures and the committed slow fit agree exactly (every fit_gap figure 0). Under `signoff sim` the same bench on a core that another job loaded did not end within the bench's 30 minutes (887 s of CPU in 1,801 s), which says nothing of CI, where the bench has the machine's cores to spread its decks over.

@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model steps the analog part of the IP once per reference cycle and clocks a Python copy of the logic once per clk_div cycle. It takes every number from block simulations at the corner, so the lock time, the harmonic-lock count and the bandwidth ratio belong to that corner's circuits.
+The model steps the analog part of the IP once per reference cycle and clocks a Python copy of the logic once per clk_div cycle. It takes every number from block simulations at the corner, so the lock time, the harmonic-lock count and the bandwidth ratio belong to that corner's circuits. hilat/analog.py holds the fit, the loop's equations and the analog part, hilat/sequence.py the logic's sequence with the band search and the cold starts, and hilat/model.py the bench with its fits.
 
 ## Loop near lock
 
@@ -19,6 +19,7 @@ The line follows vctrl only through rbias, whose converter, feedforward and repl
 Away from lock the model follows edges rather than the recurrence:
 - Each band's line delay comes from its fitted curve. 1/delay follows the cell current and is close to linear in vctrl, so it is the interpolated quantity (PCHIP between measured levels).
 - The detector works event by event. A ref0 edge closes a down pulse or opens an up pulse, a tap7 edge closes an up pulse or opens a down pulse. A release with the clamped delay above T therefore pairs the wrong edges and settles on a harmonic, as the transistors would.
+- After each comparison the detector ignores every edge that arrives within its fitted blind time of the comparison's later edge, as the transistor detector does while its reset and arms recover (the note on the detector blind time in the model).
 - An edge launched while an up pulse is open takes its line delay when that pulse closes (at most half a line delay later), so the pulse that it pairs with has already moved vctrl.
 - Up and down currents are taken apart, each as a function of vctrl. vctrl stops at the limiter level and at the top of the pump sweep.
 - While start is high the clamp pulls vctrl to its level with the fitted time constant, and the detector is held in reset. start follows start_req through two ref0 edges plus the clk and release delays.
@@ -40,10 +41,11 @@ hilat/fit.py runs six plain decks and the line bench's tuning curves, all throug
 | fit_pump.sp | DC sweep of the pump in three states for every band, AC of the vctrl node | band_icp_up, band_icp_down, cap |
 | line (hilat/line.py) | six vctrl levels from the limiter to 50 mV above vfast's trip, every band | line_delay |
 | fit_lag.sp | 40 reference cycles at T/50 with a 40 mV vctrl step after the 24th, at the 500 MHz lock point | lag_tau, trim_period, trim_damping, trim_share |
+| fit_blind.sp | two comparisons of the detector with its pump, each input 600 ps early once | pfd_blind |
 
 The racing flops in pcmp need T/100 or finer (the note 'pcmp threshold moved with the time step'). The capacitance is taken with the pump idle and rbias on the node, at the middle of the flag-free range. It leaves out the clamp's and vmon's devices on vctrl.
 
-The reduced fit for the loop bench runs at the bench's own fref. It simulates the clamped delay only of the bands that the search tries, then the chosen band at three levels spread from vslow's trip to the clamp level, and leaves out fit_clamp.sp and fit_release.sp. It has no limiter, clamp settling, release delay or clk delay, which a released loop near lock does not use. It does run fit_lag.sp, at the bench's own reference and lock point.
+The reduced fit for the loop bench runs at the bench's own fref. It simulates the clamped delay only of the bands that the search tries, then the chosen band at three levels spread from vslow's trip to the clamp level, and leaves out fit_clamp.sp and fit_release.sp. It has no limiter, clamp settling, release delay, clk delay or blind time, which a released loop near lock does not use. It does run fit_lag.sp, at the bench's own reference and lock point.
 
 ## Fit file
 
@@ -62,11 +64,12 @@ The fit is JSON in SI units, and every band holds at least two levels. Fit.load 
 | pcmp_offset | s | clamped delay at which pcmp turns slow, minus T |
 | release_delay | s | second clk edge to start falling |
 | clk_delay | s | ref0 to clk |
+| pfd_blind | s | from a comparison's later edge until the detector takes a new edge |
 | lag_tau | s | each of the two poles of the bias's fast path |
 | trim_period, trim_damping | s, | natural period and damping of the replica trim loop |
 | trim_share | | share of a vctrl change that goes through the trim loop |
 
-The committed fits are tests/cases/fit_typical.json, fit_slow.json and fit_fast.json. Each is written by `python3 -m hilat.model --fit-only --corner C --out tests/cases/fit_C.json` and must be written again when a block changes.
+The committed fits are tests/cases/fit_typical.json, fit_slow.json and fit_fast.json. Each is written by `python3 -m hilat.model --fit-only --corner C --out tests/cases/fit_C.json` (make fits) and must be written again when a block changes. The model bench prints how far its fresh fit lies from the committed one (the fit_gap figures below), so a committed fit that the circuits have left behind fails its rows. A fit regenerated from the same circuits gives a gap of 0, because the decks and the fit are deterministic.
 
 ## Interface
 
@@ -102,6 +105,11 @@ For the loop bench, `lock_point(workdir, header, netlist, vdd, fref)` runs the r
 | gain_min, gain_max | the loop gain over the same points |
 | gain_limit_500 | the largest loop gain that is still stable with the bias lag at 500 MHz |
 | reaction_cycles_500 | time constant of the model's reaction to a phase step at the 500 MHz lock point, as the model agreement takes it |
+| fit_gap_levels_mv | largest change of the clamp level, the limiter and the two vmon trips, fresh fit against committed |
+| fit_gap_delay_ps | largest change of a band's clamped delay |
+| fit_gap_pcmp_ps, fit_gap_blind_ps | change of pcmp's offset and of the detector's blind time |
+| fit_gap_cap_pct | change of the capacitance on vctrl, in percent of the committed one |
+| rj_ps and rj_PART_ps | the random-jitter estimate and its parts by source (the note on the estimate) |
 
 ## Results
 
