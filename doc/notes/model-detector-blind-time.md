@@ -24,4 +24,4 @@ The 80 percent level was checked once against the detector's own behaviour at ty
 
 By these figures the detector pairs the wrong edges once a phase error exceeds T minus the blind time, which at 600 MHz is 907 ps at typical, 606 ps at slow and 1115 ps at fast. The release gives the largest error of a start. At slow and 600 MHz band 0's clamped delay is 1.42 ns, so the tap7 edge after the first comparison comes 1.42 ns after ref0's edge, 360 ps after the blind time has ended.
 
-On the regenerated typical and slow fits the model's figures (`python3 -m hilat.model --fit tests/cases/fit_C.json`, model) are the same to the last printed digit with and without the blind time: every lock time, 0 harmonic locks and 0 unsettled starts of 1,050, and the same ends of every forced band. We then set the slow fit's blind time by hand (copies in /tmp, model). At 1.37 ns nothing changed. At 1.50 ns, above band 0's clamped delay, the first tap7 edge after the release was lost, the detector opened up pulses where down pulses were due, and vctrl ran past vfast's trip. 40 of the 210 searched starts and all 210 forced into band 0 ended in err 01, and lock_time_600_us could not be given. The slow detector therefore has about 400 ps of blind time in hand at 600 MHz.
+On the regenerated fits of all three corners the model's figures (`python3 -m hilat.model --fit tests/cases/fit_C.json`, model) are the same to the last printed digit with and without the blind time: every lock time, 0 harmonic locks and 0 unsettled starts of 1,050, and the same ends of every forced band. We then set the slow fit's blind time by hand (copies in /tmp, model). At 1.37 ns nothing changed. At 1.50 ns, above band 0's clamped delay, the first tap7 edge after the release was lost, the detector opened up pulses where down pulses were due, and vctrl ran past vfast's trip. 40 of the 210 searched starts and all 210 forced into band 0 ended in err 01, and lock_time_600_us could not be given. The slow detector therefore has about 400 ps of blind time in hand at 600 MHz.
