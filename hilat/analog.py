@@ -25,7 +25,7 @@ class ModelError(ValueError):
 # FITTED PARAMETERS
 
 SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset")
-OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay")   # left out of a reduced fit
+OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay", "pfd_blind")   # left out of a reduced fit
 LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share", "phase_step")
 NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0, "phase_step": []}
 PUMP = ("band_icp_up", "band_icp_down")
@@ -76,6 +76,7 @@ class Fit:
     pcmp_offset: float           # delay of cell9's edge at which pcmp turns slow, minus T (s)
     release_delay: float | None  # s from the second clk edge to start falling
     clk_delay: float | None      # s from ref0 to the samplers' and clamp flops' clock
+    pfd_blind: float | None      # s after a comparison's later edge in which the detector takes no edge
     lag_tau: float               # s, each of the fast path's two poles
     trim_period: float           # s, ringing of the replica trim loop
     trim_damping: float
@@ -98,6 +99,8 @@ class Fit:
         for name in ("vdd", "cap", "clamp"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{where}: {name} must be positive")
+        if self.pfd_blind is not None and self.pfd_blind < 0:
+            raise ModelError(f"{where}: pfd_blind must not be negative")
         for name in LAG[:4]:
             setattr(self, name, _number(where, name, getattr(self, name)))
         self.phase_step = _array(where, "phase_step", self.phase_step, minimum=0).tolist()
@@ -243,6 +246,8 @@ class Fit:
                     hint = " (the fit predates the bias lag, so run make fits)"
                 elif name in PUMP:
                     hint = " (the fit predates the pump currents by band, so run make fits)"
+                elif name == "pfd_blind":
+                    hint = " (the fit predates the detector's blind time, so run make fits)"
                 raise ModelError(f"{path}: key '{name}' is missing{hint}")
             if values[name] is None:
                 raise ModelError(f"{path}: key '{name}' is empty")
@@ -509,24 +514,33 @@ def near_lock(e_before, e0, gain, cycles, lag=None, step=0.0):
     return e
 
 
+def reach(omega, lag=None):
+    """Hd and Hc: how the delay that vctrl asks for reaches the taps and cell0 at omega.
+
+    With w = exp(-j omega), the taps see it through Hd(w) and cell0 through Hc(w), as arrays.
+    Without a lag Hd = 1 and Hc = w.
+    """
+    w = np.exp(-1j * np.atleast_1d(np.asarray(omega, dtype=float)))
+    if lag is None:
+        return np.ones_like(w), w
+    # x = (I - M w)^-1 (I - M) 1 w p, from the state equation of near_lock
+    state = lag.resolvent(w)
+    taps = 1.0 - float(lag.read @ REST) + sum(lag.read[k] * state[k] for k in range(4))
+    cell = sum(lag.cell[k] * state[k] for k in range(4))
+    return taps, cell
+
+
 def closed_loop(gain, omega, cell0=True, lag=None):
     """Share of a line-delay disturbance at omega (rad per reference cycle) that the loop cancels.
 
     With w = exp(-j omega), the correction reaches e through G(w), so the share is
-    g w G / (1 - w + g w G). The taps see the delay that vctrl asks for through Hd(w) and cell0
-    through Hc(w), and G = Hd + Hc (1 - 1/w) / 8. Without a lag Hd = 1 and Hc = w, so
+    g w G / (1 - w + g w G), with G = Hd + Hc (1 - 1/w) / 8 from reach(). Without a lag
     G = (7 + w) / 8.
     """
     w = np.exp(-1j * np.atleast_1d(np.asarray(omega, dtype=float)))
-    if lag is None:
-        taps, cell = np.ones_like(w), w
-    else:
-        # x = (I - M w)^-1 (I - M) 1 w p, from the state equation of near_lock
-        state = lag.resolvent(w)
-        taps = 1.0 - float(lag.read @ REST) + sum(lag.read[k] * state[k] for k in range(4))
-        cell = sum(lag.cell[k] * state[k] for k in range(4))
-    reach = taps + cell * (1.0 - 1.0 / w) / 8.0 if cell0 else taps
-    result = gain * w * reach / (1.0 - w + gain * w * reach)
+    taps, cell = reach(omega, lag)
+    detector = taps + cell * (1.0 - 1.0 / w) / 8.0 if cell0 else taps
+    result = gain * w * detector / (1.0 - w + gain * w * detector)
     return result if np.ndim(omega) else result[0]
 
 
@@ -653,6 +667,14 @@ def gains(fit, frequencies=np.linspace(400e6, 600e6, 201)):
     return found
 
 
+def widest_bandwidth(fit, points):
+    """The widest closed-loop bandwidth ratio over lock points (fref, band, vctrl, g), with its fref and band.
+
+    The lag peaks the response, so the widest bandwidth need not sit at the highest gain.
+    """
+    return max((bandwidth_ratio(g, lag=fit.bias_lag.per_cycle(1.0 / f)), f, b) for f, b, _, g in points)
+
+
 
 # PCMP
 
@@ -718,6 +740,7 @@ class Analog:
         # A loop released from the outset starts its detector just after its second ref0 edge, so an
         # older edge is in flight as after the clamp's release. With none the first pairing is wrong.
         self.detector_waits = 2 if released else 0
+        self.blind_until = -math.inf   # the detector takes no edge before this time
         self.events = []
         self.order = itertools.count()
         self.refs = {}                # ref0 edge times by index
@@ -820,9 +843,9 @@ class Analog:
         self.refs[n] = edge
         if self.detector_waits:
             self.detector_waits -= 1
-        elif not self.start:
+        elif not self.start and self._registers(edge):
             if self.pfd < 0:
-                self.pfd = 0
+                self._compared(edge)
             elif self.pfd == 0:
                 self.pfd = 1
         if self.pfd > 0:
@@ -908,13 +931,29 @@ class Analog:
             self._launch(n)
 
     def _tap(self, n):
-        if self.start or self.detector_waits:
+        if self.start or self.detector_waits or not self._registers(self.time):
             return
         if self.pfd > 0:
-            self.pfd = 0
+            self._compared(self.time)
             self._release_deferred()
         elif self.pfd == 0:
             self.pfd = -1
+
+    def _compared(self, later):
+        """The later edge of a comparison: the pulse closes and the detector's reset and arms recover."""
+        self.pfd = 0
+        blind = self.fit.pfd_blind
+        # A reduced fit has no blind time. It guards half a period instead and refuses an edge
+        # inside it, which a loop near lock never brings.
+        self.blind_until = later + (0.5 * self.period if blind is None else blind)
+
+    def _registers(self, time):
+        if time >= self.blind_until:
+            return True
+        if self.fit.pfd_blind is None:
+            raise ModelError(f"an edge {(self.blind_until - time) * 1e12:.0f} ps before the end of half a period "
+                             f"after a comparison, and a reduced fit has no blind time to judge it by")
+        return False
 
     def _set_start(self, value):
         self.start = value

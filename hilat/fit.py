@@ -56,6 +56,11 @@ def release(workdir, header, netlist, fref):
     return run_deck("release", workdir, header, netlist, ("release_delay", "clk_delay"), fref=fref)
 
 
+def blind(workdir, header, netlist, vcap):
+    """The detector's blind time: from a comparison's later edge until it can take a new edge (s)."""
+    return run_deck("blind", workdir, header, netlist, ("blind",), bit0=0, bit1=0, vcap=vcap)["blind"]
+
+
 def pcmp(workdir, header, netlist, fref, rounds=9, duty=0.5):
     """pcmp's own offset: the delay of cell9's edge at which pcmp turns slow, minus T."""
     return run_deck("pcmp", workdir, header, netlist, ("pcmp_offset",), fref=fref, rounds=rounds,
@@ -171,8 +176,8 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
     """Every fitted number and curve of one corner, as plain floats and lists.
 
     The clamp, the comparator and the release start beside the thresholds, the pump once the
-    thresholds give its test level, each band of the line once the clamp gives its lowest level, and
-    the pulse gains once the pump's currents are known.
+    thresholds give its test level, each band of the line once the clamp gives its lowest level, the
+    detector's blind time behind the line, and the pulse gains once the pump's currents are known.
     """
     workdir = Path(workdir)
     timing = {}
@@ -197,12 +202,14 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         lines = {band: [pool.submit(timed, f"line/band{band}/part{part}", tuning, vdd, half, (band,))
                         for part, half in enumerate(halves)]
                  for band in BANDS}
+        detector = pool.submit(timed, "blind", blind, middle)
         pump_vctrl, icp_up, icp_down, cap = pumped.result()
         pulses = [pool.submit(timed, f"pulse/band{band}", pulse_gain, band, middle,
                               _current(pump_vctrl, icp_up[band]), cap) for band in BANDS]
         delays = {band: np.concatenate([future.result()[band] for future in parts]) for band, parts in lines.items()}
         found.update(released.result())
         found["pcmp_offset"] = offset.result()
+        found["pfd_blind"] = detector.result()
         gains = [future.result() for future in pulses]
 
     line_vctrl, line_delay = [], []
@@ -231,6 +238,7 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         "pcmp_offset": found["pcmp_offset"],
         "release_delay": found["release_delay"],
         "clk_delay": found["clk_delay"],
+        "pfd_blind": found["pfd_blind"],
     }
     return values, timing
 
@@ -301,5 +309,6 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
         "pcmp_offset": found["pcmp_offset"],
         "release_delay": None,
         "clk_delay": None,
+        "pfd_blind": None,
     }, clamped
 

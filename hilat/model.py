@@ -10,14 +10,15 @@ from pathlib import Path
 import numpy as np
 
 from hilat import fit as blocks
-from hilat import measure, spice
+from hilat import jitter, measure, spice
 from hilat.analog import (
-    BANDS, LAG, NO_LAG, TAPS, Analog, Fit, ModelError, bandwidth_ratio, fit_lag, gain_limit, gains, loop_gain,
-    reaction_cycles,
+    BANDS, LAG, NO_LAG, TAPS, Analog, Fit, ModelError, fit_lag, gain_limit, gains, loop_gain, reaction_cycles,
+    widest_bandwidth,
 )
 from hilat.sequence import RUN_LIMIT, cold_starts, lock_time, search_band
 
 COMMAND = "python3 -m hilat.model --fit-only --corner {corner} --out tests/cases/fit_{corner}.json"
+COMMITTED = spice.ROOT / "tests" / "cases" / "fit_{corner}.json"
 LAG_STEP = 0.04            # V of vctrl in fit_lag.sp where no lock point gives the T/8 step's move
 LAG_ROOM = 0.01            # V kept above vslow's trip by a downward step
 
@@ -135,17 +136,60 @@ def step_response(point, fref, first, count, settle=400):
 
 # BENCH
 
-def run_jitter(workdir, header, netlist, vdd, point):
+def jitter_runs(workdir, header, netlist, vdd, fit):
+    """The random-jitter estimate's runs at the 500 MHz lock point of the logic's rule."""
+    point = choose(fit, 5e8)
+    return jitter.simulate(workdir, header, netlist, vdd, point.fref, point.band, point.vctrl)
+
+
+def jitter_estimate(runs, point):
+    """The estimate shaped by the model's closed loop at the lock point, with the fitted lag."""
+    if (runs["band"], runs["vctrl"]) != (point.band, point.vctrl):
+        raise ModelError(f"the jitter runs sit in band {runs['band']} at {runs['vctrl']:.4f} V, the lock point "
+                         f"in band {point.band} at {point.vctrl:.4f} V")
+    lag = point.fit.bias_lag.per_cycle(1.0 / point.fref)
+    return jitter.summarise(runs, point.gain, lag, point.fit.pulse_gain(point.band))
+
+
+# FIT GAP
+
+GAP = ("fit_gap_levels_mv", "fit_gap_delay_ps", "fit_gap_pcmp_ps", "fit_gap_blind_ps", "fit_gap_cap_pct")
+
+
+def fit_gap(fresh, committed):
+    """How far a committed fit has drifted from a fresh one, largest change of each kind."""
+    if fresh.corner != committed.corner:
+        raise ModelError(f"the committed fit is of the {committed.corner} corner, the fresh one of {fresh.corner}")
+    levels = max(abs(getattr(fresh, name) - getattr(committed, name))
+                 for name in ("clamp", "limiter", "vfast_trip", "vslow_trip"))
+    delays = max(abs(fresh.clamped_delay(band) - committed.clamped_delay(band)) for band in range(BANDS))
+    return {
+        "fit_gap_levels_mv": levels * 1e3,
+        "fit_gap_delay_ps": delays * 1e12,
+        "fit_gap_pcmp_ps": abs(fresh.pcmp_offset - committed.pcmp_offset) * 1e12,
+        "fit_gap_blind_ps": abs(fresh.pfd_blind - committed.pfd_blind) * 1e12,
+        "fit_gap_cap_pct": abs(fresh.cap - committed.cap) / committed.cap * 100.0,
+    }
+
+
+def print_gap(fit, path):
+    """The gap to the committed fit that the logic bench uses, or its figures left out with the reason."""
     try:
-        from hilat import jitter
-    except ImportError as error:
-        raise ModelError(f"the random-jitter estimate cannot run: {error}") from None
-    return jitter.estimate(workdir, header, netlist, vdd, point.fref, point.band, point.vctrl, point.gain)
-
-
-def jitter_at(workdir, header, netlist, vdd, fit):
-    """The random-jitter estimate at the 500 MHz lock point of the logic's rule."""
-    return run_jitter(workdir, header, netlist, vdd, choose(fit, 5e8))
+        committed = Fit.load(path)
+        gap = fit_gap(fit, committed)
+    except ModelError as error:
+        print(f"# not printed, fit gap: {error}")
+        print(f"model bench: not printed, fit gap: {error}", file=sys.stderr)
+        return
+    corner = spice.corners()[fit.corner]
+    for name, unit in (("temp", "C"), ("vdd", "V")):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is not None and float(value) != float(corner[name]):
+            print(f"# this run is at {name} {value} {unit} and the committed fit at the corner's own "
+                  f"{corner[name]} {unit}, so the gap below holds that change too")
+    print(f"# fresh fit against the committed {path}")
+    for name, value in gap.items():
+        print(f"{name} = {value:.4g}")
 
 
 def print_fit(fit):
@@ -156,6 +200,7 @@ def print_fit(fit):
     print(f"pcmp_offset_ps = {fit.pcmp_offset * 1e12:.2f}")
     print(f"release_delay_ps = {fit.release_delay * 1e12:.1f}")
     print(f"clk_delay_ps = {fit.clk_delay * 1e12:.1f}")
+    print(f"pfd_blind_ps = {fit.pfd_blind * 1e12:.1f}")
     print(f"clamp_tau_ns = {fit.clamp_tau * 1e9:.2f}")
     print(f"loop_cap_pf = {fit.cap * 1e12:.4f}")
     print(f"lag_tau_ns = {fit.lag_tau * 1e9:.3f}")
@@ -234,10 +279,8 @@ def model_figures(model_fit):
               f"vctrl {worst[2]:.3f} V; lowest {lowest[3]:.4f} in band {lowest[1]} at {lowest[0] / 1e6:.0f} MHz")
         print(f"gain_max = {worst[3]:.4f}")
         print(f"gain_min = {lowest[3]:.4f}")
-        # the lag peaks the response, so the widest bandwidth need not sit at the highest gain
         try:
-            widest = max((bandwidth_ratio(g, lag=model_fit.bias_lag.per_cycle(1.0 / f)), f, b)
-                         for f, b, _, g in points)
+            widest = widest_bandwidth(model_fit, points)
         except ModelError as error:
             missing.append(f"bw_ratio: {error}")
         else:
@@ -292,8 +335,8 @@ def main(argv=None):
     begun = time.time()
     with ThreadPoolExecutor(2) as pool:
         lag = pool.submit(bias_lag, workdir / "fit" / "lag", header, netlist, values, 5e8)
-        jitter = None if args.fit_only else pool.submit(jitter_at, workdir / "jitter", header, netlist, vdd,
-                                                        provisional)
+        runs = None if args.fit_only else pool.submit(jitter_runs, workdir / "jitter", header, netlist, vdd,
+                                                      provisional)
         try:
             values.update(lag.result())
             timing["lag"] = time.time() - begun
@@ -309,10 +352,11 @@ def main(argv=None):
             model_fit.save(args.out)
             print(f"# written to {args.out}")
             return 0
+        print_gap(model_fit, str(COMMITTED).format(corner=corner))
         point = model_figures(model_fit)
 
         try:
-            estimate = jitter.result()
+            runs = runs.result()
         except (spice.SimulationError, measure.MeasureError, ModelError) as error:
             print(f"model bench failed in the random-jitter estimate: {error}", file=sys.stderr)
             return 1
@@ -325,10 +369,18 @@ def main(argv=None):
     if point is None:
         print("model bench failed: no 500 MHz lock point for the random-jitter estimate", file=sys.stderr)
         return 1
+    try:
+        estimate = jitter_estimate(runs, point)
+    except (measure.MeasureError, ModelError) as error:
+        print(f"model bench failed in the random-jitter estimate: {error}", file=sys.stderr)
+        return 1
     if "rj_ps" not in estimate:
         print("model bench failed: the random-jitter estimate returned no rj_ps", file=sys.stderr)
         return 1
-    print("# random jitter below is an estimate from .noise densities and the cells' sensitivity, not a noise simulation")
+    print("# random jitter below is an estimate from .noise densities and the cells' sensitivity, not a noise "
+          "simulation, shaped by the model's closed loop with the fitted bias lag at the 500 MHz lock point")
+    print("# parts by source, each an estimate: " + ", ".join(f"rj_{part}_ps {label}"
+                                                            for part, label in jitter.LABELS.items() if part != "total"))
     for name, value in estimate.items():
         if isinstance(value, (int, float, np.floating, np.integer)) and not isinstance(value, bool):
             print(f"{name} = {float(value):.6g}")

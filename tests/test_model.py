@@ -11,11 +11,11 @@ import pytest
 from hilat import fit as blocks
 from hilat.measure import MeasureError
 from hilat.analog import (
-    Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit, near_lock,
-    pcmp_threshold, reads_fast, stable,
+    Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit, gains, near_lock,
+    pcmp_threshold, reads_fast, stable, widest_bandwidth,
 )
-from hilat.model import choose, step_response
-from hilat.sequence import WATCHDOG, Sequence, cold_start, search_band
+from hilat.model import GAP, choose, fit_gap, print_gap, step_response
+from hilat.sequence import WATCHDOG, Outcome, Sequence, cold_start, lock_time, search_band
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -28,7 +28,7 @@ NO_LAG = {"lag_tau": 0.0, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share
 BIAS_LAG = {"lag_tau": 1.3e-9, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.4, "phase_step": []}
 
 
-def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG, pulse_gain=1.0):
+def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG, pulse_gain=1.0, blind=0.76e-9):
     """Bands whose 1/delay falls linearly from the clamp level, a flat pump and a 2 pF capacitor.
 
     icp is one current for every band or a current per band.
@@ -41,7 +41,8 @@ def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG
                pump_vctrl=pump, band_icp_up=currents, band_icp_down=list(currents),
                band_pulse_gain=[pulse_gain] * 4, cap=cap,
                clamp=0.854, clamp_tau=4.6e-9, limiter=0.175, vfast_trip=0.8795, vslow_trip=0.3195,
-               pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, **lag, generated="test case")
+               pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, pfd_blind=blind, **lag,
+               generated="test case")
 
 
 def settle_near(fit, fref, offset, cycles, **knobs):
@@ -357,6 +358,56 @@ def test_analog_pcmp_uses_the_same_rule(clamped, slow):
     assert samples[1].slow == slow and samples[2].slow == slow
 
 
+# DETECTOR BLIND TIME
+
+def net_pulse(blind, late, cycles=20):
+    """Net up time a cycle of a released loop whose line is late by `late`, with a pump too weak to move it."""
+    fit = synthetic(icp=1e-9, blind=blind)
+    band = 2 if late < 0.8e-9 else 3
+    analog = Analog(fit, 5e8, vctrl=fit.lock_vctrl(band, PERIOD + late), band=band, released=True,
+                    cell0_share=False)
+    for _ in range(5):
+        analog.cycle(band, 0, 0)
+    start = analog.vctrl
+    for _ in range(cycles):
+        analog.cycle(band, 0, 0)
+    return (analog.vctrl - start) * fit.cap / (1e-9 * cycles)
+
+
+@pytest.mark.parametrize("blind, late, pulse", [
+    # tap7's next edge comes inside the blind time after ref0 closed the down pulse, so it is lost
+    # and ref0 pairs with the one after: up for the lateness
+    (0.76e-9, 0.70e-9, 0.70e-9),
+    (0.76e-9, 0.50e-9, 0.50e-9),
+    # outside it the down pairing of the release holds: down for T minus the lateness
+    (0.76e-9, 0.80e-9, -1.20e-9),
+    (0.38e-9, 0.50e-9, -1.50e-9),
+    (0.0, 0.50e-9, -1.50e-9),
+])
+def test_detector_drops_edges_in_its_blind_time(blind, late, pulse):
+    # fails on a blind time counted from the early edge (never lost), halved or ignored
+    assert net_pulse(blind, late) == pytest.approx(pulse, abs=1 * PS)
+
+
+def test_reduced_fit_refuses_an_edge_it_cannot_judge():
+    fit = dataclasses.replace(synthetic(icp=1e-9), pfd_blind=None, clamp_tau=None, limiter=None,
+                              release_delay=None, clk_delay=None)
+    band = 2
+    analog = Analog(fit, 5e8, vctrl=fit.lock_vctrl(band, PERIOD + 0.7e-9), band=band, released=True,
+                    cell0_share=False)
+    with pytest.raises(ModelError, match="no blind time"):
+        for _ in range(10):
+            analog.cycle(band, 0, 0)
+
+
+def test_reduced_fit_near_lock_runs_without_a_blind_time():
+    fit = dataclasses.replace(synthetic(), pfd_blind=None, clamp_tau=None, limiter=None,
+                              release_delay=None, clk_delay=None)
+    e_reduced, _ = settle_near(fit, 5e8, 0.004, 40)
+    e_full, _ = settle_near(synthetic(), 5e8, 0.004, 40)
+    assert np.allclose(e_reduced, e_full, rtol=0, atol=1e-6 * PS)
+
+
 # START-UP
 
 def test_release_above_one_period_locks_to_a_harmonic():
@@ -459,6 +510,52 @@ def test_flag_after_calibration_is_a_loss_and_relocks():
     assert trace[-1][:4] == (0, 0, 1, 0)
 
 
+# WORST-CASE PICKERS
+
+RATIOS = {0.11: 0.031, 0.25: 0.052, 0.17: 0.064}   # the lag can widen a lower gain's bandwidth most
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_widest_bandwidth_in_any_order(order):
+    # fails on the narrowest taken (max as min), on the first or last point taken, or on the
+    # highest gain's point taken as the widest
+    points = [(4.1e8, 0, 0.5, 0.11), (5.0e8, 1, 0.5, 0.17), (6.0e8, 2, 0.5, 0.25)]
+    ordered = [points[k] for k in order]
+    with mock.patch("hilat.analog.bandwidth_ratio", side_effect=lambda g, lag: RATIOS[g]):
+        ratio, fref, band = widest_bandwidth(synthetic(), ordered)
+    assert (ratio, fref, band) == (0.064, 5.0e8, 1)
+
+
+def test_widest_bandwidth_of_real_points_in_both_orders():
+    fit = synthetic(lag=BIAS_LAG)
+    points = [p for p in gains(fit, frequencies=np.linspace(4e8, 6e8, 9)) if p[1] in (1, 2)]
+    ratios = [bandwidth_ratio(g, lag=fit.bias_lag.per_cycle(1 / f)) for f, _, _, g in points]
+    assert max(ratios) > 1.05 * min(ratios)
+    assert widest_bandwidth(fit, points)[0] == max(ratios)
+    assert widest_bandwidth(fit, points[::-1])[0] == max(ratios)
+
+
+def outcomes(times):
+    return [Outcome(t, False, 0, 1, 1.0, 100) for t in times]
+
+
+@pytest.mark.parametrize("times", [(1.1e-6, 2.3e-6, 1.7e-6), (2.3e-6, 1.7e-6, 1.1e-6), (1.7e-6, 1.1e-6, 2.3e-6)])
+def test_lock_time_takes_the_slowest_start_in_any_order(times):
+    # fails on the fastest start taken (max as min) and on the first or last start taken as the worst
+    with mock.patch("hilat.sequence.cold_start", side_effect=outcomes(times)):
+        worst, failed = lock_time(synthetic(), 5e8, starts=3)
+    assert worst == 2.3e-6 and failed is None
+
+
+@pytest.mark.parametrize("position", [0, 2])
+def test_lock_time_of_a_start_that_never_locks_is_none(position):
+    times = [1.1e-6, 2.3e-6, 1.7e-6]
+    times[position] = None
+    with mock.patch("hilat.sequence.cold_start", side_effect=outcomes(times)):
+        worst, failed = lock_time(synthetic(), 5e8, starts=3)
+    assert worst is None and failed.lock_time is None
+
+
 # MODEL AGREEMENT
 
 def reaction(peak, factor, cycles, before=-13 * PS):
@@ -550,6 +647,9 @@ def test_missing_fit_file_fails(tmp_path):
     (lambda v: v.update(trim_damping=0.0), "must be positive"),
     (lambda v: v.update(trim_share=0.4), "needs a lag_tau"),
     (lambda v: v.update(trim_damping=None), "'trim_damping' is empty"),
+    (lambda v: v.pop("pfd_blind"), "'pfd_blind' is missing .*blind time.*make fits"),
+    (lambda v: v.update(pfd_blind=-1e-10), "pfd_blind must not be negative"),
+    (lambda v: v.update(pfd_blind="760p"), "'pfd_blind' is not a number"),
 ])
 def test_garbled_fit_file_fails(tmp_path, change, message):
     values = synthetic().to_dict()
@@ -591,3 +691,44 @@ def test_pulse_gain_scales_the_loop_gain_and_the_pump_charge():
 def test_pulse_gain_that_is_not_positive_fails():
     with pytest.raises(ModelError, match="band_pulse_gain"):
         synthetic(pulse_gain=-0.5)
+
+
+# FIT GAP
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_fit_gap_takes_the_largest_change_of_each_kind(swap):
+    # fails on the smallest change taken, on a signed change, or on a gap taken in the wrong unit
+    fresh = synthetic()
+    first = dataclasses.replace(fresh, clamp=fresh.clamp + 1.5e-3, vslow_trip=fresh.vslow_trip - 3e-3)
+    second = dataclasses.replace(fresh, clamp=fresh.clamp - 3e-3, vslow_trip=fresh.vslow_trip + 1.5e-3)
+    committed = second if swap else first
+    clamped = (CLAMPED[0] + 2 * PS, CLAMPED[1] - 5 * PS, *CLAMPED[2:])
+    if swap:
+        clamped = (CLAMPED[0] - 5 * PS, CLAMPED[1] + 2 * PS, *CLAMPED[2:])
+    moved = synthetic(clamped=clamped, offset=-21.5 * PS, cap=2.1e-12, blind=0.70e-9)
+    gap = fit_gap(fresh, committed)
+    assert gap["fit_gap_levels_mv"] == pytest.approx(3.0, rel=1e-9)
+    gap = fit_gap(fresh, moved)
+    assert gap["fit_gap_delay_ps"] == pytest.approx(5.0, rel=1e-6)
+    assert gap["fit_gap_pcmp_ps"] == pytest.approx(1.5, rel=1e-9)
+    assert gap["fit_gap_blind_ps"] == pytest.approx(60.0, rel=1e-9)
+    assert gap["fit_gap_cap_pct"] == pytest.approx(100 * 0.1 / 2.1, rel=1e-9)
+    assert fit_gap(fresh, fresh) == dict.fromkeys(GAP, 0.0)
+
+
+def test_fit_gap_of_another_corner_fails():
+    with pytest.raises(ModelError, match="corner"):
+        fit_gap(synthetic(), dataclasses.replace(synthetic(), corner="nokit"))
+
+
+@pytest.mark.parametrize("change", [None, lambda v: v.pop("pfd_blind")])
+def test_fit_gap_without_a_committed_fit_prints_no_figure(tmp_path, capsys, change):
+    path = tmp_path / "fit_synthetic.json"
+    if change:
+        values = synthetic().to_dict()
+        change(values)
+        write(path, values)
+    print_gap(synthetic(), path)
+    out, err = capsys.readouterr()
+    assert "fit_gap_" not in "".join(line for line in out.splitlines() if not line.startswith("#"))
+    assert "not printed, fit gap" in err and "fit_synthetic.json" in err
