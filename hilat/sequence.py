@@ -64,6 +64,7 @@ class Sequence:
         self.forced, self.forced_choice, self.retries = False, 0, 0
         self.moved_slower = self.locked_once = False
         self.fast_count = self.slow_count = self.lost_count = self.watchdog_count = 0
+        self.lock_held = 0
         self.sync_meta = self.sync = (False, False, False, False)
         self.active, self.arm, self.phase, self.index, self.slow_votes = False, 0, 0, 0, 0
         self._detector_reset()
@@ -90,12 +91,18 @@ class Sequence:
         pin = self.lock_pin(raw[1], raw[2])
         slow, vfast, vslow, lock = self.sync
         writes, self.writes = self.writes, []
+        running, held, restart = self.state == "run", self.lock_held, self.restart
 
         # every right-hand side below reads the values from before the edge
         detector = self._detector_next(smp, raw) if self.released else None
         check = self._check_next(slow)
         filters = self._filters_next(vfast, vslow, lock)
         self._sequencer_next(slow, vfast, vslow, lock)
+
+        # a lock that held for the watchdog time was a calibrated loop, so a later loss gets every retry again
+        if running and not restart and held == WATCHDOG - 1:
+            self.retries = 0
+        self.lock_held = min(held + 1, WATCHDOG - 1) if running and lock else 0
         self.active, self.arm, self.phase, self.index, self.slow_votes = check
         self.fast_count, self.slow_count, self.lost_count, self.watchdog_count = filters
         self.sync_meta, self.sync = (raw[0], raw[1], raw[2], pin), self.sync_meta
@@ -112,7 +119,8 @@ class Sequence:
         for address, data in writes:
             if address == 0:
                 self.restart = bool(data & 1)
-                self.relock, self.force_band, self.forced_band = bool(data & 2), bool(data & 4), (data >> 3) & 3
+                if data & 0x1F != 0x01:    # a restart written alone keeps relock and the force bits
+                    self.relock, self.force_band, self.forced_band = bool(data & 2), bool(data & 4), (data >> 3) & 3
             elif address == 1:
                 self.code = data & 7
             elif address == 2:

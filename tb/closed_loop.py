@@ -72,38 +72,12 @@ class Case:
         return condition
 
 
-class MirrorSequence(Sequence):
-    """The model's sequence with two repairs that the RTL carries and the model's copy does not yet.
-
-    The retry count is cleared once the synchronised lock pin has held for the watchdog time, and a
-    restart written alone (0x01) leaves relock and the force bits as they are.
-    """
-
-    def _sequencer_reset(self):
-        super()._sequencer_reset()
-        self.lock_held = 0
-
-    def clock(self, sample):
-        running = self.reset_done and self.state == "run"
-        lock, held, restart = self.sync[3], self.lock_held, self.restart
-        super().clock(sample)
-        if running and not restart and held == WATCHDOG - 1:
-            self.retries = 0
-        self.lock_held = min(held + 1, WATCHDOG - 1) if running and lock else 0
-
-    def _registers_next(self, writes):
-        kept = self.relock, self.force_band, self.forced_band
-        super()._registers_next(writes)
-        if any(address == CTRL and data & RESTART_ALONE == RESTART for address, data in writes):
-            self.relock, self.force_band, self.forced_band = kept
-
-
 class Mirror:
     """The model's sequence closed around its own copy of the analog model, stepped beside the RTL."""
 
     def __init__(self, analog):
         self.analog = analog
-        self.sequence = MirrorSequence()
+        self.sequence = Sequence()
         self.samples = []
 
     def reference_cycles(self):

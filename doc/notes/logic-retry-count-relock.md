@@ -14,4 +14,4 @@ Only a reset or a restart cleared the count. The count is there to end a sequenc
 
 The sequencer clears the count once its synchronised lock pin has been high for 128 clk_div cycles in a row, the watchdog time. A shorter lock keeps the count, so a loop that locks and drops again during calibration still ends with err 11 at its third retry.
 
-The bench's copy of the model's sequence (tb/closed_loop.py) carries the same rule. The model's own sequence in hilat/sequence.py does not yet, so the model bench's cold starts still keep the count across relocks.
+The model's sequence in hilat/sequence.py carries the same rule, so the logic bench and the model bench's cold starts use it alike.
