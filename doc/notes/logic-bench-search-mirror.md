@@ -26,8 +26,8 @@ Every check of the search came from the same source as the logic under test, and
 | logic_band1_kept | band 1 kept where band 0 is due, RTL and model's sequence | released band against the search rule (lock_slow_600mhz) |
 | logic_short_settle | a release without a measurement after 7 settle cycles, RTL only | start_req against the model's sequence every cycle |
 | logic_seven_measurements | pcmp armed 7 times a decision, RTL only | arm against the model's sequence every cycle |
-| logic_retries_kept | retry count kept after a held lock, RTL and the bench's sequence | retries_cleared_after_lock |
-| logic_restart_clears_relock | 0x01 also writes relock and the force bits, RTL and the bench's sequence | restart_alone_keeps_relock and restart_alone_keeps_force |
+| logic_retries_kept | retry count kept after a held lock, RTL and the model's sequence | retries_cleared_after_lock |
+| logic_restart_clears_relock | 0x01 also writes relock and the force bits, RTL and the model's sequence | restart_alone_keeps_relock and restart_alone_keeps_force |
 | logic_status_err_swapped | status reads err with its bits swapped | register_read_back |
 
 All seven were caught and the clean copy passed its ten cases (`make logic-mutants`, about 2 minutes on one core). The whole bench now runs 54 cases in about 50 s on one core (`python3 tb/run.py`).
