@@ -131,7 +131,8 @@ def fill(deck, header, netlist, **params):
     """A plain deck from benches/ with its parameters, the kit header and the leaf blocks after its title line.
 
     Its relative includes are resolved against the deck's own folder where that file exists, and
-    left as they are otherwise, for files that a script writes into the run folder.
+    left as they are otherwise, for files that a script writes into the run folder. $ROOT stands for
+    the project's root, as in signoff's runs.
     """
     deck = Path(deck)
     try:
@@ -140,7 +141,8 @@ def fill(deck, header, netlist, **params):
         raise SimulationError(f"cannot read {deck}: {error}") from None
 
     def resolve(match):
-        target = deck.parent / match.group(1)
+        name = match.group(1).replace("$ROOT", str(ROOT))
+        target = deck.parent / name
         return f".include {target.resolve()}" if target.exists() else match.group(0)
 
     body = re.sub(r"^\.include\s+(\S+)", resolve, body, flags=re.M | re.I)
