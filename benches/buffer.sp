@@ -1,12 +1,15 @@
 Hilat tap buffer duty cycle
 
 * SUPPLY AND REFERENCE
+.csparam period={1/fref}
+.csparam vsup={vdd}
 Vdd vdd 0 {vdd}
 Vref source 0 pulse(0 {vdd} 0 80p 80p {0.5/fref-80p} {1/fref})
 Rref source refclk 50
 
 * BIAS
-* vctrl is held near the level that gives T/8 a cell at 600 MHz and typical, because this bench runs open loop
+* The bench runs open loop at the lock point that the loop reaches: the control below finds the band
+* and vctrl, and sets them before the measured run.
 Vctrl vctrl 0 0.52
 Xbias vctrl vbn vbp vdd 0 rbias
 
@@ -44,7 +47,6 @@ Xmon8 c8p c8n mon8 vdd 0 monbuf
 Cmon8 mon8 0 10f
 
 * INTERPOLATOR INPUT BUFFERS, BAND CAPACITORS AND WIRES
-* band 0, as at 600 MHz
 Vb0 b0 0 0
 Vb1 b1 0 0
 Xib0 c0p c0n ib0p ib0n vdd 0 ibuf
@@ -115,61 +117,116 @@ Ctap6 tap6 0 20f
 Xtap7 c8p c8n tap7 vdd 0 tapbuf
 Ctap7 tap7 0 20f
 
-.tran {0.005/fref} {14/fref} 0 {0.005/fref}
+.control
+set width=200
+let half = vsup/2
+let tstep = period/50
+let tstop = 4*period
+let t_edge = 2*period
+
+* LOCK POINT
+* The band is the one that the logic's search keeps: successive approximation over the band bits,
+* band b reading fast when its clamped delay (ref0 to tap7, vctrl at the clamp level) is below 8T/9,
+* since pcmp races cell9's edge against the next ref0 edge (its offset is under 1 ps in every fit).
+* The clamp level is tap 27 of the range reference's ladder, 0.79 V within 10 mV at every corner.
+* vctrl is then bisected in that band until ref0 to tap7 is one period. Each step is a short run at
+* T/50, with the delay summed cell by cell so that no tap edge is taken from the wrong cycle.
+let clamp_level = 0.79
+let band = 2
+let fast_2 = -1
+let fast_1 = -1
+let searching = 1
+let vlow = 0.33
+let vhigh = clamp_level
+let vtry = clamp_level
+let bisections = 0
+while bisections < 6
+  let b0_level = vsup*(band - 2*floor(band/2))
+  let b1_level = vsup*floor(band/2)
+  alter vctrl dc = $&vtry
+  alter vb0 dc = $&b0_level
+  alter vb1 dc = $&b1_level
+  tran $&tstep $&tstop 0 $&tstep
+  let t_from = -1
+  meas tran t_from when v(ref0)=half rise=1 from=$&t_edge
+  if t_from < 0
+    echo "ref0 edge not found in the lock point search"
+    quit 1
+  end
+  let delay = 0
+  let tap = 0
+  while tap < 8
+    let t_next = -1
+    meas tran t_next when v(tap$&tap)=half rise=1 from=$&t_from
+    if t_next < 0
+      echo "tap$&tap edge not found in the lock point search"
+      quit 1
+    end
+    let delay = delay + t_next - t_from
+    let t_from = t_next
+    let tap = tap + 1
+  end
+  if searching > 0.5
+    let fast = delay le 8*period/9
+    echo "band $&band clamped delay $&delay fast $&fast"
+    if band = 2
+      let fast_2 = fast
+      if fast
+        let band = 3
+      else
+        let band = 1
+      end
+    else
+      if band = 3
+        if fast = 0
+          let band = 2
+        end
+        let searching = 0
+      else
+        if band = 1
+          if fast
+            let searching = 0
+          else
+            let band = 0
+          end
+        else
+          if fast = 0
+            echo "band 0 reads slow at the clamp level, so the search would end with err 01"
+            quit 1
+          end
+          let searching = 0
+        end
+      end
+    end
+    if searching < 0.5
+      let vtry = (vlow + vhigh)/2
+    end
+  else
+    if delay > period
+      let vlow = vtry
+    else
+      let vhigh = vtry
+    end
+    let vtry = (vlow + vhigh)/2
+    let bisections = bisections + 1
+  end
+end
+let lock_band = band
+let lock_vctrl = vtry
+print lock_band lock_vctrl
+
+* MEASURED RUN
+let b0_level = vsup*(band - 2*floor(band/2))
+let b1_level = vsup*floor(band/2)
+alter vctrl dc = $&lock_vctrl
+alter vb0 dc = $&b0_level
+alter vb1 dc = $&b1_level
+let tstep = period/200
+let tstop = 14*period
+tran $&tstep $&tstop 0 $&tstep
+.endc
 
 * DUTY CYCLE
-* Widths are taken over four periods after seven settling cycles. When the window opens while a tap is high,
-* every width comes out as minus the low time, so the duty is the fractional part of the summed widths over the span.
-.meas tran width1_0 trig v(tap0) val={vdd/2} td={7/fref} rise=1 targ v(tap0) val={vdd/2} td={7/fref} fall=1
-.meas tran width2_0 trig v(tap0) val={vdd/2} td={7/fref} rise=2 targ v(tap0) val={vdd/2} td={7/fref} fall=2
-.meas tran width3_0 trig v(tap0) val={vdd/2} td={7/fref} rise=3 targ v(tap0) val={vdd/2} td={7/fref} fall=3
-.meas tran width4_0 trig v(tap0) val={vdd/2} td={7/fref} rise=4 targ v(tap0) val={vdd/2} td={7/fref} fall=4
-.meas tran span_0 trig v(tap0) val={vdd/2} td={7/fref} rise=1 targ v(tap0) val={vdd/2} td={7/fref} rise=5
-.meas tran duty_0 param='100*((width1_0+width2_0+width3_0+width4_0)/span_0-floor((width1_0+width2_0+width3_0+width4_0)/span_0))'
-.meas tran width1_1 trig v(tap1) val={vdd/2} td={7/fref} rise=1 targ v(tap1) val={vdd/2} td={7/fref} fall=1
-.meas tran width2_1 trig v(tap1) val={vdd/2} td={7/fref} rise=2 targ v(tap1) val={vdd/2} td={7/fref} fall=2
-.meas tran width3_1 trig v(tap1) val={vdd/2} td={7/fref} rise=3 targ v(tap1) val={vdd/2} td={7/fref} fall=3
-.meas tran width4_1 trig v(tap1) val={vdd/2} td={7/fref} rise=4 targ v(tap1) val={vdd/2} td={7/fref} fall=4
-.meas tran span_1 trig v(tap1) val={vdd/2} td={7/fref} rise=1 targ v(tap1) val={vdd/2} td={7/fref} rise=5
-.meas tran duty_1 param='100*((width1_1+width2_1+width3_1+width4_1)/span_1-floor((width1_1+width2_1+width3_1+width4_1)/span_1))'
-.meas tran width1_2 trig v(tap2) val={vdd/2} td={7/fref} rise=1 targ v(tap2) val={vdd/2} td={7/fref} fall=1
-.meas tran width2_2 trig v(tap2) val={vdd/2} td={7/fref} rise=2 targ v(tap2) val={vdd/2} td={7/fref} fall=2
-.meas tran width3_2 trig v(tap2) val={vdd/2} td={7/fref} rise=3 targ v(tap2) val={vdd/2} td={7/fref} fall=3
-.meas tran width4_2 trig v(tap2) val={vdd/2} td={7/fref} rise=4 targ v(tap2) val={vdd/2} td={7/fref} fall=4
-.meas tran span_2 trig v(tap2) val={vdd/2} td={7/fref} rise=1 targ v(tap2) val={vdd/2} td={7/fref} rise=5
-.meas tran duty_2 param='100*((width1_2+width2_2+width3_2+width4_2)/span_2-floor((width1_2+width2_2+width3_2+width4_2)/span_2))'
-.meas tran width1_3 trig v(tap3) val={vdd/2} td={7/fref} rise=1 targ v(tap3) val={vdd/2} td={7/fref} fall=1
-.meas tran width2_3 trig v(tap3) val={vdd/2} td={7/fref} rise=2 targ v(tap3) val={vdd/2} td={7/fref} fall=2
-.meas tran width3_3 trig v(tap3) val={vdd/2} td={7/fref} rise=3 targ v(tap3) val={vdd/2} td={7/fref} fall=3
-.meas tran width4_3 trig v(tap3) val={vdd/2} td={7/fref} rise=4 targ v(tap3) val={vdd/2} td={7/fref} fall=4
-.meas tran span_3 trig v(tap3) val={vdd/2} td={7/fref} rise=1 targ v(tap3) val={vdd/2} td={7/fref} rise=5
-.meas tran duty_3 param='100*((width1_3+width2_3+width3_3+width4_3)/span_3-floor((width1_3+width2_3+width3_3+width4_3)/span_3))'
-.meas tran width1_4 trig v(tap4) val={vdd/2} td={7/fref} rise=1 targ v(tap4) val={vdd/2} td={7/fref} fall=1
-.meas tran width2_4 trig v(tap4) val={vdd/2} td={7/fref} rise=2 targ v(tap4) val={vdd/2} td={7/fref} fall=2
-.meas tran width3_4 trig v(tap4) val={vdd/2} td={7/fref} rise=3 targ v(tap4) val={vdd/2} td={7/fref} fall=3
-.meas tran width4_4 trig v(tap4) val={vdd/2} td={7/fref} rise=4 targ v(tap4) val={vdd/2} td={7/fref} fall=4
-.meas tran span_4 trig v(tap4) val={vdd/2} td={7/fref} rise=1 targ v(tap4) val={vdd/2} td={7/fref} rise=5
-.meas tran duty_4 param='100*((width1_4+width2_4+width3_4+width4_4)/span_4-floor((width1_4+width2_4+width3_4+width4_4)/span_4))'
-.meas tran width1_5 trig v(tap5) val={vdd/2} td={7/fref} rise=1 targ v(tap5) val={vdd/2} td={7/fref} fall=1
-.meas tran width2_5 trig v(tap5) val={vdd/2} td={7/fref} rise=2 targ v(tap5) val={vdd/2} td={7/fref} fall=2
-.meas tran width3_5 trig v(tap5) val={vdd/2} td={7/fref} rise=3 targ v(tap5) val={vdd/2} td={7/fref} fall=3
-.meas tran width4_5 trig v(tap5) val={vdd/2} td={7/fref} rise=4 targ v(tap5) val={vdd/2} td={7/fref} fall=4
-.meas tran span_5 trig v(tap5) val={vdd/2} td={7/fref} rise=1 targ v(tap5) val={vdd/2} td={7/fref} rise=5
-.meas tran duty_5 param='100*((width1_5+width2_5+width3_5+width4_5)/span_5-floor((width1_5+width2_5+width3_5+width4_5)/span_5))'
-.meas tran width1_6 trig v(tap6) val={vdd/2} td={7/fref} rise=1 targ v(tap6) val={vdd/2} td={7/fref} fall=1
-.meas tran width2_6 trig v(tap6) val={vdd/2} td={7/fref} rise=2 targ v(tap6) val={vdd/2} td={7/fref} fall=2
-.meas tran width3_6 trig v(tap6) val={vdd/2} td={7/fref} rise=3 targ v(tap6) val={vdd/2} td={7/fref} fall=3
-.meas tran width4_6 trig v(tap6) val={vdd/2} td={7/fref} rise=4 targ v(tap6) val={vdd/2} td={7/fref} fall=4
-.meas tran span_6 trig v(tap6) val={vdd/2} td={7/fref} rise=1 targ v(tap6) val={vdd/2} td={7/fref} rise=5
-.meas tran duty_6 param='100*((width1_6+width2_6+width3_6+width4_6)/span_6-floor((width1_6+width2_6+width3_6+width4_6)/span_6))'
-.meas tran width1_7 trig v(tap7) val={vdd/2} td={7/fref} rise=1 targ v(tap7) val={vdd/2} td={7/fref} fall=1
-.meas tran width2_7 trig v(tap7) val={vdd/2} td={7/fref} rise=2 targ v(tap7) val={vdd/2} td={7/fref} fall=2
-.meas tran width3_7 trig v(tap7) val={vdd/2} td={7/fref} rise=3 targ v(tap7) val={vdd/2} td={7/fref} fall=3
-.meas tran width4_7 trig v(tap7) val={vdd/2} td={7/fref} rise=4 targ v(tap7) val={vdd/2} td={7/fref} fall=4
-.meas tran span_7 trig v(tap7) val={vdd/2} td={7/fref} rise=1 targ v(tap7) val={vdd/2} td={7/fref} rise=5
-.meas tran duty_7 param='100*((width1_7+width2_7+width3_7+width4_7)/span_7-floor((width1_7+width2_7+width3_7+width4_7)/span_7))'
-
-.meas tran duty_min_pct param='min(min(min(min(min(min(min(duty_0, duty_1), duty_2), duty_3), duty_4), duty_5), duty_6), duty_7)'
-.meas tran duty_max_pct param='max(max(max(max(max(max(max(duty_0, duty_1), duty_2), duty_3), duty_4), duty_5), duty_6), duty_7)'
+.include $ROOT/benches/buffer_measure.inc
 
 .end
