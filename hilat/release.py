@@ -15,14 +15,17 @@ from hilat import line, measure, model, spice
 
 DECK = spice.ROOT / "benches" / "release.sp"
 BANDS = (0, 1, 2, 3)
-STEPS = 50
+STEPS = 40
 RESET_CYCLES = 0.6
 ARM_CYCLES = 0.8
 REQUEST_CYCLES = 1.6
 FLOP_CYCLES = 2
-AFTER_RELEASE_CYCLES = 20
+# vctrl falls from the held level at the release, so a few cycles cover its peak and the first pairing
+AFTER_RELEASE_CYCLES = 5
 # how far the detector's dn-to-up spacing may stray from the edge gap that it measures
 PAIRING_TOLERANCE = 30e-12
+# decks run at once; HILAT_DECKS lowers it where the bench shares a few cores
+DECKS = int(os.environ.get("HILAT_DECKS") or 4)
 NAMES = ["ref0"] + [f"tap{k}" for k in range(8)] + ["vctrl", "vfast", "vslow", "start", "slow", "up", "dn", "vdd"]
 
 
@@ -94,7 +97,9 @@ def pick_band(workdir, header, netlist, vdd, level, fref, offset):
         return delay
 
     delays = {}
-    with ThreadPoolExecutor(len(blocks.SEARCH_FIRST)) as pool:
+    if DECKS < len(blocks.SEARCH_FIRST) + 1:
+        offset.result()
+    with ThreadPoolExecutor(max(1, min(DECKS, len(blocks.SEARCH_FIRST)))) as pool:
         ahead = {band: pool.submit(simulate, band) for band in blocks.SEARCH_FIRST}
 
         def clamped(band):
@@ -170,7 +175,12 @@ def analyse(data, period, vdd):
     after = t >= released
     vctrl = data["vctrl"][1]
     figures["vctrl_held_v"] = float(np.interp(released, t, vctrl))
-    figures["vctrl_peak_v"] = float(vctrl[after].max())
+    peak = int(np.argmax(np.where(after, vctrl, -np.inf)))
+    if t[peak] > t[-1] - period:
+        raise measure.MeasureError(f"vctrl still rises in the last cycle of the run ({t[peak] * 1e9:.3f} ns), "
+                                   "so its peak lies beyond it")
+    figures["vctrl_peak_v"] = float(vctrl[peak])
+    figures["vctrl_peak_after_release_ps"] = (t[peak] - released) * 1e12
     figures["vctrl_end_v"] = float(vctrl[-1])
     figures["supply_v"] = float(np.mean(data["vdd"][1][after]))
     raised = np.any(data["vfast"][1][after] > half) or np.any(data["vslow"][1][after] > half)
@@ -200,6 +210,8 @@ def main(argv=None):
         # pcmp's offset is needed only by the band search, so it runs beside the held levels
         offset = None if args.band is not None else \
             pool.submit(blocks.pcmp, workdir / "clamped" / "pcmp", header, netlist, args.fref)
+        if offset is not None and DECKS < 2:
+            offset.result()
         held = levels(workdir / "held", header, netlist, timeline, vdd)
         print(f"clamp_level_v = {held['clamp_level_v']:.4f}")
 

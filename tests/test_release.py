@@ -87,6 +87,19 @@ def test_release_peak_and_flags():
     assert figures["vctrl_held_v"] == pytest.approx(0.79, abs=1e-6)
 
 
+def test_release_peak_time_follows_the_waveform():
+    figures = analyse(release_run(), PERIOD, VDD)
+    assert figures["vctrl_peak_after_release_ps"] == pytest.approx(PERIOD / PS, abs=STEP / PS)
+
+
+def test_release_still_rising_at_the_end_fails():
+    data = release_run()
+    t = data["vctrl"][0]
+    data["vctrl"] = (t, np.linspace(0.70, 0.80, t.size))
+    with pytest.raises(measure.MeasureError):
+        analyse(data, PERIOD, VDD)
+
+
 @pytest.mark.parametrize("flag", ["vfast", "vslow"])
 def test_release_sees_either_flag(flag):
     assert analyse(release_run(flag=flag), PERIOD, VDD)["flags_clear"] == 0
