@@ -34,6 +34,11 @@ The overlap is now about twice the first cut's and far from 60 ps at slow.
   of the detector and pump, schematic), because the pump's source node sat higher with the weakly
   driven switch than with the other.
 
+In the spe bench of the blind-time run below the overlap is 273.8 ps at typical, 384.6 ps at slow and
+202.5 ps at fast (band 0). Detectors that reset from their evals shortened it to 145 to 300 ps at
+slow, but each shorter or differently shaped output pulse moved the pump's net charge at zero offset
+by several ps (Detector blind after each comparison), so this detector stays.
+
 The longer overlap multiplies the pump's mismatch. That is at most 0.4 percent over the lock range
 (Pump current and matching after the bias change), which gives about 1.5 ps at slow. The spe bench
 includes it in pump_net_ps.
@@ -43,8 +48,22 @@ includes it in pump_net_ps.
 With 0.4 um pull-ups on resetb, reset ended about 890 ps after the reference edge at typical (500 MHz,
 a development deck of the detector and pump, schematic), because resetb carries both eval pull-ups,
 both stack devices and the reset inverter. The pull-ups are now 2 um, the resetb devices in the eval
-stacks 2 um and the arm pull-ups 1 um. In the same deck reset now ends 743 ps after the reference edge
-at typical and 1016 ps at slow, and arm is back above 80 percent of vdd at 1276 and 1369 ps, after ref
-has fallen. An edge that arrives while reset is high or before arm has recovered is lost. By these
-figures the detector at slow handles a phase offset of up to about T - 1.25 ns, some 400 ps at 600
-MHz, which the release bench has to confirm.
+stacks 2 um and the arm pull-ups 1 um.
+
+The spe bench now gives the detector a cycle with fb 1.3 ns late, when ref has already fallen, and
+prints how long after that later edge the reset stays above half of vdd (reset_end_ps) and ref's arm
+stays below 80 percent (arm_back_ps). The larger is the blind time (blind_ps, row pfd_blind_time),
+within which an edge of ref is lost. `signoff sim -j 2 signoff/hilat.toml spe --corner C` (schematic,
+band 0, middle of the lock range):
+
+| Corner | Reset end | Arm back | Blind time | Against T/4 at 600 MHz |
+|---|---|---|---|---|
+| typical | 628 ps | 756 ps | 756 ps | 417 ps |
+| slow | 882 ps | 1054 ps | 1054 ps | 417 ps |
+| fast | 457 ps | 549 ps | 549 ps | 417 ps |
+
+The detector at slow therefore handles a phase error of at most T - 1.05 ns, some 610 ps at 600 MHz,
+against the 3T/4 (1.25 ns) asked. The attempts at a faster reset are in Detector blind after each
+comparison. The model takes the blind time from this bench: the deck is benches/spe.sp, the later
+edge is v(fbm) rising through half of vdd after 13.5 ns, and the nodes are v(xsetm.xpfd.reset) and
+v(xsetm.xpfd.armu).
