@@ -50,3 +50,25 @@ CI is now within its 60 minutes and misses its aim of 30.
 - The fault stage is two rounds of the model bench. Its longest chain after the fit is the jitter estimate's nominal line run and its kicks, one after the other (about 200 s), beside the lag deck (about 190 s).
 - The 400 and 600 MHz points still settle from the preset in one run of 54.5 to 106.5 cycles at T/50.
 - The release bench still comes last and its release run takes about three minutes.
+
+## Rows added for the detector's blind time and the mismatch spread
+
+Each figure is the CPU time of one run on a shared machine (schematic, `signoff sim -j 2` on two
+cores, or `-j 1` with HILAT_DECKS=1 for the release bench).
+
+| Bench | Runs | CPU each | In all |
+|---|---|---|---|
+| spe, bands 0 and 3 at three corners (the deck now runs to 15.6 ns) | 6 | 167 to 196 s | about 18 minutes |
+| spe, ten mismatch samples at slow, range ends left out | 10 | 94 to 121 s | about 18 minutes |
+| release, 400 / 500 / 600 MHz at slow, 6 cycles after the release at T/50 | 3 | 256 / 232 / 179 s | |
+| release, 400 / 500 / 600 MHz at typical and fast, 5 cycles at T/40 | 6 | 227 to 322 s | |
+| release, three mismatch samples at slow and 600 MHz, 5 cycles at T/40 | 3 | 213 to 421 s | |
+| buffer, two samples a corner with the lock point search | 6 | about 194 s | about 39 minutes for twelve |
+
+The spe bench stays within its 45 CPU-minutes. The release bench at three frequencies, every corner,
+with the three samples comes to about 56 CPU-minutes (3,353 s) against the 40 planned. A run at
+typical spends about 55 s in the comparator's offset search (fit_pcmp.sp, 144 to 218 s in the
+mismatch samples), 62 s in the three clamped band decks that the search may ask for, 26 s in the
+clamp and vmon levels before and after, and 156 s in the release deck itself. Going from 50 to 40
+steps a cycle did not cut the release deck's time points (679 at typical and 500 MHz, against 667 at
+slow with 50 steps), since the solver's own step control sets them.
