@@ -7,6 +7,9 @@ Vhalf half 0 {vdd/2}
 * BAND
 * band 0 has every pump finger on; in band 3 both switched groups sit idle, and their switches still toggle
 .param band=0
+
+* RANGE ENDS
+* 1 runs the pump sets at the slow end and the clamp level beside the middle one
 .param ends=1
 .csparam ends={ends}
 Vb0 b0 0 {vdd*(band-2*floor(band/2))}
