@@ -1,7 +1,7 @@
 hilat delay line, one band at one drive frequency
 * hilat/line.py runs this deck. It puts the kit header and the leaf blocks after this line, and writes
 * line_parameters.spice into the run folder: supply, temperature, band bits, drive frequency, and the
-* list of vctrl levels (which may be empty when only the flag trips are wanted).
+* list of vctrl levels. vmon's trips come from line_trips.sp.
 .include ../circuits/vcdl.spice
 .include ../circuits/wires.spice
 .include line_parameters.spice
@@ -70,34 +70,11 @@ Xib8 o8p o8n ib8p ib8n vdd 0 ibuf
 Xw8 o8p o8n 0 wire_pair
 Ct8 tap8 0 20f
 
-* FLAG TRIPS
-* a second monitor on its own sweep source, so the trips are found without moving the line's bias
-vsweep sweep 0 0.6
-Xtrip sweep sfast sslow vdd 0 vmon
-
 .control
 set numdgt=12
 option temp=$&run_temp
-
-* TRIPS AND TAIL CURRENT
-* vctrl is swept through the whole line for the current of rbias's tail diode, which copies a cell tail
-if do_trips > 0
-  let half = supply_cs/2
-  dc vsweep 0.1 1.1 0.002
-  let fast_trip_v = -1
-  let slow_trip_v = -1
-  meas dc fast_trip_v when v(sfast)=$&half rise=1
-  meas dc slow_trip_v when v(sslow)=$&half fall=1
-  if fast_trip_v < 0 | slow_trip_v < 0
-    echo "a flag trip was not found"
-    quit 1
-  end
-  print fast_trip_v slow_trip_v
-  save all @n.xbias.xmvbn.nsg13_lv_nmos[ids]
-  dc vctrl 0.1 1.1 0.01
-  wrdata tail_current @n.xbias.xmvbn.nsg13_lv_nmos[ids]
-  destroy all
-end
+* the direct iteration never converges on this deck, so each operating point goes straight to gmin stepping
+option noopiter
 
 * ONE TRANSIENT A LEVEL
 * each from its own operating point, so no bias settling enters the delay, and only the nodes that

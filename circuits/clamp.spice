@@ -10,10 +10,11 @@ XMoutp start start_n vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMoutn start start_n vss vss sg13_lv_nmos w=2u l=0.13u
 
 * RANGE REFERENCE
-* The same diode and 32-unit ladder as in rbias and vmon, so the clamp level (l27) sits one unit
+* The same diode stack and 32-unit ladder as in rbias and vmon, so the clamp level (l27) sits one unit
 * inside vfast's trip (l28) and the limiter (l9) one unit beyond vslow's trip (l10) at every corner.
 XRref vdd ref vss rppd w=0.5u l=20u b=0
-XMref ref ref vss vss sg13_lv_nmos w=0.5u l=2u
+XMref ref ref rmid vss sg13_lv_nmos w=5u l=2u
+XMref2 rmid rmid vss vss sg13_lv_nmos w=5u l=2u
 XRL32 ref l31 vss rppd w=0.5u l=14u b=0
 XRL31 l31 l30 vss rppd w=0.5u l=14u b=0
 XRL30 l30 l29 vss rppd w=0.5u l=14u b=0

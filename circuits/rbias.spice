@@ -1,13 +1,16 @@
 .subckt rbias vctrl vbn vbp vdd vss
 
 * RANGE REFERENCE
-* The lock range is set by this diode at high current density, whose vgs stays within 2 percent from
-* slow to fast. vmon holds an identical copy, and the clamp level, the slow-end limiter and both
-* flag thresholds are taps of the same 32-unit ladder (about 30 mV a unit at the slow corner):
-* l28 vfast trip, l27 clamp level, l11 slow end, l10 vslow trip, l9 limiter.
-* Here l11 sets the floor current and l15 the trim pair's reference.
+* The lock range is set by two stacked diodes biased near their zero-temperature-coefficient point.
+* A single diode at high current density rose by 60 mV from -40 to 125 C, which added to the cell's
+* own speed-up when hot. The stack stays within about 2 percent over temperature and sits a few
+* percent higher at slow process, against the rppd's lower current there. vmon and the clamp hold
+* identical copies, and the clamp level, the slow-end limiter and both flag thresholds are taps of
+* the same 32-unit ladder (about 29 mV a unit): l28 vfast trip, l27 clamp level, l11 slow end,
+* l10 vslow trip, l9 limiter. Here l11 sets the floor current and l15 the trim pair's reference.
 XRref vdd ref vss rppd w=0.5u l=20u b=0
-XMref ref ref vss vss sg13_lv_nmos w=0.5u l=2u
+XMref ref ref rmid vss sg13_lv_nmos w=5u l=2u
+XMref2 rmid rmid vss vss sg13_lv_nmos w=5u l=2u
 XRL32 ref l31 vss rppd w=0.5u l=14u b=0
 XRL31 l31 l30 vss rppd w=0.5u l=14u b=0
 XRL30 l30 l29 vss rppd w=0.5u l=14u b=0
@@ -72,11 +75,11 @@ XMo4 pconv pd vdd vdd sg13_lv_pmos w=2u l=0.5u
 XCconv pconv vdd cap_cmim w=10u l=10u
 * wide, so it stays saturated with x at vfast's trip and 1.14 V
 XMout x pconv vdd vdd sg13_lv_pmos w=48u l=1u ng=6
-XRc x vss vss rppd w=0.5u l=13.43u b=0
+XRc x vss vss rppd w=0.5u l=12.96u b=0
 
 * FLOOR
-* l11 across rf; with the converter this puts the slow end and the clamp level at about 410 and
-* 650 uA of tail current at the slow corner, where band 3's slowest point is still 2.5 ns long and the
+* l11 across rf; with the converter this puts the slow end and the clamp level at about 420 and
+* 655 uA of tail current at the slow corner, where band 3's slowest point is still 2.5 ns long and the
 * cell still reaches full levels at 600 MHz
 XMf1 pfloor l11 ftail vdd sg13_lv_pmos w=8u l=0.5u
 XMf2 fb floor ftail vdd sg13_lv_pmos w=8u l=0.5u
@@ -85,7 +88,7 @@ XMfa pfloor fb vss vss sg13_lv_nmos w=1u l=0.5u
 XMfb fb fb vss vss sg13_lv_nmos w=1u l=0.5u
 XCfloor pfloor vdd cap_cmim w=10u l=10u
 XMfo floor pfloor vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-XRf floor vss vss rppd w=0.5u l=9.24u b=0
+XRf floor vss vss rppd w=0.5u l=8.91u b=0
 
 * TAIL BIAS
 * four times the converter and floor branches into a full cell tail, so vbn is a diode as strong as a

@@ -5,7 +5,8 @@
 * at the ends of the range: vfast trips at l28, one unit (about 30 mV) beyond the clamp level at l27,
 * and vslow at l10, one unit beyond the slow end at l11. A trim moves a tap.
 XRref vdd ref vss rppd w=0.5u l=20u b=0
-XMref ref ref vss vss sg13_lv_nmos w=0.5u l=2u
+XMref ref ref rmid vss sg13_lv_nmos w=5u l=2u
+XMref2 rmid rmid vss vss sg13_lv_nmos w=5u l=2u
 XRL32 ref l31 vss rppd w=0.5u l=14u b=0
 XRL31 l31 l30 vss rppd w=0.5u l=14u b=0
 XRL30 l30 l29 vss rppd w=0.5u l=14u b=0

@@ -13,10 +13,14 @@ import numpy as np
 from hilat import measure, spice
 
 DECK = spice.ROOT / "benches" / "line.sp"
+TRIPS_DECK = spice.ROOT / "benches" / "line_trips.sp"
 STEP_DECK = spice.ROOT / "benches" / "bias_step.sp"
+FIT_FILE = "tests/cases/fit_{corner}.json"
 BANDS = (0, 1, 2, 3)
 DRIVE_HZ = 4e8
 CYCLES = 4.2
+BENCH_CYCLES = 3.8        # the line bench's own decks at 400 MHz: the measured edge reaches tap7 by 4.4 ns
+CLAMP_CYCLES = 3.2        # a deck of clamp levels only: by 2.9 ns
 SETTLE_CYCLES = 1.5
 STEPS = 50
 LEVELS = 6
@@ -25,6 +29,7 @@ LOCK_HZ = 5e8
 SUPPLY_RANGE = (1.14, 1.26)
 TEMP_STEP = 50.0
 TEMP_RANGE = (-40.0, 125.0)
+BRACKET = 0.015           # V either side of the estimated lock vctrl at a temperature end
 STEP_FREQUENCIES = (4e8, 5e8, 6e8)
 STEP_VOLTS = 0.03         # toward the middle of the flag-free range
 STEP_MARGIN = 0.10        # fraction of T by which the kept band's fastest delay lies below T
@@ -38,7 +43,7 @@ PARALLEL = 4              # ngspice runs side by side, one thread each
 
 # DECK
 
-def parameters(band, fref, levels, supply, temp, trips=False):
+def parameters(band, fref, levels, supply, temp, cycles=CYCLES):
     """The run's parameters, written next to the deck's own output files."""
     tokens = " ".join(f"{level:.3f}" for level in levels)
     return "\n".join([
@@ -48,9 +53,8 @@ def parameters(band, fref, levels, supply, temp, trips=False):
         f".param bit1={band >> 1}",
         f".csparam supply_cs={supply:.4f}",
         f".csparam run_temp={temp:.2f}",
-        f".csparam do_trips={int(trips)}",
         f".csparam tstep={1.0 / fref / STEPS:.5e}",
-        f".csparam tstop={CYCLES / fref:.5e}",
+        f".csparam tstop={cycles / fref:.5e}",
         ".control",
         f"set levels = ( {tokens} )",
         f"set band = {band}",
@@ -59,10 +63,10 @@ def parameters(band, fref, levels, supply, temp, trips=False):
     ])
 
 
-def run_deck(workdir, header, netlist, name, band, fref, levels, supply, temp, trips=False):
+def run_deck(workdir, header, netlist, name, band, fref, levels, supply, temp, cycles=CYCLES):
     folder = Path(workdir) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "line_parameters.spice").write_text(parameters(band, fref, levels, supply, temp, trips))
+    (folder / "line_parameters.spice").write_text(parameters(band, fref, levels, supply, temp, cycles))
     return folder, spice.run(spice.fill(DECK, header, netlist), folder, "line")
 
 
@@ -104,12 +108,12 @@ def read_curve(folder, band, levels, vdd, fref):
 
 # TUNING CURVES
 
-def tuning_curves(workdir, header, netlist, vdd, levels, bands=BANDS, fref=DRIVE_HZ):
+def tuning_curves(workdir, header, netlist, vdd, levels, bands=BANDS, fref=DRIVE_HZ, cycles=CYCLES):
     """Per band, the line delay (ref0 to tap7) and the vfast and vslow flags at each vctrl level."""
     levels = np.asarray(levels, dtype=float)
     with ThreadPoolExecutor(PARALLEL) as pool:
         runs = {band: pool.submit(run_deck, workdir, header, netlist, f"band{band}", band, fref, levels, vdd,
-                                  temp_of(header))
+                                  temp_of(header), cycles)
                 for band in bands}
 
     # read in band order, so that notes and the first error come out as in a serial run
@@ -295,13 +299,25 @@ def bias_step(workdir, header, netlist, vdd, levels, curves, log=print):
 
 # MAIN
 
-def flag_trips(workdir, header, netlist, vdd, temp):
-    folder, found = run_deck(workdir, header, netlist, "trips", 0, DRIVE_HZ, [], vdd, temp, trips=True)
-    for name in ("fast_trip_v", "slow_trip_v"):
-        if name not in found:
-            raise measure.MeasureError(f"{folder}: {name} was not printed")
-    table = np.loadtxt(folder / "tail_current")
-    if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+def flag_trips(workdir, header, netlist, vdd, temp, name="trips"):
+    """vmon's trips and rbias's tail current over vctrl, at one supply and temperature."""
+    folder = Path(workdir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "trips_parameters.spice").write_text("\n".join([
+        f".param supply={vdd:.4f}",
+        f".csparam supply_cs={vdd:.4f}",
+        f".csparam run_temp={temp:.2f}",
+        "",
+    ]))
+    found = spice.run(spice.fill(TRIPS_DECK, header, netlist), folder, "line_trips")
+    for key in ("fast_trip_v", "slow_trip_v"):
+        if key not in found:
+            raise measure.MeasureError(f"{folder}: {key} was not printed")
+    try:
+        table = np.loadtxt(folder / "tail_current", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{folder}: cannot read the tail current: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
         raise measure.MeasureError(f"{folder / 'tail_current'} does not hold vctrl and current columns")
     vctrl, current = table[:, 0], np.abs(table[:, 1])
     return found["fast_trip_v"], found["slow_trip_v"], lambda v: np.interp(v, vctrl, current)
@@ -321,7 +337,8 @@ def drift(workdir, header, netlist, vdd, temp, band, level, period):
     points += [(f"supply_{supply:.2f}", supply, temp) for supply in SUPPLY_RANGE]
     points.append((f"temp_{other:.0f}", vdd, other))
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = [pool.submit(run_deck, workdir, header, netlist, name, band, DRIVE_HZ, [level], supply, point_temp)
+        runs = [pool.submit(run_deck, workdir, header, netlist, name, band, DRIVE_HZ, [level], supply, point_temp,
+                            BENCH_CYCLES)
                 for name, supply, point_temp in points]
 
     # read in the listed order, as the band curves are
@@ -332,6 +349,234 @@ def drift(workdir, header, netlist, vdd, temp, band, level, period):
         "temp_sens_ppm_per_c": (shifted - nominal) / nominal / (other - temp) * 1e6,
         "drift_pct": (abs(high - low) + abs(shifted - nominal)) / period * 100,
     }
+    return figures
+
+
+# TEMPERATURE ENDS
+
+def condition(temp, supply):
+    return f"t{temp:+.0f}_v{supply:.2f}"
+
+
+class NotMeasured(LookupError):
+    def __init__(self, point):
+        super().__init__(f"{point} has not been run")
+        self.point = point
+
+
+class EndPoints:
+    """Single delays at the range ends of other temperatures and supplies, run side by side on demand.
+
+    A point is (temp, supply, band, level), with level "clamp" or "slow" or a vctrl in volts. The ends
+    of each condition come from vmon's own trips there, by the same guard as the tuning curves.
+    """
+
+    def __init__(self, workdir, header, netlist):
+        self.workdir, self.header, self.netlist = Path(workdir) / "ends", header, netlist
+        self.trips = {}
+        self.delays = {}
+
+    def add_own(self, temp, supply, fast_trip, slow_trip, tail, levels, curves):
+        """The corner's own tuning curves stand for its condition."""
+        self.trips[(temp, supply)] = (fast_trip, slow_trip, tail)
+        for band, (delays, fast, slow) in curves.items():
+            for level, delay, f, s in zip(levels, delays, fast, slow):
+                self.delays[(temp, supply, band, round(float(level), 3))] = (delay, bool(f), bool(s))
+
+    def level(self, temp, supply, level):
+        fast_trip, slow_trip, _ = self.trips[(temp, supply)]
+        if level == "clamp":
+            return round(fast_trip - GUARD, 3)
+        if level == "slow":
+            return round(slow_trip + GUARD, 3)
+        return round(float(level), 3)
+
+    def tail(self, temp, supply):
+        return self.trips[(temp, supply)][2]
+
+    def need_trips(self, conditions):
+        missing = sorted(set(conditions) - set(self.trips))
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            runs = {c: pool.submit(flag_trips, self.workdir, self.header, self.netlist, c[1], c[0],
+                                   f"trips_{condition(*c)}") for c in missing}
+        for c, run in runs.items():
+            self.trips[c] = run.result()
+
+    def need(self, points):
+        """Runs every point not yet measured, one deck a condition and band."""
+        self.need_trips([(t, v) for t, v, _, _ in points])
+        decks = {}
+        for temp, supply, band, level in points:
+            key = (temp, supply, band, self.level(temp, supply, level))
+            if key not in self.delays:
+                decks.setdefault((temp, supply, band), set()).add(key[3])
+        clamps = {(t, v, b): self.level(t, v, "clamp") for t, v, b in decks}
+        with ThreadPoolExecutor(PARALLEL) as pool:
+            runs = {deck: pool.submit(run_deck, self.workdir, self.header, self.netlist,
+                                      f"{condition(*deck[:2])}_band{deck[2]}", deck[2], DRIVE_HZ,
+                                      sorted(levels), deck[1], deck[0],
+                                      CLAMP_CYCLES if levels == {clamps[deck]} else BENCH_CYCLES)
+                    for deck, levels in sorted(decks.items())}
+        for (temp, supply, band), run in runs.items():
+            levels = sorted(decks[(temp, supply, band)])
+            delays, fast, slow = read_curve(run.result()[0], band, levels, supply, DRIVE_HZ)
+            for level, delay, f, s in zip(levels, delays, fast, slow):
+                self.delays[(temp, supply, band, level)] = (delay, bool(f), bool(s))
+
+    def delay(self, temp, supply, band, level):
+        """A measured delay that the loop can hold: the edge passes and neither flag is set."""
+        if (temp, supply) not in self.trips:
+            raise NotMeasured((temp, supply, band, level))
+        volts = self.level(temp, supply, level)
+        if (temp, supply, band, volts) not in self.delays:
+            raise NotMeasured((temp, supply, band, level))
+        delay, fast, slow = self.delays[(temp, supply, band, volts)]
+        if fast or slow or not np.isfinite(delay):
+            raise measure.MeasureError(f"{temp:.0f} C, {supply:.2f} V, band {band} at {volts:.3f} V: "
+                                       + ("a vmon flag is set" if fast or slow else "the edge does not pass"))
+        return float(delay)
+
+
+def range_over(ends):
+    """Worst reach over conditions from {condition: (band 0 clamp-level delay, band 3 slow-end delay)}.
+
+    The lowest reference is set by the shortest slow end and the highest by the longest clamp level.
+    """
+    if not ends:
+        raise measure.MeasureError("no condition to take the range over")
+    for where, pair in ends.items():
+        if len(pair) != 2 or not all(np.isfinite(pair)) or min(pair) <= 0:
+            raise measure.MeasureError(f"{where}: range-end delays {pair} are not two positive numbers")
+    low = min(ends, key=lambda c: ends[c][1])
+    high = max(ends, key=lambda c: ends[c][0])
+    return 1e-6 / ends[low][1], low, 1e-6 / ends[high][0], high
+
+
+def lock_between(levels, delays, period):
+    """vctrl where the delay is the period, and the delay gain there (s/V, positive), from two levels.
+
+    The cell current is close to linear in vctrl, so 1/delay is taken as linear between them.
+    """
+    v1, v2 = (float(x) for x in levels)
+    d1, d2 = (float(x) for x in delays)
+    if not (np.isfinite(d1) and np.isfinite(d2)) or min(d1, d2) <= 0 or v1 == v2:
+        raise measure.MeasureError(f"cannot take a lock point from {levels} V and delays {delays}")
+    slope = (1.0 / d2 - 1.0 / d1) / (v2 - v1)
+    if slope <= 0:
+        raise measure.MeasureError(f"the delay does not fall as vctrl rises between {v1:.3f} and {v2:.3f} V")
+    vlock = v1 + (1.0 / period - 1.0 / d1) / slope
+    return vlock, slope * period ** 2
+
+
+def reaches(span, period):
+    fastest, slowest = span
+    return fastest < period < slowest
+
+
+def hold(picked, ranges, period):
+    """1 for each end whose picked band reaches the period between the flags there and at the other end.
+
+    picked maps each temperature end to its band, and ranges maps (temperature, band) to the band's
+    (clamp-level, slow-end) delays there. A band that cannot lock at its own end has no lock to hold.
+    """
+    if len(picked) != 2:
+        raise measure.MeasureError(f"two temperature ends expected, {len(picked)} given")
+    result = {}
+    for temp, band in picked.items():
+        other = next(t for t in picked if t != temp)
+        result[temp] = int(reaches(ranges[(temp, band)], period) and reaches(ranges[(other, band)], period))
+    return result
+
+
+def committed_fit(corner):
+    """The model fit of this corner that the logic bench uses, for the pump current and the loop's lag."""
+    from hilat.analog import Fit, ModelError
+    path = spice.ROOT / FIT_FILE.format(corner=corner)
+    try:
+        return path, Fit.load(path)
+    except ModelError as error:
+        raise measure.MeasureError(str(error)) from None
+
+
+def temperature_ends(points, temp, vdd, fit, period, log=print):
+    """Range over the temperature and supply ends, and the 500 MHz lock at each temperature end."""
+    # imported here, because the model imports this module through its fits
+    from hilat.analog import ModelError, bandwidth_ratio, loop_gain
+    from hilat.sequence import search_band
+
+    # RANGE
+    conditions = [(t, v) for t in TEMP_RANGE for v in SUPPLY_RANGE]
+    # band 2 and band 3 at the corner's supply are run with them, because the search at 500 MHz asks for both
+    points.need([(t, v, 0, "clamp") for t, v in conditions] + [(t, v, 3, "slow") for t, v in conditions]
+                + [(t, vdd, band, "clamp") for t in TEMP_RANGE for band in (2, 3)]
+                + [(t, vdd, 3, "slow") for t in TEMP_RANGE])
+    ends = {}
+    for t, v in conditions:
+        ends[(t, v)] = (points.delay(t, v, 0, "clamp"), points.delay(t, v, 3, "slow"))
+        log(f"# {t:.0f} C, {v:.2f} V: trips {points.trips[(t, v)][0]:.3f} / {points.trips[(t, v)][1]:.3f} V, "
+            f"band 0 at the clamp level {ends[(t, v)][0] * 1e9:.4f} ns, band 3 at the slow end "
+            f"{ends[(t, v)][1] * 1e9:.4f} ns")
+    f_low, low_at, f_high, high_at = range_over(ends)
+    log(f"# lowest reach set at {low_at[0]:.0f} C and {low_at[1]:.2f} V, highest at {high_at[0]:.0f} C and {high_at[1]:.2f} V")
+    figures = {"f_low_temp_mhz": f_low, "f_high_temp_mhz": f_high}
+
+    # BAND AT EACH END
+    # the search asks for two or three bands' clamped delays, so each is run only when it is asked for
+    picked = {}
+    for t in TEMP_RANGE:
+        while t not in picked:
+            try:
+                band = search_band(lambda b: points.delay(t, vdd, b, "clamp"), period, fit.pcmp_offset)
+            except NotMeasured as missing:
+                points.need([missing.point])
+                continue
+            if band is None:
+                raise measure.MeasureError(f"at {t:.0f} C band 0 reads slow at {1e-6 / period:.0f} MHz")
+            picked[t] = band
+    points.need([(t, vdd, b, level) for t in TEMP_RANGE for b in picked.values() for level in ("clamp", "slow")])
+    ranges = {(t, b): (points.delay(t, vdd, b, "clamp"), points.delay(t, vdd, b, "slow"))
+              for t in TEMP_RANGE for b in picked.values()}
+    held = hold(picked, ranges, period)
+    figures["temp_hold"] = min(held.values())
+
+    # LOCK POINT AT EACH END
+    # two levels around the lock vctrl that 1/delay gives between the band's own ends; a band that
+    # cannot reach the period at its own end has no lock point, which its hold of 0 already fails
+    locking = {t: band for t, band in picked.items() if reaches(ranges[(t, band)], period)}
+    estimates = {t: lock_between([points.level(t, vdd, "clamp"), points.level(t, vdd, "slow")],
+                                 ranges[(t, band)], period)[0] for t, band in locking.items()}
+    points.need([(t, vdd, locking[t], estimates[t] + side) for t in locking for side in (-BRACKET, BRACKET)])
+    for t, band in picked.items():
+        name = "cold" if t < 0 else "hot"
+        figures[f"{name}_band"] = band
+        other = ranges[(next(x for x in TEMP_RANGE if x != t), band)]
+        if t not in locking:
+            log(f"# {t:.0f} C: band {band} picked at {1e-6 / period:.0f} MHz spans {ranges[(t, band)][0] * 1e9:.4f} "
+                f"to {ranges[(t, band)][1] * 1e9:.4f} ns and does not reach T, so it has no lock point "
+                f"(hold {held[t]})")
+            continue
+        levels = [points.level(t, vdd, estimates[t] + side) for side in (-BRACKET, BRACKET)]
+        delays = [points.delay(t, vdd, band, level) for level in levels]
+        vlock, kdl = lock_between(levels, delays, period)
+        tail = float(points.tail(t, vdd)(vlock))
+        # the pump copies the cell tail, so the fit's current at this vctrl is scaled by the tail current
+        icp = fit.pump(band, vlock) * tail / float(points.tail(temp, vdd)(vlock))
+        gain = loop_gain(icp * fit.pulse_gain(band), kdl, fit.cap)
+        try:
+            bw = bandwidth_ratio(gain, lag=fit.bias_lag.per_cycle(period))
+        except ModelError as error:
+            raise measure.MeasureError(f"{t:.0f} C: {error}") from None
+        log(f"# {t:.0f} C: band {band} picked at {1e-6 / period:.0f} MHz, lock at {vlock:.4f} V between "
+            f"{levels[0]:.3f} V ({delays[0] * 1e9:.4f} ns) and {levels[1]:.3f} V ({delays[1] * 1e9:.4f} ns), "
+            f"tail {tail * 1e6:.1f} uA, Icp {icp * 1e6:.2f} uA; band {band} at the other end spans "
+            f"{other[0] * 1e9:.4f} to {other[1] * 1e9:.4f} ns, hold {held[t]}")
+        figures.update({
+            f"{name}_lock_vctrl_v": vlock,
+            f"{name}_kdl_ns_per_v": kdl * 1e9,
+            f"{name}_icp_ua": icp * 1e6,
+            f"{name}_loop_gain": gain,
+            f"{name}_bw_ratio": bw,
+        })
     return figures
 
 
@@ -356,7 +601,7 @@ def main(argv=None):
         fast_trip, slow_trip, tail = flag_trips(workdir, header, netlist, vdd, temp)
         clamp, slow_end = fast_trip - GUARD, slow_trip + GUARD
         levels = np.round(np.linspace(clamp, slow_end, LEVELS), 3)
-        curves = tuning_curves(workdir, header, netlist, vdd, levels)
+        curves = tuning_curves(workdir, header, netlist, vdd, levels, cycles=BENCH_CYCLES)
         figures = summary(curves, levels)
 
         period = 1.0 / LOCK_HZ
@@ -367,6 +612,14 @@ def main(argv=None):
             band, vlock, gain = kept
             sense = drift(workdir, header, netlist, vdd, temp, band, vlock, period)
         lines = linearity(curves, levels, tail)
+
+        fit_path, fit = committed_fit(corner)
+        print(f"# temperature ends: Kdl from this bench; Icp from {fit_path.relative_to(spice.ROOT)} at the lock "
+              "vctrl, scaled by the tail current there over the tail current at the corner's temperature; "
+              "pulse gain, loop capacitance, pcmp offset and bias lag from the same fit")
+        points = EndPoints(workdir, header, netlist)
+        points.add_own(temp, vdd, fast_trip, slow_trip, tail, levels, curves)
+        ends = temperature_ends(points, temp, vdd, fit, period)
     except (spice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
@@ -391,6 +644,7 @@ def main(argv=None):
     })
     figures.update({f"band{b}_linearity": value for b, value in lines.items()})
     figures.update(sense)
+    figures.update(ends)
     figures["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     figures["wall_s"] = time.time() - start
     for name, value in figures.items():

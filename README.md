@@ -82,6 +82,7 @@ on the pending list.
 ```
 make loop    # the loop locking at typical and 500 MHz, with doc/plots/lock_transient.png
 make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
+make temp-ends   # the cell, buffer, interpolator, limiter and release benches at the other temperature end
 ```
 
 Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit and the

@@ -43,6 +43,18 @@ Minutes from the start of the spec check in the run of attempt 3b, read in the s
 
 The load average reached 39 while the line and model benches ran, because each runs its decks side by side, and stayed between 9 and 14 until the loop points ended at 37 minutes. A 500 MHz point took 1,050 to 1,214 s of CPU in its three transistor runs and a 400 or 600 MHz point 451 to 543 s, against about 1,650 to 1,950 and 540 to 710 before. The faults took 11.8 minutes: lf_units reruns the model bench at two corners at once (6.6 minutes, beside cp_sink_finger's spe runs) and then at the third (about 5.2 minutes).
 
+## The line bench's temperature ends
+
+The line bench now also runs band 0's clamp level and band 3's slow end at -40 and 125 C and 1.14
+and 1.26 V, and the bands that the search asks for at each temperature end. Its trips come from a
+deck of vmon and rbias alone (5 s against 23 s with the line), the operating points skip the direct
+iteration that never converged (about 5 percent), and the decks stop after 3.8 cycles (3.2 for decks
+of clamp levels) instead of 4.2.
+On this machine under other runs' load, with two decks side by side, a corner took 638 / 828 / 772 s
+of CPU at slow / typical / fast, against 498 s at slow without the ends. It has not been timed in CI;
+scaled by its CPU time from the last clean-clone run (8.5 to 10.2 minutes) it would take about 11
+minutes at slow and up to 17 at typical, over the 12 minutes a corner that it should stay under.
+
 ## What is left to try
 
 CI is now within its 60 minutes and misses its aim of 30.

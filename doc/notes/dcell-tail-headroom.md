@@ -30,3 +30,9 @@ Not fixed. Wider input devices add gate load to the previous cell, which costs c
 and even 16u with a 120u tail gives no more than 2 mV. The line's supply sensitivity at fixed vctrl,
 which a tail in triode would raise, stays between -0.17 and 0.23 percent per percent at the three
 corners, so the loss of headroom is not showing in the delay.
+
+With the stacked range reference the cell bench gives -104.9 mV at slow, -5.0 mV at typical and
++98.3 mV at fast, against -104.7, -0.5 and +106.1 mV with the single-diode reference (the same bench
+on the commit before the change, `signoff sim -j 2 signoff/hilat.toml cell --corner ...`, schematic,
+worst of 400 and 600 MHz). The clamp-level current rose by about 2 to 3 percent at typical and fast,
+which the slow corner at -40 C needs to reach 600 MHz.

@@ -16,6 +16,7 @@ follows. The cells then carry about 2.5 percent less current than at DC.
 ## Fix
 
 The line bench runs 4.2 cycles and takes the delay from the third reference edge, after about 4 ns of
-switching, where the delay is within about 1 percent of its settled value. This added about 40 percent
+switching, where the delay is within about 1 percent of its settled value (its own decks now stop at
+3.8 cycles, once the slowest edge is through). This added about 40 percent
 to the bench's run time (slow 311 s, fast 458 s of one core). The cell bench already reads its levels
 from the fourth period on.

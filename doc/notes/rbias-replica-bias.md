@@ -10,8 +10,10 @@ tail current with a replica of one half cell. It replaces the fixed-mirror conve
   because vctrl runs from 0.25 to 0.96 V and neither pair alone covers it at 1.14 V. A second amplifier
   forces tap l11 of the range reference across rf for a floor current. Four times both currents feed a
   full-size tail diode, which is vbn.
-- The range reference is an NMOS diode at high current density (0.5u/2u) with a 32-unit rppd ladder
-  across it; vmon holds an identical copy (see the note on the flag thresholds).
+- The range reference is a stack of two 5u/2u NMOS diodes near their zero-temperature-coefficient
+  bias with a 32-unit rppd ladder across it; vmon and the clamp hold identical copies (see the note on
+  the flag thresholds). It was first a single diode at high current density (0.5u/2u), which rose by
+  60 mV from -40 to 125 C (note on the line range at the ends of the temperature range).
 - vbp is a PMOS diode fed from vbn, with a trim from the replica amplifier. It was first a load-size
   diode with 0.375 of the tail current and a fixed trim current. It is now two loads wide, and the trim
   steers a fraction of the load current (see the note on the bias dynamics).
@@ -37,6 +39,11 @@ the output device's vds minus vdsat; all three are worst over the lock range, an
 largest over it. The current at the range ends is about 25 percent higher at fast than at slow, because
 rppd is 22 percent lower there; at a fixed current the latched cell is about 20 percent slower at fast
 (its latches are stronger when cold), so the two cancel and the reach moves little.
+
+The table was made with the single-diode reference. With the stacked reference the line bench's sweep
+(`python3 -m hilat.line --corner ...`, schematic) gives 419 and 655 uA at slow (0.317 and 0.769 V),
+477 and 757 uA at typical (0.321 and 0.785 V) and 538 and 854 uA at fast (0.319 and 0.781 V); the
+other columns were not rerun.
 
 ## Open points
 
