@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from hilat import loop
+
+VDD = 1.2
+FREF = 5e8
+PERIOD = 1.0 / FREF
+
+
+# WRITTEN RUN
+# Trapezoid clocks on a shared time grid, written as ngspice's wrdata would, so that the loop bench reads
+# a run whose static phase error, jitter, flags, samplers and supply current are known.
+
+def clock(edges, ramp=loop.EDGE):
+    """Rising crossings of vdd/2 at the given times, each high for half a period."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        rise = edge - ramp / 2
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + ramp, VDD), (fall, VDD), (fall + ramp, 0.0)]
+    return points
+
+
+def pulse(start, end, high=VDD):
+    return [(0.0, 0.0), (start, 0.0), (start + 10e-12, high), (end, high), (end + 10e-12, 0.0)]
+
+
+def level(value):
+    return [(0.0, value)]
+
+
+def write_run(folder, timeline, e=0.0, ref_wobble=0.0, tap_follows_ref=False, vfast=None, smp5=VDD,
+              current=-5e-3):
+    count = int(timeline.stop) + 3
+    cycles = np.arange(count)
+    wobble = ref_wobble * np.where(cycles % 2, 0.5, -0.5)
+    ref = cycles * PERIOD + 100e-12 + wobble
+    error = np.broadcast_to(np.asarray(e, dtype=float), (count,))
+    ideal = cycles * PERIOD + 100e-12
+    # tap7 that follows the reference lands on the next ref0 edge, as the whole line's delay would carry it
+    base = np.append(ref[1:], ref[-1] + PERIOD) - PERIOD if tap_follows_ref else ideal
+    taps = [base + (j + 1) * PERIOD / 8 for j in range(7)] + [base + PERIOD + error]
+
+    signals = {"ref0": clock(ref)}
+    signals.update({f"tap{j}": clock(taps[j]) for j in range(8)})
+    signals.update({"vctrl": level(0.6), "vfast": vfast or level(0.0), "vslow": level(0.0)})
+    samples = {1: 0.0, 5: smp5}
+    signals.update({f"smp{k}": level(samples.get(k, VDD)) for k in range(8)})
+    signals.update({"clk_div": level(0.0), "iphase": level(0.0), "start": level(0.0), "i(vsup)": level(current)})
+
+    end = timeline.seconds(timeline.stop + 2)
+    grid = np.unique(np.round(np.concatenate([[t for t, _ in points] for points in signals.values()] + [[end]]), 16))
+    grid = grid[grid <= end]
+    columns = []
+    for name in loop.NAMES:
+        times, values = zip(*(signals[name] + [(end + 1e-9, signals[name][-1][1])]))
+        columns += [grid, np.interp(grid, times, values)]
+    np.savetxt(folder / "loop.dat", np.column_stack(columns), fmt="%.15e")
+    (folder / "loop.log").write_text(f"Transient timepoints = {grid.size}\nTransient analysis time = 1.5\n")
+    return loop.Run(folder, "settling", timeline, VDD)
+
+
+@pytest.fixture
+def timeline():
+    return loop.Timeline(FREF, 0.15, loop.RESTART_ERROR, loop.SETTLING_STEPS, restart=True)
+
+
+# LOCK CHECK AND WINDOW
+
+@pytest.mark.parametrize("spe", [3e-12, -3e-12])
+def test_static_phase_error_and_power_of_a_known_run(tmp_path, timeline, spe):
+    run = write_run(tmp_path, timeline, e=spe)
+    check = run.lock_check()
+    assert check["locked"] == 1 and check["flags_clear"] == 1 and check["taps_in_order"] == 1
+    assert check["periods"] == pytest.approx(1.0 + spe / PERIOD, abs=1e-6)
+    figures = run.window()
+    assert figures["spe_signed_ps"] == pytest.approx(spe * 1e12, abs=0.01)
+    assert figures["spe_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["spacing_error_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["dj_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_jitter_from_the_error_when_tap7_keeps_its_grid(tmp_path, timeline):
+    figures = write_run(tmp_path, timeline, ref_wobble=4e-12).window()
+    assert figures["dj_e_ps"] == pytest.approx(4.0, abs=0.01)
+    assert figures["dj_source_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["dj_ps"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_jitter_from_the_source_when_tap7_follows_the_reference(tmp_path, timeline):
+    figures = write_run(tmp_path, timeline, ref_wobble=4e-12, tap_follows_ref=True).window()
+    assert figures["dj_e_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["dj_source_ps"] == pytest.approx(4.0, abs=0.01)
+    assert figures["dj_ps"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_flag_pulse_in_the_lock_check_clears_flags_clear(tmp_path, timeline):
+    middle = timeline.seconds((timeline.window + timeline.check_end) / 2)
+    check = write_run(tmp_path, timeline, vfast=pulse(middle, middle + 100e-12)).lock_check()
+    assert check["vmon_flags_clear"] == 0 and check["flags_clear"] == 0
+    assert check["locked"] == 1
+
+
+def test_flag_pulse_before_the_lock_check_is_not_counted(tmp_path, timeline):
+    early = timeline.seconds(timeline.window - 2)
+    check = write_run(tmp_path, timeline, vfast=pulse(early, early + 100e-12)).lock_check()
+    assert check["vmon_flags_clear"] == 1 and check["flags_clear"] == 1
+
+
+def test_low_smp5_fails_the_lock_window(tmp_path, timeline):
+    check = write_run(tmp_path, timeline, smp5=0.0).lock_check()
+    assert check["smp5"] == 0 and check["lock_window_ok"] == 0 and check["flags_clear"] == 0
+    assert check["vmon_flags_clear"] == 1
+
+
+def test_drifting_error_is_not_locked(tmp_path, timeline):
+    count = int(timeline.stop) + 3
+    drift = np.arange(count) * 1e-12
+    assert write_run(tmp_path, timeline, e=drift).lock_check()["locked"] == 0
