@@ -10,6 +10,7 @@ CI's run of `signoff run signoff/hilat.toml` took longer than the 60 minutes tha
 | 2 | every loop point settles and takes the T/8 step at T/50, the 500 MHz window run at T/200 beside it (the note on the window run) | 79.5 minutes (clean-clone run of the commit that split the loop runs) |
 | 3a | benches run their independent decks side by side: the model bench's blocks as soon as their inputs are known, the bands that the search can try beside pcmp in the reduced fit and the release bench, the line bench's bands and drift points at once | 62.7 minutes: spec 49.3, faults 13.3 (clean-clone run of the commit that ran the decks side by side) |
 | 3b | at 500 MHz a start run settles from the preset and the settling and window runs restart from its state (second fix in the note on the window run); the model bench splits each band's line levels into two decks, starts the clamp beside the thresholds and computes the model's figures beside the jitter estimate | 53.9 minutes: spec 42.0, faults 11.8 (clean-clone run of the commit that restarts the 500 MHz runs from a start run's state) |
+| 4 | none: the detector's blind-time and mismatch runs of the spe bench, the release bench at three frequencies with three mismatch samples, the buffer bench's lock point search in every sample, the cell bench's comparison cells and the model's jitter by source were added | 87.7 minutes (5,264 s; CI run of the commit that merged the blind-time bench, the spe spread samples and the release bench over frequency), over the 60 allowed; no per-stage split was kept |
 
 ## Where the time went in attempt 2
 
