@@ -15,7 +15,7 @@ BAND = (1e4, 2.5e8)
 GRID_POINTS = 600
 LINE_CELLS = 8                  # cell1 to cell8, between ref0 and tap7
 STEPS = 100                     # time steps a period in the line runs
-NOMINAL_CYCLES = 9
+NOMINAL_CYCLES = 12
 SETTLE_CYCLES = 2
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 3e-12
@@ -321,7 +321,7 @@ def nominal(workdir, header, netlist, vdd, fref, band, vctrl):
     timing["first_fall"] = float(falls[0])
 
     # BIAS SENSITIVITY
-    # the rails take about five cycles to settle after the line starts, so only the last three count
+    # the rails take about eight cycles to settle after the line starts, so only the last three count
     window = (t >= rises[-1] - last * period) & (t < rises[-1])
     reference = measure.crossings(t, v["rtap"], half)
     rows, shifts = [], []

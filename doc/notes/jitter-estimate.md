@@ -6,7 +6,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 Both line decks hold the receiver, rbias and the ten cells with their band capacitors. Every cell output carries a tapbuf, a monbuf, an ibuf and its wire, and every tap carries 20 fF and its wire. refclk comes from a 50 ohm source with 80 ps edges at fref. The decks name the blocks by their ports only, so they follow the circuits as they change.
 
-- isf_nominal.sp runs three copies of the line on one time grid for nine cycles. Two of them carry a small DC current into vbn (2 uA) or vbp (1 uA). Their tap7 edges against the clean copy, over the last three cycles, give tap7's delay per volt on each rail. The run also gives the edge times that place the kicks. A point where tap7's delay in the clean copy still moves by more than 5 ps over those three cycles is refused.
+- isf_nominal.sp runs three copies of the line on one time grid for twelve cycles, because the rails take about eight to settle (see the note 'Jitter estimate refused at typical: line not settled'). Two of them carry a small DC current into vbn (2 uA) or vbp (1 uA). Their tap7 edges against the clean copy, over the last three cycles, give tap7's delay per volt on each rail. The run also gives the edge times that place the kicks. A point where tap7's delay in the clean copy still moves by more than 5 ps over those three cycles is refused.
 - isf_kicks.sp runs a clean copy and a kicked copy. The kicked copy takes 20 triangles of 0.5 fC on cell4's outp, one in each half period over 10 cycles, at 10 phases. Eight phases cover the switching event from 1.3 cell delays before the crossing to 1.5 after it, and one sits in each quiet gap. The shift of each tap7 edge against its twin, over the charge, is the impulse sensitivity (ISF) of that phase.
 - A kick on outp near the falling edge stands for a kick on outn near the rising edge, because the cell is symmetric.
 
