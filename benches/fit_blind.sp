@@ -42,7 +42,7 @@ Xbias vctrl vbn vbp vdd 0 rbias
 .control
 set numdgt=12
 save v(half) v(armlevel) v(ref) v(fb) v(up) v(dn) v(xpfd.reset) v(xpfd.armu) v(xpfd.armd)
-tran 2p 9.6n
+tran 5p 9.6n
 let vhalf = v(half)[0]
 let vsup = 2*vhalf
 

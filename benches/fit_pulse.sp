@@ -30,7 +30,7 @@ Xvm vctrl vfast vslow vdd 0 vmon
 .control
 set numdgt=12
 save v(vctrl) v(start)
-tran 2p 8n
+tran 5p 8n
 meas tran start_level max v(start) from=1n
 if start_level > 0.5*v(vdd)[0]
   echo "the clamp was not released"

@@ -10,6 +10,9 @@ BENCHES = spice.ROOT / "benches"
 BANDS = (0, 1, 2, 3)
 LINE_LEVELS = 6
 LINE_DRIVE = 4e8
+# Drive cycles of the slower and the faster half of a band's levels. The measured edge leaves ref0
+# near 5.6 ns and takes at most 3.3 ns to tap7 in the slower half and 2.1 ns in the faster one.
+LINE_CYCLES = (3.8, 3.4)
 ABOVE_FAST_END = 0.05     # top line level above the higher of vfast's trip and the clamp level
 REDUCED_ROUNDS = 7        # pcmp halvings in the reduced fit
 SEARCH_FIRST = (2, 3, 1)  # the bands that the logic's search can try before band 0
@@ -23,7 +26,7 @@ LAG_SETTLE = 24           # reference cycles before the vctrl step in fit_lag.sp
 LAG_CYCLES = 16           # reference cycles read after it
 LAG_SKIP = 6              # edges after the operating point that the lag fit leaves out
 PULSE_EXTRA = 100e-12     # s of net up pulse in fit_pulse.sp
-PHASE_CYCLES = 8          # reference cycles after the T/8 phase step that ends fit_lag.sp
+PHASE_CYCLES = 6          # reference cycles after the T/8 phase step that ends fit_lag.sp
 PHASE_EDGES = 6           # edges read from the last one launched before that step
 PARALLEL = 8              # block simulations of a full fit run side by side, one ngspice thread each
 
@@ -73,7 +76,10 @@ def _current(vctrl, current):
 
 def pump(workdir, header, netlist, vcap):
     """vctrl levels, up and down currents per band (A), and the capacitance on vctrl (F)."""
-    found = run_deck("pump", workdir, header, netlist, ("loop_cap",), vcap=vcap)
+    # the capacitance run has a deck of its own, because the clamp and vmon on its vctrl node tripled
+    # the time of the current sweeps when they were solved at every point
+    found = run_deck("cap", workdir, header, netlist, ("loop_cap",), vcap=vcap)
+    run_deck("pump", workdir, header, netlist, ())
     vctrl, up, down = None, [], []
     for band in BANDS:
         path = Path(workdir) / f"pump_currents_{band}"
@@ -109,11 +115,27 @@ def pulse_gain(workdir, header, netlist, band, vcap, up, cap):
 
 # LINE
 
-def tuning(workdir, header, netlist, vdd, levels, bands, fref=LINE_DRIVE):
+def tuning(workdir, header, netlist, vdd, levels, bands, fref=LINE_DRIVE, cycles=line.CYCLES):
     """Line delay per band at the given vctrl levels, NaN where the edge does not pass."""
     curves = line.tuning_curves(workdir, header, netlist, vdd, np.asarray(levels, dtype=float),
-                                bands=tuple(bands), fref=fref)
+                                bands=tuple(bands), fref=fref, cycles=cycles)
     return {band: np.asarray(curves[band][0], dtype=float) for band in bands}
+
+
+def short_tuning(workdir, header, netlist, vdd, levels, band, cycles, log=print):
+    """One band's delays from runs that stop soon after the measured edge reaches tap7.
+
+    A level whose edge has not reached tap7 by then is run again at the full length, so every
+    level gives the delay, or the gap, of a full run. The run up to the stop is the same in both.
+    """
+    levels = np.asarray(levels, dtype=float)
+    delays = tuning(workdir, header, netlist, vdd, levels, (band,), cycles=cycles)[band]
+    late = ~np.isfinite(delays)
+    if late.any():
+        log(f"# band {band}: vctrl " + ", ".join(f"{level:.3f}" for level in levels[late])
+            + f" V run again for {line.CYCLES} cycles, because the edge had not passed after {cycles}")
+        delays[late] = tuning(Path(workdir) / "full", header, netlist, vdd, levels[late], (band,))[band]
+    return delays
 
 
 def passing(band, grid, delays, log):
@@ -199,14 +221,15 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         grid = line_grid(found["limiter"], max(found["vfast_trip"], found["clamp"]) + ABOVE_FAST_END)
         # each band's levels in two decks, because the line decks are the longest of the fit
         halves = (grid[:LINE_LEVELS // 2], grid[LINE_LEVELS // 2:])
-        lines = {band: [pool.submit(timed, f"line/band{band}/part{part}", tuning, vdd, half, (band,))
+        lines = {band: [pool.submit(timed, f"line/band{band}/part{part}", short_tuning, vdd, half, band,
+                                    LINE_CYCLES[part], log)
                         for part, half in enumerate(halves)]
                  for band in BANDS}
         detector = pool.submit(timed, "blind", blind, middle)
         pump_vctrl, icp_up, icp_down, cap = pumped.result()
         pulses = [pool.submit(timed, f"pulse/band{band}", pulse_gain, band, middle,
                               _current(pump_vctrl, icp_up[band]), cap) for band in BANDS]
-        delays = {band: np.concatenate([future.result()[band] for future in parts]) for band, parts in lines.items()}
+        delays = {band: np.concatenate([future.result() for future in parts]) for band, parts in lines.items()}
         found.update(released.result())
         found["pcmp_offset"] = offset.result()
         found["pfd_blind"] = detector.result()

@@ -38,7 +38,7 @@ hilat/fit.py runs six plain decks and the line bench's tuning curves, all throug
 | fit_clamp.sp | 160 ns transient from 0.25 V (held) and under full pump drive in band 0 (released) | clamp_tau, limiter |
 | fit_release.sp | clk through clkbuf with the top's clock loads, start_req falling | release_delay, clk_delay |
 | fit_pcmp.sp | bisection of mon8's delay, nine transients at T/100 (seven in the reduced fit) | pcmp_offset at 500 MHz |
-| fit_pump.sp | DC sweep of the pump in three states for every band, AC of the vctrl node | band_icp_up, band_icp_down, cap |
+| fit_pump.sp, fit_cap.sp | DC sweep of the pump in three states for every band, and a charge step on the whole vctrl node | band_icp_up, band_icp_down, cap |
 | line (hilat/line.py) | six vctrl levels from the limiter to 50 mV above vfast's trip, every band | line_delay |
 | fit_lag.sp | 40 reference cycles at T/50 with a 40 mV vctrl step after the 24th, at the 500 MHz lock point | lag_tau, trim_period, trim_damping, trim_share |
 | fit_blind.sp | two comparisons of the detector with its pump, each input 600 ps early once | pfd_blind |

@@ -19,7 +19,7 @@ The lag was also fitted on a 40 mV step toward the middle of the range, while th
 ## Fix
 
 - fit_lag.sp ends with a T/8 phase step of refclk with vctrl held. The model adds the measured changes to the edge in flight and the next five when it takes the same step.
-- fit_pump.sp measures the loop capacitance in a transient, with the clamp released and vmon on the node.
+- fit_cap.sp measures the loop capacitance in a transient, with the clamp released and vmon on the node.
 - fit_pulse.sp gives each band's pulse gain, the charge of a 100 ps net up pulse over the DC current times 100 ps. The model's pump and its loop gain carry it.
 - The lag deck steps vctrl by the move that a T/8 step causes, downward.
 
