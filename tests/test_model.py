@@ -20,6 +20,7 @@ from hilat.sequence import WATCHDOG, Outcome, Sequence, cold_start, lock_time, s
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
 CLAMPED = (1.3e-9, 1.65e-9, 2.1e-9, 2.85e-9)
+FULL = blocks.line.CYCLES  # a line level's full run
 
 
 # FITS
@@ -290,6 +291,32 @@ def test_lag_run_is_read_edge_by_edge(tmp_path):
     # the held delay before the phase step is the mean of edges 36 to 38, 2.067 ns
     expected = np.array([9.0, 13.0, -7.0, 2.0, 6.0, 7.0]) * PS
     assert np.allclose(phase, expected, atol=1e-15)
+
+
+def test_short_line_runs_rerun_a_level_they_did_not_reach(tmp_path):
+    calls = []
+
+    def tuning(workdir, header, netlist, vdd, levels, bands, fref=blocks.LINE_DRIVE, cycles=FULL):
+        calls.append((Path(workdir), list(levels), cycles))
+        if cycles < FULL:
+            return {bands[0]: np.array([np.nan, 1.5e-9, 1.4e-9])}
+        return {bands[0]: np.array([2.9e-9])}
+
+    logged = []
+    with mock.patch.object(blocks, "tuning", side_effect=tuning):
+        delays = blocks.short_tuning(tmp_path, None, None, 1.2, [0.2, 0.3, 0.4], 3, 3.8, logged.append)
+    assert np.allclose(delays, [2.9e-9, 1.5e-9, 1.4e-9])
+    assert calls == [(tmp_path, [0.2, 0.3, 0.4], 3.8), (tmp_path / "full", [0.2], FULL)]
+    assert "0.200" in logged[0]
+
+
+def test_short_line_runs_keep_a_level_that_passes_nowhere(tmp_path):
+    def tuning(workdir, header, netlist, vdd, levels, bands, fref=blocks.LINE_DRIVE, cycles=FULL):
+        return {bands[0]: np.full(len(levels), np.nan) if cycles < FULL else np.array([np.nan])}
+
+    with mock.patch.object(blocks, "tuning", side_effect=tuning):
+        delays = blocks.short_tuning(tmp_path, None, None, 1.2, [0.2], 0, 3.4, lambda text: None)
+    assert np.isnan(delays).all()
 
 
 def test_phase_step_moves_the_edges_in_flight():
