@@ -117,6 +117,8 @@ The loop bench's reduced fit uses fit_pump.sp, fit_cap.sp, fit_pulse.sp and fit_
 
 make fits took 616 s from start to end and 1,030 s of CPU for the three corners, fit only, on the same two cores (runs/fit_typical, runs/fit_slow, runs/fit_fast).
 
+The whole bench ran at typical only. Slow and fast ran the fit of make fits, where every line level reached tap7 before its stop, and not the random-jitter estimate. `signoff sim -j 2 signoff/hilat.toml model --corner typical` on the same two cores gave the same figures, every fit_gap row at 0, random_jitter_stretch missed at 1.688 ps against 1.5 ps (an estimate) and the other model rows met, in 286 s from start to end with fit_cpu_s = 532.9 (runs/signoff_model_typical).
+
 ## What is left
 
 The bench now takes about 18 % less CPU at typical, short of the third that we aimed at. What remains is mostly in decks whose length or step sets their figures.
