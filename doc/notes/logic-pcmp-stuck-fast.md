@@ -25,3 +25,11 @@ The model bench now counts a harmonic whenever a cold start is seen released bey
 | harmonic_locks, `python3 -m hilat.model --fit tests/cases/fit_CORNER.json` (model) | 0 at every corner |
 
 The bench figures come from `python3 tb/run.py`, which closes the RTL and the model's sequence around the phase-domain model on the committed fits.
+
+## Again with the fits of the stacked range reference
+
+With the fits made again after the range reference changed, the case runs at 972.6 MHz (948.6 before) and fails with one failure. The released line settles at 1.50 periods with both flags clear, lock is declared, and the watchdog never fires, so the sequence ends with err 00 after two releases (`LOGIC_CASES=pcmp_stuck_fast python3 tb/run.py`, RTL and model on the committed typical fit). Putting the old tuning curves alone back into the fit makes it pass again, while the old lag, levels, pump and capacitance do not.
+
+The model shows a false equilibrium that the detector's blind time makes. At 1.5 periods tap7's edge falls half a period after each ref0 edge. The blind time of the typical fit (760 ps, 0.74 T at this frequency) is longer than T/2, so after each comparison the detector drops the next edge of the other input, and it pairs ref0 before tap7 and tap7 before ref0 in turn. The pulses are equal and opposite, so vctrl holds. The lock window opens there as well, because clk_delay (132 ps) is longer than T/8 (129 ps) at this frequency, so tap5's edge from the previous reference edge is sampled high.
+
+The same pairing can hold wherever the blind time exceeds T/2, which is from 658 MHz at typical and from 474 MHz at slow (1,054 ps). Inside 400 to 600 MHz the window stays closed at 1.5 periods, because T/8 is longer than clk_delay there, so such a state would end through the watchdog. The case stays in the bench as it was written. It fails until the detector's blind time is shortened (see the note 'Detector blind after each comparison'), and the logic bench's row is listed as unmet with it.
