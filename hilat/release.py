@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from hilat import fit as blocks
-from hilat import analog, line, measure, sequence, spice
+from hilat import analog, committed, line, measure, sequence, spice
 
 DECK = spice.ROOT / "benches" / "release.sp"
 BANDS = (0, 1, 2, 3)
@@ -189,17 +189,33 @@ def analyse(data, period, vdd):
     return figures
 
 
+def from_fit(corner, vdd):
+    """Whether the committed fit holds for this run: no mismatch, and the corner's own supply and temperature.
+
+    A mismatch sample moves pcmp's offset and the levels, so it runs its own search.
+    """
+    if os.environ.get("SIGNOFF_SEED"):
+        return False
+    own = spice.corners()[corner]
+    temp = os.environ.get("SIGNOFF_TEMP")
+    return vdd == float(own["vdd"]) and (temp is None or float(temp) == float(own["temp"]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--fref", type=float, default=float(os.environ.get("SIGNOFF_FREF") or 5e8))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--band", type=int, choices=BANDS, help="preset this band instead of the rule's")
+    choice = parser.add_mutually_exclusive_group()
+    choice.add_argument("--band", type=int, choices=BANDS, help="preset this band instead of the rule's")
+    choice.add_argument("--search", action="store_true",
+                        help="apply the rule to pcmp's offset and the clamped delays of this circuit")
     args = parser.parse_args(argv)
     workdir = Path(args.dir or spice.ROOT / "runs" / f"release_{args.corner}_{args.fref / 1e6:.0f}").resolve()
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[args.corner]["vdd"])
     header, netlist = spice.environment(workdir, args.corner, fref=args.fref)
     timeline = Timeline(args.fref)
+    search = args.band is None and (args.search or not from_fit(args.corner, vdd))
     print(f"# {args.corner} corner, {args.fref / 1e6:.0f} MHz, schematic: every block of the top as transistors")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -208,7 +224,7 @@ def main(argv=None):
     try:
         # HELD LEVEL AT THE CORNER'S SUPPLY
         # pcmp's offset is needed only by the band search, so it runs beside the held levels
-        offset = None if args.band is not None else \
+        offset = None if not search else \
             pool.submit(blocks.pcmp, workdir / "clamped" / "pcmp", header, netlist, args.fref)
         if offset is not None and DECKS < 2:
             offset.result()
@@ -216,17 +232,26 @@ def main(argv=None):
         print(f"clamp_level_v = {held['clamp_level_v']:.4f}")
 
         # BAND
-        if args.band is None:
+        if search:
             band, delays, offset = pick_band(workdir / "clamped", header, netlist, vdd, held["clamp_level_v"],
                                              args.fref, offset)
+            print("# band by the logic's rule on pcmp's offset and the clamped delays of this circuit")
+        elif args.band is None:
+            path, fit = committed.load(args.corner)
+            band, delays = committed.pick_band(fit, args.fref)
+            offset = fit.pcmp_offset
+            print(f"# band by the logic's rule on the clamped delays and pcmp offset of the committed fit "
+                  f"{path.relative_to(spice.ROOT)}, which the model bench holds to these circuits")
+            print(f"# clamp level {held['clamp_level_v']:.4f} V here, {fit.clamp:.4f} V in the committed fit")
+        else:
+            band = args.band
+            print(f"# band {band} preset by hand, so the rule was not applied")
+        if args.band is None:
             for tried, delay in sorted(delays.items()):
                 print(f"# band {tried} clamped delay {delay * 1e9:.4f} ns")
             print(f"pcmp_offset_ps = {offset * 1e12:.2f}")
             print(f"pcmp_threshold_ns = {analog.pcmp_threshold(1.0 / args.fref, offset) * 1e9:.4f}")
             print(f"clamped_delay_ns = {delays[band] * 1e9:.4f}")
-        else:
-            band = args.band
-            print(f"# band {band} preset by hand, so the rule was not applied")
         print(f"band = {band}")
 
         # RELEASE RUN

@@ -1,8 +1,12 @@
+import json
+
 import numpy as np
 import pytest
 
-from hilat import measure
-from hilat.release import analyse
+from hilat import committed, measure, spice
+from hilat.analog import LINE_EDGE, Fit, ModelError
+from hilat.release import analyse, from_fit
+from hilat.sequence import search_band
 
 PERIOD = 2e-9
 PS = 1e-12
@@ -117,3 +121,59 @@ def test_release_needs_every_vector():
     del data["dn"]
     with pytest.raises(KeyError):
         analyse(data, PERIOD, VDD)
+
+
+# BAND FROM THE COMMITTED FIT
+
+def written_fit(tmp_path, offset):
+    """The committed slow fit with pcmp's offset replaced, written out and read back."""
+    values = json.loads((spice.ROOT / "tests" / "cases" / "fit_slow.json").read_text())
+    values["pcmp_offset"] = offset
+    path = tmp_path / "fit_slow.json"
+    path.write_text(json.dumps(values))
+    return Fit.load(path)
+
+
+@pytest.mark.parametrize("tied, lean, expected, tried", [
+    (1, 0.01 * PS, 1, [1, 2]),
+    (1, -0.01 * PS, 0, [0, 1, 2]),
+    (2, 0.01 * PS, 2, [2, 3]),
+    (2, -0.01 * PS, 1, [1, 2]),
+])
+def test_band_from_a_written_fit_follows_the_search_at_a_near_tie(tmp_path, tied, lean, expected, tried):
+    # the tied band's clamped delay sits 0.01 ps either side of pcmp's threshold at 600 MHz
+    period = 1 / 6e8
+    delay = written_fit(tmp_path, 0.0).clamped_delay(tied)
+    fit = written_fit(tmp_path, LINE_EDGE * delay - period + lean)
+    band, asked = committed.pick_band(fit, 6e8)
+    assert band == expected
+    assert band == search_band(fit.clamped_delay, period, fit.pcmp_offset)
+    assert sorted(asked) == tried
+
+
+def test_band_from_a_fit_where_band_0_reads_slow_fails(tmp_path):
+    fit = written_fit(tmp_path, -0.5e-9)
+    with pytest.raises(ModelError):
+        committed.pick_band(fit, 6e8)
+
+
+def test_committed_fits_give_a_band_at_every_frequency():
+    for corner in ("typical", "slow", "fast"):
+        _, fit = committed.load(corner)
+        for fref in committed.FREQUENCIES:
+            band, vctrl = committed.lock_point(fit, fref)
+            assert band == search_band(fit.clamped_delay, 1 / fref, fit.pcmp_offset)
+            assert fit.line(band, vctrl) == pytest.approx(1 / fref, rel=1e-4)
+
+
+def test_release_searches_in_mismatch_samples_and_off_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert from_fit("slow", 1.14)
+    assert not from_fit("slow", 1.2)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert not from_fit("slow", 1.14)
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    assert from_fit("slow", 1.14)
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    assert not from_fit("slow", 1.14)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from hilat import committed
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I | re.M)
@@ -172,3 +174,26 @@ def test_buffer_missing_tap_fails(tmp_path):
     figures, code, log = run_deck("buffer_measure_pwl.sp", tmp_path, edit)
     assert code != 0
     assert "duty_min_pct" not in figures
+
+
+# BUFFER LOCK POINT
+
+def test_buffer_lock_include_matches_the_committed_fits():
+    assert committed.INCLUDE.read_text() == committed.render(), "run python3 -m hilat.committed"
+
+
+def test_buffer_lock_point_of_the_slow_corner(tmp_path):
+    _, fit = committed.load("slow")
+    band, vctrl = committed.lock_point(fit, 6e8)
+    figures, code, log = run_deck("buffer_lock_pick.sp", tmp_path)
+    assert code == 0, log[-2000:]
+    assert figures["lock_band"] == band
+    assert figures["lock_vctrl"] == pytest.approx(vctrl, abs=1e-5)
+
+
+@pytest.mark.parametrize("old, new", [(".temp 125", ".temp 27"), (".param fref=6e8", ".param fref=5.5e8"),
+                                      (".param vdd=1.14", ".param vdd=1.2")])
+def test_buffer_lock_point_off_the_corners_fails(tmp_path, old, new):
+    figures, code, log = run_deck("buffer_lock_pick.sp", tmp_path, replace(old, new))
+    assert code != 0
+    assert "lock_band" not in figures
