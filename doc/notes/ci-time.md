@@ -84,3 +84,35 @@ mismatch samples), 62 s in the three clamped band decks that the search may ask 
 clamp and vmon levels before and after, and 156 s in the release deck itself. Going from 50 to 40
 steps a cycle did not cut the release deck's time points (679 at typical and 500 MHz, against 667 at
 slow with 50 steps), since the solver's own step control sets them.
+
+## Band and lock point from the committed fits
+
+The model bench holds the committed fits to the circuits in every CI run, within 3 ps on a band's clamped delay, 1 ps on pcmp's offset and 2 mV on the levels. The release and buffer benches found the same band again on transistors in every run, so they now take it from the fit of their corner.
+
+- A release run without mismatch applies the logic's band rule to the committed fit's clamped delays and pcmp offset, and no longer runs fit_pcmp.sp or the clamped band decks. The held clamp level and vmon's trips still come from the circuit at the run's supply, because the margin row is a difference of circuit levels. The run prints the fit that it used and the circuit's clamp level beside the fit's.
+- Mismatch samples keep their own search, because mismatch moves pcmp's offset and the levels. So does a run at another supply or temperature than the corner's own, and `--search` forces it.
+- The buffer bench takes its band and vctrl from benches/buffer_lock.inc. `python3 -m hilat.committed` writes it from the committed fits: the band that the logic's rule picks at 400, 500 and 600 MHz, and the vctrl at which that band's fitted delay is one period. The deck stops when no entry matches its supply, temperature and frequency, and a test fails when the include no longer matches the fits, so the command must follow every `make fits`.
+
+The runs below were made on one core of this machine, before and after the change (schematic, `signoff sim -j 1 signoff/hilat.toml BENCH --corner C`, HILAT_DECKS=1 for the release bench). The release figures are each run's cpu_s, and the buffer figures the user time of the whole `signoff sim`.
+
+| Bench | Runs | Before | After |
+|---|---|---|---|
+| release, slow, 600 MHz | 1 | 83.1 s | 52.2 s (48.8 s in a second run) |
+| release, nine runs without mismatch | 9 | 944 s (83 to 134 s a run) | 540 s (48 to 78 s a run) |
+| release, three mismatch samples at slow and 600 MHz (unchanged) | 3 | | 340 s (79 to 132 s a sample) |
+| buffer, slow, four mismatch samples | 4 | 318 s | 142 s |
+| buffer, twelve samples at three corners | 12 | 1,022 s (65 to 89 s a sample) | 428 s (34 to 38 s a sample) |
+
+At slow and 600 MHz the release run spent 17 s in fit_pcmp.sp and 5 s in each of the four clamped band decks (band 3 runs ahead of the search, although it is not asked for at 600 MHz), against 36 s in the release deck and 5 s for each of the two level decks. The release bench as CI runs it now takes about 880 s (14.7 CPU-minutes) on this machine, against about 1,285 s before. The 56 CPU-minutes in the table above were measured on a shared machine, some of them with the earlier step settings, so only the ratio compares.
+
+The nine release runs kept their band, and every row figure (vfast_margin_mv, flags_clear, first_pairing) is the same to the last printed digit. Only the printed pcmp_offset_ps, pcmp_threshold_ns and clamped_delay_ns changed, since they are now the fit's.
+
+In the buffer bench the lock point is now the corner's and no longer each sample's. The fit's vctrl is 37 to 59 mV above the one that the search found at slow and 600 MHz, and 41 to 63 mV above it at typical, because the bench's line is faster than the fitted line of the whole top (band 0's clamped delay at slow was 1.4237 ns in the bench's search, against 1.4534 ns in the fit). At fast the search kept band 2 in three of the four samples, and the fit gives band 1, as the release bench's search on the whole top does too. The duty figures moved by 0.054 points at most:
+
+| Corner | duty_min_pct, before | after | duty_max_pct, before | after |
+|---|---|---|---|---|
+| slow | 48.559 to 49.210 | 48.558 to 49.198 | 50.118 to 50.361 | 50.116 to 50.311 |
+| typical | 49.226 to 49.613 | 49.237 to 49.623 | 50.409 to 50.543 | 50.397 to 50.518 |
+| fast | 49.300 to 49.529 | 49.312 to 49.525 | 50.169 to 50.298 | 50.181 to 50.271 |
+
+The committed fits predate the stacked-diode range reference. At slow the held clamp level is 0.7687 V on the circuit against 0.7936 V in the fit, and the clamped delays at 600 MHz are 1.4320, 1.5472 and 1.6612 ns (bands 0 to 2) against the fit's 1.4534, 1.5714 and 1.6859 ns. Band 3 at typical is 1.6539 ns against 1.6871 ns, and band 1 at fast 1.3796 ns against 1.4241 ns. The fit-gap rows of the model bench will catch it. Every band stayed the same, because each clamped delay that the search asks for lies at least 21 ps from pcmp's threshold in the fits and 12 ps on the circuits (band 3 at slow and 500 MHz). The fits must be made again with `make fits`, followed by `python3 -m hilat.committed`, and the buffer and release figures checked once more.
