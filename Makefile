@@ -42,6 +42,7 @@ fits:
 	  $(PYTHON) -m hilat.model --fit-only --corner $$corner --dir $(CURDIR)/$(RUNS)/fit_$$corner \
 	    --out tests/cases/fit_$$corner.json || exit 1; \
 	done
+	$(PYTHON) -m hilat.committed
 
 # RANDOM JITTER ESTIMATE
 # at each committed fit's 500 MHz lock point with its loop gain and bias lag, and the phase noise
