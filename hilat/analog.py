@@ -806,18 +806,27 @@ class Analog:
     def step_phase(self, seconds):
         """Delays every later reference edge, as a phase step on refclk.
 
-        A step of T/8 also moves the line delay of the edge in flight and the next few, by the
-        fitted phase_step, because the first cell's switching reaches the last cells of the edge
-        ahead through the shared bias at another moment.
+        The step also moves the line delay of the edge in flight and the next few, because the first
+        cell's switching reaches the last cells of the edge ahead through the shared bias at another
+        moment. The fitted phase_step holds those changes for a step of T/8, and they are scaled
+        linearly with the step, so a zero step moves nothing and a step of T/16 half as much.
         """
         self.next_edge += seconds
-        if not self.fit.phase_step or not math.isclose(seconds, self.period / TAPS, rel_tol=1e-6):
+        if not self.fit.phase_step or seconds == 0.0:
             return
-        changes = list(self.fit.phase_step)
+        scale = seconds / (self.period / TAPS)
+        changes = [change * scale for change in self.fit.phase_step]
         n = self.index
-        if n in self.arrivals and n not in self.deferred:
-            self._move_arrival(n, changes.pop(0))
-        self.phase_extra = changes
+        in_flight = n in self.arrivals and n not in self.deferred and self.arrivals[n] > self.time
+        if in_flight:
+            self._move_arrival(n, changes[0])
+        if in_flight or n not in self.deferred:
+            # an edge that has already reached tap7 is not moved, and its change is dropped
+            changes.pop(0)
+        # changes still due from an earlier step add to this one's
+        length = max(len(changes), len(self.phase_extra))
+        due = self.phase_extra + [0.0] * (length - len(self.phase_extra))
+        self.phase_extra = [a + b for a, b in zip(due, changes + [0.0] * (length - len(changes)))]
 
     def cycle(self, band, start_req, arm):
         self.band = band

@@ -311,6 +311,41 @@ def test_phase_step_moves_the_edges_in_flight():
     assert responses[0][1] - responses[1][1] == pytest.approx(8 * PS, abs=2 * PS)
 
 
+def step_errors(model_fit, step, cycles=4):
+    analog = Analog(model_fit, 5e8, vctrl=model_fit.lock_vctrl(2, PERIOD), band=2, released=True)
+    for _ in range(300):
+        analog.cycle(2, 0, 0)
+    analog.step_phase(step)
+    errors = []
+    for _ in range(cycles):
+        analog.cycle(2, 0, 0)
+        errors.append(analog.error)
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("share", [1.0, 0.5, 0.0, -0.5])
+def test_phase_step_correction_scales_with_the_step(share):
+    fit = synthetic(lag=dict(NO_LAG, phase_step=[5 * PS, 8 * PS, -6 * PS]))
+    plain = synthetic()
+    step = share * PERIOD / 8
+    moved = step_errors(fit, step) - step_errors(plain, step)
+    # the edge in flight in the step's own cycle, then the first launch after it
+    assert moved[0] == pytest.approx(share * 5 * PS, abs=0.5 * PS)
+    assert moved[1] == pytest.approx(share * 8 * PS, abs=2 * PS)
+    if share == 0.0:
+        assert np.abs(moved).max() == 0.0
+
+
+def test_second_phase_step_adds_to_changes_still_due():
+    fit = synthetic(lag=dict(NO_LAG, phase_step=[5 * PS, 8 * PS, -6 * PS]))
+    analog = Analog(fit, 5e8, vctrl=fit.lock_vctrl(2, PERIOD), band=2, released=True)
+    for _ in range(300):
+        analog.cycle(2, 0, 0)
+    analog.phase_extra = [1 * PS, 2 * PS, 3 * PS, 4 * PS]
+    analog.step_phase(PERIOD / 16)
+    assert analog.phase_extra == pytest.approx([5 * PS, -1 * PS, 3 * PS, 4 * PS])
+
+
 def test_lag_run_without_a_step_or_a_file_fails(tmp_path):
     starts = 0.3e-9 + PERIOD * np.arange(50)
     write_pairs(tmp_path / "lag_pairs", starts[24], starts, np.full(50, 2.03e-9), step=0.0)
