@@ -4,9 +4,9 @@ Every point settles at T/50 from the band that the logic's rule picks and a pres
 error, holds a 16-cycle lock check, and takes a T/8 reference phase step followed by three time
 constants of the reaction. The 500 MHz points, which carry the jitter rows, split this: a start run
 settles from the preset at T/50 and keeps the state of every node at its end, and from that state the
-settling run (lock check and step, T/50) and the window run (T/200: a 16-cycle window at interpolator
-code 0, then the code change and a window at code 7) go on side by side. Each figure says which run it
-comes from.
+settling run (lock check, the T/8 step, then a T/16 step once the first reaction has settled, T/50)
+and the window run (T/200, a 16-cycle window at interpolator code 0) go on side by side. Each figure
+says which run it comes from.
 """
 
 import argparse
@@ -16,6 +16,7 @@ import re
 import resource
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,21 +26,22 @@ from hilat import analog, measure, model, spice
 
 DECK = spice.ROOT / "benches" / "loop.sp"
 EDGE = 80e-12
-RAMP = 50e-12
 RELEASE_CYCLES = 1
 PRESET_ERROR = 15e-12      # line delay above T at the preset vctrl
 MODEL_SPREAD = 15e-12      # the model's lock vctrl against the transistors', as line delay
 SETTLED = 1e-12
 WINDOW_CYCLES = 16
-CODE_SETTLE_CYCLES = 4
-CODE_WINDOW_CYCLES = 8
 STEP_TIME_CONSTANTS = 3.0
 STEP_MARGIN = 1.3
 BEFORE_STEP = 4
+FIRST_STEP = 1 / 8         # of the period, the model agreement's own stimulus
+SECOND_STEP = 1 / 16       # of the period, once the first step's reaction has settled, at 500 MHz alone
 SETTLING_STEPS = 50        # T/50 where no jitter row is judged
 SETTLING_TRTOL = 14        # twice ngspice's default truncation tolerance, in the settling run alone (see its note)
 WINDOW_STEPS = 200         # T/200 for the jitter rows at 500 MHz
 RESTART_ERROR = 2e-12      # e after a restart from the start run's state at the same step
+RESTART_SETTLED = 0.5e-12  # the restarted settling run's lock check begins within this
+RESTART_CHECK_CYCLES = 8   # its lock check, beside the window run's 16 cycles from the same state
 STEP_CHANGE_ERROR = 3e-12  # the same at T/200, where the line delay moves by a few ps with the step
 # Nodes that a restart leaves to the operating point: those that a source drives, and the taps of the
 # resistor ladders in rbias, the clamp and vmon (l1, l2, ...), where only the kit's r3_cmc resistors meet,
@@ -55,6 +57,11 @@ def has_window_run(fref):
     return abs(fref - 5e8) < 1e6
 
 
+def has_second_step(fref):
+    """The second stimulus's agreement is judged at 500 MHz alone."""
+    return abs(fref - 5e8) < 1e6
+
+
 class Timeline:
     """Event times of one loop run, in reference cycles from t = 0.
 
@@ -62,41 +69,47 @@ class Timeline:
     detector's first comparison pairs ref0 edge 1 with tap7's edge 0. The loop settles from the preset
     and then holds lock through a 16-cycle window. A settling run ends with a T/8 reference phase step
     followed by three time constants of the model's reaction and 30 percent more, because the agreement
-    is taken over three time constants of the slower of the two reactions. A window run instead changes
-    the interpolator code from 0 to 7 after its window and holds lock through a second window.
+    is taken over three time constants of the slower of the two reactions. At 500 MHz a T/16 step and
+    the same number of cycles follow. A window run ends after its window.
 
     A start run stops once settled, on a reference cycle's boundary, and keeps the state of every node.
     A run restarted from that state starts with refclk's next cycle and has no release.
     """
 
-    def __init__(self, fref, gain, start_error, steps, time_constant=None, code_change=False, restart=False,
-                 until_settled=False):
+    def __init__(self, fref, gain, start_error, steps, time_constant=None, restart=False, until_settled=False,
+                 second_step=False, settled=SETTLED, check_cycles=WINDOW_CYCLES):
         self.period = 1.0 / fref
         self.steps = steps
         self.gain = gain
         self.snapshot = until_settled
         decay = -math.log(1.0 - 7.0 * gain / 8.0)
         self.release = 0 if restart else RELEASE_CYCLES
-        self.settle = math.ceil(math.log(max(abs(start_error), SETTLED) / SETTLED) / decay)
+        self.settle = math.ceil(math.log(max(abs(start_error), settled) / settled) / decay)
         self.window = self.release + self.settle
-        self.window_end = self.window + WINDOW_CYCLES
-        self.code = self.code_window = self.code_window_end = None
-        self.check_end = self.window_end
-        if code_change:
-            self.code = self.window_end + 0.5
-            self.code_window = self.window_end + CODE_SETTLE_CYCLES
-            self.code_window_end = self.code_window + CODE_WINDOW_CYCLES
-            self.check_end = self.code_window_end
+        self.window_end = self.check_end = self.window + check_cycles
         self.lock_cycles = self.check_end - self.window
-        self.step = None
+        self.step = self.second_step = None
         if until_settled:
             self.stop = self.window
         elif time_constant is None:
-            self.stop = self.check_end + 1.5
+            # the last lock-check comparison pairs ref0 edge check_end - 1 with tap7's edge just after it
+            self.stop = self.check_end + 0.5
         else:
             self.step = self.check_end
             self.after_step = math.ceil(STEP_MARGIN * STEP_TIME_CONSTANTS * time_constant) + 2
             self.stop = self.step + self.after_step + 1.5
+            if second_step:
+                self.second_step = self.step + self.after_step
+                self.stop = self.second_step + self.after_step + 1.5
+
+    def shift(self, cycle):
+        """Reference phase step in force from reference cycle `cycle` on, in seconds."""
+        shift = 0.0
+        if self.step is not None and cycle >= self.step:
+            shift += FIRST_STEP * self.period
+        if self.second_step is not None and cycle >= self.second_step:
+            shift += SECOND_STEP * self.period
+        return shift
 
     def seconds(self, cycles):
         return cycles * self.period
@@ -104,16 +117,12 @@ class Timeline:
 
 # STIMULUS
 
-CODE = 7   # the window run's second code, the far end of the interpolator's range
-
-
 def reference_pwl(timeline, vdd):
-    """refclk edges with 80 ps ramps, delayed by T/8 from the phase step on where the run has one."""
+    """refclk edges with 80 ps ramps, delayed by T/8 from the phase step on and by T/16 more from the second."""
     period = timeline.period
     points = [(0.0, 0.0)]
     for k in range(int(timeline.stop) + 2):
-        shift = period / 8 if timeline.step is not None and k >= timeline.step else 0.0
-        rise = k * period + shift + 10e-12
+        rise = k * period + timeline.shift(k) + 10e-12
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
@@ -147,12 +156,7 @@ def stimulus(timeline, vdd, band, preset, state=None):
         f"vb0 band0 0 {vdd if band & 1 else 0}",
         f"vb1 band1 0 {vdd if band >> 1 else 0}",
     ]
-    for k in range(8):
-        if timeline.code is None or k >= CODE:
-            lines.append(f"vc{k} c{k} 0 0")
-        else:
-            code_time = t(timeline.code)
-            lines.append(f"vc{k} c{k} 0 pwl(0 0 {code_time:.6e} 0 {code_time + RAMP:.6e} {vdd})")
+    lines += [f"vc{k} c{k} 0 0" for k in range(8)]
     if timeline.steps == SETTLING_STEPS:
         lines.append(f".options trtol={SETTLING_TRTOL}")
     lines += [
@@ -198,6 +202,64 @@ def window_edges(edges, start, end):
     return edges[(edges >= start) & (edges < end)]
 
 
+def row_limit(name, key):
+    """A limit of a spec row, from the locked limits or the project's own rows."""
+    for path in (spice.LIMITS, spice.ROOT / "signoff" / "hilat.toml"):
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if row.get("name") == name and key in row:
+                    return float(row[key])
+    raise measure.MeasureError(f"no spec row {name} with a {key} in the signoff files")
+
+
+def model_errors(point, fref, first, count, steps, settle=400):
+    """Model e[n] from a settled loop at the lock point, with reference phase steps by index.
+
+    Index 0 is the last cycle before the first step and carries first (the transistors' settled e).
+    steps maps an index to a step in seconds, taken just before the cycle that gives that index,
+    so the index is the step's own cycle. Every value is first plus the model's reaction.
+    """
+    if count < 3:
+        raise analog.ModelError("a step response needs at least three cycles")
+    loop = analog.Analog(point.fit, fref, vctrl=point.vctrl, band=point.band, released=True)
+    for _ in range(settle):
+        loop.cycle(point.band, 0, 0)
+    settled = loop.error
+    if abs(settled) > 0.01e-12:
+        raise analog.ModelError(f"the model has not settled at the lock point (e = {settled * 1e12:.3f} ps)")
+    e = [settled]
+    for index in range(1, count):
+        if index in steps:
+            loop.step_phase(steps[index])
+        loop.cycle(point.band, 0, 0)
+        e.append(loop.error)
+    return first + np.array(e) - settled
+
+
+def reactions(e, step_index):
+    """e after the step's own cycle, relative to its mean over the cycles before the step."""
+    e = np.asarray(e, dtype=float)
+    if not 1 <= step_index < e.size - 1:
+        raise analog.ModelError(f"step index {step_index} leaves no cycle before or after the step")
+    return e[step_index + 1:] - e[:step_index].mean()
+
+
+def first_reaction(e_model, e_transistor, step_index):
+    """The model's first reaction after the step's own cycle over the transistors'."""
+    model_first = reactions(e_model, step_index)[0]
+    transistor_first = reactions(e_transistor, step_index)[0]
+    if transistor_first == 0.0:
+        raise analog.ModelError("the transistors' first reaction is zero")
+    return float(model_first / transistor_first)
+
+
+def noise_share(e_settled, allowance):
+    """e's peak to peak over settled cycles, in percent of a figure's allowance in the same unit."""
+    if not allowance > 0.0:
+        raise measure.MeasureError(f"an allowance of {allowance} leaves no room for noise")
+    return 100.0 * measure.peak_to_peak(e_settled) / allowance
+
+
 class Points:
     """Time points and analysis time of one run, from its log."""
 
@@ -234,9 +296,6 @@ class Run(Points):
         ref_a = window_edges(self.ref, seconds(tl.window), seconds(tl.window_end))[:-1]
         periods = measure.periods(ref_a, self.taps)
         in_order = measure.taps_in_order(ref_a, self.taps)
-        if tl.code is not None:
-            ref_b = window_edges(self.ref, seconds(tl.code_window), seconds(tl.code_window_end))[:-1]
-            in_order = in_order and measure.taps_in_order(ref_b, self.taps)
         check = (t >= seconds(tl.window)) & (t <= check_end)
         flags_set = bool(np.any(data["vfast"][1][check] > vdd / 2) or np.any(data["vslow"][1][check] > vdd / 2))
         at_end = np.searchsorted(t, check_end) - 1
@@ -275,18 +334,7 @@ class Run(Points):
         }
         figures["dj_ps"] = max(figures["dj_e_ps"], figures["dj_source_ps"])
         figures.update({f"spacing_c0_{k}_ps": spacing_a[:, k].mean() * 1e12 for k in range(8)})
-        error = measure.spacing_error(spacing_a, tl.period)
-        if tl.code is not None:
-            ref_b = window_edges(self.ref, seconds(tl.code_window), seconds(tl.code_window_end))
-            spacing_b = measure.tap_intervals(ref_b[:-1], self.taps)
-            figures.update({f"spacing_c7_{k}_ps": spacing_b[:, k].mean() * 1e12 for k in range(8)})
-            error = max(error, measure.spacing_error(spacing_b, tl.period))
-            tap3_a = window_edges(self.taps[3], start, end)
-            tap3_b = window_edges(self.taps[3], seconds(tl.code_window), seconds(tl.code_window_end))
-            phase_a = np.mean(tap3_a - tl.period * np.round(tap3_a / tl.period))
-            phase_b = np.mean(tap3_b - tl.period * np.round(tap3_b / tl.period))
-            figures["tap3_step_ps"] = (phase_b - phase_a) * 1e12
-        figures["spacing_error_ps"] = error * 1e12
+        figures["spacing_error_ps"] = measure.spacing_error(spacing_a, tl.period) * 1e12
         return figures
 
     def step_errors(self):
@@ -322,6 +370,7 @@ def main(argv=None):
     header, netlist = spice.environment(workdir, args.corner, fref=args.fref)
     print(f"# {args.corner} corner, {args.fref / 1e6:.0f} MHz, schematic: every block of the top as transistors")
     wall = time.time()
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     try:
         # MODEL AT THIS CORNER
@@ -352,10 +401,12 @@ def main(argv=None):
             print(f"# start run: T/{SETTLING_STEPS}, {start.stop} cycles from the preset")
             state = transient(workdir / "start", header, netlist, start, vdd, point.band, preset, "start")
             starts = [Points(workdir / "start", "start")]
+            # The window run holds the 16-cycle lock check, so the settling run holds a shorter one and
+            # starts it later, because the restart moves e by about 1 ps over its first four cycles.
             settling = Timeline(args.fref, point.gain, RESTART_ERROR, SETTLING_STEPS, time_constant=time_constant,
-                                restart=True)
-            windowed = Timeline(args.fref, point.gain, STEP_CHANGE_ERROR, WINDOW_STEPS, code_change=True,
-                                restart=True)
+                                restart=True, second_step=has_second_step(args.fref), settled=RESTART_SETTLED,
+                                check_cycles=RESTART_CHECK_CYCLES)
+            windowed = Timeline(args.fref, point.gain, STEP_CHANGE_ERROR, WINDOW_STEPS, restart=True)
             jobs = [(workdir, settling, "settling"), (workdir / "window", windowed, "window")]
         else:
             settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, SETTLING_STEPS,
@@ -363,8 +414,9 @@ def main(argv=None):
             jobs = [(workdir, settling, "settling")]
         for _, timeline, name in jobs:
             print(f"# {name} run: T/{timeline.steps}, lock check from cycle {timeline.window} to "
-                  f"{timeline.check_end}" + (f", code {CODE} at cycle {timeline.code}" if timeline.code else "")
+                  f"{timeline.check_end}"
                   + (f", phase step at cycle {timeline.step}" if timeline.step else "")
+                  + (f", second step at cycle {timeline.second_step}" if timeline.second_step else "")
                   + f", {timeline.stop:.1f} cycles" + (" from the start run's state" if state else ""))
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             futures = [pool.submit(transient, folder, header, netlist, timeline, vdd, point.band, preset, name, state)
@@ -381,16 +433,53 @@ def main(argv=None):
             window_w = runs[1].window()
 
         # MODEL AGAINST TRANSISTORS
-        # Both start from the transistors' settled error, so only the reactions are compared. Where
-        # the transistors' reaction is too slow for the run, the figure is left out with its reason.
+        # Both start from the transistors' settled error and take the same steps, so only the reactions
+        # are compared. Where the transistors' reaction is too slow for the run, the figure is left out
+        # with its reason.
         settled = float(np.mean(e_step[:BEFORE_STEP]))
-        reaction = model.step_response(point, args.fref, settled, e_step.size - BEFORE_STEP + 1)
+        steps = {1: FIRST_STEP * settling.period}
+        if settling.second_step is not None:
+            steps[1 + settling.after_step] = SECOND_STEP * settling.period
+        reaction = model_errors(point, args.fref, settled, e_step.size - BEFORE_STEP + 1, steps)
         e_model = np.concatenate([np.full(BEFORE_STEP - 1, settled), reaction])
+        series = {"model_error_pct": (slice(0, BEFORE_STEP + settling.after_step), "first_peak_ps")}
+        if settling.second_step is not None:
+            series["model_error_second_pct"] = (slice(settling.after_step, None), "second_peak_ps")
         agreement = {}
+        for name, (part, peak) in series.items():
+            agreement[peak] = np.abs(reactions(e_step[part], BEFORE_STEP)).max() * 1e12
+            try:
+                agreement[name] = analog.agreement(e_step[part], e_model[part], BEFORE_STEP)
+            except analog.ModelError as error:
+                print(f"# {name} not given: {error}")
+        agreement["first_reaction_ps"] = reactions(e_step, BEFORE_STEP)[0] * 1e12
+        agreement["first_reaction_model_ps"] = reactions(e_model, BEFORE_STEP)[0] * 1e12
         try:
-            agreement["model_error_pct"] = analog.agreement(e_step, e_model, BEFORE_STEP)
+            agreement["first_reaction"] = first_reaction(e_model, e_step, BEFORE_STEP)
         except analog.ModelError as error:
-            print(f"# model_error_pct not given: {error}")
+            print(f"# first_reaction not given: {error}")
+
+        # NUMERICAL NOISE
+        # e's spread over the lock check, where the loop holds still, against the room that each judged
+        # figure of the same run leaves: the agreement rows' share of the peak reaction, the first
+        # reaction's tolerance and the static phase error's limit.
+        spread = {"settling": run_s.e_check}
+        allowances = {
+            "model_error_pct": ("settling", row_limit("model_agreement", "max") / 100 * agreement["first_peak_ps"]),
+            "first_reaction": ("settling", (row_limit("first_reaction", "max") - 1.0)
+                               * abs(agreement["first_reaction_ps"])),
+        }
+        if "second_peak_ps" in agreement:
+            allowances["model_error_second_pct"] = (
+                "settling", row_limit("model_agreement_second", "max") / 100 * agreement["second_peak_ps"])
+        if len(runs) > 1:
+            spread["window"] = runs[1].e_check
+            allowances["spe_ps"] = ("window", row_limit("static_phase_error", "max"))
+        noise = {f"noise_{name}_ps": measure.peak_to_peak(e) * 1e12 for name, e in spread.items()}
+        allowances = {figure: entry for figure, entry in allowances.items() if entry[1] > 0.0}
+        for figure, (run_name, allowance) in allowances.items():
+            noise[f"noise_pct_{figure}"] = noise_share(spread[run_name] * 1e12, allowance)
+        noise["numerical_noise_pct"] = max(value for name, value in noise.items() if name.startswith("noise_pct_"))
     except (spice.SimulationError, measure.MeasureError, analog.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -415,6 +504,7 @@ def main(argv=None):
         figures[f"smp{k}"] = (lock_w or lock_s)[f"smp{k}"]
     figures.update(window_w or window_s)
     figures.update(agreement)
+    figures.update(noise)
     source = "window run (T/200)" if window_w else "settling run (T/50)"
     print(f"# locked, flags_clear, taps_in_order: every run; periods, model_error_pct: settling run (T/50); "
           f"spe, dj, power and spacing: {source}")
@@ -425,6 +515,8 @@ def main(argv=None):
         print(f"# {run.name} run, lock check e (ps): " + " ".join(f"{x * 1e12:.1f}" for x in run.e_check))
     print(f"time_points = {sum(run.time_points for run in starts + runs)}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_fit_s = {before - started:.1f}")
+    print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.1f}")
     print(f"# wall time {time.time() - wall:.0f} s")
     print("# after the step, transistors and model e (ps): "
           + " ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(e_step, e_model)))
