@@ -37,7 +37,9 @@ BEFORE_STEP = 4
 FIRST_STEP = 1 / 8         # of the period, the model agreement's own stimulus
 SECOND_STEP = 1 / 16       # of the period, once the first step's reaction has settled, at 500 MHz alone
 SETTLING_STEPS = 50        # T/50 where no jitter row is judged
-SETTLING_TRTOL = 14        # twice ngspice's default truncation tolerance, in the settling run alone (see its note)
+PRESET_STEPS = 100         # T/100 in a settling run from the preset where T/50 is longer than LONG_STEP
+LONG_STEP = 40e-12         # 50 ps steps gave e a numerical swing at the fast corner and 400 MHz (see its note)
+SETTLING_TRTOL = 14        # twice ngspice's default truncation tolerance, in the settling runs alone (see its note)
 WINDOW_STEPS = 200         # T/200 for the jitter rows at 500 MHz
 RESTART_ERROR = 2e-12      # e after a restart from the start run's state at the same step
 RESTART_SETTLED = 0.5e-12  # the restarted settling run's lock check begins within this
@@ -55,6 +57,12 @@ NAMES = ["ref0"] + [f"tap{k}" for k in range(8)] + ["vctrl", "vfast", "vslow"] \
 def has_window_run(fref):
     """The jitter rows are judged at 500 MHz alone, so only that point runs at T/200."""
     return abs(fref - 5e8) < 1e6
+
+
+def preset_steps(fref):
+    """Steps a cycle of a settling run from the preset."""
+    step = 1.0 / fref / SETTLING_STEPS
+    return PRESET_STEPS if step > LONG_STEP and not math.isclose(step, LONG_STEP) else SETTLING_STEPS
 
 
 def has_second_step(fref):
@@ -157,7 +165,7 @@ def stimulus(timeline, vdd, band, preset, state=None):
         f"vb1 band1 0 {vdd if band >> 1 else 0}",
     ]
     lines += [f"vc{k} c{k} 0 0" for k in range(8)]
-    if timeline.steps == SETTLING_STEPS:
+    if timeline.steps < WINDOW_STEPS:
         lines.append(f".options trtol={SETTLING_TRTOL}")
     lines += [
         f".csparam tstep={timeline.period / timeline.steps:.5e}",
@@ -409,7 +417,7 @@ def main(argv=None):
             windowed = Timeline(args.fref, point.gain, STEP_CHANGE_ERROR, WINDOW_STEPS, restart=True)
             jobs = [(workdir, settling, "settling"), (workdir / "window", windowed, "window")]
         else:
-            settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, SETTLING_STEPS,
+            settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, preset_steps(args.fref),
                                 time_constant=time_constant)
             jobs = [(workdir, settling, "settling")]
         for _, timeline, name in jobs:
@@ -505,9 +513,10 @@ def main(argv=None):
     figures.update(window_w or window_s)
     figures.update(agreement)
     figures.update(noise)
-    source = "window run (T/200)" if window_w else "settling run (T/50)"
-    print(f"# locked, flags_clear, taps_in_order: every run; periods, model_error_pct: settling run (T/50); "
-          f"spe, dj, power and spacing: {source}")
+    settling_run = f"settling run (T/{settling.steps})"
+    source = f"window run (T/{WINDOW_STEPS})" if window_w else settling_run
+    print(f"# locked, flags_clear, taps_in_order: every run; periods, the agreement figures and first_reaction: "
+          f"{settling_run}; spe, dj, power and spacing: {source}")
     for run in starts + runs:
         print(f"time_points_{run.name} = {run.time_points}")
         print(f"analysis_s_{run.name} = {run.analysis_s:.1f}")

@@ -123,3 +123,10 @@ def test_limits_come_from_the_rows():
     assert loop.row_limit("first_reaction", "min") == 0.9
     with pytest.raises(MeasureError):
         loop.row_limit("no_such_row", "max")
+
+
+def test_preset_runs_take_no_step_over_40_ps():
+    assert loop.preset_steps(4e8) == 100
+    assert loop.preset_steps(5e8) == loop.preset_steps(6e8) == 50
+    slow = loop.Timeline(4e8, 0.15, 30e-12, loop.preset_steps(4e8), time_constant=7.0)
+    assert "trtol=14" in loop.stimulus(slow, 1.2, 3, 0.6) and "tstep=2.50000e-11" in loop.stimulus(slow, 1.2, 3, 0.6)

@@ -35,3 +35,7 @@ The third column's runs had no pulse gain yet. What is left is mostly the tail: 
 ## With the settling run at T/50
 
 Since the loop points settle and take the step in a run at T/50 with a truncation tolerance of 14 (the note on the window run), the clean-clone CI run of that commit gave 13.9 / 12.3 / 18.1 percent at typical (400 / 500 / 600 MHz), 13.3 / 14.5 / 11.8 at slow and 18.7 / 15.4 / 25.8 at fast (loop bench, schematic, model fitted in each run). At fast and 600 MHz the gap is largest in the second cycle after the step: the transistors react by 12.0 ps where the model gives 21.3 ps, against a peak of 34.8 ps. That is the early part of the reaction, which the phase-step keys of the lag deck carry, not the tail. The row stays listed with these figures after the three attempts above.
+
+## Phase-step keys for any step
+
+The keys were applied only when the model took a step of exactly T/8, the row's own stimulus, so the model's agreement said nothing about any other step. They now scale linearly with the step: a zero step moves no edge, a T/16 step moves each edge by half the T/8 change, and an edge that has already reached tap7 when the step arrives is not moved. A step that comes while earlier changes are still due adds to them. The loop bench judges a T/16 step at 500 MHz as well (see the note on the lock check's noise), and at typical it misses by a little (21.98 percent, runs/loopn2_typical_5e8): the transistors' first reaction to T/16 is 70 percent of their reaction to T/8, not half, so linear keys from one step size are not enough.
