@@ -472,10 +472,10 @@ def main(argv=None):
         # figure of the same run leaves: the agreement rows' share of the peak reaction, the first
         # reaction's tolerance and the static phase error's limit.
         spread = {"settling": run_s.e_check}
+        tolerance = min(row_limit("first_reaction", "max") - 1.0, 1.0 - row_limit("first_reaction", "min"))
         allowances = {
             "model_error_pct": ("settling", row_limit("model_agreement", "max") / 100 * agreement["first_peak_ps"]),
-            "first_reaction": ("settling", (row_limit("first_reaction", "max") - 1.0)
-                               * abs(agreement["first_reaction_ps"])),
+            "first_reaction": ("settling", tolerance * abs(agreement["first_reaction_ps"])),
         }
         if "second_peak_ps" in agreement:
             allowances["model_error_second_pct"] = (
@@ -484,10 +484,14 @@ def main(argv=None):
             spread["window"] = runs[1].e_check
             allowances["spe_ps"] = ("window", row_limit("static_phase_error", "max"))
         noise = {f"noise_{name}_ps": measure.peak_to_peak(e) * 1e12 for name, e in spread.items()}
-        allowances = {figure: entry for figure, entry in allowances.items() if entry[1] > 0.0}
-        for figure, (run_name, allowance) in allowances.items():
-            noise[f"noise_pct_{figure}"] = noise_share(spread[run_name] * 1e12, allowance)
-        noise["numerical_noise_pct"] = max(value for name, value in noise.items() if name.startswith("noise_pct_"))
+        try:
+            shares = {f"noise_pct_{figure}": noise_share(spread[run_name] * 1e12, allowance)
+                      for figure, (run_name, allowance) in allowances.items()}
+        except measure.MeasureError as error:
+            print(f"# numerical_noise_pct not given: {error}")
+        else:
+            noise.update(shares)
+            noise["numerical_noise_pct"] = max(shares.values())
     except (spice.SimulationError, measure.MeasureError, analog.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

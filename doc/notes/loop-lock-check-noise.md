@@ -28,7 +28,7 @@ At typical and 500 MHz the T/50 runs were already smooth. Every step of the star
 ## Fix
 
 - The bench prints e's peak to peak over each run's lock check (noise_settling_ps, noise_window_ps) and its share of the room that each judged figure of the same run leaves: 20 percent of the peak reaction for both agreement rows, 10 percent of the transistors' first reaction for the first-reaction row, and the 50 ps of the static phase error row. numerical_noise_pct is the largest share, judged under the project row numerical_noise (at most 5).
-- A settling run from the preset takes T/100 where T/50 would be longer than 40 ps, which is the 400 MHz points. At fast and 400 MHz (runs/loopn2_fast_4e8) the point now locks, the lock check moves by 0.74 ps, and model_error_pct reads 11.57 against 18.50 at T/50.
+- A settling run from the preset takes T/100 where T/50 would be longer than 40 ps, which is the 400 MHz points. At fast and 400 MHz (runs/loopn2_fast_4e8) the point now locks, the lock check moves by 0.74 ps, and model_error_pct reads 11.57 against 18.50 at T/50. At typical and 400 MHz (runs/loopn0_typical_4e8 against runs/loopn2_typical_4e8) the lock check's spread fell from 1.99 to 0.15 ps and model_error_pct from 13.97 to 11.67 percent.
 - The 600 MHz points stay at T/50. A finer step there halves the noise for about a third more CPU, but the ring that is left still fails the noise row, so it would not be bought back by the step alone.
 - At 500 MHz the settling run starts its lock check once the restart has settled to 0.5 ps, and holds it for 8 cycles instead of 16, because the window run holds the 16-cycle check from the same state. The lock check then moves by 0.16 ps at typical (runs/loopn2_typical_5e8).
 
@@ -36,15 +36,15 @@ At typical and 500 MHz the T/50 runs were already smooth. Every step of the star
 
 The model's phase-step keys (line delay changes of the edge in flight and the next five) were measured for a T/8 step and applied only to a step of exactly that size. They now scale with the step, so the model answers any step by the same mechanism. At 500 MHz the settling run takes a T/16 step once the reaction to the T/8 step has settled (its three time constants and 30 percent more), and the model takes the same two steps. The bench prints the second agreement (model_error_second_pct, row model_agreement_second) and the model's first reaction after the T/8 step over the transistors' (first_reaction, row first_reaction).
 
-| Figure (schematic) | Typical, 500 MHz (runs/loopn2_typical_5e8) | Fast, 400 MHz (runs/loopn2_fast_4e8) | Row |
-|---|---|---|---|
-| model_error_pct, T/8 step | 14.40 % | 11.57 % | at most 20 |
-| model_error_second_pct, T/16 step | 21.98 % | not taken | at most 20 |
-| first_reaction, model over transistors | 1.050 (16.67 against 15.88 ps) | 1.352 (24.15 against 17.86 ps) | 0.9 to 1.1 |
-| noise_settling_ps | 0.16 ps (T/50) | 0.74 ps (T/100) | |
-| its share for model_error_pct / model_error_second_pct / first_reaction | 2.3 / 5.2 / 10.1 % | 5.1 / - / 41.4 % | |
-| noise_window_ps, share for spe | 0.46 ps, 0.9 % | no window run | |
-| numerical_noise_pct | 10.1 % | 41.4 % | at most 5 |
+| Figure (schematic) | Typical, 500 MHz (runs/loopn2_typical_5e8) | Typical, 400 MHz (runs/loopn2_typical_4e8) | Fast, 400 MHz (runs/loopn2_fast_4e8) | Row |
+|---|---|---|---|---|
+| model_error_pct, T/8 step | 14.40 % | 11.67 % | 11.57 % | at most 20 |
+| model_error_second_pct, T/16 step | 21.98 % | not taken | not taken | at most 20 |
+| first_reaction, model over transistors | 1.050 (16.67 against 15.88 ps) | 1.102 (18.00 against 16.33 ps) | 1.352 (24.15 against 17.86 ps) | 0.9 to 1.1 |
+| noise_settling_ps | 0.16 ps (T/50) | 0.15 ps (T/100) | 0.74 ps (T/100) | |
+| its share for model_error_pct / model_error_second_pct / first_reaction | 2.3 / 5.2 / 10.1 % | 1.4 / - / 9.2 % | 5.1 / - / 41.4 % | |
+| noise_window_ps, share for spe | 0.46 ps, 0.9 % | no window run | no window run | |
+| numerical_noise_pct | 10.1 % | 9.2 % | 41.4 % | at most 5 |
 
 At fast and 400 MHz the model reacts a third more than the transistors in the first cycle after the step (24.2 against 17.9 ps, counted from the settled e) and less on the way down, by up to 8.4 ps, which sets the 11.6 percent against the 72.7 ps peak. We did not find which part of the model gives the larger first reaction.
 
