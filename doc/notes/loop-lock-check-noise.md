@@ -16,10 +16,12 @@ The swing is numerical. We cut the same deck to 34 cycles (the lock check ends a
 | T/50, trtol 7, trap | 4,100 | 189 s | 4.65 ps |
 | T/50, trtol 14, gear | 4,748 | 215 s | 6.54 ps |
 | T/50, trtol 7, gear | 6,723 | 274 s | 2.48 ps |
+| T/62.5 (40 ps), trtol 14, trap | 2,949 | 158 s | 6.73 ps, a decaying swing |
+| T/75, trtol 14, trap | 3,108 | 165 s | 0.98 ps, settled near +10.5 ps |
 | T/100, trtol 14, trap | 3,854 | 167 s | 0.74 ps |
 | T/200, trtol 7, trap | 7,217 | 257 s | 0.59 ps |
 
-At T/50 (50 ps) the truncation-error control shortened many steps below the maximum (median 38.8 ps), so each cycle met another grid. Whatever the cause in detail, the swing goes away once the maximum step sets every step. At T/100 e settles smoothly and the run costs about as much per cycle as the T/50 run, because each point needs fewer Newton iterations (4.8 against 5.9). What is left at T/100 is the last of the settling, -2.2 to -2.8 ps over the first six cycles of the check. The level differs from the T/200 run's by about 4 ps, the step size's own shift of the delay (see the note on the loop's run time).
+At T/50 (50 ps) the truncation-error control shortened many steps below the maximum (median 38.8 ps), so each cycle met another grid. Whatever the cause in detail, the swing goes away once the maximum step sets every step. At T/100 e settles smoothly and the run costs about as much per cycle as the T/50 run, because each point needs fewer Newton iterations (4.8 against 5.9). What is left at T/100 is the last of the settling, -2.2 to -2.8 ps over the first six cycles of the check. The level differs from the T/200 run's by about 4 ps, the step size's own shift of the delay (see the note on the loop's run time). At T/75 the settled level was 9 ps away from T/200's for about the same CPU as T/100, and at 40 ps (T/62.5) the swing was smaller than at T/50 but still there, so 40 ps is no safe step at the fast corner, although the typical 500 MHz runs at 40 ps are smooth.
 
 At fast and 600 MHz the T/50 run (33 ps, runs/loopn0_fast_6e8) scattered by about 1 ps from cycle to cycle, 3.58 ps peak to peak over the check. At 25 ps (T/67) and at T/100 (runs/stepexp_fast_6e8) the scatter went and a slow ring of 1.81 and 1.65 ps was left, which is the loop still settling, not the step. T/67 took 2,779 points and 171 s for the first 35.5 cycles against 2,288 points at T/50, about a third more CPU.
 
