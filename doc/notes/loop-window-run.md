@@ -52,3 +52,5 @@ The first restarts failed with "KLU mode cannot create a new element" followed b
 | model_error_pct (settling run) | 14.5 | 14.1 |
 
 Both runs locked with flags clear and taps in order. The lock check's e drifted by 0.7 ps in the settling run and by 0.3 ps in the window run. dj is the larger of e's and tap7's peak-to-peak spread in the window, so that drift is part of it; the old run's 0.39 ps was not split into its parts. `make loop` draws the start run and the settling run end to end in the lock transient.
+
+Since then the window run holds its 16-cycle window at code 0 alone, without the code change, and the 500 MHz settling run takes a second step (see the notes on the loop's run time and on the lock check's noise).
