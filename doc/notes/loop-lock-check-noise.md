@@ -25,31 +25,31 @@ At T/50 (50 ps) the truncation-error control shortened many steps below the maxi
 
 At fast and 600 MHz the T/50 run (33 ps, runs/loopn0_fast_6e8) scattered by about 1 ps from cycle to cycle, 3.58 ps peak to peak over the check. At 25 ps (T/67) and at T/100 (runs/stepexp_fast_6e8) the scatter went and a slow ring of 1.81 and 1.65 ps was left, which is the loop still settling, not the step. T/67 took 2,779 points and 171 s for the first 35.5 cycles against 2,288 points at T/50, about a third more CPU.
 
-At typical and 500 MHz the T/50 runs were already smooth. Every step of the start run sat at the maximum of 40 ps, and e moved by 0.2 ps over the last ten cycles of the lock check. What the check saw there was the restart: e moved from -5.5 to -4.6 ps over the first four cycles after the settling run started from the start run's state.
+At fast and 500 MHz the T/50 runs scatter as at 600 MHz: the start run's steps had a median of 34 ps against the 40 ps maximum, and the settling run's 8-cycle lock check moved by 1.74 ps, with the same scatter of about 1 ps after both steps (runs/loopn2_fast_5e8). At typical and 500 MHz the T/50 runs were already smooth. Every step of the start run sat at the maximum of 40 ps, and e moved by 0.2 ps over the last ten cycles of the lock check. What the check saw there was the restart: e moved from -5.5 to -4.6 ps over the first four cycles after the settling run started from the start run's state.
 
 ## Fix
 
 - The bench prints e's peak to peak over each run's lock check (noise_settling_ps, noise_window_ps) and its share of the room that each judged figure of the same run leaves: 20 percent of the peak reaction for both agreement rows, 10 percent of the transistors' first reaction for the first-reaction row, and the 50 ps of the static phase error row. numerical_noise_pct is the largest share, judged under the project row numerical_noise (at most 5).
 - A settling run from the preset takes T/100 where T/50 would be longer than 40 ps, which is the 400 MHz points. At fast and 400 MHz (runs/loopn2_fast_4e8) the point now locks, the lock check moves by 0.74 ps, and model_error_pct reads 11.57 against 18.50 at T/50. At typical and 400 MHz (runs/loopn0_typical_4e8 against runs/loopn2_typical_4e8) the lock check's spread fell from 1.99 to 0.15 ps and model_error_pct from 13.97 to 11.67 percent.
 - The 600 MHz points stay at T/50. A finer step there halves the noise for about a third more CPU, but the ring that is left still fails the noise row, so it would not be bought back by the step alone.
-- At 500 MHz the settling run starts its lock check once the restart has settled to 0.5 ps, and holds it for 8 cycles instead of 16, because the window run holds the 16-cycle check from the same state. The lock check then moves by 0.16 ps at typical (runs/loopn2_typical_5e8).
+- At 500 MHz the settling run starts its lock check once the restart has settled to 0.5 ps, and holds it for 8 cycles instead of 16, because the window run holds the 16-cycle check from the same state. The lock check then moves by 0.16 ps at typical (runs/loopn2_typical_5e8). At fast the start and settling runs still scatter at T/50, and a finer step there would need the start run at the same step, which was not tried.
 
 ## Second step and first reaction
 
 The model's phase-step keys (line delay changes of the edge in flight and the next five) were measured for a T/8 step and applied only to a step of exactly that size. They now scale with the step, so the model answers any step by the same mechanism. At 500 MHz the settling run takes a T/16 step once the reaction to the T/8 step has settled (its three time constants and 30 percent more), and the model takes the same two steps. The bench prints the second agreement (model_error_second_pct, row model_agreement_second) and the model's first reaction after the T/8 step over the transistors' (first_reaction, row first_reaction).
 
-| Figure (schematic) | Typical, 500 MHz (runs/loopn2_typical_5e8) | Typical, 400 MHz (runs/loopn2_typical_4e8) | Fast, 400 MHz (runs/loopn2_fast_4e8) | Row |
-|---|---|---|---|---|
-| model_error_pct, T/8 step | 14.40 % | 11.67 % | 11.57 % | at most 20 |
-| model_error_second_pct, T/16 step | 21.98 % | not taken | not taken | at most 20 |
-| first_reaction, model over transistors | 1.050 (16.67 against 15.88 ps) | 1.102 (18.00 against 16.33 ps) | 1.352 (24.15 against 17.86 ps) | 0.9 to 1.1 |
-| noise_settling_ps | 0.16 ps (T/50) | 0.15 ps (T/100) | 0.74 ps (T/100) | |
-| its share for model_error_pct / model_error_second_pct / first_reaction | 2.3 / 5.2 / 10.1 % | 1.4 / - / 9.2 % | 5.1 / - / 41.4 % | |
-| noise_window_ps, share for spe | 0.46 ps, 0.9 % | no window run | no window run | |
-| numerical_noise_pct | 10.1 % | 9.2 % | 41.4 % | at most 5 |
+| Figure (schematic) | Typical, 500 MHz (runs/loopn2_typical_5e8) | Fast, 500 MHz (runs/loopn2_fast_5e8) | Typical, 400 MHz (runs/loopn2_typical_4e8) | Fast, 400 MHz (runs/loopn2_fast_4e8) | Row |
+|---|---|---|---|---|---|
+| model_error_pct, T/8 step | 14.40 % | 12.53 % | 11.67 % | 11.57 % | at most 20 |
+| model_error_second_pct, T/16 step | 21.98 % | 13.43 % | not taken | not taken | at most 20 |
+| first_reaction, model over transistors | 1.050 (16.67 against 15.88 ps) | 1.421 (19.73 against 13.88 ps) | 1.102 (18.00 against 16.33 ps) | 1.352 (24.15 against 17.86 ps) | 0.9 to 1.1 |
+| noise_settling_ps | 0.16 ps (T/50) | 1.74 ps (T/50) | 0.15 ps (T/100) | 0.74 ps (T/100) | |
+| its share for model_error_pct / model_error_second_pct / first_reaction | 2.3 / 5.2 / 10.1 % | 18.7 / 39.6 / 125.6 % | 1.4 / - / 9.2 % | 5.1 / - / 41.4 % | |
+| noise_window_ps, share for spe | 0.46 ps, 0.9 % | 0.16 ps, 0.3 % | no window run | no window run | |
+| numerical_noise_pct | 10.1 % | 125.6 % | 9.2 % | 41.4 % | at most 5 |
 
 At fast and 400 MHz the model reacts a third more than the transistors in the first cycle after the step (24.2 against 17.9 ps, counted from the settled e) and less on the way down, by up to 8.4 ps, which sets the 11.6 percent against the 72.7 ps peak. We did not find which part of the model gives the larger first reaction.
 
-The second agreement misses because the transistors' reaction to the T/16 step is not half of their reaction to the T/8 step. In the first two cycles after the step it is 11.2 and 1.5 ps against 15.9 and 4.8 ps for T/8, 70 and 31 percent, while the linearly scaled keys give the model 8.4 and 5.0 ps. The keys are measured at T/8 alone, so the model has no second point to scale by. The lag deck would have to take a T/16 step as well.
+At fast and 500 MHz the second agreement is met (13.43 percent). At typical it misses because the transistors' reaction to the T/16 step is not half of their reaction to the T/8 step. In the first two cycles after the step it is 11.2 and 1.5 ps against 15.9 and 4.8 ps for T/8, 70 and 31 percent, while the linearly scaled keys give the model 8.4 and 5.0 ps. The keys are measured at T/8 alone, so the model has no second point to scale by. The lag deck would have to take a T/16 step as well.
 
 The first reaction's room is only 1.6 ps at typical and 500 MHz, so even the settled T/50 run leaves 10 percent of it in noise. numerical_noise stays listed with these figures.

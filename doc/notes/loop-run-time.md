@@ -34,5 +34,6 @@ Each figure below is one bench run alone on three cores of this machine, "before
 | fast, 400 MHz | 4,838 at T/50; 258 s; 462 s | 6,284 at T/100; 295 s; 565 s | runs/loopn0_fast_4e8, runs/loopn2_fast_4e8 |
 | typical, 400 MHz | 4,989 at T/50; 317 s; 523 s | 7,458 at T/100; 347 s; 566 s | runs/loopn0_typical_4e8, runs/loopn2_typical_4e8 |
 | fast, 600 MHz | 4,084 at T/50; 225 s; 419 s | unchanged (T/50), not rerun | runs/loopn0_fast_6e8 |
+| fast, 500 MHz | not run | start 1,413, settling 4,805, window 4,779; 551 s; 779 s | runs/loopn2_fast_5e8 |
 
-At typical and 500 MHz the window run saved 76 s of analysis time and the second step cost 106 s. At 400 MHz T/100 took 30 to 50 percent more points than T/50 at less CPU a point (4.8 and 4.5 Newton iterations a point against 5.9 and 5.5), so the transistor run cost 37 s more at fast and 30 s more at typical. The loop bench's nine points therefore take more CPU than before, about 30 to 40 s of transistor runs a point at 400 and 500 MHz from these runs, 200 to 250 s in all, which the changes above do not pay for. The slow corner, typical 600 MHz and fast 500 MHz were not run.
+At typical and 500 MHz the window run saved 76 s of analysis time and the second step cost 106 s. At 400 MHz T/100 took 30 to 50 percent more points than T/50 at less CPU a point (4.8 and 4.5 Newton iterations a point against 5.9 and 5.5), so the transistor run cost 37 s more at fast and 30 s more at typical. The loop bench's nine points therefore take more CPU than before, about 30 to 40 s of transistor runs a point at 400 and 500 MHz from these runs, 200 to 250 s in all, which the changes above do not pay for. The slow corner and typical 600 MHz were not run, and fast 500 MHz was run only after the change.
