@@ -5,8 +5,8 @@ error, holds a 16-cycle lock check, and takes a T/8 reference phase step followe
 constants of the reaction. The 500 MHz points, which carry the jitter rows, split this: a start run
 settles from the preset at T/50 and keeps the state of every node at its end, and from that state the
 settling run (lock check, the T/8 step, then a T/16 step once the first reaction has settled, T/50)
-and the window run (T/200, a 16-cycle window at interpolator code 0) go on side by side. Each figure
-says which run it comes from.
+and the window run (T/200, a 16-cycle window at interpolator code 0, then code 7 and an 8-cycle
+window) go on side by side. Each figure says which run it comes from.
 """
 
 import argparse
@@ -36,6 +36,10 @@ STEP_MARGIN = 1.3
 BEFORE_STEP = 4
 FIRST_STEP = 1 / 8         # of the period, the model agreement's own stimulus
 SECOND_STEP = 1 / 16       # of the period, once the first step's reaction has settled, at 500 MHz alone
+RAMP = 50e-12
+CODE = 7                   # the window run's second code, the far end of the interpolator's range
+CODE_SETTLE_CYCLES = 4
+CODE_WINDOW_CYCLES = 8
 SETTLING_STEPS = 50        # T/50 where no jitter row is judged
 PRESET_STEPS = 100         # T/100 in a settling run from the preset where T/50 is longer than LONG_STEP
 LONG_STEP = 40e-12         # 50 ps steps gave e a numerical swing at the fast corner and 400 MHz (see its note)
@@ -78,14 +82,16 @@ class Timeline:
     and then holds lock through a 16-cycle window. A settling run ends with a T/8 reference phase step
     followed by three time constants of the model's reaction and 30 percent more, because the agreement
     is taken over three time constants of the slower of the two reactions. At 500 MHz a T/16 step and
-    the same number of cycles follow. A window run ends after its window.
+    the same number of cycles follow. A window run then changes the interpolator code from 0 to 7 and
+    holds lock through a second, 8-cycle window, because the interpolator's load on cell4 and cell5 must
+    not move the taps with the code.
 
     A start run stops once settled, on a reference cycle's boundary, and keeps the state of every node.
     A run restarted from that state starts with refclk's next cycle and has no release.
     """
 
     def __init__(self, fref, gain, start_error, steps, time_constant=None, restart=False, until_settled=False,
-                 second_step=False, settled=SETTLED, check_cycles=WINDOW_CYCLES):
+                 second_step=False, settled=SETTLED, check_cycles=WINDOW_CYCLES, code_change=False):
         self.period = 1.0 / fref
         self.steps = steps
         self.gain = gain
@@ -97,11 +103,17 @@ class Timeline:
         self.window_end = self.check_end = self.window + check_cycles
         self.lock_cycles = self.check_end - self.window
         self.step = self.second_step = None
+        self.code = self.code_window = self.code_window_end = None
         if until_settled:
             self.stop = self.window
         elif time_constant is None:
             # the last lock-check comparison pairs ref0 edge check_end - 1 with tap7's edge just after it
             self.stop = self.check_end + 0.5
+            if code_change:
+                self.code = self.check_end + 0.5
+                self.code_window = self.check_end + CODE_SETTLE_CYCLES
+                self.code_window_end = self.code_window + CODE_WINDOW_CYCLES
+                self.stop = self.code_window_end + 0.5
         else:
             self.step = self.check_end
             self.after_step = math.ceil(STEP_MARGIN * STEP_TIME_CONSTANTS * time_constant) + 2
@@ -164,7 +176,12 @@ def stimulus(timeline, vdd, band, preset, state=None):
         f"vb0 band0 0 {vdd if band & 1 else 0}",
         f"vb1 band1 0 {vdd if band >> 1 else 0}",
     ]
-    lines += [f"vc{k} c{k} 0 0" for k in range(8)]
+    for k in range(8):
+        if timeline.code is None or k >= CODE:
+            lines.append(f"vc{k} c{k} 0 0")
+        else:
+            code_time = t(timeline.code)
+            lines.append(f"vc{k} c{k} 0 pwl(0 0 {code_time:.6e} 0 {code_time + RAMP:.6e} {vdd})")
     if timeline.steps < WINDOW_STEPS:
         lines.append(f".options trtol={SETTLING_TRTOL}")
     lines += [
@@ -304,13 +321,22 @@ class Run(Points):
         ref_a = window_edges(self.ref, seconds(tl.window), seconds(tl.window_end))[:-1]
         periods = measure.periods(ref_a, self.taps)
         in_order = measure.taps_in_order(ref_a, self.taps)
-        check = (t >= seconds(tl.window)) & (t <= check_end)
+        locked_code = True
+        end = check_end
+        if tl.code is not None:
+            end = seconds(tl.code_window_end)
+            ref_b = window_edges(self.ref, seconds(tl.code_window), end)
+            in_order = in_order and measure.taps_in_order(ref_b[:-1], self.taps)
+            e_code = measure.phase_errors(ref_b, self.taps[7])
+            locked_code = measure.is_locked(e_code, last=e_code.size)
+        check = (t >= seconds(tl.window)) & (t <= end)
         flags_set = bool(np.any(data["vfast"][1][check] > vdd / 2) or np.any(data["vslow"][1][check] > vdd / 2))
         at_end = np.searchsorted(t, check_end) - 1
         samples = [int(data[f"smp{k}"][1][at_end] > vdd / 2) for k in range(8)]
         window_ok = samples[5] == 1 and samples[1] == 0
         start_low = bool(np.all(data["start"][1][check] < vdd / 2))
-        locked = measure.is_locked(e_check, last=tl.lock_cycles) and 0.9 < periods < 1.1 and start_low
+        locked = measure.is_locked(e_check, last=tl.lock_cycles) and locked_code and 0.9 < periods < 1.1 \
+            and start_low
         self.e_check = e_check
         figures = {
             "locked": int(locked),
@@ -324,7 +350,7 @@ class Run(Points):
         return figures
 
     def window(self):
-        """Static phase error, jitter, power and tap spacing in the 16-cycle window at code 0."""
+        """Static phase error, jitter and power in the 16-cycle window at code 0, tap spacing at both codes."""
         tl, seconds, vdd, t = self.timeline, self.timeline.seconds, self.vdd, self.t
         start, end = seconds(tl.window), seconds(tl.window_end)
         ref_a = window_edges(self.ref, start, end)
@@ -342,7 +368,18 @@ class Run(Points):
         }
         figures["dj_ps"] = max(figures["dj_e_ps"], figures["dj_source_ps"])
         figures.update({f"spacing_c0_{k}_ps": spacing_a[:, k].mean() * 1e12 for k in range(8)})
-        figures["spacing_error_ps"] = measure.spacing_error(spacing_a, tl.period) * 1e12
+        error = measure.spacing_error(spacing_a, tl.period)
+        if tl.code is not None:
+            ref_b = window_edges(self.ref, seconds(tl.code_window), seconds(tl.code_window_end))
+            spacing_b = measure.tap_intervals(ref_b[:-1], self.taps)
+            figures.update({f"spacing_c7_{k}_ps": spacing_b[:, k].mean() * 1e12 for k in range(8)})
+            error = max(error, measure.spacing_error(spacing_b, tl.period))
+            tap3_a = window_edges(self.taps[3], start, end)
+            tap3_b = window_edges(self.taps[3], seconds(tl.code_window), seconds(tl.code_window_end))
+            phase_a = np.mean(tap3_a - tl.period * np.round(tap3_a / tl.period))
+            phase_b = np.mean(tap3_b - tl.period * np.round(tap3_b / tl.period))
+            figures["tap3_step_ps"] = (phase_b - phase_a) * 1e12
+        figures["spacing_error_ps"] = error * 1e12
         return figures
 
     def step_errors(self):
@@ -414,7 +451,8 @@ def main(argv=None):
             settling = Timeline(args.fref, point.gain, RESTART_ERROR, SETTLING_STEPS, time_constant=time_constant,
                                 restart=True, second_step=has_second_step(args.fref), settled=RESTART_SETTLED,
                                 check_cycles=RESTART_CHECK_CYCLES)
-            windowed = Timeline(args.fref, point.gain, STEP_CHANGE_ERROR, WINDOW_STEPS, restart=True)
+            windowed = Timeline(args.fref, point.gain, STEP_CHANGE_ERROR, WINDOW_STEPS, restart=True,
+                                code_change=True)
             jobs = [(workdir, settling, "settling"), (workdir / "window", windowed, "window")]
         else:
             settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, preset_steps(args.fref),
@@ -425,6 +463,7 @@ def main(argv=None):
                   f"{timeline.check_end}"
                   + (f", phase step at cycle {timeline.step}" if timeline.step else "")
                   + (f", second step at cycle {timeline.second_step}" if timeline.second_step else "")
+                  + (f", code {CODE} at cycle {timeline.code}" if timeline.code else "")
                   + f", {timeline.stop:.1f} cycles" + (" from the start run's state" if state else ""))
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             futures = [pool.submit(transient, folder, header, netlist, timeline, vdd, point.band, preset, name, state)

@@ -31,7 +31,7 @@ def level(value):
 
 
 def write_run(folder, timeline, e=0.0, ref_wobble=0.0, tap_follows_ref=False, vfast=None, smp5=VDD,
-              current=-5e-3):
+              current=-5e-3, tap3_shift=0.0):
     count = int(timeline.stop) + 3
     cycles = np.arange(count)
     wobble = ref_wobble * np.where(cycles % 2, 0.5, -0.5)
@@ -41,6 +41,8 @@ def write_run(folder, timeline, e=0.0, ref_wobble=0.0, tap_follows_ref=False, vf
     # tap7 that follows the reference lands on the next ref0 edge, as the whole line's delay would carry it
     base = np.append(ref[1:], ref[-1] + PERIOD) - PERIOD if tap_follows_ref else ideal
     taps = [base + (j + 1) * PERIOD / 8 for j in range(7)] + [base + PERIOD + error]
+    if timeline.code is not None:
+        taps[3] = taps[3] + np.where(taps[3] > timeline.seconds(timeline.code), tap3_shift, 0.0)
 
     signals = {"ref0": clock(ref)}
     signals.update({f"tap{j}": clock(taps[j]) for j in range(8)})
@@ -119,3 +121,34 @@ def test_drifting_error_is_not_locked(tmp_path, timeline):
     count = int(timeline.stop) + 3
     drift = np.arange(count) * 1e-12
     assert write_run(tmp_path, timeline, e=drift).lock_check()["locked"] == 0
+
+
+# CODE CHANGE
+
+@pytest.fixture
+def window_timeline():
+    return loop.Timeline(FREF, 0.15, loop.STEP_CHANGE_ERROR, loop.WINDOW_STEPS, restart=True, code_change=True)
+
+
+def test_code_change_comes_after_the_lock_check(window_timeline):
+    run = window_timeline
+    assert run.check_end < run.code < run.code_window < run.code_window_end < run.stop
+    text = loop.stimulus(run, VDD, 1, 0.6, [".ic v(xtop.vctrl)=0.6"])
+    assert "vc0 c0 0 pwl(" in text and "vc6 c6 0 pwl(" in text and "vc7 c7 0 0" in text
+
+
+def test_tap3_step_and_spacing_at_code_7(tmp_path, window_timeline):
+    run = write_run(tmp_path, window_timeline, tap3_shift=4e-12)
+    check = run.lock_check()
+    assert check["locked"] == 1 and check["taps_in_order"] == 1
+    figures = run.window()
+    assert figures["tap3_step_ps"] == pytest.approx(4.0, abs=0.01)
+    assert figures["spacing_c7_2_ps"] == pytest.approx(PERIOD / 8 * 1e12 + 4.0, abs=0.01)
+    assert figures["spacing_c0_2_ps"] == pytest.approx(PERIOD / 8 * 1e12, abs=0.01)
+    assert figures["spacing_error_ps"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_drift_in_the_code_window_is_not_locked(tmp_path, window_timeline):
+    count = int(window_timeline.stop) + 3
+    drift = np.where(np.arange(count) >= window_timeline.code_window, 2e-12 * np.arange(count), 0.0)
+    assert write_run(tmp_path, window_timeline, e=drift).lock_check()["locked"] == 0
