@@ -132,6 +132,9 @@ save v(half) v(mon0) v(mon8) v(upa) v(upba) v(dna) v(dnba) v(vcm) v(fbm) v(xsetm
 if ends > 0.5
   save v(vcl) v(vch) v(xsetl.up) v(xsetl.upb) v(xsetl.dn) v(xsetl.dnb) v(xseth.up) v(xseth.upb) v(xseth.dn) v(xseth.dnb)
 end
+* Keep the 5 ps step. At 6 to 10 ps the spe parts move by up to 0.08 ps against it.
+* The direct operating point never converges in this deck, so gmin stepping starts at once.
+option klu noopiter
 tran 5p 15.6n
 .endc
 

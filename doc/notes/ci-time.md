@@ -85,3 +85,74 @@ mismatch samples), 62 s in the three clamped band decks that the search may ask 
 clamp and vmon levels before and after, and 156 s in the release deck itself. Going from 50 to 40
 steps a cycle did not cut the release deck's time points (679 at typical and 500 MHz, against 667 at
 slow with 50 steps), since the solver's own step control sets them.
+
+## The spe bench's transient
+
+The spe bench runs 22 times in CI (bands 0 and 3 at three corners, ten mismatch samples at slow and
+the six runs of the fault cp_sink_finger). Its transient, `tran 5p 15.6n`, takes the 5 ps print step
+as its maximum step, so 3,120 of its 3,338 time points lie on that grid and the rest follow the
+sources' breakpoints. No point is rejected and the transient needs about three Newton iterations a
+point. Loading the transistor models takes about 85 percent of the analysis time and the sparse
+solver's factoring 6 to 9 percent.
+
+A longer maximum step moves the parts by more than the 0.05 ps that we allow, because the crossings
+that the measurements read fall at other places on the coarser grid. The table gives the largest
+change of any part or sum (detector net pulse, pump net charge over its current at the middle and
+both ends of the lock range, skew, spe_sum_ps and spe_parts_range_ps) against the 5 ps deck.
+These are direct ngspice runs, one a core, of the decks that `signoff sim` wrote (schematic).
+Samples 3 to 10 are sample 2's deck with its seed changed.
+
+| Maximum step | Time points | Runs compared | Largest change of a part | Blind time |
+|---|---|---|---|---|
+| 6 ps | 2,808 | slow, typical, fast, both bands; samples 1 to 10 | 0.071 ps (worst of the range, typical, band 3) | 0.18 ps |
+| 7 ps | 2,435 | slow and fast, both bands; samples 1 and 2 | 0.062 ps (sum, sample 1) | 0.32 ps |
+| 7.5 ps | 2,313 | the same | 0.066 ps (sum, sample 2) | 0.34 ps |
+| 8 ps | 2,166 | slow, band 0 | 0.083 ps | 0.35 ps |
+| 10 ps | 1,783 | slow, band 0 | 0.078 ps | 0.55 ps |
+| 20 ps | 1,006 | slow, band 0 | 0.75 ps | 2.64 ps |
+| 20 ps, trtol 1 | 1,091 | slow, band 0 | 0.48 ps, and the sum changes sign | 2.36 ps |
+| 50 ps, trtol 1 | 1,036 | slow, band 0 | 0.32 ps | 3.48 ps |
+
+The 6 ps step would save about 15 percent. It stays within 0.05 ps in 13 of the 16 runs, misses in
+typical band 3 and samples 7 and 9, and takes spe_parts_range at fast in band 0 from 0.978 to
+1.007 ps, across its limit. So the deck keeps its 5 ps step and its 15.6 ns stop. The stop can't
+come much earlier, because ref's arm is back at 15.01 ns at slow and the arm's lowest level is read
+up to 15.6 ns. Stopping at 15.3 ns would save about 2 percent.
+
+What we kept is a change of solver on the same grid. The deck now sets `option klu noopiter`. KLU
+factors the matrix in 1.5 to 2.9 s against 2.8 to 7.2 s, and noopiter goes straight to gmin stepping,
+because the direct operating point never converges in this deck (about 100 iterations saved). The
+time points and the transient's iterations are unchanged, and every printed figure is the same to all
+ten digits at slow, typical and fast in both bands and in samples 1 and 2.
+
+| Run (direct ngspice, one core each) | CPU before | CPU after |
+|---|---|---|
+| slow, band 0 (two pairs) | 85.5 / 82.0 s | 83.4 / 72.8 s |
+| slow, band 3 | 80.9 s | 78.0 s |
+| fast, band 0 | 87.1 s | 75.9 s |
+| fast, band 3 | 75.5 s | 72.3 s |
+| slow, sample 1 | 53.3 s | 53.3 s |
+| slow, sample 2 | 52.0 s | 46.7 s |
+| all seven | 516 s | 482 s (7 percent less) |
+
+Each pair ran side by side on a shared machine, so a single pair can be off by 10 percent. The
+factor time, which moves little with the load, puts the saving at about 5 percent, or about
+3 CPU-minutes of the spe bench's 55 in CI.
+
+The figures before and after come from `signoff sim signoff/hilat.toml spe` at slow and fast with
+`--samples 0` and at slow with `--samples 2`, on two or four cores, and after the change also at
+typical (schematic, band 0 and the middle of the lock range only for the samples):
+
+| Run | Detector net pulse | Pump net charge over current | mon0 to mon8 skew | Sum | Worst of the range | Blind time |
+|---|---|---|---|---|---|---|
+| slow, band 0 | -0.211 ps | 0.339 ps | 0 ps | 0.128 ps | 5.018 ps | 1054.46 ps |
+| slow, band 3 | -0.124 ps | 0.815 ps | 0 ps | 0.691 ps | 5.735 ps | 1054.08 ps |
+| typical, band 0 | -0.131 ps | -0.376 ps | 0 ps | -0.507 ps | 1.239 ps | 755.94 ps |
+| typical, band 3 | -0.066 ps | 0.542 ps | 0 ps | 0.476 ps | 1.249 ps | 757.42 ps |
+| fast, band 0 | -0.142 ps | 0.131 ps | 0 ps | -0.011 ps | 0.978 ps | 549.16 ps |
+| fast, band 3 | -0.070 ps | 0.436 ps | 0 ps | 0.366 ps | 0.678 ps | 549.27 ps |
+| slow, sample 1 | -2.709 ps | -2.626 ps | -11.783 ps | -17.118 ps | | 1059.28 ps |
+| slow, sample 2 | 9.438 ps | 6.108 ps | 3.859 ps | 19.405 ps | | 1049.25 ps |
+
+The typical runs before the change were direct ngspice runs of the decks written for the runs after
+it, with the option line taken out. The ten-sample run was not repeated through signoff.
