@@ -283,8 +283,11 @@ Review of the corners
 The tree as it stood after every corner first ran was read as a whole: circuits, benches, logic, model,
 notes and the figures of one clean-clone CI run. The jitter estimate was read again with the model, and
 the tests with the logic bench. Eight faults stand. The fixes below are those planned for each, and the
-last column names the bench or row that must show it. Only the logic bench's part of fault 37 is in the
-tree so far.
+last column names the bench or row that must show it. Every bench, row, record and test in that column
+is now in the tree, except the logic-bench case of fault 30 that ramps the line over temperature. Several
+of them still miss their figure: the detector's blind time, the static phase error's spread, the range
+when hot at typical and fast process, the numerical noise of the loop runs and the first reaction. Each is
+on the pending list with its figure.
 
 .. list-table::
    :header-rows: 1

@@ -82,7 +82,6 @@ on the pending list.
 ```
 make loop    # the loop locking at typical and 500 MHz, with doc/plots/lock_transient.png
 make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
-make temp-ends   # the cell, buffer, interpolator, limiter and release benches at the other temperature end
 ```
 
 Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit and the
@@ -91,6 +90,21 @@ minutes on an otherwise idle machine (846 s), and the same point took 28 minutes
 clean-clone run of the commit that restarts the 500 MHz runs from a start run's state). `make test` runs every bench at the three corners; it took
 53.9 minutes on eight cores in that run (spec 42.0, faults 11.8), within the 60 minutes that CI allows
 and above its aim of 30 (listed in signoff/pending).
+
+## Longer runs
+
+The runs that CI leaves out are make targets, each writing its record to doc/records/ with the
+commands that made it, failures included.
+
+| Target | Record | What runs |
+|---|---|---|
+| `make temp-ends` | temp_ends.txt | cell, buffer, interpolator, limiter and release benches at each corner's process at the other temperature end |
+| `make cell-temperature` | cell_temperature.txt | the cell bench's three cells at the temperature ends and at fast, 125 C and 1.14 V |
+| `make stopped-reference` | stopped_reference.txt | the transistor loop at slow and typical, 500 and 600 MHz, with refclk stopped for 200 ns and for two cycles at lock |
+| `make jitter`, `make jitter-hot` | jitter_*.txt | the random-jitter estimate at each committed fit's lock point, and at fast and typical process at 125 C |
+| `make logic-mutants` | logic_mutants.txt | the logic bench on copies of the tree, each with one deliberate test bug |
+| `make bias-sweep` | bias_sweep_*.txt | the pump and rbias swept over vctrl |
+| `make fits` | tests/cases/fit_*.json | the model's fits at the three corners, which the logic, buffer and release benches use |
 
 ## Repository
 
