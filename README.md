@@ -39,33 +39,40 @@ refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator e
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/hilat.toml`) on
-the commit that restarts the 500 MHz loop runs from a start run's state: every loop point settles and
-takes the T/8 step at T/50, and at 500 MHz a window run at T/200 goes on beside it from the state in
-which a start run has settled from the preset. Each comes either from the schematic (no layout is drawn yet) or from the phase-domain model
-fitted to schematic block simulations at the same corner, as the last column says. The loop runs have
-no noise sources, so their jitter is deterministic. Random jitter is an estimate from .noise densities
-and the cells' sensitivity, shaped by the model's loop. The rows still open are listed, with their
-figures, in signoff/pending, which CI prints.
+the commit that lists the longer runs in this file. Each comes either from the schematic (no layout is
+drawn yet) or from the phase-domain model fitted to schematic block simulations at the same corner, as
+the last column says. Every loop point settles from a preset near lock and takes a T/8 reference step at
+T/50 (T/100 at 400 MHz), and at 500 MHz a T/16 step follows while a window run at T/200 measures the
+jitter, the power and the spacing at interpolator codes 0 and 7. The loop runs have no noise sources, so
+their jitter is deterministic. Random jitter is an estimate from .noise densities and the cells'
+sensitivity, shaped by the model's closed loop with its fitted bias lag. The rows still open are listed,
+with their figures, in signoff/pending, which CI prints.
 
 | Figure | Limit | typical / slow / fast | Source |
 |---|---|---|---|
 | Transistor loop locked at 400, 500 and 600 MHz, one period, flags clear, taps in order | locked | every point | schematic, loop |
-| Static phase error, 500 MHz | 50 ps | 4.6 / 2.9 / 1.9 ps | schematic, loop (window run) |
-| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.57 / 0.25 / 0.22 ps | schematic, loop (window run) |
+| Static phase error, 500 MHz | 50 ps | 4.8 / 3.2 / 2.2 ps | schematic, loop (window run) |
+| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.51 / 0.27 / 0.18 ps | schematic, loop (window run) |
 | Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 mW at typical | schematic, loop (window run) |
-| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.183 / 0.147 / 0.152; 0.131 / 0.114 / 0.107; 0.243 / 0.205 / 0.210 | model, loop |
-| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 13.9 / 12.4 / 18.1; 13.3 / 14.1 / 11.8; 18.7 / 14.7 / 25.8 %, missed at fast and 600 MHz | both, loop (settling run) |
+| Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.180 / 0.156 / 0.160; 0.137 / 0.117 / 0.110; 0.238 / 0.204 / 0.210 | model, loop |
+| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 11.7 / 14.4 / 18.6; 10.8 / 13.4 / 12.3; 10.2 / 12.6 / 13.1 % | both, loop (settling run) |
+| Model against transistors after a T/16 step, 500 MHz | 20 % (project) | 22.0 / 17.8 / 20.8 %, missed at typical and fast | both, loop (settling run) |
+| First reaction after the T/8 step, model over transistors, 400 / 500 / 600 MHz | 0.9 to 1.1 (project) | 1.10 / 1.05 / 1.19; 0.95 / 0.94 / 0.95; 1.25 / 1.42 / 1.22, missed at five points | both, loop (settling run) |
 | Lock time from reset, 400 / 600 MHz | 3 us | 1.18 / 0.78; 1.18 / 1.05; 1.18 / 0.78 us | model, model |
-| Harmonic locks in 1,050 cold starts | 0 | 0 / 0 / 0 | model, model |
-| Bandwidth over fref, widest band and reference | 0.1 | 0.065 / 0.046 / 0.095 | model, model |
-| Random jitter estimate, 500 MHz | 2.5 ps rms (stretch 1.5) | 1.54 / 1.44 / 1.60 ps | model, model |
-| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.50 / 0.76 / 0.34 ps | schematic, spe |
-| Static phase parts, worst of the range's middle and ends | 1 ps (project) | 1.27 / 5.40 / 0.98 ps, missed | schematic, spe |
-| Lock range, flags clear | 400 to 600 MHz | 372-742 / 382-693 / 369-757 MHz | schematic, line |
-| Worst band overlap | 5 % | 41.6 / 30.0 / 51.9 % | schematic, line |
-| Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 97.9 / 96.9 / 98.4 % high, 6.2 / 9.6 / 4.5 % low | schematic, cell |
-| Tap duty under mismatch, 600 MHz, four samples | 46 to 54 % | 49.3-50.9 / 48.7-50.8 / 49.2-50.6 % | schematic, buffer |
-| Logic bench, closed around the model (50 cases) | 0 failures | 0 failures, 0 unknowns after reset | RTL, logic |
+| Harmonic locks in the cold starts | 0 | 0 / 0 / 0 | model, model |
+| Bandwidth over fref, widest band and reference | 0.1 | 0.069 / 0.048 / 0.099 | model, model |
+| Random jitter estimate, 500 MHz | 2.5 ps rms (stretch 1.5) | 1.69 / 1.56 / 1.59 ps | model, model |
+| Static phase parts, middle of the range, bands 0 and 3 | 1 ps (project) | 0.51 / 0.69 / 0.37 ps | schematic, spe |
+| Static phase parts, worst of the range's middle and ends | 1 ps (project) | 1.25 / 5.73 / 0.98 ps, missed at typical and slow | schematic, spe |
+| Static phase parts' sigma, ten mismatch samples, slow | 1 ps (project) | 15.3 ps at slow, missed | schematic, spe |
+| Detector blind time after the later edge | 417 ps (project) | 757 / 1054 / 549 ps, missed | schematic, spe |
+| Lock range, flags clear | 400 to 600 MHz | 385-751 / 382-693 / 380-771 MHz | schematic, line |
+| Lock range over -40 to 125 C and 1.14 to 1.26 V | 400 to 600 MHz | 441-687 / 388-632 / 518-757 MHz, missed at typical and fast when hot | schematic, line |
+| Worst band overlap | 5 % | 41.5 / 30.0 / 50.0 % | schematic, line |
+| vfast margin after the clamp's release, 400 to 600 MHz | 10 mV (project) | 30.3 mV worst (18.3 with three mismatch samples at slow) | schematic, release |
+| Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 96.2 % high worst, 6.7 / 10.3 / 4.9 % low, missed at slow | schematic, cell |
+| Tap duty under mismatch, 600 MHz, four samples | 46 to 54 % | 48.6 to 50.5 % over the corners | schematic, buffer |
+| Logic bench, closed around the model (54 cases) | 0 failures | 1 failure (pcmp_stuck_fast, listed), 0 unknowns after reset | RTL, logic |
 
 The last column names the bench. `signoff sim signoff/hilat.toml BENCH --corner C` repeats one bench
 at one corner.
@@ -85,10 +92,9 @@ make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
 Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit and the
-start run, then the settling run at T/50 beside the window run at T/200, on two cores. It took 14
-minutes on an otherwise idle machine (846 s), and the same point took 28 minutes under CI's load (1,659 s,
-clean-clone run of the commit that restarts the 500 MHz runs from a start run's state). `make test` runs every bench at the three corners; it took
-53.9 minutes on eight cores in that run (spec 42.0, faults 11.8), within the 60 minutes that CI allows
+start run, then the settling run at T/50 beside the window run at T/200, on two cores; that point took
+955 s from start to end in the CI run above. `make test` runs every bench at the three corners; it took
+33.7 minutes on eight cores in that run (spec 27.1, faults 6.5), within the 60 minutes that CI allows
 and above its aim of 30 (listed in signoff/pending).
 
 ## Longer runs
