@@ -123,7 +123,106 @@ Ctap7 tap7 0 20f
 set width=200
 
 * LOCK POINT
-echo "lock point of the committed fit, not searched on these transistors"
+* buffer_lock.inc leaves lock_band at -1 where no committed fit holds this supply, temperature and
+* frequency (the temperature ends of make temp-ends); the band and vctrl are then searched on these
+* transistors as below.
+if lock_band < 0
+  let half = vsup/2
+  let tstep = period/50
+  let tstop = 4*period
+  let t_edge = 2*period
+
+  * The band is the one that the logic's search keeps: successive approximation over the band bits,
+  * band b reading fast when its clamped delay (ref0 to tap7, vctrl at the clamp level) is below 8T/9,
+  * since pcmp races cell9's edge against the next ref0 edge (its offset is under 1 ps in every fit).
+  * The clamp level is tap 27 of the range reference's ladder, 0.79 V within 10 mV at every corner.
+  * vctrl is then bisected in that band until ref0 to tap7 is one period. Each step is a short run at
+  * T/50, with the delay summed cell by cell so that no tap edge is taken from the wrong cycle.
+  let clamp_level = 0.79
+  let band = 2
+  let fast_2 = -1
+  let fast_1 = -1
+  let searching = 1
+  let vlow = 0.33
+  let vhigh = clamp_level
+  let vtry = clamp_level
+  let bisections = 0
+  while bisections < 6
+    let b0_level = vsup*(band - 2*floor(band/2))
+    let b1_level = vsup*floor(band/2)
+    alter vctrl dc = $&vtry
+    alter vb0 dc = $&b0_level
+    alter vb1 dc = $&b1_level
+    tran $&tstep $&tstop 0 $&tstep
+    let t_from = -1
+    meas tran t_from when v(ref0)=half rise=1 from=$&t_edge
+    if t_from < 0
+      echo "ref0 edge not found in the lock point search"
+      quit 1
+    end
+    let delay = 0
+    let tap = 0
+    while tap < 8
+      let t_next = -1
+      meas tran t_next when v(tap$&tap)=half rise=1 from=$&t_from
+      if t_next < 0
+        echo "tap$&tap edge not found in the lock point search"
+        quit 1
+      end
+      let delay = delay + t_next - t_from
+      let t_from = t_next
+      let tap = tap + 1
+    end
+    if searching > 0.5
+      let fast = delay le 8*period/9
+      echo "band $&band clamped delay $&delay fast $&fast"
+      if band = 2
+        let fast_2 = fast
+        if fast
+          let band = 3
+        else
+          let band = 1
+        end
+      else
+        if band = 3
+          if fast = 0
+            let band = 2
+          end
+          let searching = 0
+        else
+          if band = 1
+            if fast
+              let searching = 0
+            else
+              let band = 0
+            end
+          else
+            if fast = 0
+              echo "band 0 reads slow at the clamp level, so the search would end with err 01"
+              quit 1
+            end
+            let searching = 0
+          end
+        end
+      end
+      if searching < 0.5
+        let vtry = (vlow + vhigh)/2
+      end
+    else
+      if delay > period
+        let vlow = vtry
+      else
+        let vhigh = vtry
+      end
+      let vtry = (vlow + vhigh)/2
+      let bisections = bisections + 1
+    end
+  end
+  let lock_band = band
+  let lock_vctrl = vtry
+else
+  echo "lock point of the committed fit, not searched on these transistors"
+end
 print lock_band lock_vctrl
 let b0_level = vsup*(lock_band - 2*floor(lock_band/2))
 let b1_level = vsup*floor(lock_band/2)

@@ -193,7 +193,7 @@ def test_buffer_lock_point_of_the_slow_corner(tmp_path):
 
 @pytest.mark.parametrize("old, new", [(".temp 125", ".temp 27"), (".param fref=6e8", ".param fref=5.5e8"),
                                       (".param vdd=1.14", ".param vdd=1.2")])
-def test_buffer_lock_point_off_the_corners_fails(tmp_path, old, new):
+def test_buffer_lock_point_off_the_corners_is_left_to_the_search(tmp_path, old, new):
     figures, code, log = run_deck("buffer_lock_pick.sp", tmp_path, replace(old, new))
-    assert code != 0
-    assert "lock_band" not in figures
+    assert code == 0, log[-2000:]
+    assert figures["lock_band"] == -1

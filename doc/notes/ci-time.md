@@ -93,7 +93,7 @@ The model bench holds the committed fits to the circuits in every CI run, within
 
 - A release run without mismatch applies the logic's band rule to the committed fit's clamped delays and pcmp offset, and no longer runs fit_pcmp.sp or the clamped band decks. The held clamp level and vmon's trips still come from the circuit at the run's supply, because the margin row is a difference of circuit levels. The run prints the fit that it used and the circuit's clamp level beside the fit's.
 - Mismatch samples keep their own search, because mismatch moves pcmp's offset and the levels. So does a run at another supply or temperature than the corner's own, and `--search` forces it.
-- The buffer bench takes its band and vctrl from benches/buffer_lock.inc. `python3 -m hilat.committed` writes it from the committed fits: the band that the logic's rule picks at 400, 500 and 600 MHz, and the vctrl at which that band's fitted delay is one period. The deck stops when no entry matches its supply, temperature and frequency, and a test fails when the include no longer matches the fits, so the command must follow every `make fits`.
+- The buffer bench takes its band and vctrl from benches/buffer_lock.inc. `python3 -m hilat.committed` writes it from the committed fits: the band that the logic's rule picks at 400, 500 and 600 MHz, and the vctrl at which that band's fitted delay is one period. Where no entry matches its supply, temperature and frequency, as at the other temperature end in `make temp-ends`, the deck searches the band and vctrl on its own transistors as before (typical at 125 C: band 2, duty 48.9 to 50.3 percent over two samples, `signoff sim --samples 2`). A test fails when the include no longer matches the fits, and `make fits` writes it again.
 
 The runs below were made on one core of this machine, before and after the change (schematic, `signoff sim -j 1 signoff/hilat.toml BENCH --corner C`, HILAT_DECKS=1 for the release bench). The release figures are each run's cpu_s, and the buffer figures the user time of the whole `signoff sim`.
 
