@@ -11,7 +11,7 @@ CI's run of `signoff run signoff/hilat.toml` took longer than the 60 minutes tha
 | 3a | benches run their independent decks side by side: the model bench's blocks as soon as their inputs are known, the bands that the search can try beside pcmp in the reduced fit and the release bench, the line bench's bands and drift points at once | 62.7 minutes: spec 49.3, faults 13.3 (clean-clone run of the commit that ran the decks side by side) |
 | 3b | at 500 MHz a start run settles from the preset and the settling and window runs restart from its state (second fix in the note on the window run); the model bench splits each band's line levels into two decks, starts the clamp beside the thresholds and computes the model's figures beside the jitter estimate | 53.9 minutes: spec 42.0, faults 11.8 (clean-clone run of the commit that restarts the 500 MHz runs from a start run's state) |
 | 4 | none: the detector's blind-time and mismatch runs of the spe bench, the release bench at three frequencies with three mismatch samples, the buffer bench's lock point search in every sample, the cell bench's comparison cells and the model's jitter by source were added | 87.7 minutes (5,264 s; CI run of the commit that merged the blind-time bench, the spe spread samples and the release bench over frequency), over the 60 allowed; no per-stage split was kept |
-| 5 | the release and buffer benches take the band and lock point from the committed fits, the model bench's pulse, pump, blind-time and lag decks are shorter, the spe deck runs on KLU without the direct operating-point attempt; the loop bench gained a second step at 500 MHz and T/100 at 400 MHz, the line bench its temperature ends | 33.7 minutes: spec 27.1, faults 6.5 (clean-clone run of the commit that lists the longer runs in the README); the loop points took 252 to 878 s of CPU each |
+| 5 | the release and buffer benches take the band and lock point from the committed fits, the model bench's pulse, pump, blind-time and lag decks are shorter, the spe deck runs on KLU without the direct operating-point attempt; the loop bench gained a second step at 500 MHz and T/100 at 400 MHz, the line bench its temperature ends | 33.7 minutes: spec 27.1, faults 6.5 (clean-clone run of the commit that lists the longer runs in the README); the loop points took 252 to 878 s of CPU each; the next commit, whose buffer bench searches off the corners, took 36.3 minutes (spec 28.6, faults 7.5) with the same figures |
 
 ## Where the time went in attempt 2
 
