@@ -1,8 +1,8 @@
 """The loop bench: the model's lock point at this corner, then the whole transistor top in closed loop.
 
-Every point settles at T/50 from the band that the logic's rule picks and a preset vctrl with a phase
-error, holds a 16-cycle lock check, and takes a T/8 reference phase step followed by three time
-constants of the reaction. The 500 MHz points, which carry the jitter rows, split this: a start run
+Every point settles at T/50 (T/100 at 400 MHz, where T/50 left a numerical swing) from the band that
+the logic's rule picks and a preset vctrl with a phase error, holds a 16-cycle lock check, and takes a
+T/8 reference phase step followed by three time constants of the reaction. The 500 MHz points, which carry the jitter rows, split this: a start run
 settles from the preset at T/50 and keeps the state of every node at its end, and from that state the
 settling run (lock check, the T/8 step, then a T/16 step once the first reaction has settled, T/50)
 and the window run (T/200, a 16-cycle window at interpolator code 0, then code 7 and an 8-cycle
