@@ -5,7 +5,7 @@ import sys
 
 from hilat import spice
 from hilat.analog import Fit, ModelError
-from hilat.model import COMMITTED
+from hilat.model import COMMITTED, choose
 from hilat.sequence import search_band
 
 INCLUDE = spice.ROOT / "benches" / "buffer_lock.inc"
@@ -43,12 +43,8 @@ def pick_band(fit, fref):
 
 def lock_point(fit, fref):
     """Band by the logic's rule and the vctrl at which that band's line delay is one period."""
-    band, _ = pick_band(fit, fref)
-    vctrl = fit.lock_vctrl(band, 1.0 / fref)
-    if not fit.vslow_trip < vctrl < fit.vfast_trip:
-        raise ModelError(f"band {band} locks {fref / 1e6:.1f} MHz at vctrl {vctrl:.4f} V in the {fit.corner} fit, "
-                         f"outside the flag-free range {fit.vslow_trip:.4f} to {fit.vfast_trip:.4f} V")
-    return band, vctrl
+    point = choose(fit, fref)
+    return point.band, point.vctrl
 
 
 # BUFFER BENCH INCLUDE

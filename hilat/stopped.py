@@ -8,7 +8,6 @@ of a period, restarted from the state at its ends.
 """
 
 import argparse
-import re
 import resource
 import sys
 import time
@@ -20,7 +19,7 @@ import numpy as np
 from hilat import measure, model, spice
 from hilat.analog import Fit, ModelError
 from hilat.loop import (
-    DECK, EDGE, MODEL_SPREAD, PRESET_ERROR, SETTLING_STEPS, Run, Timeline, read_state, stimulus, transient,
+    DECK, MODEL_SPREAD, PRESET_ERROR, SETTLING_STEPS, Run, Timeline, clock_pwl, read_state, stimulus, transient,
 )
 
 HELD_CYCLES = 12           # locked reference cycles after the start run, before the stop
@@ -79,24 +78,14 @@ def segments(fref, missing, recovery=RECOVERY_CYCLES):
 
 
 def reference_pwl(segment, vdd):
-    """refclk with 80 ps ramps on the segment's edges, low elsewhere, on the loop bench's grid."""
-    period = segment.period
-    points = [(0.0, 0.0)]
-    for k in segment.edges:
-        rise = k * period + 10e-12
-        fall = rise + period / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    """refclk on the segment's edges, low elsewhere, on the loop bench's grid."""
+    return clock_pwl([k * segment.period + 10e-12 for k in segment.edges], vdd, segment.period)
 
 
 def run_segment(workdir, header, netlist, segment, vdd, band, state, name):
     """One transient from a saved state; returns its run and, where it keeps one, the state at its end."""
-    text = stimulus(segment, vdd, band, 0.0, state)
-    text, count = re.subn(r"^vref refsrc 0 pwl\(.*\)$", lambda _: f"vref refsrc 0 pwl({reference_pwl(segment, vdd)})",
-                          text, flags=re.M)
-    if count != 1:
-        raise spice.SimulationError("the loop bench's stimulus has no single refclk source to replace")
     workdir.mkdir(parents=True, exist_ok=True)
+    text = stimulus(segment, vdd, band, 0.0, state, reference=reference_pwl(segment, vdd))
     (workdir / "loop_stimulus.spice").write_text(text)
     spice.run(spice.fill(DECK, header, netlist), workdir, "loop")
     run = Run(workdir, name, segment, vdd)

@@ -81,3 +81,14 @@ def test_reference_has_no_edge_in_the_stop():
     values = np.array([float(x) for x in pairs[1::2]])
     rises = times[1:][(values[1:] > 0.6) & (values[:-1] < 0.6)] / segment.period
     assert np.allclose(np.floor(rises), list(range(stopped.HELD_CYCLES)) + [14, 15, 16, 17])
+
+
+def test_segment_stimulus_carries_only_its_own_edges():
+    (name, segment), = stopped.segments(5e8, 2)[0]
+    text = stopped.stimulus(segment, 1.2, 1, 0.0, [".ic v(xtop.vctrl)=0.5"],
+                            reference=stopped.reference_pwl(segment, 1.2))
+    vref = next(line for line in text.splitlines() if line.startswith("vref refsrc 0 pwl("))
+    values = [float(x) for x in vref[vref.index("(") + 1:vref.rindex(")")].split()]
+    rises = values[2::8]
+    assert len(rises) == len(segment.edges)
+    assert float(rises[stopped.HELD_CYCLES]) == pytest.approx((stopped.HELD_CYCLES + 2) * 2e-9 + 10e-12)
