@@ -44,3 +44,4 @@ The pump sweep at typical (`python3 -m hilat.spice benches/cp_sweep.sp --corner 
 
 - spe_parts_range still misses at slow (4.74 and 5.40 ps) and narrowly at typical (1.02 and 1.27 ps). At slow the pump's net charge at the clamp level (0.79 V) is about -4.5 to -5.3 ps in both bands, so it does not come from the idle groups.
 - In band 3 at slow the pump's net charge is still about 0.5 ps above band 0's (0.88 against 0.37 ps). Part of it is the smaller current that the same switch charge is divided by.
+- The clamp-level part is no static mismatch. A pump matched at its full size puts pgate within 0.1 mV of the replica pump's at 0.79 V at slow, and its net charge there stays at -3.98 to -4.79 ps in band 0 over four attempts (see the note 'Charge pump matched at its full size').

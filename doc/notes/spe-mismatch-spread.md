@@ -42,18 +42,21 @@ The mean of each part stays within 1.3 ps, so the spread, not the systematic par
 - A shorter overlap (attempt 7 of Detector blind after each comparison, 300 ps at slow): over the
   same six samples the pump's part spread by 3.66 ps sigma, against 6.73 ps over ten. Not kept with
   that detector.
-- A pump matched at its full size (a development copy, runs/dev/cp_f.spice). The follower buffers
-  vctrl onto its own output fo, which reaches dump through 5 kohm, and the matching amplifier nulls
-  the voltage across it, that is the net current of the whole output branch outside the pulses.
-  While exactly one of up and dn is on, switches in series pairs short the 5 kohm, so the comparisons
-  do not wind up the loop. The replica is gone. With the detector of attempt 3 at typical its net
-  charge moved from -5.44 to -3.64 ps. It was not run with mismatch, at slow or fast, nor in the loop,
-  and the bypass switches add a gate of 3 um NMOS and 6 um PMOS to each detector output.
+- A pump matched at its full size, rebuilt in four attempts (see the note 'Charge pump matched at its
+  full size'). The follower drives fo, dump reaches fo through 5 kohm, and the matching amplifier
+  nulls the voltage across it, that is the net current of the whole output branch outside the
+  pulses. Series switch pairs short the resistor while exactly one of up and dn is on, and the
+  replica is gone. Over the same ten samples at slow the pump's part spread by 3.13 to 4.08 ps
+  sigma, against 9.59 ps, and the signed sum by 11.32 to 11.81 ps, against 15.31 ps (runs/pump1s,
+  pump3s and pump4s against runs/pump0s, schematic). It was not kept. The best attempt for
+  spe_parts (bypass pairs behind minimum inverters, 4.08 ps) took spe_parts_range at fast from
+  0.98 to 2.98 ps in band 0, and with 1 pF on dump still to 1.11 ps. The residual spread did not
+  move between 5 and 10 kohm, so it is not the amplifier's offset across the resistor.
 
 ## Next
 
-- The pump: the full-size matching above, with the bypass switches sized against the detector's
-  outputs, then the spe bench with mismatch and the release and loop benches.
+- The pump: full-size matching with a dump that stays stiff at each switch-over and no pole in the
+  matching loop, judged first at fast with the slow end, then the release, limiter and loop benches.
 - The monitor paths: a first stage whose decision does not rest on a single inverter threshold at
   the cell's slow edge, for example a differential pair with long devices behind a small buffer.
 - The detector: a mismatch run of the detector alone to find the devices that set its net pulse.
