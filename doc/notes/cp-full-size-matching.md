@@ -2,7 +2,7 @@
 
 ## Design
 
-The matching loop no longer compares a two-finger replica with vctrl. The follower drives its own output fo, which holds vctrl, and dump reaches fo through a sense resistor. Outside the pulses every enabled finger's source and sink current meets at dump, so the voltage across the resistor is the net current of the whole output branch, and the matching amplifier nulls it (inputs dump and fo in place of replica and vctrl). The replica and its 40 kohm are removed. While exactly one of up and dn is on, one side's whole current flows into dump, so series switch pairs short the resistor and the comparison does not wind up the matching loop.
+In this pump the matching loop does not compare a two-finger replica with vctrl. The follower drives its own output fo, which holds vctrl, and dump reaches fo through a sense resistor. Outside the pulses every enabled finger's source and sink current meets at dump, so the voltage across the resistor is the net current of the whole output branch, and the matching amplifier nulls it (inputs dump and fo in place of replica and vctrl). The replica and its 40 kohm are removed. While exactly one of up and dn is on, one side's whole current flows into dump, so series switch pairs short the resistor and the comparison does not wind up the matching loop.
 
 The sections that replace the replica branch in the pump of attempt 3:
 
@@ -84,6 +84,8 @@ The planted sink-finger fault still applies to attempt 3 and is still caught at 
 - The slow end at fast and the clamp level at slow are set by charge moved inside the comparisons. The nominal pgate is unchanged, so neither is a static mismatch that matching at full size can remove.
 
 Note that the matching loop settles over about 15 ns, while the spe bench measures cycles 3 to 5, which end 12.3 ns after the start. The charge that the switch-overs put on dump is still being matched away in the measured cycles, so the bench sees part of that loop's transient. The loop bench, which would show the settled value, was not run.
+
+A fifth copy kept dump stiff the other way. The follower sensed dump again and drove it through the resistor from fo, with XCdump back on dump. In the step deck the net current oscillated with a growing swing and a period of about 48 ns (runs/dev/step_L.sp), because the resistor and XCdump then sit inside the follower's own loop. It was not run in the spe bench.
 
 ## Next
 
