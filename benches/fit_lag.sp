@@ -1,19 +1,21 @@
-hilat fit: line delay cycle by cycle after a small vctrl step and a phase step of refclk
+hilat fit: line delay cycle by cycle after a small vctrl step and two phase steps of refclk
 
 .include ../circuits/vcdl.spice
 .include ../circuits/wires.spice
 
 .csparam tstep={1/fref/50}
-.csparam tstop={(settle + cycles + phase_cycles + 0.9)/fref}
+.csparam tstop={(settle + cycles + phase_gap + phase_cycles + 0.9)/fref}
 .csparam step={step}
 
 * SUPPLY AND REFERENCE
-* Once the vctrl step has settled, refclk takes a phase step of T/8 with vctrl held. The switch-over
-* falls where both copies are low.
+* Once the vctrl step has settled, refclk takes a phase step of T/8 with vctrl held, and phase_gap
+* cycles later one of T/16 more. The switch-overs fall where every copy is low.
 vdd vdd 0 {vdd}
 vrefa refa 0 pulse(0 {vdd} 0 80p 80p {0.5/fref-80p} {1/fref})
 vrefb refb 0 pulse(0 {vdd} {0.125/fref} 80p 80p {0.5/fref-80p} {1/fref})
-bref refsrc 0 v = time < {(settle + cycles - 0.1)/fref} ? v(refa) : v(refb)
+vrefc refc 0 pulse(0 {vdd} {0.1875/fref} 80p 80p {0.5/fref-80p} {1/fref})
+bref refsrc 0 v = time < {(settle + cycles - 0.1)/fref} ? v(refa) :
++ time < {(settle + cycles + phase_gap - 0.1)/fref} ? v(refb) : v(refc)
 rref refsrc refclk 50
 
 * CONTROL AND BAND

@@ -26,8 +26,9 @@ class ModelError(ValueError):
 
 SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset")
 OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay", "pfd_blind")   # left out of a reduced fit
-LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share", "phase_step")
-NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0, "phase_step": []}
+LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share", "phase_step", "phase_step_half")
+NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0, "phase_step": [],
+          "phase_step_half": []}
 PUMP = ("band_icp_up", "band_icp_down")
 
 
@@ -84,6 +85,7 @@ class Fit:
     phase_step: list             # s, line delay change after a T/8 refclk step, from the edge before it
     generated: str = ""
     source: str = field(default="", compare=False)
+    phase_step_half: list | None = None  # s, the same after a T/16 step; half of phase_step where absent
 
     def __post_init__(self):
         where = self.source or "fit"
@@ -104,6 +106,12 @@ class Fit:
         for name in LAG[:4]:
             setattr(self, name, _number(where, name, getattr(self, name)))
         self.phase_step = _array(where, "phase_step", self.phase_step, minimum=0).tolist()
+        if self.phase_step_half is None:
+            self.phase_step_half = [0.5 * change for change in self.phase_step]
+        self.phase_step_half = _array(where, "phase_step_half", self.phase_step_half, minimum=0).tolist()
+        if len(self.phase_step_half) != len(self.phase_step):
+            raise ModelError(f"{where}: phase_step_half holds {len(self.phase_step_half)} edges and phase_step "
+                             f"{len(self.phase_step)}")
         self.bias_lag = Lag(self.lag_tau, self.trim_period, self.trim_damping, self.trim_share, where)
 
         if not isinstance(self.line_vctrl, (list, tuple)) or len(self.line_vctrl) != BANDS \
@@ -240,6 +248,8 @@ class Fit:
             raise ModelError(f"{path} does not hold a JSON object")
         names = [item.name for item in fields(cls) if item.name != "source"]
         for name in names:
+            if name == "phase_step_half" and name not in values:
+                continue
             if name not in values:
                 hint = ""
                 if name in LAG:
@@ -254,7 +264,7 @@ class Fit:
         extra = sorted(set(values) - set(names))
         if extra:
             raise ModelError(f"{path}: unknown key '{extra[0]}'")
-        return cls(**{name: values[name] for name in names}, source=str(path))
+        return cls(**{name: values[name] for name in names if name in values}, source=str(path))
 
 
 def _number(where, name, value):
@@ -642,6 +652,27 @@ def agreement(e_transistor, e_model, step_index):
 
 
 
+# PHASE STEP
+
+def phase_step_changes(fit, seconds, period):
+    """Line delay changes of the edge in flight and the next ones after a refclk step of seconds.
+
+    Each change follows a line through zero and the fitted changes at T/16 and T/8, and goes on
+    along the T/16 to T/8 segment beyond T/8. The transistors' changes at T/16 are more than half of
+    those at T/8, so one scale from T/8 underrates a small step. A step that moves refclk earlier
+    takes the changes with the opposite sign, because only later steps are measured.
+    """
+    if not fit.phase_step or seconds == 0.0:
+        return [0.0] * len(fit.phase_step)
+    size = abs(seconds) / (period / 16)
+    sign = 1.0 if seconds > 0 else -1.0
+    changes = []
+    for half, full in zip(fit.phase_step_half, fit.phase_step):
+        change = half * size if size <= 1.0 else half + (full - half) * (size - 1.0)
+        changes.append(sign * change)
+    return changes
+
+
 # LOOP GAIN OVER THE RANGE
 
 def lockable(fit, fref, band):
@@ -808,14 +839,12 @@ class Analog:
 
         The step also moves the line delay of the edge in flight and the next few, because the first
         cell's switching reaches the last cells of the edge ahead through the shared bias at another
-        moment. The fitted phase_step holds those changes for a step of T/8, and they are scaled
-        linearly with the step, so a zero step moves nothing and a step of T/16 half as much.
+        moment. See phase_step_changes for the size of those changes.
         """
         self.next_edge += seconds
-        if not self.fit.phase_step or seconds == 0.0:
+        changes = phase_step_changes(self.fit, seconds, self.period)
+        if not any(changes):
             return
-        scale = seconds / (self.period / TAPS)
-        changes = [change * scale for change in self.fit.phase_step]
         n = self.index
         in_flight = n in self.arrivals and n not in self.deferred and self.arrivals[n] > self.time
         if in_flight:

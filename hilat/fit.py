@@ -26,8 +26,9 @@ LAG_SETTLE = 24           # reference cycles before the vctrl step in fit_lag.sp
 LAG_CYCLES = 16           # reference cycles read after it
 LAG_SKIP = 6              # edges after the operating point that the lag fit leaves out
 PULSE_EXTRA = 100e-12     # s of net up pulse in fit_pulse.sp
-PHASE_CYCLES = 6          # reference cycles after the T/8 phase step that ends fit_lag.sp
-PHASE_EDGES = 6           # edges read from the last one launched before that step
+PHASE_GAP = 10            # reference cycles from the T/8 phase step of fit_lag.sp to its T/16 step
+PHASE_CYCLES = 6          # reference cycles after the T/16 step that ends the deck
+PHASE_EDGES = 6           # edges read from the last one launched before each phase step
 PARALLEL = 8              # block simulations of a full fit run side by side, one ngspice thread each
 
 
@@ -153,18 +154,18 @@ def line_grid(limiter, top):
 
 def lag(workdir, header, netlist, fref, band, vctrl, step):
     """Line delays edge by edge around a vctrl step of step volts at the lock point, then around a
-    T/8 phase step of refclk with vctrl held.
+    T/8 phase step of refclk with vctrl held and a T/16 step after it.
 
     Returns each edge's midpoint down the line relative to the vctrl step (s) and its line delay (s),
-    both up to the phase step, the run's time points, and the change of the line delay from the last
-    edge launched before the phase step on (s, PHASE_EDGES of them). The first edges after the
-    operating point are left out, because the bias moves by several percent once the line starts to
-    switch.
+    both up to the first phase step, the run's time points, and for each phase step the change of
+    the line delay from the last edge launched before it on (s, PHASE_EDGES of them). Both changes
+    are taken from the held delay before the T/8 step. The first edges after the operating point are
+    left out, because the bias moves by several percent once the line starts to switch.
     """
     workdir = Path(workdir)
     found = run_deck("lag", workdir, header, netlist, ("time_points",), fref=fref, bit0=band & 1,
                      bit1=band >> 1, vbase=vctrl, step=step, settle=LAG_SETTLE, cycles=LAG_CYCLES,
-                     phase_cycles=PHASE_CYCLES)
+                     phase_gap=PHASE_GAP, phase_cycles=PHASE_CYCLES)
     path = workdir / "lag_pairs"
     data = measure.read_wrdata(path, ["vctrl"] + [f"cell{k}" for k in range(9)])
     t = data["vctrl"][0]
@@ -180,16 +181,19 @@ def lag(workdir, header, netlist, fref, band, vctrl, step):
 
     switch = (LAG_SETTLE + LAG_CYCLES - 0.1) / fref
     last = int(np.count_nonzero(launched < switch)) - 1
+    second = int(np.count_nonzero(launched < switch + PHASE_GAP / fref)) - 1
     before = np.count_nonzero(middles[:last + 1] < 0)
     after = np.count_nonzero(middles[:last + 1] > 0)
     if before < LAG_SKIP + 3 or after < LAG_CYCLES - 1:
         raise FitError(f"{path}: {before} edges before the step and {after} after it, "
                        f"{LAG_SKIP + 3} and {LAG_CYCLES - 1} needed")
-    if delays.size < last + PHASE_EDGES:
-        raise FitError(f"{path}: {delays.size - last} edges from the phase step on, {PHASE_EDGES} needed")
+    if second - last != PHASE_GAP or delays.size < second + PHASE_EDGES:
+        raise FitError(f"{path}: {second - last} edges between the phase steps and {delays.size - second} from the "
+                       f"second on, {PHASE_GAP} and {PHASE_EDGES} needed")
     held = delays[last - 3:last].mean()
     phase = delays[last:last + PHASE_EDGES] - held
-    return middles[LAG_SKIP:last], delays[LAG_SKIP:last], int(found["time_points"]), phase
+    phase_half = delays[second:second + PHASE_EDGES] - held
+    return middles[LAG_SKIP:last], delays[LAG_SKIP:last], int(found["time_points"]), phase, phase_half
 
 
 # WHOLE FIT

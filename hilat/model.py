@@ -99,7 +99,7 @@ def bias_lag(workdir, header, netlist, values, fref, log=print):
     # The step is the move of vctrl after a T/8 reference step, downward as it is there, because the
     # bias follows a fall of the cell current more slowly than a rise.
     step = -move if vctrl - move > provisional.vslow_trip + LAG_ROOM else move
-    times, delays, points, phase = blocks.lag(workdir, header, netlist, fref, band, vctrl, step)
+    times, delays, points, phase, half = blocks.lag(workdir, header, netlist, fref, band, vctrl, step)
     curve = provisional.line(band, vctrl + step) - provisional.line(band, vctrl)
     found = fit_lag(times, delays, curve)
     log(f"# bias lag: band {band}, vctrl {vctrl:.4f} V stepped by {step * 1e3:+.0f} mV at {fref / 1e6:.0f} MHz, "
@@ -108,7 +108,9 @@ def bias_lag(workdir, header, netlist, values, fref, log=print):
         f"against {curve * 1e12:.2f} ps from the tuning curve, rms residual {found['rms'] * 1e12:.2f} ps")
     log("# refclk phase step of T/8 with vctrl held, line delay change from the edge before it (ps) "
         + " ".join(f"{x * 1e12:.1f}" for x in phase))
+    log("# then T/16 more, line delay change from the edge before it (ps) " + " ".join(f"{x * 1e12:.1f}" for x in half))
     found["phase_step"] = [float(x) for x in phase]
+    found["phase_step_half"] = [float(x) for x in half]
     return {name: found[name] for name in LAG}
 
 
@@ -209,6 +211,7 @@ def print_fit(fit):
     print(f"trim_share = {fit.trim_share:.3f}")
     print("# line delay change after a T/8 refclk step, from the edge before it (ps): "
           + " ".join(f"{x * 1e12:.1f}" for x in fit.phase_step))
+    print("# after a T/16 step (ps): " + " ".join(f"{x * 1e12:.1f}" for x in fit.phase_step_half))
     for band in range(BANDS):
         print(f"band{band}_clamped_ns = {fit.clamped_delay(band) * 1e9:.4f}")
         print(f"band{band}_slow_end_ns = {fit.line(band, fit.vslow_trip) * 1e9:.4f}")

@@ -130,3 +130,14 @@ def test_preset_runs_take_no_step_over_40_ps():
     assert loop.preset_steps(5e8) == loop.preset_steps(6e8) == 50
     slow = loop.Timeline(4e8, 0.15, 30e-12, loop.preset_steps(4e8), time_constant=7.0)
     assert "trtol=14" in loop.stimulus(slow, 1.2, 3, 0.6) and "tstep=2.50000e-11" in loop.stimulus(slow, 1.2, 3, 0.6)
+
+
+def test_second_model_step_takes_the_changes_fitted_at_its_size():
+    scaled = synthetic(lag=dict(BIAS_LAG, phase_step=[5e-12, 8e-12, -6e-12]))
+    fitted = synthetic(lag=dict(BIAS_LAG, phase_step=[5e-12, 8e-12, -6e-12], phase_step_half=[4e-12, 6e-12, -4e-12]))
+    series = [loop.model_errors(choose(fit, 5e8), 5e8, 0.0, 240, {1: 2e-9 / 8, 120: 2e-9 / 16})
+              for fit in (scaled, fitted)]
+    assert np.allclose(series[0][:120], series[1][:120], atol=1e-18)
+    # the step's own cycle carries the edge in flight, the next cycle the first launch after it
+    assert series[1][120] - series[0][120] == pytest.approx(1.5e-12, abs=0.1e-12)
+    assert series[1][121] - series[0][121] == pytest.approx(2e-12, abs=0.3e-12)

@@ -12,7 +12,7 @@ from hilat import fit as blocks
 from hilat.measure import MeasureError
 from hilat.analog import (
     Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit, gains, near_lock,
-    pcmp_threshold, reads_fast, stable, widest_bandwidth,
+    pcmp_threshold, phase_step_changes, reads_fast, stable, widest_bandwidth,
 )
 from hilat.model import GAP, choose, fit_gap, print_gap, step_response
 from hilat.sequence import WATCHDOG, Outcome, Sequence, cold_start, lock_time, search_band
@@ -277,20 +277,33 @@ def write_pairs(path, step_time, starts, delays, step=-0.04, vctrl=0.6):
 
 
 def test_lag_run_is_read_edge_by_edge(tmp_path):
-    starts = 0.3e-9 + PERIOD * np.arange(50)
+    starts = 0.3e-9 + PERIOD * np.arange(60)
     starts[40:] += PERIOD / 8
-    delays = 2.03e-9 + 1e-12 * np.arange(50)
+    starts[50:] += PERIOD / 16
+    delays = 2.03e-9 + 1e-12 * np.arange(60)
     delays[39:43] += np.array([7.0, 10.0, -11.0, -3.0]) * PS
+    delays[49:53] += np.array([4.0, 6.0, -5.0, -2.0]) * PS
     step_time = starts[24] + 0.2e-9
     write_pairs(tmp_path / "lag_pairs", step_time, starts, delays)
     with mock.patch.object(blocks, "run_deck", return_value={"time_points": 1234}):
-        middles, found, points, phase = blocks.lag(tmp_path, None, None, 5e8, 3, 0.6, -0.04)
+        middles, found, points, phase, half = blocks.lag(tmp_path, None, None, 5e8, 3, 0.6, -0.04)
     assert points == 1234
     assert np.allclose(found, delays[blocks.LAG_SKIP:39], atol=1e-15)
     assert np.allclose(middles, (starts + delays / 2 - step_time)[blocks.LAG_SKIP:39], atol=1e-14)
-    # the held delay before the phase step is the mean of edges 36 to 38, 2.067 ns
+    # both steps are read from the held delay before the first, the mean of edges 36 to 38, 2.067 ns
     expected = np.array([9.0, 13.0, -7.0, 2.0, 6.0, 7.0]) * PS
     assert np.allclose(phase, expected, atol=1e-15)
+    expected_half = np.array([16.0, 19.0, 9.0, 13.0, 16.0, 17.0]) * PS
+    assert np.allclose(half, expected_half, atol=1e-15)
+
+
+def test_lag_run_without_the_second_phase_step_fails(tmp_path):
+    starts = 0.3e-9 + PERIOD * np.arange(52)
+    starts[40:] += PERIOD / 8
+    write_pairs(tmp_path / "lag_pairs", starts[24] + 0.2e-9, starts, np.full(52, 2.03e-9))
+    with mock.patch.object(blocks, "run_deck", return_value={"time_points": 1}):
+        with pytest.raises(blocks.FitError, match="from the second on"):
+            blocks.lag(tmp_path, None, None, 5e8, 3, 0.6, -0.04)
 
 
 def test_short_line_runs_rerun_a_level_they_did_not_reach(tmp_path):
@@ -371,6 +384,50 @@ def test_second_phase_step_adds_to_changes_still_due():
     analog.phase_extra = [1 * PS, 2 * PS, 3 * PS, 4 * PS]
     analog.step_phase(PERIOD / 16)
     assert analog.phase_extra == pytest.approx([5 * PS, -1 * PS, 3 * PS, 4 * PS])
+
+
+TWO_POINT = dict(NO_LAG, phase_step=[6 * PS, 13 * PS, -11 * PS], phase_step_half=[4 * PS, 7 * PS, -7 * PS])
+
+
+@pytest.mark.parametrize("step, expected", [
+    (0.0, [0.0, 0.0, 0.0]),
+    (PERIOD / 8, [6.0, 13.0, -11.0]),
+    (PERIOD / 16, [4.0, 7.0, -7.0]),
+    (PERIOD / 32, [2.0, 3.5, -3.5]),
+    (3 * PERIOD / 32, [5.0, 10.0, -9.0]),
+    (PERIOD / 4, [10.0, 25.0, -19.0]),
+    (-PERIOD / 16, [-4.0, -7.0, 7.0]),
+])
+def test_phase_step_changes_follow_the_two_fitted_steps(step, expected):
+    fit = synthetic(lag=TWO_POINT)
+    assert phase_step_changes(fit, step, PERIOD) == pytest.approx(np.array(expected) * PS, abs=1e-18)
+
+
+def test_phase_step_changes_without_the_small_step_are_linear():
+    fit = synthetic(lag=dict(NO_LAG, phase_step=[6 * PS, 13 * PS, -11 * PS]))
+    assert fit.phase_step_half == pytest.approx([3 * PS, 6.5 * PS, -5.5 * PS])
+    assert phase_step_changes(fit, PERIOD / 16, PERIOD) == pytest.approx([3 * PS, 6.5 * PS, -5.5 * PS])
+    assert phase_step_changes(fit, PERIOD / 4, PERIOD) == pytest.approx([12 * PS, 26 * PS, -22 * PS])
+
+
+def test_small_phase_step_moves_the_edges_by_its_own_changes():
+    moved = step_errors(synthetic(lag=TWO_POINT), PERIOD / 16) - step_errors(synthetic(), PERIOD / 16)
+    assert moved[0] == pytest.approx(4 * PS, abs=0.5 * PS)
+    assert moved[1] == pytest.approx(7 * PS, abs=2 * PS)
+
+
+def test_fit_without_the_small_step_changes_loads_as_linear(tmp_path):
+    values = synthetic(lag=dict(NO_LAG, phase_step=[6 * PS, 13 * PS])).to_dict()
+    values.pop("phase_step_half")
+    again = Fit.load(write(tmp_path / "fit_old.json", values))
+    assert again.phase_step_half == pytest.approx([3 * PS, 6.5 * PS])
+
+
+def test_small_step_changes_must_match_the_edges(tmp_path):
+    values = synthetic(lag=TWO_POINT).to_dict()
+    values["phase_step_half"].pop()
+    with pytest.raises(ModelError, match="phase_step_half holds 2 edges and phase_step 3"):
+        Fit.load(write(tmp_path / "fit_bad.json", values))
 
 
 def test_lag_run_without_a_step_or_a_file_fails(tmp_path):

@@ -53,3 +53,37 @@ At fast and 400 MHz the model reacts a third more than the transistors in the fi
 At fast and 500 MHz the second agreement is met (13.43 percent). At typical it misses because the transistors' reaction to the T/16 step is not half of their reaction to the T/8 step. In the first two cycles after the step it is 11.2 and 1.5 ps against 15.9 and 4.8 ps for T/8, 70 and 31 percent, while the linearly scaled keys give the model 8.4 and 5.0 ps. The keys are measured at T/8 alone, so the model has no second point to scale by. The lag deck would have to take a T/16 step as well.
 
 The first reaction's room is only 1.6 ps at typical and 500 MHz, so even the settled T/50 run leaves 10 percent of it in noise. numerical_noise stays listed with these figures.
+
+### Phase-step changes at T/16
+
+fit_lag.sp now takes a second refclk step of T/16, ten cycles after the T/8 step and with vctrl still held, and the model draws each change through zero and the two measured steps (see the note on the model against transistors after the T/8 step). At the typical 500 MHz lock point the T/16 changes are 3.9, 7.2, -7.1, -3.5, -1.9 and -1.3 ps against 5.9, 13.5, -11.3, -4.0, -0.9 and 0.5 ps for T/8, so the first three edges see 54 to 66 percent of the T/8 change and the later ones more. At fast they are 5.4, 6.3, -6.8 against 9.9, 10.0, -13.1 ps. The second step costs the deck 1,541 time points at typical and 500 MHz (5,544 against 4,003) and about 21 s of CPU (115 against 94 s, runs/lagk/typ500_loop and runs/lagk/olddeck_typ500). The deck runs in every loop point's reduced fit and in the model bench.
+
+We compared each model with the transistor e of the same run, so the transistors do not change between columns. The reduced fit was made again with the new deck from the run's own header.
+
+| Figure (schematic, 500 MHz) | Typical, keys scaled from T/8 | Typical, two steps | Fast, keys scaled from T/8 | Fast, two steps | Row |
+|---|---|---|---|---|---|
+| model_error_second_pct | 21.20 % | 16.93 % | 19.39 % | 18.38 % | at most 20 |
+| model_error_pct | 13.65 % | 13.65 % | 11.21 % | 11.21 % | at most 20 |
+| first_reaction | 1.027 | 1.027 | 1.377 | 1.377 | 0.9 to 1.1 |
+
+The typical columns use the transistor e of runs/model1 (typical, bench run before the change: 21.98 %, 14.41 % and 1.050), and the fast columns that of runs/model2 (fast, bench run after the change: 18.51 %, 11.25 % and 1.378). The offline models are in runs/offline/typ500 and runs/offline/fast500.
+
+The loop bench with the change gave 17.17 % for the second agreement, 13.64 % for the first and a first reaction of 1.028 at typical and 500 MHz (runs/model3), and 18.51 %, 11.25 % and 1.378 at fast (runs/model2). Its reduced fit took 202.0 s of CPU at typical against 157.3 s in runs/model1.
+
+The T/16 reaction at typical is now lower than the transistors' in the first cycle (8.6 against 11.2 ps) and no longer higher in the second (3.2 against 1.5 ps, where the scaled keys gave 4.7 ps). The largest gap moved from the second cycle to the first.
+
+### What does not give the shape
+
+- The pump. fit_pulse.sp with net pulses of 50 to 250 ps, up and down, gave 0.0826 to 0.0802 mV/ps at typical (runs/pulsek/typ500), so the charge is linear within about 0.3 ps of offset, and a down pulse delivers what an up pulse does.
+- The pump's switching. With the detector on mon0 and mon8 and the pump switching into the held vctrl, the keys moved by 0.4 ps at most (runs/lagk/typ500_pump against runs/lagk/typ500_loop). The pump kicks vbn every cycle in the loop, but not in a way that depends on the step.
+- The bias lag's timing. The model moves the lag on at each cell0 entry with vctrl as it stands then, and we tried the vctrl of the last launch instead, so that a down pulse ending at the launch would not count for the whole period before it. Near lock the step cycle's pulse falls after the entry, so nothing changed (1.027 again), while the release transient of model_errors then met the reduced fit's half-period guard. It was taken out.
+
+### The tail of the edge ahead
+
+The lag deck holds vctrl where the settled line is 43 ps (fast) to 58 ps (typical) longer than the period, so the head of each edge overlaps the tail of the one ahead, and its phase steps start from that overlap. In the loop the two meet within a few ps. The step's own cycle shows the change of the edge in flight directly: at fast the transistors give 7.3 ps for T/8 and 7.6 ps for T/16, where the deck gives 9.9 and 5.4 ps.
+
+We ran the deck at fast with refclk at 489.4 MHz, so that the period equals the held delay (runs/lagk/fast_gap0b, e = -1.7 ps as in the loop). The edge in flight then moved by 8.3 ps for T/8 and 7.7 ps for T/16, and the next edge by 10.7 and 7.3 ps. The in-flight change saturates within T/16 once the edges start apart, which matches the transistors' own cycle. With these keys the fast model gave 19.23 % and a first reaction of 1.432 (runs/offline/fast500), so the keys at the lock's spacing do not explain the first reaction, and the deck cannot know its held delay before it runs. They are not kept.
+
+### First reaction at fast
+
+At fast and 500 MHz the transistors' first reaction hardly depends on the step: 13.9 ps after T/8 and 13.5 ps after T/16 (runs/model2). The model gives 19.1 and 10.9 ps, of which the changes of the edge give 10.0 and 6.3 ps and the pump through the bias lag the rest. No measured change of the edge gives a pump share that grows as the step halves, so the first reaction at fast stays open. The next step is to read the line's delay cell by cell in the loop's own step cycle.

@@ -39,3 +39,5 @@ Since the loop points settle and take the step in a run at T/50 with a truncatio
 ## Phase-step keys for any step
 
 The keys were applied only when the model took a step of exactly T/8, the row's own stimulus, so the model's agreement said nothing about any other step. They now scale linearly with the step: a zero step moves no edge, a T/16 step moves each edge by half the T/8 change, and an edge that has already reached tap7 when the step arrives is not moved. A step that comes while earlier changes are still due adds to them. The loop bench judges a T/16 step at 500 MHz as well (see the note on the lock check's noise), and at typical it misses by a little (21.98 percent, runs/loopn2_typical_5e8): the transistors' first reaction to T/16 is 70 percent of their reaction to T/8, not half, so linear keys from one step size are not enough.
+
+fit_lag.sp now takes a T/16 step ten cycles after the T/8 step, with vctrl still held, and reads the same six edges after it from the held delay before the first step (key phase_step_half). Each change follows a line through zero and the fitted changes at T/16 and T/8, and the T/16 to T/8 segment goes on beyond T/8. A step that moves refclk earlier takes the changes with the opposite sign, because no earlier step is measured. A fit without phase_step_half takes half of phase_step, which is the linear law, so the committed fits still load. The figures are in the note on the lock check's noise.
