@@ -56,7 +56,7 @@ The first reaction's room is only 1.6 ps at typical and 500 MHz, so even the set
 
 ### Phase-step changes at T/16
 
-fit_lag.sp now takes a second refclk step of T/16, ten cycles after the T/8 step and with vctrl still held, and the model draws each change through zero and the two measured steps (see the note on the model against transistors after the T/8 step). At the typical 500 MHz lock point the T/16 changes are 3.9, 7.2, -7.1, -3.5, -1.9 and -1.3 ps against 5.9, 13.5, -11.3, -4.0, -0.9 and 0.5 ps for T/8, so the first three edges see 54 to 66 percent of the T/8 change and the later ones more. At fast they are 5.4, 6.3, -6.8 against 9.9, 10.0, -13.1 ps. The second step costs the deck 1,541 time points at typical and 500 MHz (5,544 against 4,003) and about 21 s of CPU (115 against 94 s, runs/lagk/typ500_loop and runs/lagk/olddeck_typ500). The deck runs in every loop point's reduced fit and in the model bench.
+fit_lag.sp now takes a second refclk step of T/16, ten cycles after the T/8 step and with vctrl still held, and the model draws each change through zero and the two measured steps (see the note on the model against transistors after the T/8 step). At the typical 500 MHz lock point the T/16 changes are 3.9, 7.2, -7.1, -3.5, -1.9 and -1.3 ps against 5.9, 13.5, -11.3, -4.0, -0.9 and 0.5 ps for T/8, so the first three edges see 54 to 66 percent of the T/8 change and the later ones more. At fast they are 5.4, 6.3, -6.8 against 9.9, 10.0, -13.1 ps. A first try ran the deck twice with one step each, at the lock point of the committed typical fit, and gave 4.3, 8.0 and -6.1 ps for T/16 against 5.8, 13.4 and -10.2 ps for T/8 (runs/lagk/typ_0.0625 and typ_0.125). Taking both steps in one run is cheaper than a second run. The second step adds 1,541 time points at typical and 500 MHz (5,544 against 4,003) and about 21 s of CPU (115 against 94 s, runs/lagk/typ500_loop and runs/lagk/olddeck_typ500). The deck runs in every loop point's reduced fit and in the model bench.
 
 We compared each model with the transistor e of the same run, so the transistors do not change between columns. The reduced fit was made again with the new deck from the run's own header.
 
@@ -68,7 +68,16 @@ We compared each model with the transistor e of the same run, so the transistors
 
 The typical columns use the transistor e of runs/model1 (typical, bench run before the change: 21.98 %, 14.41 % and 1.050), and the fast columns that of runs/model2 (fast, bench run after the change: 18.51 %, 11.25 % and 1.378). The offline models are in runs/offline/typ500 and runs/offline/fast500.
 
-The loop bench with the change gave 17.17 % for the second agreement, 13.64 % for the first and a first reaction of 1.028 at typical and 500 MHz (runs/model3), and 18.51 %, 11.25 % and 1.378 at fast (runs/model2). Its reduced fit took 202.0 s of CPU at typical against 157.3 s in runs/model1.
+The loop bench with the change met the second agreement at every 500 MHz point that we ran:
+
+| Figure (loop bench, schematic, 500 MHz) | Typical (runs/model3) | Slow (runs/model4) | Fast (runs/model2) | Row |
+|---|---|---|---|---|
+| model_error_second_pct | 17.17 % | 9.87 % | 18.51 % | at most 20 |
+| model_error_pct | 13.64 % | 12.57 % | 11.25 % | at most 20 |
+| first_reaction | 1.028 | 0.931 | 1.378 | 0.9 to 1.1 |
+| T/16 changes (ps) | 3.9 7.2 -7.1 -3.5 -1.9 -1.3 | 2.5 10.5 -5.3 -3.2 -2.2 -1.6 | 5.4 6.3 -6.8 -2.4 -1.6 -0.7 | |
+
+Note that at fast e's spread over the lock check is still 39.9 percent of the second agreement's room (numerical_noise), so 18.51 % has little margin there. The 400 and 600 MHz points were not run. Their first reaction is unchanged by the law, because the T/8 step keeps its own changes. The reduced fit took 202.0 s of CPU at typical against 157.3 s in runs/model1.
 
 The T/16 reaction at typical is now lower than the transistors' in the first cycle (8.6 against 11.2 ps) and no longer higher in the second (3.2 against 1.5 ps, where the scaled keys gave 4.7 ps). The largest gap moved from the second cycle to the first.
 
@@ -80,7 +89,7 @@ The T/16 reaction at typical is now lower than the transistors' in the first cyc
 
 ### The tail of the edge ahead
 
-The lag deck holds vctrl where the settled line is 43 ps (fast) to 58 ps (typical) longer than the period, so the head of each edge overlaps the tail of the one ahead, and its phase steps start from that overlap. In the loop the two meet within a few ps. The step's own cycle shows the change of the edge in flight directly: at fast the transistors give 7.3 ps for T/8 and 7.6 ps for T/16, where the deck gives 9.9 and 5.4 ps.
+The lag deck holds vctrl where the settled line is 43 ps (fast) to 58 ps (typical) longer than the period, so the head of each edge overlaps the tail of the one ahead, and its phase steps start from that overlap. In the loop the two meet within a few ps. The step's own cycle shows the change of the edge in flight directly: at fast the transistors' e in that cycle lies about 7.3 ps above the step for T/8 and 7.6 ps for T/16, where the deck gives 9.9 and 5.4 ps.
 
 We ran the deck at fast with refclk at 489.4 MHz, so that the period equals the held delay (runs/lagk/fast_gap0b, e = -1.7 ps as in the loop). The edge in flight then moved by 8.3 ps for T/8 and 7.7 ps for T/16, and the next edge by 10.7 and 7.3 ps. The in-flight change saturates within T/16 once the edges start apart, which matches the transistors' own cycle. With these keys the fast model gave 19.23 % and a first reaction of 1.432 (runs/offline/fast500), so the keys at the lock's spacing do not explain the first reaction, and the deck cannot know its held delay before it runs. They are not kept.
 
