@@ -39,6 +39,12 @@ The mean of each part stays within 1.3 ps, so the spread, not the systematic par
   pair): over six samples at slow the skew spread by 5.05 ps sigma, against 9.53 ps. The inputs set
   most of the skew, but a further factor of five needs about 25 times the gate area, which would
   double the load on every cell output and move the line's range. Not kept.
+- Monitor buffers that sense the cell outputs with a PMOS pair and an NMOS mirror, after seven other
+  first stages screened on a deck of mismatched buffers (see the note 'Monitor buffer skew under
+  mismatch'). Over the ten samples at slow the skew spread by 3.19 ps sigma and the signed sum by
+  9.45 ps (runs/mon1, schematic). Not adopted, because the mirror stretches the monitors' high time
+  to 59 percent at slow, which narrows the samplers' lock window, and the range at 125 C at slow
+  falls from 632 to 620 MHz.
 - A shorter overlap (attempt 7 of Detector blind after each comparison, 300 ps at slow): over the
   same six samples the pump's part spread by 3.66 ps sigma, against 6.73 ps over ten. Not kept with
   that detector.
@@ -57,6 +63,6 @@ The mean of each part stays within 1.3 ps, so the spread, not the systematic par
 
 - The pump: full-size matching with a dump that stays stiff at each switch-over and no pole in the
   matching loop, judged first at fast with the slow end, then the release, limiter and loop benches.
-- The monitor paths: a first stage whose decision does not rest on a single inverter threshold at
-  the cell's slow edge, for example a differential pair with long devices behind a small buffer.
+- The monitor paths: the PMOS pair with a tail in saturation from a shared bias line, and a
+  symmetric load in place of the mirror.
 - The detector: a mismatch run of the detector alone to find the devices that set its net pulse.
