@@ -1,12 +1,12 @@
 """The loop bench: the model's lock point at this corner, then the whole transistor top in closed loop.
 
-Every point settles at T/50 (T/100 at 400 MHz, where T/50 left a numerical swing) from the band that
-the logic's rule picks and a preset vctrl with a phase error, holds a 16-cycle lock check, and takes a
-T/8 reference phase step followed by three time constants of the reaction. The 500 MHz points, which carry the jitter rows, split this: a start run
-settles from the preset at T/50 and keeps the state of every node at its end, and from that state the
-settling run (lock check, the T/8 step, then a T/16 step once the first reaction has settled, T/50)
-and the window run (T/200, a 16-cycle window at interpolator code 0, then code 7 and an 8-cycle
-window) go on side by side. Each figure says which run it comes from.
+Every point settles at T/100 from the band that the logic's rule picks and a preset vctrl with a phase
+error, holds a 16-cycle lock check once the bias ring has died out, and takes a T/8 reference phase step
+followed by three time constants of the reaction. The 500 MHz points, which carry the jitter rows, split
+this: a start run settles from the preset at T/100 and keeps the state of every node at its end, and from
+that state the settling run (lock check, the T/8 step, then a T/16 step once the first reaction has
+settled, T/100) and the window run (T/200, a 16-cycle window at interpolator code 0, then code 7 and an
+8-cycle window) go on side by side. Each figure says which run it comes from.
 """
 
 import argparse
@@ -30,6 +30,10 @@ RELEASE_CYCLES = 1
 PRESET_ERROR = 15e-12      # line delay above T at the preset vctrl
 MODEL_SPREAD = 15e-12      # the model's lock vctrl against the transistors', as line delay
 SETTLED = 1e-12
+# A run from the preset starts its lock check once a first-order decay from the preset error would be down
+# to 0.01 ps, because the transistors ring with the bias lag (a period of about 10 cycles at fast and
+# 600 MHz) long after that decay has reached 1 ps.
+RING_SETTLED = 0.01e-12
 WINDOW_CYCLES = 16
 STEP_TIME_CONSTANTS = 3.0
 STEP_MARGIN = 1.3
@@ -40,8 +44,8 @@ RAMP = 50e-12
 CODE = 7                   # the window run's second code, the far end of the interpolator's range
 CODE_SETTLE_CYCLES = 4
 CODE_WINDOW_CYCLES = 8
-SETTLING_STEPS = 50        # T/50 where no jitter row is judged
-PRESET_STEPS = 100         # T/100 in a settling run from the preset where T/50 is longer than LONG_STEP
+SETTLING_STEPS = 50        # T/50 in the stopped-reference runs
+PRESET_STEPS = 100         # T/100 in every start and settling run, where T/50 left e a numerical scatter
 LONG_STEP = 40e-12         # 50 ps steps gave e a numerical swing at the fast corner and 400 MHz (see its note)
 SETTLING_TRTOL = 14        # twice ngspice's default truncation tolerance, in the settling runs alone (see its note)
 WINDOW_STEPS = 200         # T/200 for the jitter rows at 500 MHz
@@ -143,7 +147,9 @@ def clock_pwl(rises, vdd, period):
     for rise in rises:
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    # Write ten digits, because seven leave 0.1 ps steps after 100 ns and the edges of a 600 MHz
+    # reference then move by 0.1 ps in a three-cycle pattern.
+    return " ".join(f"{t:.9e} {v:.4g}" for t, v in points)
 
 
 def reference_pwl(timeline, vdd):
@@ -448,21 +454,22 @@ def main(argv=None):
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         state, starts = None, []
         if has_window_run(args.fref):
-            start = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, SETTLING_STEPS, until_settled=True)
-            print(f"# start run: T/{SETTLING_STEPS}, {start.stop} cycles from the preset")
+            start = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, PRESET_STEPS, until_settled=True,
+                             settled=RING_SETTLED)
+            print(f"# start run: T/{start.steps}, {start.stop} cycles from the preset")
             state = transient(workdir / "start", header, netlist, start, vdd, point.band, preset, "start")
             starts = [Points(workdir / "start", "start")]
             # The window run holds the 16-cycle lock check, so the settling run holds a shorter one and
             # starts it later, because the restart moves e by about 1 ps over its first four cycles.
-            settling = Timeline(args.fref, point.gain, RESTART_ERROR, SETTLING_STEPS, time_constant=time_constant,
+            settling = Timeline(args.fref, point.gain, RESTART_ERROR, PRESET_STEPS, time_constant=time_constant,
                                 restart=True, second_step=has_second_step(args.fref), settled=RESTART_SETTLED,
                                 check_cycles=RESTART_CHECK_CYCLES)
             windowed = Timeline(args.fref, point.gain, STEP_CHANGE_ERROR, WINDOW_STEPS, restart=True,
                                 code_change=True)
             jobs = [(workdir, settling, "settling"), (workdir / "window", windowed, "window")]
         else:
-            settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, preset_steps(args.fref),
-                                time_constant=time_constant)
+            settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, PRESET_STEPS,
+                                time_constant=time_constant, settled=RING_SETTLED)
             jobs = [(workdir, settling, "settling")]
         for _, timeline, name in jobs:
             print(f"# {name} run: T/{timeline.steps}, lock check from cycle {timeline.window} to "

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from hilat import loop
 
+CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 FREF = 5e8
 PERIOD = 1.0 / FREF
@@ -121,6 +124,42 @@ def test_drifting_error_is_not_locked(tmp_path, timeline):
     count = int(timeline.stop) + 3
     drift = np.arange(count) * 1e-12
     assert write_run(tmp_path, timeline, e=drift).lock_check()["locked"] == 0
+
+
+def test_reference_edges_keep_the_period_after_100_ns():
+    timeline = loop.Timeline(6e8, 0.16, 30e-12, loop.PRESET_STEPS, time_constant=7.9, settled=loop.RING_SETTLED)
+    values = np.array(loop.reference_pwl(timeline, VDD).split(), dtype=float)
+    times = values[0::2]
+    rises = times[1::4][1:] - 10e-12 - timeline.shift(0)
+    late = rises[rises > 100e-9]
+    cycles = np.round(late / timeline.period)
+    assert late.size > 3
+    assert np.abs(late - cycles * timeline.period - np.array([timeline.shift(k) for k in cycles])).max() < 1e-15
+
+
+# BIAS RING
+# e of the fast 600 MHz settling run, with its loop gain and first reaction, replayed on the written
+# run's grid. Only the count of cycles matters, so the 500 MHz period serves.
+
+def ring_run(folder, settled):
+    ring = np.loadtxt(CASES / "loop_ring_fast_600.txt") * 1e-12
+    timeline = loop.Timeline(FREF, 0.2095, loop.PRESET_ERROR + loop.MODEL_SPREAD, loop.PRESET_STEPS,
+                             time_constant=5.6, settled=settled)
+    count = int(timeline.stop) + 3
+    e = np.concatenate([ring, np.full(max(count - ring.size, 0), ring[-1])])[:count]
+    return write_run(folder, timeline, e=e)
+
+
+def test_lock_check_waits_for_the_bias_ring(tmp_path):
+    run = ring_run(tmp_path, loop.RING_SETTLED)
+    assert run.lock_check()["locked"] == 1
+    assert loop.noise_share(run.e_check * 1e12, 0.1 * 12.31) < 5.0
+
+
+def test_first_order_settling_leaves_the_ring_in_the_lock_check(tmp_path):
+    run = ring_run(tmp_path, loop.SETTLED)
+    run.lock_check()
+    assert loop.noise_share(run.e_check * 1e12, 0.1 * 12.31) > 50.0
 
 
 # CODE CHANGE

@@ -53,3 +53,60 @@ At fast and 400 MHz the model reacts a third more than the transistors in the fi
 At fast and 500 MHz the second agreement is met (13.43 percent). At typical it misses because the transistors' reaction to the T/16 step is not half of their reaction to the T/8 step. In the first two cycles after the step it is 11.2 and 1.5 ps against 15.9 and 4.8 ps for T/8, 70 and 31 percent, while the linearly scaled keys give the model 8.4 and 5.0 ps. The keys are measured at T/8 alone, so the model has no second point to scale by. The lag deck would have to take a T/16 step as well.
 
 The first reaction's room is only 1.6 ps at typical and 500 MHz, so even the settled T/50 run leaves 10 percent of it in noise. numerical_noise stays listed with these figures.
+
+## Settling past the bias ring at T/100
+
+### What we saw
+
+At fast and 600 MHz the bench as it was (T/50, trtol 14, lock check from cycle 18 to 34) gave the figure of the clean-clone CI run again, 3.58 ps over the lock check and 262.8 percent of the first reaction's room (runs/noise0_fast_6e8, schematic). e jumped by up to 2.5 ps from one cycle to the next, with lone cycles at -3.7 and -3.5 ps. Cubic interpolation of the crossings instead of linear moved the spread only to 3.24 ps on the same data, so the scatter is in the simulation and not in the measurement.
+
+### Cause
+
+We cut the same deck to 50.5 cycles without the step and ran it at T/100 (trtol 14) and at T/200 (ngspice's default tolerance), schematic (runs/study_fast_6e8/t100_long and t200_long). Both show the same ring, which the T/50 run hides under its scatter:
+
+| Cycle | 17 | 21 | 25 | 30 | 34 | 38 | 42 to 50 |
+|---|---|---|---|---|---|---|---|
+| e at T/100 (ps) | -3.85 | -1.61 | -3.03 | -2.51 | -2.78 | -2.65 | -2.68 to -2.72 |
+| e at T/200 (ps) | -3.96 | -1.62 | -3.12 | -2.56 | -2.78 | -2.72 | -2.73 to -2.80 |
+
+The ring has a period of about 10 cycles and dies out near cycle 42. The two steps agree within 0.1 ps through it, so it is the loop's own settling with the bias lag and not a numerical effect. The lock check from cycle 18 lay inside it. The first-order decay that placed the check (1 - 7g/8 a cycle, from 30 ps down to 1 ps) reaches 1 ps after 16 cycles, while the transistors need about 40. The model with its fitted lag settles faster than the transistors as well, to 0.05 ps after 32 cycles from the same start.
+
+At T/100 every step sat at the maximum (no rejected point) and each point took 4.5 Newton iterations. The T/200 run took 10,714 points against 5,666 for the same 50.5 cycles.
+
+A second, smaller fault showed at typical and 600 MHz once the ring was gone. From cycle 61 on, e jumped by 0.1 ps in every third cycle. refclk's PWL times were written with seven digits, which leaves steps of 0.1 ps once t passes 100 ns, and at 600 MHz the rounding of k T repeats every three cycles. The 400 and 500 MHz periods are exact in seven digits and were not affected.
+
+### Attempts
+
+Every run is one bench point, schematic, `signoff sim` on two cores beside one other run.
+
+| Attempt | Run | Lock check | Time points | cpu_s | Spread | Share of the first reaction's room |
+|---|---|---|---|---|---|---|
+| T/50, trtol 14, the bench as it was | runs/noise0_fast_6e8 | cycles 18 to 34 | 4,084 | 240 | 3.58 ps | 262.8 % |
+| 1: T/100, check once the first-order decay reaches 0.02 ps | runs/noise1_fast_6e8 | 38 to 54 | 9,026 | 457 | 0.067 ps | 5.45 % |
+| 2: T/100, the same down to 0.01 ps | runs/noise2_fast_6e8 | 41 to 57 | 9,362 | 448 | 0.040 ps | 3.25 % |
+| 3: start and settling runs at T/100, start run to 0.02 ps (fast, 500 MHz) | runs/noise1_fast_5e8 | 8 to 16 of the settling run | start 4,380, settling 7,572, window 7,329 | 960 | 0.041 ps | 2.73 % |
+| 4: as 2 at typical and 600 MHz | runs/noise2_typical_6e8 | 55 to 71 | 11,938 | 525 | 0.106 ps | 7.66 % |
+
+In attempt 1 the first two cycles of the check still carried the ring's tail (-2.651 and -2.657 ps against -2.68 to -2.72 ps after them). Attempt 4 had settled to 0.03 ps by cycle 45, and the rest of its spread was the PWL rounding above. At fast and 500 MHz the window run's lock check moved by 0.14 ps, 0.3 percent of the static phase error's room. The earlier figure there was 125.6 percent.
+
+### Fix
+
+- Every start and settling run takes T/100 (with trtol 14, which no longer shortens any step). The 500 MHz start run takes it too, because a settling run restarted at another step than its start run sees the line delay move by a few ps.
+- A run from the preset, the 500 MHz start run included, starts its lock check (or stops) once the first-order decay from the preset error would be down to 0.01 ps in place of 1 ps. This is a count of cycles fixed before the run, 41 at fast and 600 MHz against 18 before. The restarted 500 MHz settling run keeps its own start, 0.5 ps after the restart.
+- refclk's PWL times are written with ten digits.
+
+tests/test_loop_run.py replays the ring of attempt 1 (tests/cases/loop_ring_fast_600.txt) through the lock check. The check that the timeline now places leaves 3.2 percent of the room, and the one placed by the decay to 1 ps leaves 134 percent. Another test holds the reference edges on the period grid after 100 ns.
+
+### Effect on the judged figures
+
+The finer step moved the transistors' reaction to the step as well. The model's side was not changed.
+
+| Figure | Fast, 600 MHz, T/50 | Fast, 600 MHz, T/100 | Fast, 500 MHz, CI | Fast, 500 MHz, T/100 |
+|---|---|---|---|---|
+| model_error_pct | 13.09 % | 12.68 % | | 10.14 % |
+| model_error_second_pct | | | 20.79 % | 29.98 % |
+| first_reaction | 1.221 (13.61 ps on transistors) | 1.352 (12.29 ps) | 1.425 | 1.307 (15.13 ps) |
+
+### Not run
+
+The slow corner, fast and typical 400 MHz, and typical 500 MHz after attempt 3 were not run with these settings. From the committed fits the planned steps of the start and settling runs grow from 49,600 to 105,950 over the nine points, most at the slow corner, where the decay to 0.01 ps takes 63 to 81 cycles. The note on CI time gives the cost.
