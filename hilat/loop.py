@@ -2,11 +2,11 @@
 
 Every point settles at T/100 from the band that the logic's rule picks and a preset vctrl with a phase
 error, holds a 16-cycle lock check once the bias ring has died out, and takes a T/8 reference phase step
-followed by three time constants of the reaction. The 500 MHz points, which carry the jitter rows, split
-this: a start run settles from the preset at T/100 and keeps the state of every node at its end, and from
-that state the settling run (lock check, the T/8 step, then a T/16 step once the first reaction has
-settled, T/100) and the window run (T/200, a 16-cycle window at interpolator code 0, then code 7 and an
-8-cycle window) go on side by side. Each figure says which run it comes from.
+followed by three time constants of the reaction. At 500 MHz, which carries the jitter rows, the settling
+run holds an 8-cycle check and takes a T/16 step once the first reaction has settled. Beside it a start
+run settles from the same preset and keeps the state of every node at its end, and the window run (T/200,
+a 16-cycle window at interpolator code 0, then code 7 and an 8-cycle window) goes on from that state.
+Each figure says which run it comes from.
 """
 
 import argparse
@@ -50,9 +50,8 @@ LONG_STEP = 40e-12         # 50 ps steps gave e a numerical swing at the fast co
 SETTLING_TRTOL = 14        # twice ngspice's default truncation tolerance, in the settling runs alone (see its note)
 WINDOW_STEPS = 200         # T/200 for the jitter rows at 500 MHz
 RESTART_ERROR = 2e-12      # e after a restart from the start run's state at the same step
-RESTART_SETTLED = 0.5e-12  # the restarted settling run's lock check begins within this
-RESTART_CHECK_CYCLES = 8   # its lock check, beside the window run's 16 cycles from the same state
-STEP_CHANGE_ERROR = 3e-12  # the same at T/200, where the line delay moves by a few ps with the step
+SHORT_CHECK_CYCLES = 8     # the 500 MHz settling run's lock check, beside the window run's 16 cycles
+STEP_CHANGE_ERROR = 3e-12  # e after a restart at T/200, where the line delay moves by a few ps with the step
 # Nodes that a restart leaves to the operating point: those that a source drives, and the taps of the
 # resistor ladders in rbias, the clamp and vmon (l1, l2, ...), where only the kit's r3_cmc resistors meet,
 # so KLU holds no diagonal element for an .ic there.
@@ -443,8 +442,6 @@ def main(argv=None):
         print(f"headroom_slow_mv = {(point.vctrl - point.vslow_trip) * 1e3:.1f}")
 
         # TRANSISTOR RUNS
-        # At 500 MHz a start run settles from the preset alone, and the settling run at T/50 and the window
-        # run at T/200 start from the state at its end, side by side, one ngspice thread each.
         preset = point.vctrl - PRESET_ERROR / point.kdl
         predicted = model.step_response(point, args.fref, 0.0, 400)
         time_constant = analog.time_constant(predicted[2:])
@@ -452,35 +449,38 @@ def main(argv=None):
         print(f"# preset for a line-delay error of {PRESET_ERROR * 1e12:.0f} ps, settling planned from "
               f"{(PRESET_ERROR + MODEL_SPREAD) * 1e12:.0f} ps")
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        state, starts = None, []
+        settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, PRESET_STEPS,
+                            time_constant=time_constant, second_step=has_second_step(args.fref),
+                            settled=RING_SETTLED,
+                            check_cycles=SHORT_CHECK_CYCLES if has_window_run(args.fref) else WINDOW_CYCLES)
+        plans = [("settling", settling)]
         if has_window_run(args.fref):
             start = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, PRESET_STEPS, until_settled=True,
                              settled=RING_SETTLED)
-            print(f"# start run: T/{start.steps}, {start.stop} cycles from the preset")
-            state = transient(workdir / "start", header, netlist, start, vdd, point.band, preset, "start")
-            starts = [Points(workdir / "start", "start")]
-            # The window run holds the 16-cycle lock check, so the settling run holds a shorter one and
-            # starts it later, because the restart moves e by about 1 ps over its first four cycles.
-            settling = Timeline(args.fref, point.gain, RESTART_ERROR, PRESET_STEPS, time_constant=time_constant,
-                                restart=True, second_step=has_second_step(args.fref), settled=RESTART_SETTLED,
-                                check_cycles=RESTART_CHECK_CYCLES)
             windowed = Timeline(args.fref, point.gain, STEP_CHANGE_ERROR, WINDOW_STEPS, restart=True,
                                 code_change=True)
-            jobs = [(workdir, settling, "settling"), (workdir / "window", windowed, "window")]
-        else:
-            settling = Timeline(args.fref, point.gain, PRESET_ERROR + MODEL_SPREAD, PRESET_STEPS,
-                                time_constant=time_constant, settled=RING_SETTLED)
-            jobs = [(workdir, settling, "settling")]
-        for _, timeline, name in jobs:
-            print(f"# {name} run: T/{timeline.steps}, lock check from cycle {timeline.window} to "
-                  f"{timeline.check_end}"
+            plans += [("start", start), ("window", windowed)]
+        for name, timeline in plans:
+            print(f"# {name} run: T/{timeline.steps}"
+                  + (f", {timeline.stop} cycles from the preset" if timeline.snapshot else
+                     f", lock check from cycle {timeline.window} to {timeline.check_end}")
                   + (f", phase step at cycle {timeline.step}" if timeline.step else "")
                   + (f", second step at cycle {timeline.second_step}" if timeline.second_step else "")
                   + (f", code {CODE} at cycle {timeline.code}" if timeline.code else "")
-                  + f", {timeline.stop:.1f} cycles" + (" from the start run's state" if state else ""))
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            futures = [pool.submit(transient, folder, header, netlist, timeline, vdd, point.band, preset, name, state)
-                       for folder, timeline, name in jobs]
+                  + ("" if timeline.snapshot else f", {timeline.stop:.1f} cycles")
+                  + (" from the start run's state" if timeline.release == 0 else ""))
+
+        # The settling run goes from the preset beside the start run, because a restart from the start
+        # run's state kicks e by about 1 ps and starts another bias ring. The window run follows the start run.
+        starts = []
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            futures = [pool.submit(transient, workdir, header, netlist, settling, vdd, point.band, preset,
+                                   "settling")]
+            if has_window_run(args.fref):
+                state = transient(workdir / "start", header, netlist, start, vdd, point.band, preset, "start")
+                starts = [Points(workdir / "start", "start")]
+                futures.append(pool.submit(transient, workdir / "window", header, netlist, windowed, vdd,
+                                           point.band, preset, "window", state))
             runs = [future.result() for future in futures]
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         run_s = runs[0]

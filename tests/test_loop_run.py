@@ -68,7 +68,7 @@ def write_run(folder, timeline, e=0.0, ref_wobble=0.0, tap_follows_ref=False, vf
 
 @pytest.fixture
 def timeline():
-    return loop.Timeline(FREF, 0.15, loop.RESTART_ERROR, loop.SETTLING_STEPS, restart=True)
+    return loop.Timeline(FREF, 0.15, loop.STEP_CHANGE_ERROR, loop.PRESET_STEPS, restart=True)
 
 
 # LOCK CHECK AND WINDOW

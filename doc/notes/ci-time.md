@@ -189,3 +189,17 @@ typical (schematic, band 0 and the middle of the lock range only for the samples
 
 The typical runs before the change were direct ngspice runs of the decks written for the runs after
 it, with the option line taken out. The ten-sample run was not repeated through signoff.
+
+## The loop points at T/100
+
+The loop bench's start and settling runs now take T/100 and hold their lock check once the bias ring has died out, and the 500 MHz settling run goes from the preset beside the start run (the note 'Loop bench: numerical noise, a second step and the first reaction'). Each figure is cpu_s of one bench run on two cores of this machine beside one other run (schematic).
+
+| Point | Before | After | Runs |
+|---|---|---|---|
+| fast, 600 MHz | 4,084 points, 240 s | 9,362 points, 448 s | runs/noise0_fast_6e8, runs/noise2_fast_6e8 |
+| typical, 600 MHz | not run | 11,938 points, 556 s | runs/noise3_typical_6e8 |
+| fast, 500 MHz, settling run restarted | 739 s in clean-clone CI | 19,281 points, 960 s | runs/noise1_fast_5e8 |
+| typical, 500 MHz, settling run restarted | 748 s in clean-clone CI | 23,401 points, 1,095 s | runs/noise3_typical_5e8 |
+| typical, 500 MHz, settling run from the preset | 748 s in clean-clone CI | 28,553 points, 1,342 s | runs/noise4_typical_5e8 |
+
+At typical and 500 MHz the bench took 837 s from start to end with the settling run from the preset, against 1,082 s with it restarted, because the start and window runs together are no longer than the settling run. A time point at T/100 costs 44 to 50 ms here. From the committed fits the nine points plan about 142,000 time points in all their runs against about 71,500 before. At 48 ms a point we estimate the loop bench's transistor runs at about 6,800 s of CPU, against 3,900 to 5,300 s in the last clean-clone run (its 500 MHz points took 739 to 878 s and the others 252 to 488 s). The slow 500 MHz point stays the longest chain, with about 870 s of transistor runs after its fit (the settling run from the preset, 33,650 points in its three runs), so CI may grow by several minutes. This has not been timed in CI.

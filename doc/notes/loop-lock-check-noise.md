@@ -77,7 +77,7 @@ A second, smaller fault showed at typical and 600 MHz once the ring was gone. Fr
 
 ### Attempts
 
-Every run is one bench point, schematic, `signoff sim` on two cores beside one other run.
+Each run is one bench point (schematic, `signoff sim` on two cores, beside one other run).
 
 | Attempt | Run | Lock check | Time points | cpu_s | Spread | Share of the first reaction's room |
 |---|---|---|---|---|---|---|
@@ -86,27 +86,39 @@ Every run is one bench point, schematic, `signoff sim` on two cores beside one o
 | 2: T/100, the same down to 0.01 ps | runs/noise2_fast_6e8 | 41 to 57 | 9,362 | 448 | 0.040 ps | 3.25 % |
 | 3: start and settling runs at T/100, start run to 0.02 ps (fast, 500 MHz) | runs/noise1_fast_5e8 | 8 to 16 of the settling run | start 4,380, settling 7,572, window 7,329 | 960 | 0.041 ps | 2.73 % |
 | 4: as 2 at typical and 600 MHz | runs/noise2_typical_6e8 | 55 to 71 | 11,938 | 525 | 0.106 ps | 7.66 % |
+| 5: as 4 with refclk's PWL times in ten digits | runs/noise3_typical_6e8 | 55 to 71 | 11,938 | 556 | 0.010 ps | 0.72 % |
+| 6: as 3 and 5 at typical and 500 MHz, start run to 0.01 ps | runs/noise3_typical_5e8 | 10 to 18 of the settling run | start 6,284, settling 9,364, window 7,753 | 1,095 | 0.138 ps | 9.31 % |
+| 7: settling run from the preset beside the start run (typical, 500 MHz) | runs/noise4_typical_5e8 | 56 to 64 | start 6,284, settling 14,516, window 7,753 | 1,342 | 0.014 ps | 0.92 % |
 
-In attempt 1 the first two cycles of the check still carried the ring's tail (-2.651 and -2.657 ps against -2.68 to -2.72 ps after them). Attempt 4 had settled to 0.03 ps by cycle 45, and the rest of its spread was the PWL rounding above. At fast and 500 MHz the window run's lock check moved by 0.14 ps, 0.3 percent of the static phase error's room. The earlier figure there was 125.6 percent.
+In attempt 1 the first two cycles of the check still carried the ring's tail (-2.651 and -2.657 ps against -2.68 to -2.72 ps after them). Attempt 4 had settled to 0.03 ps by cycle 45, and the rest of its spread was the PWL rounding above, which attempt 5 removed. At fast and 500 MHz the window run's lock check moved by 0.14 ps, 0.3 percent of the static phase error's room. The earlier figure there was 125.6 percent.
+
+In attempt 6 the start run ended settled at -4.56 ps within 0.01 ps over its last 14 cycles. The restarted settling run began at -4.08 ps, rang down to -5.25 ps and was still drifting by 0.025 ps a cycle through its check (-4.31 to -4.41 ps). The window run rang in the same way from -4.49 ps. The restart does not carry the whole state, because the ladder nodes and the driven nodes are left to the operating point, and the kick of about 1 ps starts another bias ring. At fast it had died out in time (attempt 3), at typical it had not. In attempt 7 the settling run no longer restarts. It settles from the preset beside the start run, as the 400 and 600 MHz points do, and only the window run goes on from the start run's state. Its check then moved by 0.014 ps (0.92 percent). The window run's check still moves by 0.26 ps after the restart, which is 0.5 percent of the static phase error's room.
 
 ### Fix
 
-- Every start and settling run takes T/100 (with trtol 14, which no longer shortens any step). The 500 MHz start run takes it too, because a settling run restarted at another step than its start run sees the line delay move by a few ps.
-- A run from the preset, the 500 MHz start run included, starts its lock check (or stops) once the first-order decay from the preset error would be down to 0.01 ps in place of 1 ps. This is a count of cycles fixed before the run, 41 at fast and 600 MHz against 18 before. The restarted 500 MHz settling run keeps its own start, 0.5 ps after the restart.
+- Every start and settling run takes T/100 (with trtol 14, which no longer shortens any step).
+- A run from the preset starts its lock check, or stops in the case of the 500 MHz start run, once the first-order decay from the preset error would be down to 0.01 ps in place of 1 ps. This is a count of cycles fixed before the run, 41 at fast and 600 MHz against 18 before.
+- At 500 MHz the settling run goes from the preset beside the start run, and the window run follows the start run. The chain of runs is about as long as before, because the start run and the window run together take about as many time points as the settling run.
 - refclk's PWL times are written with ten digits.
 
 tests/test_loop_run.py replays the ring of attempt 1 (tests/cases/loop_ring_fast_600.txt) through the lock check. The check that the timeline now places leaves 3.2 percent of the room, and the one placed by the decay to 1 ps leaves 134 percent. Another test holds the reference edges on the period grid after 100 ns.
 
 ### Effect on the judged figures
 
-The finer step moved the transistors' reaction to the step as well. The model's side was not changed.
+The finer step and the later check moved the transistors' reaction to the step as well. The model's side was not changed.
 
-| Figure | Fast, 600 MHz, T/50 | Fast, 600 MHz, T/100 | Fast, 500 MHz, CI | Fast, 500 MHz, T/100 |
+| Point and step | Run | model_error_pct | model_error_second_pct | first_reaction (transistors' first reaction) |
 |---|---|---|---|---|
-| model_error_pct | 13.09 % | 12.68 % | | 10.14 % |
-| model_error_second_pct | | | 20.79 % | 29.98 % |
-| first_reaction | 1.221 (13.61 ps on transistors) | 1.352 (12.29 ps) | 1.425 | 1.307 (15.13 ps) |
+| fast, 600 MHz, T/50 | runs/noise0_fast_6e8 | 13.09 % | | 1.221 (13.61 ps) |
+| fast, 600 MHz, T/100 | runs/noise2_fast_6e8 | 12.68 % | | 1.352 (12.29 ps) |
+| fast, 500 MHz, T/50 | clean-clone CI | | 20.79 % | 1.425 |
+| fast, 500 MHz, T/100 | runs/noise1_fast_5e8 | 10.14 % | 29.98 % | 1.307 (15.13 ps) |
+| typical, 600 MHz, T/50 | clean-clone CI | | | 1.190 |
+| typical, 600 MHz, T/100 | runs/noise3_typical_6e8 | 18.40 % | | 1.094 (13.78 ps) |
+| typical, 500 MHz, T/50 | clean-clone CI | | 21.98 % | 1.050 |
+| typical, 500 MHz, T/100, restarted | runs/noise3_typical_5e8 | 15.21 % | 17.61 % | 1.127 (14.80 ps) |
+| typical, 500 MHz, T/100, from the preset | runs/noise4_typical_5e8 | 14.81 % | 17.66 % | 1.119 (14.90 ps) |
 
 ### Not run
 
-The slow corner, fast and typical 400 MHz, and typical 500 MHz after attempt 3 were not run with these settings. From the committed fits the planned steps of the start and settling runs grow from 49,600 to 105,950 over the nine points, most at the slow corner, where the decay to 0.01 ps takes 63 to 81 cycles. The note on CI time gives the cost.
+The slow corner and the 400 MHz points were not run with these settings, and fast 500 MHz was not run with its settling run from the preset. From the committed fits the nine points plan about 142,000 time points in all their runs against about 71,500 before, most at the slow corner, where the decay to 0.01 ps takes 63 to 81 cycles. The note on CI time gives the cost.
