@@ -62,7 +62,7 @@ At fast and 600 MHz the bench as it was (T/50, trtol 14, lock check from cycle 1
 
 ### Cause
 
-We cut the same deck to 50.5 cycles without the step and ran it at T/100 (trtol 14) and at T/200 (ngspice's default tolerance), schematic (runs/study_fast_6e8/t100_long and t200_long). Both show the same ring, which the T/50 run hides under its scatter:
+We cut the same deck to 50.5 cycles without the step and ran it at T/100 (trtol 14) and at T/200 (ngspice's default tolerance) in direct ngspice runs side by side, schematic (runs/study_fast_6e8/t100_long and t200_long). Both show the same ring, which the T/50 run hides under its scatter:
 
 | Cycle | 17 | 21 | 25 | 30 | 34 | 38 | 42 to 50 |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ We cut the same deck to 50.5 cycles without the step and ran it at T/100 (trtol 
 
 The ring has a period of about 10 cycles and dies out near cycle 42. The two steps agree within 0.1 ps through it, so it is the loop's own settling with the bias lag and not a numerical effect. The lock check from cycle 18 lay inside it. The first-order decay that placed the check (1 - 7g/8 a cycle, from 30 ps down to 1 ps) reaches 1 ps after 16 cycles, while the transistors need about 40. The model with its fitted lag settles faster than the transistors as well, to 0.05 ps after 32 cycles from the same start.
 
-At T/100 every step sat at the maximum (no rejected point) and each point took 4.5 Newton iterations. The T/200 run took 10,714 points against 5,666 for the same 50.5 cycles.
+At T/100 every step sat at the maximum (no rejected point) and each point took 4.5 Newton iterations. The T/200 run took 10,714 points and 477 s of analysis against 5,666 points and 310 s at T/100 for the same 50.5 cycles.
 
 A second, smaller fault showed at typical and 600 MHz once the ring was gone. From cycle 61 on, e jumped by 0.1 ps in every third cycle. refclk's PWL times were written with seven digits, which leaves steps of 0.1 ps once t passes 100 ns, and at 600 MHz the rounding of k T repeats every three cycles. The 400 and 500 MHz periods are exact in seven digits and were not affected.
 
