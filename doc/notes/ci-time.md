@@ -198,6 +198,7 @@ The loop bench's start and settling runs now take T/100 and hold their lock chec
 |---|---|---|---|
 | fast, 400 MHz | 6,284 points, 295 s (the note on the loop's run time) | 8,431 points, 458 s | runs/noise5_fast_4e8 |
 | fast, 600 MHz | 4,084 points, 240 s | 9,362 points, 448 s | runs/noise0_fast_6e8, runs/noise2_fast_6e8 |
+| slow, 600 MHz | 252 to 488 s in clean-clone CI | 16,978 points, 744 s | runs/noise5_slow_6e8 |
 | typical, 600 MHz | not run | 11,938 points, 556 s | runs/noise3_typical_6e8 |
 | fast, 500 MHz, settling run restarted | 739 s in clean-clone CI | 19,281 points, 960 s | runs/noise1_fast_5e8 |
 | typical, 500 MHz, settling run restarted | 748 s in clean-clone CI | 23,401 points, 1,095 s | runs/noise3_typical_5e8 |

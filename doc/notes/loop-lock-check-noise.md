@@ -90,6 +90,7 @@ Each run is one bench point (schematic, `signoff sim` on two cores, beside one o
 | 6: as 3 and 5 at typical and 500 MHz, start run to 0.01 ps | runs/noise3_typical_5e8 | 10 to 18 of the settling run | start 6,284, settling 9,364, window 7,753 | 1,095 | 0.138 ps | 9.31 % |
 | 7: settling run from the preset beside the start run (typical, 500 MHz) | runs/noise4_typical_5e8 | 56 to 64 | start 6,284, settling 14,516, window 7,753 | 1,342 | 0.014 ps | 0.92 % |
 | 8: as 2 at fast and 400 MHz | runs/noise5_fast_4e8 | 36 to 52 | 8,431 | 458 | 0.024 ps | 1.35 % |
+| 9: as 5 at slow and 600 MHz | runs/noise5_slow_6e8 | 81 to 97 | 16,978 | 744 | 0.031 ps | 1.77 % |
 
 In attempt 1 the first two cycles of the check still carried the ring's tail (-2.651 and -2.657 ps against -2.68 to -2.72 ps after them). Attempt 4 had settled to 0.03 ps by cycle 45, and the rest of its spread was the PWL rounding above, which attempt 5 removed. At fast and 500 MHz the window run's lock check moved by 0.14 ps, 0.3 percent of the static phase error's room. The earlier figure there was 125.6 percent.
 
@@ -111,6 +112,7 @@ The finer step and the later check moved the transistors' reaction to the step a
 | Point and step | Run | model_error_pct | model_error_second_pct | first_reaction (transistors' first reaction) |
 |---|---|---|---|---|
 | fast, 400 MHz, T/100, check from cycle 36 | runs/noise5_fast_4e8 | 10.17 % | | 1.255 (17.86 ps) |
+| slow, 600 MHz, T/100, check from cycle 81 | runs/noise5_slow_6e8 | 12.32 % | | 0.965 (17.38 ps) |
 | fast, 600 MHz, T/50 | runs/noise0_fast_6e8 | 13.09 % | | 1.221 (13.61 ps) |
 | fast, 600 MHz, T/100 | runs/noise2_fast_6e8 | 12.68 % | | 1.352 (12.29 ps) |
 | fast, 500 MHz, T/50 | clean-clone CI | | 20.79 % | 1.425 |
@@ -123,4 +125,4 @@ The finer step and the later check moved the transistors' reaction to the step a
 
 ### Not run
 
-The slow corner and typical 400 MHz were not run with these settings, and fast 500 MHz was not run with its settling run from the preset. From the committed fits the nine points plan about 142,000 time points in all their runs against about 71,500 before, most at the slow corner, where the decay to 0.01 ps takes 63 to 81 cycles. The note on CI time gives the cost.
+Slow 400 and 500 MHz and typical 400 MHz were not run with these settings, and fast 500 MHz was not run with its settling run from the preset. From the committed fits the nine points plan about 142,000 time points in all their runs against about 71,500 before, most at the slow corner, where the decay to 0.01 ps takes 63 to 81 cycles. The note on CI time gives the cost.
