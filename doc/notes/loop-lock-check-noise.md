@@ -96,3 +96,76 @@ We ran the deck at fast with refclk at 489.4 MHz, so that the period equals the 
 ### First reaction at fast
 
 At fast and 500 MHz the transistors' first reaction hardly depends on the step: 13.9 ps after T/8 and 13.5 ps after T/16 (runs/model2). The model gives 19.1 and 10.9 ps, of which the changes of the edge give 10.0 and 6.3 ps and the pump through the bias lag the rest. No measured change of the edge gives a pump share that grows as the step halves, so the first reaction at fast stays open. The next step is to read the line's delay cell by cell in the loop's own step cycle.
+
+## Settling past the bias ring at T/100
+
+### What we saw
+
+At fast and 600 MHz the bench as it was (T/50, trtol 14, lock check from cycle 18 to 34) gave the figure of the clean-clone CI run again, 3.58 ps over the lock check and 262.8 percent of the first reaction's room (runs/noise0_fast_6e8, schematic). e jumped by up to 2.5 ps from one cycle to the next, with lone cycles at -3.7 and -3.5 ps. Cubic interpolation of the crossings instead of linear moved the spread only to 3.24 ps on the same data, so the scatter is in the simulation and not in the measurement.
+
+### Cause
+
+We cut the same deck to 50.5 cycles without the step and ran it at T/100 (trtol 14) and at T/200 (ngspice's default tolerance) in direct ngspice runs side by side, schematic (runs/study_fast_6e8/t100_long and t200_long). Both show the same ring, which the T/50 run hides under its scatter:
+
+| Cycle | 17 | 21 | 25 | 30 | 34 | 38 | 42 to 50 |
+|---|---|---|---|---|---|---|---|
+| e at T/100 (ps) | -3.85 | -1.61 | -3.03 | -2.51 | -2.78 | -2.65 | -2.68 to -2.72 |
+| e at T/200 (ps) | -3.96 | -1.62 | -3.12 | -2.56 | -2.78 | -2.72 | -2.73 to -2.80 |
+
+The ring has a period of about 10 cycles and dies out near cycle 42. The two steps agree within 0.1 ps through it, so it is the loop's own settling with the bias lag and not a numerical effect. The lock check from cycle 18 lay inside it. The first-order decay that placed the check (1 - 7g/8 a cycle, from 30 ps down to 1 ps) reaches 1 ps after 16 cycles, while the transistors need about 40. The model with its fitted lag settles faster than the transistors as well, to 0.05 ps after 32 cycles from the same start.
+
+At T/100 every step sat at the maximum (no rejected point) and each point took 4.5 Newton iterations. The T/200 run took 10,714 points and 477 s of analysis against 5,666 points and 310 s at T/100 for the same 50.5 cycles.
+
+A second, smaller fault showed at typical and 600 MHz once the ring was gone. From cycle 61 on, e jumped by 0.1 ps in every third cycle. refclk's PWL times were written with seven digits, which leaves steps of 0.1 ps once t passes 100 ns, and at 600 MHz the rounding of k T repeats every three cycles. The 400 and 500 MHz periods are exact in seven digits and were not affected.
+
+### Attempts
+
+Each run is one bench point (schematic, `signoff sim` on two cores, beside one other run).
+
+| Attempt | Run | Lock check | Time points | cpu_s | Spread | Share of the first reaction's room |
+|---|---|---|---|---|---|---|
+| T/50, trtol 14, the bench as it was | runs/noise0_fast_6e8 | cycles 18 to 34 | 4,084 | 240 | 3.58 ps | 262.8 % |
+| 1: T/100, check once the first-order decay reaches 0.02 ps | runs/noise1_fast_6e8 | 38 to 54 | 9,026 | 457 | 0.067 ps | 5.45 % |
+| 2: T/100, the same down to 0.01 ps | runs/noise2_fast_6e8 | 41 to 57 | 9,362 | 448 | 0.040 ps | 3.25 % |
+| 3: start and settling runs at T/100, start run to 0.02 ps (fast, 500 MHz) | runs/noise1_fast_5e8 | 8 to 16 of the settling run | start 4,380, settling 7,572, window 7,329 | 960 | 0.041 ps | 2.73 % |
+| 4: as 2 at typical and 600 MHz | runs/noise2_typical_6e8 | 55 to 71 | 11,938 | 525 | 0.106 ps | 7.66 % |
+| 5: as 4 with refclk's PWL times in ten digits | runs/noise3_typical_6e8 | 55 to 71 | 11,938 | 556 | 0.010 ps | 0.72 % |
+| 6: as 3 and 5 at typical and 500 MHz, start run to 0.01 ps | runs/noise3_typical_5e8 | 10 to 18 of the settling run | start 6,284, settling 9,364, window 7,753 | 1,095 | 0.138 ps | 9.31 % |
+| 7: settling run from the preset beside the start run (typical, 500 MHz) | runs/noise4_typical_5e8 | 56 to 64 | start 6,284, settling 14,516, window 7,753 | 1,342 | 0.014 ps | 0.92 % |
+| 8: as 2 at fast and 400 MHz | runs/noise5_fast_4e8 | 36 to 52 | 8,431 | 458 | 0.024 ps | 1.35 % |
+| 9: as 5 at slow and 600 MHz | runs/noise5_slow_6e8 | 81 to 97 | 16,978 | 744 | 0.031 ps | 1.77 % |
+
+In attempt 1 the first two cycles of the check still carried the ring's tail (-2.651 and -2.657 ps against -2.68 to -2.72 ps after them). Attempt 4 had settled to 0.03 ps by cycle 45, and the rest of its spread was the PWL rounding above, which attempt 5 removed. At fast and 500 MHz the window run's lock check moved by 0.14 ps, 0.3 percent of the static phase error's room. The earlier figure there was 125.6 percent.
+
+In attempt 6 the start run ended settled at -4.56 ps within 0.01 ps over its last 14 cycles. The restarted settling run began at -4.08 ps, rang down to -5.25 ps and was still drifting by 0.025 ps a cycle through its check (-4.31 to -4.41 ps). The window run rang in the same way from -4.49 ps. The restart does not carry the whole state, because the ladder nodes and the driven nodes are left to the operating point, and the kick of about 1 ps starts another bias ring. At fast it had died out in time (attempt 3), at typical it had not. In attempt 7 the settling run no longer restarts. It settles from the preset beside the start run, as the 400 and 600 MHz points do, and only the window run goes on from the start run's state. Its check then moved by 0.014 ps (0.92 percent). The window run's check still moves by 0.26 ps after the restart, which is 0.5 percent of the static phase error's room.
+
+### Fix
+
+- Every start and settling run takes T/100 (with trtol 14, which no longer shortens any step).
+- A run from the preset starts its lock check, or stops in the case of the 500 MHz start run, once the first-order decay from the preset error would be down to 0.01 ps in place of 1 ps. This is a count of cycles fixed before the run, 41 at fast and 600 MHz against 18 before.
+- At 500 MHz the settling run goes from the preset beside the start run, and the window run follows the start run. The chain of runs is about as long as before, because the start run and the window run together take about as many time points as the settling run.
+- refclk's PWL times are written with ten digits.
+
+tests/test_loop_run.py replays the ring of attempt 1 (tests/cases/loop_ring_fast_600.txt) through the lock check. The check that the timeline now places leaves 3.2 percent of the room, and the one placed by the decay to 1 ps leaves 134 percent. Another test holds the reference edges on the period grid after 100 ns.
+
+### Effect on the judged figures
+
+The finer step and the later check moved the transistors' reaction to the step as well. The model's side was not changed.
+
+| Point and step | Run | model_error_pct | model_error_second_pct | first_reaction (transistors' first reaction) |
+|---|---|---|---|---|
+| fast, 400 MHz, T/100, check from cycle 36 | runs/noise5_fast_4e8 | 10.17 % | | 1.255 (17.86 ps) |
+| slow, 600 MHz, T/100, check from cycle 81 | runs/noise5_slow_6e8 | 12.32 % | | 0.965 (17.38 ps) |
+| fast, 600 MHz, T/50 | runs/noise0_fast_6e8 | 13.09 % | | 1.221 (13.61 ps) |
+| fast, 600 MHz, T/100 | runs/noise2_fast_6e8 | 12.68 % | | 1.352 (12.29 ps) |
+| fast, 500 MHz, T/50 | clean-clone CI | | 20.79 % | 1.425 |
+| fast, 500 MHz, T/100 | runs/noise1_fast_5e8 | 10.14 % | 29.98 % | 1.307 (15.13 ps) |
+| typical, 600 MHz, T/50 | clean-clone CI | | | 1.190 |
+| typical, 600 MHz, T/100 | runs/noise3_typical_6e8 | 18.40 % | | 1.094 (13.78 ps) |
+| typical, 500 MHz, T/50 | clean-clone CI | | 21.98 % | 1.050 |
+| typical, 500 MHz, T/100, restarted | runs/noise3_typical_5e8 | 15.21 % | 17.61 % | 1.127 (14.80 ps) |
+| typical, 500 MHz, T/100, from the preset | runs/noise4_typical_5e8 | 14.81 % | 17.66 % | 1.119 (14.90 ps) |
+
+### Not run
+
+Slow 400 and 500 MHz and typical 400 MHz were not run with these settings, and fast 500 MHz was not run with its settling run from the preset. From the committed fits the nine points plan about 142,000 time points in all their runs against about 71,500 before, most at the slow corner, where the decay to 0.01 ps takes 63 to 81 cycles. The note on CI time gives the cost.
