@@ -46,10 +46,8 @@ CODE_SETTLE_CYCLES = 4
 CODE_WINDOW_CYCLES = 8
 SETTLING_STEPS = 50        # T/50 in the stopped-reference runs
 PRESET_STEPS = 100         # T/100 in every start and settling run, where T/50 left e a numerical scatter
-LONG_STEP = 40e-12         # 50 ps steps gave e a numerical swing at the fast corner and 400 MHz (see its note)
 SETTLING_TRTOL = 14        # twice ngspice's default truncation tolerance, in the settling runs alone (see its note)
 WINDOW_STEPS = 200         # T/200 for the jitter rows at 500 MHz
-RESTART_ERROR = 2e-12      # e after a restart from the start run's state at the same step
 SHORT_CHECK_CYCLES = 8     # the 500 MHz settling run's lock check, beside the window run's 16 cycles
 STEP_CHANGE_ERROR = 3e-12  # e after a restart at T/200, where the line delay moves by a few ps with the step
 # Nodes that a restart leaves to the operating point: those that a source drives, and the taps of the
@@ -65,11 +63,6 @@ def has_window_run(fref):
     """The jitter rows are judged at 500 MHz alone, so only that point runs at T/200."""
     return abs(fref - 5e8) < 1e6
 
-
-def preset_steps(fref):
-    """Steps a cycle of a settling run from the preset."""
-    step = 1.0 / fref / SETTLING_STEPS
-    return PRESET_STEPS if step > LONG_STEP and not math.isclose(step, LONG_STEP) else SETTLING_STEPS
 
 
 def has_second_step(fref):

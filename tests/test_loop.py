@@ -60,7 +60,7 @@ def test_restarted_run_has_no_release_and_no_preset():
 # SECOND STEP
 
 def test_second_step_follows_the_first_reaction():
-    run = loop.Timeline(5e8, 0.15, loop.RESTART_ERROR, loop.SETTLING_STEPS, time_constant=7.0, restart=True,
+    run = loop.Timeline(5e8, 0.15, 2e-12, loop.SETTLING_STEPS, time_constant=7.0, restart=True,
                         second_step=True)
     assert run.second_step == run.step + run.after_step
     assert run.stop == run.second_step + run.after_step + 1.5
@@ -125,10 +125,8 @@ def test_limits_come_from_the_rows():
         loop.row_limit("no_such_row", "max")
 
 
-def test_preset_runs_take_no_step_over_40_ps():
-    assert loop.preset_steps(4e8) == 100
-    assert loop.preset_steps(5e8) == loop.preset_steps(6e8) == 50
-    slow = loop.Timeline(4e8, 0.15, 30e-12, loop.preset_steps(4e8), time_constant=7.0)
+def test_preset_runs_take_t_over_100():
+    slow = loop.Timeline(4e8, 0.15, 30e-12, loop.PRESET_STEPS, time_constant=7.0)
     assert "trtol=14" in loop.stimulus(slow, 1.2, 3, 0.6) and "tstep=2.50000e-11" in loop.stimulus(slow, 1.2, 3, 0.6)
 
 
