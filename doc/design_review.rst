@@ -102,9 +102,9 @@ First review
      - 50 steps a cycle while settling, 200 only in the jitter window, and the gain and pump current
        measured at the lock point only.
      - The loop bench prints time_points and cpu_s. Every point settles, holds lock and takes the T/8 step
-       at T/50; at 500 MHz a start run settles from the preset, and the settling run and a window run at
-       T/200 for the jitter rows go on side by side from its state (see the failure notes on the loop's
-       run time and on the window run).
+       at T/100; at 500 MHz the settling run and a start run settle side by side from the preset, and a
+       window run at T/200 for the jitter rows goes on from the start run's state (see the failure notes
+       on the loop's run time, on the window run and on numerical noise).
    * - 13
      - Duty cycle needs latches sized for offset.
      - medium
@@ -256,7 +256,7 @@ faults were found. The table keeps each case, the fix taken and the bench or row
      - No loop point fit 12 minutes at T/200.
      - high
      - Model agreement over three time constants of the slower response, KLU in the loop deck, and every
-       point's settling run at T/50; only the 500 MHz window run, which carries the jitter rows, runs at
+       point's settling run at T/100; only the 500 MHz window run, which carries the jitter rows, runs at
        T/200, beside the settling run and from the state at the end of the start run.
      - time_points and cpu_s of every loop point, and CI's total time (listed while over its limits).
    * - 27

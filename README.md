@@ -39,10 +39,10 @@ refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator e
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/hilat.toml`) on
-the commit that lists the longer runs in this file. Each comes either from the schematic (no layout is
+the commit that settles the loop points at T/100. Each comes either from the schematic (no layout is
 drawn yet) or from the phase-domain model fitted to schematic block simulations at the same corner, as
-the last column says. Every loop point settles from a preset near lock and takes a T/8 reference step at
-T/50 (T/100 at 400 MHz), and at 500 MHz a T/16 step follows while a window run at T/200 measures the
+the last column says. Every loop point settles from a preset near lock at T/100, holds its lock check once the
+bias ring has died out and takes a T/8 reference step, and at 500 MHz a T/16 step follows while a window run at T/200 measures the
 jitter, the power and the spacing at interpolator codes 0 and 7. The loop runs have no noise sources, so
 their jitter is deterministic. Random jitter is an estimate from .noise densities and the cells'
 sensitivity, shaped by the model's closed loop with its fitted bias lag. The rows still open are listed,
@@ -51,13 +51,14 @@ with their figures, in signoff/pending, which CI prints.
 | Figure | Limit | typical / slow / fast | Source |
 |---|---|---|---|
 | Transistor loop locked at 400, 500 and 600 MHz, one period, flags clear, taps in order | locked | every point | schematic, loop |
-| Static phase error, 500 MHz | 50 ps | 4.8 / 3.2 / 2.2 ps | schematic, loop (window run) |
-| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.51 / 0.27 / 0.18 ps | schematic, loop (window run) |
+| Static phase error, 500 MHz | 50 ps | 4.7 / 3.1 / 2.2 ps | schematic, loop (window run) |
+| Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.30 / 0.20 / 0.16 ps | schematic, loop (window run) |
 | Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 mW at typical | schematic, loop (window run) |
 | Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.180 / 0.156 / 0.160; 0.137 / 0.117 / 0.110; 0.238 / 0.204 / 0.210 | model, loop |
-| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 11.7 / 14.4 / 18.6; 10.8 / 13.4 / 12.3; 10.2 / 12.6 / 13.1 % | both, loop (settling run) |
-| Model against transistors after a T/16 step, 500 MHz | 20 % (project) | 22.0 / 17.8 / 20.8 %, missed at typical and fast | both, loop (settling run) |
-| First reaction after the T/8 step, model over transistors, 400 / 500 / 600 MHz | 0.9 to 1.1 (project) | 1.10 / 1.05 / 1.19; 0.95 / 0.94 / 0.95; 1.25 / 1.42 / 1.22, missed at five points | both, loop (settling run) |
+| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 11.4 / 14.0 / 17.4; 11.2 / 9.5 / 12.2; 10.2 / 8.8 / 12.4 % | both, loop (settling run) |
+| Model against transistors after a T/16 step, 500 MHz | 20 % (project) | 11.6 / 9.0 / 25.6 %, missed at fast | both, loop (settling run) |
+| First reaction after the T/8 step, model over transistors, 400 / 500 / 600 MHz | 0.9 to 1.1 (project) | 1.15 / 1.10 / 1.08; 0.94 / 0.95 / 0.97; 1.33 / 1.26 / 1.38, missed at four points | both, loop (settling run) |
+| Numerical noise over the lock check, share of the tightest judged room, 400 / 500 / 600 MHz | 5 % (project) | 1.12 / 0.92 / 0.72; 1.41 / 0.67 / 1.77; 1.35 / 1.74 / 2.50 % | schematic, loop (settling run) |
 | Lock time from reset, 400 / 600 MHz | 3 us | 1.18 / 0.78; 1.18 / 1.05; 1.18 / 0.78 us | model, model |
 | Harmonic locks in the cold starts | 0 | 0 / 0 / 0 | model, model |
 | Bandwidth over fref, widest band and reference | 0.1 | 0.069 / 0.048 / 0.099 | model, model |
@@ -91,11 +92,12 @@ make loop    # the loop locking at typical and 500 MHz, with doc/plots/lock_tran
 make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 ```
 
-Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit and the
-start run, then the settling run at T/50 beside the window run at T/200, on two cores; that point took
-955 s from start to end in the CI run above. `make test` runs every bench at the three corners; it took
-33.7 minutes on eight cores in that run (spec 27.1, faults 6.5), within the 60 minutes that CI allows
-and above its aim of 30 (listed in signoff/pending).
+Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit, then
+the settling run from the preset beside the start run at T/100, and the window run at T/200 from the
+start run's state, on two cores; that point took 1,462 s from start to end in the CI run above, on a
+loaded machine. `make test` runs every bench at the three corners; it took 42.6 minutes on eight cores
+in that run (spec 36.1, faults 6.4), within the 60 minutes that CI allows and above its aim of 30
+(listed in signoff/pending).
 
 ## Longer runs
 

@@ -12,6 +12,7 @@ CI's run of `signoff run signoff/hilat.toml` took longer than the 60 minutes tha
 | 3b | at 500 MHz a start run settles from the preset and the settling and window runs restart from its state (second fix in the note on the window run); the model bench splits each band's line levels into two decks, starts the clamp beside the thresholds and computes the model's figures beside the jitter estimate | 53.9 minutes: spec 42.0, faults 11.8 (clean-clone run of the commit that restarts the 500 MHz runs from a start run's state) |
 | 4 | none: the detector's blind-time and mismatch runs of the spe bench, the release bench at three frequencies with three mismatch samples, the buffer bench's lock point search in every sample, the cell bench's comparison cells and the model's jitter by source were added | 87.7 minutes (5,264 s; CI run of the commit that merged the blind-time bench, the spe spread samples and the release bench over frequency), over the 60 allowed; no per-stage split was kept |
 | 5 | the release and buffer benches take the band and lock point from the committed fits, the model bench's pulse, pump, blind-time and lag decks are shorter, the spe deck runs on KLU without the direct operating-point attempt; the loop bench gained a second step at 500 MHz and T/100 at 400 MHz, the line bench its temperature ends | 33.7 minutes: spec 27.1, faults 6.5 (clean-clone run of the commit that lists the longer runs in the README); the loop points took 252 to 878 s of CPU each; the next commit, whose buffer bench searches off the corners, took 36.3 minutes (spec 28.6, faults 7.5) with the same figures |
+| 6 | the loop bench's start and settling runs at T/100 with the lock check after the bias ring, and the 500 MHz settling run from the preset beside the start run; the lag deck takes a T/16 step as well | 42.6 minutes: spec 36.1, faults 6.4 (clean-clone run of the commit that settles the loop points at T/100); the loop points took 444 to 1,713 s of CPU each, the slow 500 MHz point the most |
 
 ## Where the time went in attempt 2
 
@@ -204,4 +205,4 @@ The loop bench's start and settling runs now take T/100 and hold their lock chec
 | typical, 500 MHz, settling run restarted | 748 s in clean-clone CI | 23,401 points, 1,095 s | runs/noise3_typical_5e8 |
 | typical, 500 MHz, settling run from the preset | 748 s in clean-clone CI | 28,553 points, 1,342 s | runs/noise4_typical_5e8 |
 
-At typical and 500 MHz the bench took 837 s from start to end with the settling run from the preset, against 1,082 s with it restarted, because the start and window runs together are no longer than the settling run. A time point at T/100 costs 44 to 50 ms here. From the committed fits the nine points plan about 142,000 time points in all their runs against about 71,500 before. At 48 ms a point we estimate the loop bench's transistor runs at about 6,800 s of CPU, against 3,900 to 5,300 s in the last clean-clone run (its 500 MHz points took 739 to 878 s and the others 252 to 488 s). The slow 500 MHz point stays the longest chain, with about 870 s of transistor runs after its fit (the settling run from the preset, 33,650 points in its three runs), so CI may grow by several minutes. This has not been timed in CI.
+At typical and 500 MHz the bench took 837 s from start to end with the settling run from the preset, against 1,082 s with it restarted, because the start and window runs together are no longer than the settling run. A time point at T/100 costs 44 to 50 ms here. From the committed fits the nine points plan about 142,000 time points in all their runs against about 71,500 before. At 48 ms a point we estimate the loop bench's transistor runs at about 6,800 s of CPU, against 3,900 to 5,300 s in the last clean-clone run (its 500 MHz points took 739 to 878 s and the others 252 to 488 s). The slow 500 MHz point stays the longest chain, with about 870 s of transistor runs after its fit (the settling run from the preset, 33,650 points in its three runs), so CI may grow by several minutes. In the clean-clone run of the commit that settles the loop points at T/100 the nine points took 444 to 1,713 s of CPU (the slow 500 MHz point the most, 37,253 time points) and CI took 42.6 minutes, spec 36.1 and faults 6.4, against 38.0 before.
