@@ -15,8 +15,8 @@ Recovery is the first cycle after the restart (the restart edge is cycle 1) from
 
 | Corner, MHz | Stop | vctrl before, at restart, lowest (V) | vslow in stop | Line at restart, slowest (ps) | Recovery (cycles) |
 |---|---|---|---|---|---|
-| slow, 500 | 200 ns | 0.526, 0.171, 0.047 | yes | 2748, 2748 | 35 |
-| slow, 500 | 2 cycles | 0.526, 0.275, 0.275 | no | 2048, 2465 | 29 |
+| slow, 500 | 200 ns | 0.526, 0.171, 0.047 | yes | 2748, 2748 | 34 |
+| slow, 500 | 2 cycles | 0.526, 0.275, 0.275 | no | 2048, 2465 | 28 |
 | slow, 600 | 200 ns | 0.546, 0.157, 0.032 | yes | 2310, 2310 | 43 |
 | slow, 600 | 2 cycles | 0.546, 0.284, 0.284 | no | 1695, 2018 | 30 |
 | typical, 500 | 200 ns | 0.563, 0.203, 0.066 | yes | 2881, 2881 | 22 |
@@ -40,7 +40,8 @@ Smaller falls of 1 to 3 mV a cycle appear at slow while the line is still 20 to 
 
 - hilat/stopped.py picks the band and the preset from the committed fit as the loop bench does. A start run at T/50 settles the loop (33 cycles at slow and 500 MHz). Both stops then restart from its state side by side, one ngspice thread each, with 12 held cycles before the stop.
 - The 200 ns stop is split into three runs, each restarted from the state at the end of the one before. The first holds the 12 cycles and the first 10 cycles of the stop at T/50. The second runs the rest of the stop at T/10, where nothing switches and vctrl sits on the limiter. The third runs the last cycle of the stop and 150 cycles after it at T/50. The stop's lowest vctrl falls inside the first run.
-- The points took 540 to 629 s from start to end and 930 to 1,138 s of CPU each, with ngspice pinned to two cores.
+- The points took 676 to 758 s from start to end and 1,193 to 1,358 s of CPU each, four points at once on eight cores (`make -j4 stopped-reference`).
+- The record was made again once the stopped runs took their own refclk and the committed fits carried the T/16 phase-step changes. Against the record before it, recovery at slow and 500 MHz came one cycle sooner (34 and 28 cycles), e and the tap places moved by 1.7 ps at most, and two sampler bits flipped next to an edge; no other figure of the table moved.
 
 ## Not run
 
