@@ -39,6 +39,7 @@ STEP_FINAL = 3            # last edges averaged for the settled delay
 HELD_CYCLES = 10          # cycles from start-up by which the held delay must settle
 HELD_TOLERANCE = 1e-12    # edge-to-edge change that counts as settled
 PARALLEL = 4              # ngspice runs side by side, one thread each
+KEPT_STEP = 0.05e6        # Hz between the references at which the kept reach is tried
 
 
 # DECK
@@ -452,6 +453,37 @@ def range_over(ends):
     return 1e-6 / ends[low][1], low, 1e-6 / ends[high][0], high
 
 
+def band_rule(fit):
+    """The logic's band search on pcmp's offset from a fit, as rule(clamped, period)."""
+    from hilat.sequence import search_band
+    return lambda clamped, period: search_band(clamped, period, fit.pcmp_offset)
+
+
+def kept_reach(rule, clamped, slow_end, step=KEPT_STEP):
+    """Highest and lowest reference at which the band search keeps a band that then reaches T between the flags.
+
+    rule(clamped, period) is the logic's band search, and clamped(band) and slow_end(band) give a band's
+    delays at the clamp level and at the slow end. No band reaches beyond band 0's clamp level or band 3's
+    slow end, so each end is tried inward from there, one step at a time.
+    """
+    def kept(fref):
+        period = 1.0 / fref
+        band = rule(clamped, period)
+        return band is not None and clamped(band) < period < slow_end(band)
+
+    top, bottom = 1.0 / clamped(0), 1.0 / slow_end(3)
+    if not (np.isfinite(top) and np.isfinite(bottom)) or bottom >= top:
+        raise measure.MeasureError(f"band 0's clamp level ({1e-6 * top:.1f} MHz) does not reach above band 3's "
+                                   f"slow end ({1e-6 * bottom:.1f} MHz)")
+    tries = [k * step for k in range(int((top - bottom) / step) + 1)]
+    high = next((top - shift for shift in tries if kept(top - shift)), None)
+    if high is None:
+        raise measure.MeasureError(f"the search keeps no band that reaches T between {1e-6 * bottom:.1f} and "
+                                   f"{1e-6 * top:.1f} MHz")
+    low = next(bottom + shift for shift in tries if kept(bottom + shift))
+    return high, low
+
+
 def lock_between(levels, delays, period):
     """vctrl where the delay is the period, and the delay gain there (s/V, positive), from two levels.
 
@@ -502,12 +534,13 @@ def temperature_ends(points, temp, vdd, fit, period, log=print):
     """Range over the temperature and supply ends, and the 500 MHz lock at each temperature end."""
     # imported here, because the model imports this module through its fits
     from hilat.analog import ModelError, bandwidth_ratio, loop_gain
-    from hilat.sequence import search_band
 
     # RANGE
     conditions = [(t, v) for t in TEMP_RANGE for v in SUPPLY_RANGE]
-    # band 2 and band 3 at the corner's supply are run with them, because the search at 500 MHz asks for both
-    points.need([(t, v, 0, "clamp") for t, v in conditions] + [(t, v, 3, "slow") for t, v in conditions]
+    # The kept reach asks for every band's clamp level and band 0's slow end, and the search at 500 MHz
+    # for bands 2 and 3 at the corner's supply, so all of them run with the range ends.
+    points.need([(t, v, band, "clamp") for t, v in conditions for band in BANDS]
+                + [(t, v, band, "slow") for t, v in conditions for band in (0, 3)]
                 + [(t, vdd, band, "clamp") for t in TEMP_RANGE for band in (2, 3)]
                 + [(t, vdd, 3, "slow") for t in TEMP_RANGE])
     ends = {}
@@ -520,13 +553,33 @@ def temperature_ends(points, temp, vdd, fit, period, log=print):
     log(f"# lowest reach set at {low_at[0]:.0f} C and {low_at[1]:.2f} V, highest at {high_at[0]:.0f} C and {high_at[1]:.2f} V")
     figures = {"f_low_temp_mhz": f_low, "f_high_temp_mhz": f_high}
 
+    # KEPT REACH
+    # pcmp's offset is the fit's at the corner's own condition
+    rule = band_rule(fit)
+    kept = {}
+    for t, v in [(temp, vdd)] + [c for c in conditions if c != (temp, vdd)]:
+        while (t, v) not in kept:
+            try:
+                kept[(t, v)] = kept_reach(rule, lambda b: points.delay(t, v, b, "clamp"),
+                                          lambda b: points.delay(t, v, b, "slow"))
+            except NotMeasured as missing:
+                points.need([missing.point])
+        log(f"# {t:.0f} C, {v:.2f} V: the search keeps a band that reaches T from {1e-6 * kept[(t, v)][1]:.2f} "
+            f"to {1e-6 * kept[(t, v)][0]:.2f} MHz")
+    high_at = min(kept, key=lambda c: kept[c][0])
+    low_at = max(kept, key=lambda c: kept[c][1])
+    log(f"# lowest kept reach set at {low_at[0]:.0f} C and {low_at[1]:.2f} V, highest at {high_at[0]:.0f} C "
+        f"and {high_at[1]:.2f} V")
+    figures["f_high_kept_mhz"] = 1e-6 * kept[high_at][0]
+    figures["f_low_kept_mhz"] = 1e-6 * kept[low_at][1]
+
     # BAND AT EACH END
     # the search asks for two or three bands' clamped delays, so each is run only when it is asked for
     picked = {}
     for t in TEMP_RANGE:
         while t not in picked:
             try:
-                band = search_band(lambda b: points.delay(t, vdd, b, "clamp"), period, fit.pcmp_offset)
+                band = rule(lambda b: points.delay(t, vdd, b, "clamp"), period)
             except NotMeasured as missing:
                 points.need([missing.point])
                 continue

@@ -140,6 +140,50 @@ def test_range_over_fails_with_no_condition():
         line.range_over({})
 
 
+# KEPT REACH
+
+CLAMPED = {0: 1.30 * NS, 1: 1.60 * NS, 2: 1.90 * NS, 3: 2.20 * NS}
+SLOW_ENDS = {0: 2.00 * NS, 1: 2.40 * NS, 2: 2.70 * NS, 3: 2.90 * NS}
+
+
+def lean_rule(clamped, period):
+    return search_band(clamped, period, 0.0)
+
+
+def test_kept_reach_top_is_cut_by_the_lean():
+    high, low = line.kept_reach(lean_rule, CLAMPED.get, SLOW_ENDS.get)
+    # band 0 is kept while cell9's edge, 9/8 of its clamped delay, leads T
+    assert 8 / (9 * 1.30 * NS) - line.KEPT_STEP < high <= 8 / (9 * 1.30 * NS)
+    assert 1 / (2.90 * NS) < low <= 1 / (2.90 * NS) + 1.001 * line.KEPT_STEP
+
+
+def test_kept_reach_bottom_is_cut_where_band_3_reads_slow():
+    clamped = {**CLAMPED, 3: 2.70 * NS}
+    slow_ends = {**SLOW_ENDS, 2: 2.50 * NS}
+    high, low = line.kept_reach(lean_rule, clamped.get, slow_ends.get)
+    # band 3's cell9 edge comes 3.04 ns after ref0, past its own slow end, so band 2 must reach T
+    assert 1 / (2.50 * NS) < low <= 1 / (2.50 * NS) + 1.001 * line.KEPT_STEP
+    assert 8 / (9 * 1.30 * NS) - line.KEPT_STEP < high <= 8 / (9 * 1.30 * NS)
+
+
+def test_kept_reach_with_no_lean_reaches_band_0s_clamp_level():
+    high, _ = line.kept_reach(lambda clamped, period: 0, CLAMPED.get, SLOW_ENDS.get)
+    assert 1 / (1.30 * NS) - line.KEPT_STEP <= high < 1 / (1.30 * NS)
+
+
+def test_kept_reach_fails_when_no_band_is_kept():
+    with pytest.raises(MeasureError):
+        line.kept_reach(lambda clamped, period: None, CLAMPED.get, SLOW_ENDS.get)
+
+
+@pytest.mark.parametrize("bad", [{0: float("nan")}, {3: float("nan")}, {0: 3.0 * NS}])
+def test_kept_reach_fails_on_garbled_ends(bad):
+    clamped = {**CLAMPED, **{k: v for k, v in bad.items() if k == 0}}
+    slow_ends = {**SLOW_ENDS, **{k: v for k, v in bad.items() if k == 3}}
+    with pytest.raises(MeasureError):
+        line.kept_reach(lean_rule, clamped.get, slow_ends.get)
+
+
 # LOCK BETWEEN TWO LEVELS
 
 def test_lock_between_follows_a_linear_inverse_delay():
@@ -242,6 +286,11 @@ def test_temperature_ends_without_a_temperature_coefficient():
     # clamp level 0.80 V and slow end 0.33 V at every condition
     assert figures["f_high_temp_mhz"] == pytest.approx(1e-6 * 0.35e9 + 1e-6 * 0.9e9 * 0.47, rel=1e-9)
     assert figures["f_low_temp_mhz"] == pytest.approx(1e-6 * 0.35e9 / 1.36, rel=1e-9)
+    # the kept top is band 0 with cell9's edge at T, the kept bottom band 3's slow end
+    kept_high = 1e-6 * 8 / 9 * (0.35e9 + 0.9e9 * 0.47)
+    assert kept_high - 1e-6 * line.KEPT_STEP < figures["f_high_kept_mhz"] <= kept_high
+    kept_low = 1e-6 * 0.35e9 / 1.36
+    assert kept_low < figures["f_low_kept_mhz"] <= kept_low + 1.001e-6 * line.KEPT_STEP
     clamped = {b: points.true_delay(125.0, 1.2, b, 0.80) for b in range(4)}
     band = search_band(lambda b: clamped[b], PERIOD, 0.0)
     assert figures["cold_band"] == figures["hot_band"] == band
@@ -263,6 +312,10 @@ def test_temperature_ends_take_the_worst_condition_and_lose_the_hold():
     slowest = hot_fast(-40.0, 1.14)
     assert figures["f_low_temp_mhz"] == pytest.approx(1e-6 * fastest * 0.35e9 / 1.36, rel=1e-9)
     assert figures["f_high_temp_mhz"] == pytest.approx(1e-6 * slowest * (0.35e9 + 0.9e9 * 0.47), rel=1e-9)
+    kept_high = 1e-6 * 8 / 9 * slowest * (0.35e9 + 0.9e9 * 0.47)
+    assert kept_high - 1e-6 * line.KEPT_STEP < figures["f_high_kept_mhz"] <= kept_high
+    kept_low = 1e-6 * fastest * 0.35e9 / 1.36
+    assert kept_low < figures["f_low_kept_mhz"] <= kept_low + 1.001e-6 * line.KEPT_STEP
     # band 3 reads fast when hot and band 0 only when cold; band 3's clamp level at -40 C is 2.40 ns,
     # so the hot lock is lost on cooling while the cold lock in band 0 holds on heating
     assert figures["hot_band"] == 3
@@ -270,6 +323,20 @@ def test_temperature_ends_take_the_worst_condition_and_lose_the_hold():
     assert points.true_delay(-40.0, 1.2, 3, 0.80) > PERIOD
     assert points.true_delay(125.0, 1.2, 0, 0.80) < PERIOD < points.true_delay(125.0, 1.2, 0, 0.33)
     assert figures["temp_hold"] == 0
+
+
+def test_temperature_ends_take_the_worst_kept_reach_in_the_other_order():
+    def cold_fast(temp, supply):
+        return (1.0 - 0.002 * (temp - 27.0)) * (1.0 - 0.5 * (supply - 1.2))
+
+    points = Synthetic(cold_fast)
+    figures = line.temperature_ends(points, 27.0, 1.2, synthetic_fit(), PERIOD, log=lambda text: None)
+    fastest = cold_fast(-40.0, 1.14)
+    slowest = cold_fast(125.0, 1.26)
+    kept_high = 1e-6 * 8 / 9 * slowest * (0.35e9 + 0.9e9 * 0.47)
+    assert kept_high - 1e-6 * line.KEPT_STEP < figures["f_high_kept_mhz"] <= kept_high
+    kept_low = 1e-6 * fastest * 0.35e9 / 1.36
+    assert kept_low < figures["f_low_kept_mhz"] <= kept_low + 1.001e-6 * line.KEPT_STEP
 
 
 def test_temperature_ends_give_no_lock_point_where_the_picked_band_cannot_reach_the_period():
@@ -289,9 +356,12 @@ def test_temperature_ends_give_no_lock_point_where_the_picked_band_cannot_reach_
 def test_temperature_ends_run_only_the_range_ends_and_the_bands_asked_for():
     points = Synthetic(flat)
     line.temperature_ends(points, 27.0, 1.2, synthetic_fit(), PERIOD, log=lambda text: None)
-    bands = {(t, v, b) for t, v, b, _ in points.runs}
-    assert {b for t, v, b in bands if v != 1.2} == {0, 3}
+    # the corner's own condition is run here only because Synthetic has no tuning curves to add
+    bands = {(t, v, b) for t, v, b, _ in points.runs if t != 27.0}
+    assert {b for t, v, b in bands if v != 1.2} == {0, 1, 2, 3}
     assert all(b in (2, 3) for t, v, b in bands if v == 1.2)
+    slow_ends = {b for t, v, b, level in points.runs if v != 1.2 and level == 0.33}
+    assert slow_ends == {0, 3}
     levels = {level for t, v, b, level in points.runs if v != 1.2}
     assert levels == {0.80, 0.33}
 
