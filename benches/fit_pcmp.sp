@@ -1,21 +1,27 @@
-hilat fit: pcmp threshold against the line edge from cell9
+hilat fit: pcmp threshold on cell9's edge in bands 1 to 3 (edge=9) or on cell8's in band 0 (edge=8)
 
 .include ../circuits/wires.spice
 
-* SUPPLY, PERIOD, BRACKET AND HALVINGS
-* the period, duty, starting bracket and number of halvings are carried as voltages, so the control section
-* can read them
+* SUPPLY, PERIOD, BAND, EDGE, BRACKET AND HALVINGS
+* the period, duty, raced edge, starting bracket and number of halvings are carried as voltages, so the
+* control section can read them
 vdd vdd 0 {vdd}
 vperiod period 0 {1/fref}
 vduty duty 0 {duty}
 vrounds rounds 0 {rounds}
 vfaststart fast_start 0 {fast_start}
 vslowstart slow_start 0 {slow_start}
+vedge edge 0 {edge}
+
+* BAND BITS
+* band 0 (both low) races cell8's edge, bands 1 to 3 cell9's
+vbit0 b0 0 {vdd*bit0}
+vbit1 b1 0 {vdd*bit1}
 
 * CELL-LIKE DRIVE
 * Complementary pulses with 100 ps edges stand in for a cell output pair ahead of each monitor buffer.
-* The control section moves the sources of cell9, cell8 and cell4 to sweep the line delay, keeping
-* cell8 at 8/9 and cell4 at 4/9 of cell9's delay.
+* The control section moves the sources of cell9, cell8 and cell4 to sweep the delay of the raced edge
+* (cell9's or cell8's, as edge says), keeping cell9 at 9/edge, cell8 at 8/edge and cell4 at 4/edge of it.
 vr0p r0p 0 pulse(0 {vdd} 1n 100p 100p 0.9n 2n)
 vr0n r0n 0 pulse({vdd} 0 1n 100p 100p 0.9n 2n)
 vr4p r4p 0 pulse(0 {vdd} 1.5n 100p 100p 0.9n 2n)
@@ -36,7 +42,8 @@ Xwm9 mon9 0 wire_mon
 
 * LOADS AS IN THE TOP
 * Detector held in reset, clock buffers on mon0 and mon8, sampler pins on mon4 and mon8, dummy pin on mon0.
-* mon9 carries the same detector input, clock buffer and flop pin as mon0, all dummies.
+* mon9 carries the same detector input, clock buffer and flop pin as mon0, all dummies. mon8 has one held
+* flop clock pin here and pcmp's band 0 racing flop, against pcmp's two on ref0.
 Xpfd ref0 mon8 vdd up upb dn dnb vdd 0 pfd
 Xpfd9 mon9 0 vdd up9 upb9 dn9 dnb9 vdd 0 pfd
 Xcb0 ref0 clk vdd 0 clkbuf
@@ -47,12 +54,11 @@ Xsd9 dum9 dum9n 0 mon9 vdd vdd 0 sg13g2_dfrbp_1
 Xs3 smp3 smp3n 0 mon4 vdd vdd 0 sg13g2_dfrbp_1
 Xs7 smp7 smp7n 0 mon8 vdd vdd 0 sg13g2_dfrbp_1
 Xpd8a pd8a pd8an mon8 0 0 vdd 0 sg13g2_dfrbp_1
-Xpd8b pd8b pd8bn mon8 0 0 vdd 0 sg13g2_dfrbp_1
 
 * COMPARATOR
 * arm rises between ref0 edges 1 and 2, so edge 2 starts the race and edge 3 ends it
 varm arm 0 pwl(0 0 1.5n 0 1.55n {vdd})
-Xpc arm ref0 mon4 mon9 slow vdd 0 pcmp
+Xpc arm ref0 mon4 mon8 mon9 b0 b1 slow vdd 0 pcmp
 
 .control
 
@@ -64,11 +70,20 @@ let duty = v(duty)
 let rounds = v(rounds)
 let fast_start = v(fast_start)
 let slow_start = v(slow_start)
+let edge = v(edge)
 set supply = "$&supply"
 set period = "$&period"
 set rounds = "$&rounds"
 set fast_start = "$&fast_start"
 set slow_start = "$&slow_start"
+set edge = "$&edge"
+* pcmp races cell8's edge in band 0 and cell9's in bands 1 to 3, so any other pairing sweeps an edge
+* that pcmp does not race
+let band_zero = (v(b0) lt supply/2) & (v(b1) lt supply/2)
+if ((edge ne 8) & (edge ne 9)) | (band_zero & (edge ne 8)) | ((band_zero eq 0) & (edge ne 9))
+  echo "edge must be 8 in band 0 (bit0 = bit1 = 0) and 9 in bands 1 to 3"
+  quit 1
+end
 let width = $period*duty - 100e-12
 let first = $period*0.3
 let armed = first + $period*0.6
@@ -87,10 +102,10 @@ alter @vr0p[pulse] = [ 0 $supply $first 100p 100p $width $period ]
 alter @vr0n[pulse] = [ $supply 0 $first 100p 100p $width $period ]
 
 * BISECTION ON THE LINE DELAY
-* cell9's delay as an offset from T in ps, fast below and slow above. The sweep spans -200 to 100 ps, so
-* 9 halvings leave 0.6 ps. The halving starts in the given bracket, and an end of it that the last
-* bracket still touches is raced afterwards. Where that end gives the other answer, the halving goes
-* on between it and the end of the sweep.
+* The raced edge's delay as an offset from T in ps, fast below and slow above. The sweep spans -200 to
+* 100 ps, so 9 halvings leave 0.6 ps. The halving starts in the given bracket, and an end of it that the
+* last bracket still touches is raced afterwards. Where that end gives the other answer, the halving
+* goes on between it and the end of the sweep.
 let resolution = 300
 let halving = 0
 while halving < $rounds
@@ -120,10 +135,10 @@ while $open
       set check = 2
     end
   end
-  let line9 = $period + $offset_ps*1e-12
-  let start9 = $first + line9
-  let start8 = $first + line9*8/9
-  let start4 = $first + line9*4/9
+  let raced = $period + $offset_ps*1e-12
+  let start9 = $first + raced*9/$edge
+  let start8 = $first + raced*8/$edge
+  let start4 = $first + raced*4/$edge
   alter @vr9p[pulse] = [ 0 $supply $&start9 100p 100p $width $period ]
   alter @vr9n[pulse] = [ $supply 0 $&start9 100p 100p $width $period ]
   alter @vr8p[pulse] = [ 0 $supply $&start8 100p 100p $width $period ]

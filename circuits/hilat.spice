@@ -68,8 +68,9 @@ Xcb0 mon0 clk vdd vss clkbuf
 Xcb8 mon8 clk8 vdd vss clkbuf
 
 * MON9 LOADS
-* The comparator races mon9 against mon0, so mon9 carries mon0's detector input, clock buffer and
-* flop pin as dummies. Without them mon9 leads and the threshold moved 45 ps toward fast at typical.
+* In bands 1 to 3 the comparator races mon9 against mon0, so mon9 carries mon0's detector input,
+* clock buffer and flop pin as dummies. Without them mon9 leads and the threshold moved 45 ps toward
+* fast at typical.
 * The dummy detector is held in reset, as the real one is while the comparator runs.
 Xpfd9 mon9 vss vdd up9 upb9 dn9 dnb9 vdd vss pfd
 Xcb9 mon9 clk9 vdd vss clkbuf
@@ -88,12 +89,12 @@ Xs7 smp7 smp7n clk mon8 rst_n vdd vss sg13g2_dfrbp_1
 Xsd0 dum0 dum0n clk mon0 rst_n vdd vss sg13g2_dfrbp_1
 
 * COMPARATOR PINS ON MON8
-* two held flop clock pins in place of the comparator's two on mon0
+* The comparator has two flop clock pins on mon0 and one on mon8, its band 0 racing flop. This held
+* pin is the second, so the detector's inputs carry equal loads.
 Xpd8a pd8a pd8an mon8 vss vss vdd vss sg13g2_dfrbp_1
-Xpd8b pd8b pd8bn mon8 vss vss vdd vss sg13g2_dfrbp_1
 
 * PERIOD COMPARATOR, CLAMP, MONITOR, DIVIDER
-Xpc arm mon0 mon4 mon9 slow vdd vss pcmp
+Xpc arm mon0 mon4 mon8 mon9 band0 band1 slow vdd vss pcmp
 Xcl vctrl clk start_req rst_n start vdd vss clamp
 Xvm vctrl vfast vslow vdd vss vmon
 Xdiv clk clk_div vdd vss div4

@@ -31,7 +31,7 @@ refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator e
              ibuf    ibuf          ibuf    -> interpolator (cell4, cell5) or dummy
    mon0, mon8 - pfd - cp (fingers by band) - vctrl (lf) - rbias (replica) - vbn, vbp to every cell
    mon0 - clkbuf - samplers (mon1..mon8), clamp flops, div4 - clk_div
-   mon0, mon4, mon9 - pcmp;  vctrl - clamp, vmon (vfast, vslow)
+   mon0, mon4, mon8 (band 0) or mon9 (bands 1 to 3), band - pcmp;  vctrl - clamp, vmon (vfast, vslow)
    smp, slow, vfast, vslow - logic (rtl/, clk_div) - band, start_req, arm, lock, err, code
    ibuf(cell4), ibuf(cell5) - interp - tapbuf - iphase
 ```
