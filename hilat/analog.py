@@ -13,7 +13,8 @@ from scipy.optimize import brentq, least_squares
 
 BANDS = 4
 TAPS = 8
-LINE_EDGE = 9 / 8          # pcmp races cell9's edge, one cell past tap7
+LINE_EDGE = 9 / 8          # in bands 1 to 3 pcmp races cell9's edge, one cell past tap7
+BAND0_EDGE = 1.0           # in band 0 it races tap7's own edge
 TABLE_STEP = 1e-3          # vctrl grid of the evaluation tables
 PUMP_STEP = 0.2e-9         # longest step when a pump pulse is integrated
 
@@ -24,7 +25,7 @@ class ModelError(ValueError):
 
 # FITTED PARAMETERS
 
-SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset")
+SCALARS = ("vdd", "cap", "clamp", "vfast_trip", "vslow_trip", "pcmp_offset", "pcmp_offset_band0")
 OPTIONAL = ("clamp_tau", "limiter", "release_delay", "clk_delay", "pfd_blind")   # left out of a reduced fit
 LAG = ("lag_tau", "trim_period", "trim_damping", "trim_share", "phase_step", "phase_step_half")
 NO_LAG = {"lag_tau": 0.0, "trim_period": 1e-9, "trim_damping": 1.0, "trim_share": 0.0, "phase_step": [],
@@ -74,7 +75,8 @@ class Fit:
     limiter: float | None        # V, slow-end limit of vctrl
     vfast_trip: float
     vslow_trip: float
-    pcmp_offset: float           # delay of cell9's edge at which pcmp turns slow, minus T (s)
+    pcmp_offset: float           # delay of cell9's edge at which pcmp turns slow in bands 1 to 3, minus T (s)
+    pcmp_offset_band0: float     # delay of tap7's edge at which it turns slow in band 0, minus T (s)
     release_delay: float | None  # s from the second clk edge to start falling
     clk_delay: float | None      # s from ref0 to the samplers' and clamp flops' clock
     pfd_blind: float | None      # s after a comparison's later edge in which the detector takes no edge
@@ -205,6 +207,9 @@ class Fit:
 
     def clamped_delay(self, band):
         return self.line(band, self.clamp)
+
+    def pcmp_offset_of(self, band):
+        return self.pcmp_offset_band0 if band == 0 else self.pcmp_offset
 
     def lock_vctrl(self, band, period):
         """vctrl where the band's line delay equals the period, inside its measured levels."""
@@ -709,14 +714,20 @@ def widest_bandwidth(fit, points):
 
 # PCMP
 
-def reads_fast(delay, period, offset):
-    """pcmp's answer for a line delay (ref0 to tap7): fast when cell9's edge leads T by more than the offset."""
-    return LINE_EDGE * delay - period <= offset
+def race_edge(band):
+    """The raced edge's delay over the line delay (ref0 to tap7) in a band."""
+    return BAND0_EDGE if band == 0 else LINE_EDGE
 
 
-def pcmp_threshold(period, offset):
-    """The line delay (ref0 to tap7) at which pcmp turns slow, near 8T/9."""
-    return (period + offset) / LINE_EDGE
+def reads_fast(delay, period, offset, edge=LINE_EDGE):
+    """pcmp's answer for a line delay (ref0 to tap7): fast when the raced edge, at edge times the line
+    delay, leads T by more than the offset."""
+    return edge * delay - period <= offset
+
+
+def pcmp_threshold(period, offset, edge=LINE_EDGE):
+    """The line delay (ref0 to tap7) at which pcmp turns slow, near 8T/9 in bands 1 to 3 and T in band 0."""
+    return (period + offset) / edge
 
 
 # ANALOG PART
@@ -1038,7 +1049,8 @@ class Analog:
             return
         k = self.pcmp_start
         arrival = self.arrivals.get(k, self.refs[k] + self.line_delay(self.band, self.control))
-        self.slow = not reads_fast(arrival - self.refs[k], edge - self.refs[k], self.fit.pcmp_offset)
+        self.slow = not reads_fast(arrival - self.refs[k], edge - self.refs[k], self.fit.pcmp_offset_of(self.band),
+                                   race_edge(self.band))
         if self.pcmp_force is not None:
             self.slow = bool(self.pcmp_force)
         self.pcmp_done = True

@@ -26,7 +26,7 @@ def load(corner):
 
 
 def pick_band(fit, fref):
-    """The band that the logic's search keeps on the fit's clamped delays and pcmp offset, with the
+    """The band that the logic's search keeps on the fit's clamped delays and pcmp offsets, with the
     clamped delays of the bands that it tried."""
     tried = {}
 
@@ -34,7 +34,7 @@ def pick_band(fit, fref):
         tried[band] = fit.clamped_delay(band)
         return tried[band]
 
-    band = search_band(clamped, 1.0 / fref, fit.pcmp_offset)
+    band = search_band(clamped, 1.0 / fref, fit.pcmp_offset, fit.pcmp_offset_band0)
     if band is None:
         raise ModelError(f"band 0 reads slow at {fref / 1e6:.1f} MHz in the {fit.corner} fit, "
                          "so the search ends with err 01")

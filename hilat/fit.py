@@ -66,9 +66,15 @@ def blind(workdir, header, netlist, vcap):
 
 
 def pcmp(workdir, header, netlist, fref, rounds=9, duty=0.5):
-    """pcmp's own offset: the delay of cell9's edge at which pcmp turns slow, minus T."""
-    return run_deck("pcmp", workdir, header, netlist, ("pcmp_offset",), fref=fref, rounds=rounds,
-                    duty=duty, fast_start=PCMP_BRACKET[0], slow_start=PCMP_BRACKET[1])["pcmp_offset"]
+    """pcmp's own offsets: the delay of the raced edge at which pcmp turns slow, minus T, in bands 1 to 3
+    (cell9's edge, raced in band 3) and in band 0 (tap7's edge)."""
+    workdir = Path(workdir)
+    found = {}
+    for key, folder, band, edge in (("pcmp_offset", "cell9", 3, 9), ("pcmp_offset_band0", "cell8", 0, 8)):
+        found[key] = run_deck("pcmp", workdir / folder, header, netlist, ("pcmp_offset",), fref=fref,
+                              rounds=rounds, duty=duty, fast_start=PCMP_BRACKET[0], slow_start=PCMP_BRACKET[1],
+                              bit0=band & 1, bit1=band >> 1, edge=edge)["pcmp_offset"]
+    return found
 
 
 def _current(vctrl, current):
@@ -235,7 +241,7 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
                               _current(pump_vctrl, icp_up[band]), cap) for band in BANDS]
         delays = {band: np.concatenate([future.result() for future in parts]) for band, parts in lines.items()}
         found.update(released.result())
-        found["pcmp_offset"] = offset.result()
+        found.update(offset.result())
         found["pfd_blind"] = detector.result()
         gains = [future.result() for future in pulses]
 
@@ -263,6 +269,7 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
         "vfast_trip": found["vfast_trip"],
         "vslow_trip": found["vslow_trip"],
         "pcmp_offset": found["pcmp_offset"],
+        "pcmp_offset_band0": found["pcmp_offset_band0"],
         "release_delay": found["release_delay"],
         "clk_delay": found["clk_delay"],
         "pfd_blind": found["pfd_blind"],
@@ -273,8 +280,8 @@ def characterise(workdir, header, netlist, vdd, corner, log=print, workers=PARAL
 def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
     """The lock point's neighbourhood only, for the loop bench.
 
-    search(clamped, period, offset) is the logic's band rule. It asks clamped(band) for the bands it
-    tries, and only those enter the fit. The chosen band then gets three more levels across the
+    search(clamped, period, offset, offset_band0) is the logic's band rule. It asks clamped(band) for the
+    bands it tries, and only those enter the fit. The chosen band then gets three more levels across the
     flag-free range, and the other bands are left empty.
     """
     workdir = Path(workdir)
@@ -301,8 +308,8 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
                 clamped[band] = ahead[band].result() if band in ahead else simulate_clamped(band)
             return clamped[band]
 
-        found["pcmp_offset"] = offset.result()
-        band = search(clamped_delay, period, found["pcmp_offset"])
+        found.update(offset.result())
+        band = search(clamped_delay, period, found["pcmp_offset"], found["pcmp_offset_band0"])
         spread = np.round(found["vslow_trip"] + (level - found["vslow_trip"]) * np.array([0.0, 1 / 3, 2 / 3]), 3)
         curve = pool.submit(tuning, workdir / "curve", header, netlist, vdd, spread, (band,), fref)
         pump_vctrl, icp_up, icp_down, cap = pumped.result()
@@ -334,6 +341,7 @@ def reduced(workdir, header, netlist, vdd, fref, corner, search, log=print):
         "vfast_trip": found["vfast_trip"],
         "vslow_trip": found["vslow_trip"],
         "pcmp_offset": found["pcmp_offset"],
+        "pcmp_offset_band0": found["pcmp_offset_band0"],
         "release_delay": None,
         "clk_delay": None,
         "pfd_blind": None,

@@ -454,9 +454,9 @@ def range_over(ends):
 
 
 def band_rule(fit):
-    """The logic's band search on pcmp's offset from a fit, as rule(clamped, period)."""
+    """The logic's band search on pcmp's offsets from a fit, as rule(clamped, period)."""
     from hilat.sequence import search_band
-    return lambda clamped, period: search_band(clamped, period, fit.pcmp_offset)
+    return lambda clamped, period: search_band(clamped, period, fit.pcmp_offset, fit.pcmp_offset_band0)
 
 
 def kept_reach(rule, clamped, slow_end, step=KEPT_STEP):
@@ -554,7 +554,7 @@ def temperature_ends(points, temp, vdd, fit, period, log=print):
     figures = {"f_low_temp_mhz": f_low, "f_high_temp_mhz": f_high}
 
     # KEPT REACH
-    # pcmp's offset is the fit's at the corner's own condition
+    # pcmp's offsets are the fit's at the corner's own condition
     rule = band_rule(fit)
     kept = {}
     for t, v in [(temp, vdd)] + [c for c in conditions if c != (temp, vdd)]:

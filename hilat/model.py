@@ -40,14 +40,14 @@ class LockPoint:
     clamp: float
     vfast_trip: float
     vslow_trip: float
-    pcmp_offset: float
+    pcmp_offset: float           # in the picked band
     fit: Fit
 
 
 def choose(fit, fref):
     """Band by the logic's rule from the clamped delays and pcmp's threshold, and the loop at its lock point."""
     period = 1.0 / fref
-    band = search_band(fit.clamped_delay, period, fit.pcmp_offset)
+    band = search_band(fit.clamped_delay, period, fit.pcmp_offset, fit.pcmp_offset_band0)
     if band is None:
         raise ModelError(f"band 0 reads slow at {fref / 1e6:.1f} MHz, so the search ends with err 01")
     vctrl = fit.lock_vctrl(band, period)
@@ -59,13 +59,14 @@ def choose(fit, fref):
     icp = 0.5 * (up + down)
     gain = loop_gain(icp * fit.pulse_gain(band), kdl, fit.cap)
     return LockPoint(fref, band, vctrl, kdl, icp, up, down, fit.cap, gain,
-                     fit.clamped_delay(band), fit.clamp, fit.vfast_trip, fit.vslow_trip, fit.pcmp_offset, fit)
+                     fit.clamped_delay(band), fit.clamp, fit.vfast_trip, fit.vslow_trip,
+                     fit.pcmp_offset_of(band), fit)
 
 
 def lock_point(workdir, header, netlist, vdd, fref, corner=None, log=print):
     """The reduced fit for the loop bench and the lock point that the logic's rule gives at fref."""
-    def rule(clamped, period, offset):
-        band = search_band(clamped, period, offset)
+    def rule(clamped, period, offset, offset_band0):
+        band = search_band(clamped, period, offset, offset_band0)
         if band is None:
             raise ModelError(f"band 0 reads slow at {fref / 1e6:.1f} MHz, so the search ends with err 01")
         return band
@@ -92,7 +93,8 @@ def bias_lag(workdir, header, netlist, values, fref, log=print):
         band, vctrl = point.band, point.vctrl
         move = point.gain / point.kdl * (0.125 / fref)
     except ModelError as error:
-        band = search_band(provisional.clamped_delay, 1.0 / fref, provisional.pcmp_offset) or 0
+        band = search_band(provisional.clamped_delay, 1.0 / fref, provisional.pcmp_offset,
+                           provisional.pcmp_offset_band0) or 0
         vctrl = round(middle, 3)
         move = LAG_STEP
         log(f"# bias lag taken in band {band} at {vctrl:.3f} V, because {error}")
@@ -168,7 +170,8 @@ def fit_gap(fresh, committed):
     return {
         "fit_gap_levels_mv": levels * 1e3,
         "fit_gap_delay_ps": delays * 1e12,
-        "fit_gap_pcmp_ps": abs(fresh.pcmp_offset - committed.pcmp_offset) * 1e12,
+        "fit_gap_pcmp_ps": max(abs(fresh.pcmp_offset - committed.pcmp_offset),
+                               abs(fresh.pcmp_offset_band0 - committed.pcmp_offset_band0)) * 1e12,
         "fit_gap_blind_ps": abs(fresh.pfd_blind - committed.pfd_blind) * 1e12,
         "fit_gap_cap_pct": abs(fresh.cap - committed.cap) / committed.cap * 100.0,
     }
@@ -200,6 +203,7 @@ def print_fit(fit):
     print(f"vfast_trip_v = {fit.vfast_trip:.4f}")
     print(f"vslow_trip_v = {fit.vslow_trip:.4f}")
     print(f"pcmp_offset_ps = {fit.pcmp_offset * 1e12:.2f}")
+    print(f"pcmp_offset_band0_ps = {fit.pcmp_offset_band0 * 1e12:.2f}")
     print(f"release_delay_ps = {fit.release_delay * 1e12:.1f}")
     print(f"clk_delay_ps = {fit.clk_delay * 1e12:.1f}")
     print(f"pfd_blind_ps = {fit.pfd_blind * 1e12:.1f}")

@@ -83,7 +83,7 @@ def levels(workdir, header, netlist, timeline, supply):
 def pick_band(workdir, header, netlist, vdd, level, fref, offset):
     """The band that the logic's search keeps, with the clamped delays that it tried.
 
-    The rule is the model's, on pcmp's offset from fit_pcmp.sp. The search tries band 2 and then
+    The rule is the model's, on pcmp's offsets from fit_pcmp.sp. The search tries band 2 and then
     band 3 or band 1, so those three are simulated side by side at once, and only the bands that the
     search asks for are used.
     """
@@ -106,12 +106,13 @@ def pick_band(workdir, header, netlist, vdd, level, fref, offset):
             delays[band] = ahead[band].result() if band in ahead else simulate(band)
             return delays[band]
 
-        band = sequence.search_band(clamped, 1.0 / fref, offset.result())
+        offsets = offset.result()
+        band = sequence.search_band(clamped, 1.0 / fref, offsets["pcmp_offset"], offsets["pcmp_offset_band0"])
     if band is None:
-        threshold = analog.pcmp_threshold(1.0 / fref, offset.result())
+        threshold = analog.pcmp_threshold(1.0 / fref, offsets["pcmp_offset_band0"], analog.BAND0_EDGE)
         raise BenchError(f"band 0's clamped delay {delays[0] * 1e9:.4f} ns is above pcmp's threshold "
                          f"{threshold * 1e9:.4f} ns, so the search ends with err 01")
-    return band, delays, offset.result()
+    return band, delays, offsets
 
 
 # ANALYSIS
@@ -223,7 +224,7 @@ def main(argv=None):
     pool = ThreadPoolExecutor(1)
     try:
         # HELD LEVEL AT THE CORNER'S SUPPLY
-        # pcmp's offset is needed only by the band search, so it runs beside the held levels
+        # pcmp's offsets are needed only by the band search, so they run beside the held levels
         offset = None if not search else \
             pool.submit(blocks.pcmp, workdir / "clamped" / "pcmp", header, netlist, args.fref)
         if offset is not None and DECKS < 2:
@@ -233,14 +234,15 @@ def main(argv=None):
 
         # BAND
         if search:
-            band, delays, offset = pick_band(workdir / "clamped", header, netlist, vdd, held["clamp_level_v"],
-                                             args.fref, offset)
-            print("# band by the logic's rule on pcmp's offset and the clamped delays of this circuit")
+            band, delays, offsets = pick_band(workdir / "clamped", header, netlist, vdd, held["clamp_level_v"],
+                                              args.fref, offset)
+            offset = offsets["pcmp_offset_band0" if band == 0 else "pcmp_offset"]
+            print("# band by the logic's rule on pcmp's offsets and the clamped delays of this circuit")
         elif args.band is None:
             path, fit = committed.load(args.corner)
             band, delays = committed.pick_band(fit, args.fref)
-            offset = fit.pcmp_offset
-            print(f"# band by the logic's rule on the clamped delays and pcmp offset of the committed fit "
+            offset = fit.pcmp_offset_of(band)
+            print(f"# band by the logic's rule on the clamped delays and pcmp offsets of the committed fit "
                   f"{path.relative_to(spice.ROOT)}, which the model bench holds to these circuits")
             print(f"# clamp level {held['clamp_level_v']:.4f} V here, {fit.clamp:.4f} V in the committed fit")
         else:
@@ -250,7 +252,8 @@ def main(argv=None):
             for tried, delay in sorted(delays.items()):
                 print(f"# band {tried} clamped delay {delay * 1e9:.4f} ns")
             print(f"pcmp_offset_ps = {offset * 1e12:.2f}")
-            print(f"pcmp_threshold_ns = {analog.pcmp_threshold(1.0 / args.fref, offset) * 1e9:.4f}")
+            threshold = analog.pcmp_threshold(1.0 / args.fref, offset, analog.race_edge(band))
+            print(f"pcmp_threshold_ns = {threshold * 1e9:.4f}")
             print(f"clamped_delay_ns = {delays[band] * 1e9:.4f}")
         print(f"band = {band}")
 

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from hilat.analog import Analog, reads_fast
+from hilat.analog import Analog, race_edge, reads_fast
 
 DIVIDE = 4                 # reference cycles per clk_div cycle
 CLEAN_CYCLES = 3           # window cycles after a raw vmon flag before the lock pin may rise again
@@ -266,13 +266,14 @@ class Sequence:
 
 # SEARCH RULE
 
-def search_band(clamped, period, offset):
+def search_band(clamped, period, offset, offset_band0):
     """The band that the search keeps: successive approximation over the band bits on pcmp's answer.
 
     clamped(band) gives a band's clamped delay, and is asked only for the bands that the search tries.
+    offset is pcmp's in bands 1 to 3 and offset_band0 its offset in band 0.
     """
     def fast(band):
-        return reads_fast(clamped(band), period, offset)
+        return reads_fast(clamped(band), period, offset_band0 if band == 0 else offset, race_edge(band))
 
     if fast(2):
         return 3 if fast(3) else 2

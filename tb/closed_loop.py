@@ -113,7 +113,8 @@ def searched_band(analog):
     if analog.pcmp_force is not None:
         return None if analog.pcmp_force else 3
     fit = analog.fit
-    return search_band(lambda band: analog.line_delay(band, fit.clamp), analog.period, fit.pcmp_offset)
+    return search_band(lambda band: analog.line_delay(band, fit.clamp), analog.period, fit.pcmp_offset,
+                       fit.pcmp_offset_band0)
 
 
 def lock_edges(samples):

@@ -38,7 +38,7 @@ def slow_end_delay(fit, band):
 
 
 def search_band(fit, period):
-    return sequence.search_band(fit.clamped_delay, period, fit.pcmp_offset)
+    return sequence.search_band(fit.clamped_delay, period, fit.pcmp_offset, fit.pcmp_offset_band0)
 
 
 # COMMON CHECKS
@@ -310,7 +310,7 @@ def frequency_step(relock):
         loop = await locked_loop(dut, case, fit, 5e8)
         band = loop.last.band
         stepped = 1 / (STEP_SHORTER * fit.line(band, fit.vfast_trip))
-        case.check(analog.reads_fast(fit.clamped_delay(0), 1 / stepped, fit.pcmp_offset),
+        case.check(analog.reads_fast(fit.clamped_delay(0), 1 / stepped, fit.pcmp_offset_band0, analog.BAND0_EDGE),
                    f"{stepped / 1e6:.0f} MHz is beyond band 0, so no band could relock")
         if not relock:
             loop.write(CTRL, 0)

@@ -5,7 +5,7 @@ import pytest
 
 from hilat import line
 from hilat.measure import MeasureError
-from hilat.analog import Fit, bandwidth_ratio
+from hilat.analog import LINE_EDGE, Fit, bandwidth_ratio, reads_fast
 from hilat.sequence import search_band
 
 NS = 1e-9
@@ -146,29 +146,33 @@ CLAMPED = {0: 1.30 * NS, 1: 1.60 * NS, 2: 1.90 * NS, 3: 2.20 * NS}
 SLOW_ENDS = {0: 2.00 * NS, 1: 2.40 * NS, 2: 2.70 * NS, 3: 2.90 * NS}
 
 
-def lean_rule(clamped, period):
-    return search_band(clamped, period, 0.0)
+def searched(clamped, period):
+    return search_band(clamped, period, 0.0, 0.0)
 
 
-def test_kept_reach_top_is_cut_by_the_lean():
-    high, low = line.kept_reach(lean_rule, CLAMPED.get, SLOW_ENDS.get)
-    # band 0 is kept while cell9's edge, 9/8 of its clamped delay, leads T
-    assert 8 / (9 * 1.30 * NS) - line.KEPT_STEP < high <= 8 / (9 * 1.30 * NS)
+def band_0_with_a_lean(clamped, period):
+    return 0 if reads_fast(clamped(0), period, 0.0, LINE_EDGE) else None
+
+
+def test_kept_reach_top_is_band_0s_clamp_level_and_bottom_band_3s_slow_end():
+    high, low = line.kept_reach(searched, CLAMPED.get, SLOW_ENDS.get)
+    # band 0 is raced at T, so it is kept up to its own clamp level
+    assert 1 / (1.30 * NS) - 1.001 * line.KEPT_STEP <= high < 1 / (1.30 * NS)
     assert 1 / (2.90 * NS) < low <= 1 / (2.90 * NS) + 1.001 * line.KEPT_STEP
+
+
+def test_kept_reach_top_follows_a_lean_in_the_rule():
+    high, _ = line.kept_reach(band_0_with_a_lean, CLAMPED.get, SLOW_ENDS.get)
+    assert 8 / (9 * 1.30 * NS) - line.KEPT_STEP < high <= 8 / (9 * 1.30 * NS)
 
 
 def test_kept_reach_bottom_is_cut_where_band_3_reads_slow():
     clamped = {**CLAMPED, 3: 2.70 * NS}
     slow_ends = {**SLOW_ENDS, 2: 2.50 * NS}
-    high, low = line.kept_reach(lean_rule, clamped.get, slow_ends.get)
+    high, low = line.kept_reach(searched, clamped.get, slow_ends.get)
     # band 3's cell9 edge comes 3.04 ns after ref0, past its own slow end, so band 2 must reach T
     assert 1 / (2.50 * NS) < low <= 1 / (2.50 * NS) + 1.001 * line.KEPT_STEP
-    assert 8 / (9 * 1.30 * NS) - line.KEPT_STEP < high <= 8 / (9 * 1.30 * NS)
-
-
-def test_kept_reach_with_no_lean_reaches_band_0s_clamp_level():
-    high, _ = line.kept_reach(lambda clamped, period: 0, CLAMPED.get, SLOW_ENDS.get)
-    assert 1 / (1.30 * NS) - line.KEPT_STEP <= high < 1 / (1.30 * NS)
+    assert 1 / (1.30 * NS) - 1.001 * line.KEPT_STEP <= high < 1 / (1.30 * NS)
 
 
 def test_kept_reach_fails_when_no_band_is_kept():
@@ -181,7 +185,7 @@ def test_kept_reach_fails_on_garbled_ends(bad):
     clamped = {**CLAMPED, **{k: v for k, v in bad.items() if k == 0}}
     slow_ends = {**SLOW_ENDS, **{k: v for k, v in bad.items() if k == 3}}
     with pytest.raises(MeasureError):
-        line.kept_reach(lean_rule, clamped.get, slow_ends.get)
+        line.kept_reach(searched, clamped.get, slow_ends.get)
 
 
 # LOCK BETWEEN TWO LEVELS
@@ -268,6 +272,7 @@ def synthetic_fit(icp=120e-6, cap=2e-12):
                line_delay=[(2e-9 / (1.0 + vctrl - 0.3)).tolist()] * 4, pump_vctrl=pump,
                band_icp_up=currents, band_icp_down=list(currents), band_pulse_gain=[0.8] * 4, cap=cap,
                clamp=0.8, clamp_tau=4e-9, limiter=0.26, vfast_trip=0.83, vslow_trip=0.30, pcmp_offset=0.0,
+               pcmp_offset_band0=0.0,
                release_delay=3e-10, clk_delay=1.3e-10, pfd_blind=None, lag_tau=0.0, trim_period=1e-9, trim_damping=1.0,
                trim_share=0.0, phase_step=[], generated="test case")
 
@@ -286,13 +291,13 @@ def test_temperature_ends_without_a_temperature_coefficient():
     # clamp level 0.80 V and slow end 0.33 V at every condition
     assert figures["f_high_temp_mhz"] == pytest.approx(1e-6 * 0.35e9 + 1e-6 * 0.9e9 * 0.47, rel=1e-9)
     assert figures["f_low_temp_mhz"] == pytest.approx(1e-6 * 0.35e9 / 1.36, rel=1e-9)
-    # the kept top is band 0 with cell9's edge at T, the kept bottom band 3's slow end
-    kept_high = 1e-6 * 8 / 9 * (0.35e9 + 0.9e9 * 0.47)
-    assert kept_high - 1e-6 * line.KEPT_STEP < figures["f_high_kept_mhz"] <= kept_high
+    # the kept top is band 0's clamp level, the kept bottom band 3's slow end
+    kept_high = 1e-6 * (0.35e9 + 0.9e9 * 0.47)
+    assert kept_high - 1.001e-6 * line.KEPT_STEP <= figures["f_high_kept_mhz"] < kept_high
     kept_low = 1e-6 * 0.35e9 / 1.36
     assert kept_low < figures["f_low_kept_mhz"] <= kept_low + 1.001e-6 * line.KEPT_STEP
     clamped = {b: points.true_delay(125.0, 1.2, b, 0.80) for b in range(4)}
-    band = search_band(lambda b: clamped[b], PERIOD, 0.0)
+    band = search_band(lambda b: clamped[b], PERIOD, 0.0, 0.0)
     assert figures["cold_band"] == figures["hot_band"] == band
     assert figures["temp_hold"] == 1
     # 1/d is linear in vctrl here, so the two-level lock point is exact
@@ -312,8 +317,8 @@ def test_temperature_ends_take_the_worst_condition_and_lose_the_hold():
     slowest = hot_fast(-40.0, 1.14)
     assert figures["f_low_temp_mhz"] == pytest.approx(1e-6 * fastest * 0.35e9 / 1.36, rel=1e-9)
     assert figures["f_high_temp_mhz"] == pytest.approx(1e-6 * slowest * (0.35e9 + 0.9e9 * 0.47), rel=1e-9)
-    kept_high = 1e-6 * 8 / 9 * slowest * (0.35e9 + 0.9e9 * 0.47)
-    assert kept_high - 1e-6 * line.KEPT_STEP < figures["f_high_kept_mhz"] <= kept_high
+    kept_high = 1e-6 * slowest * (0.35e9 + 0.9e9 * 0.47)
+    assert kept_high - 1.001e-6 * line.KEPT_STEP <= figures["f_high_kept_mhz"] < kept_high
     kept_low = 1e-6 * fastest * 0.35e9 / 1.36
     assert kept_low < figures["f_low_kept_mhz"] <= kept_low + 1.001e-6 * line.KEPT_STEP
     # band 3 reads fast when hot and band 0 only when cold; band 3's clamp level at -40 C is 2.40 ns,
@@ -333,8 +338,8 @@ def test_temperature_ends_take_the_worst_kept_reach_in_the_other_order():
     figures = line.temperature_ends(points, 27.0, 1.2, synthetic_fit(), PERIOD, log=lambda text: None)
     fastest = cold_fast(-40.0, 1.14)
     slowest = cold_fast(125.0, 1.26)
-    kept_high = 1e-6 * 8 / 9 * slowest * (0.35e9 + 0.9e9 * 0.47)
-    assert kept_high - 1e-6 * line.KEPT_STEP < figures["f_high_kept_mhz"] <= kept_high
+    kept_high = 1e-6 * slowest * (0.35e9 + 0.9e9 * 0.47)
+    assert kept_high - 1.001e-6 * line.KEPT_STEP <= figures["f_high_kept_mhz"] < kept_high
     kept_low = 1e-6 * fastest * 0.35e9 / 1.36
     assert kept_low < figures["f_low_kept_mhz"] <= kept_low + 1.001e-6 * line.KEPT_STEP
 

@@ -11,8 +11,8 @@ import pytest
 from hilat import fit as blocks
 from hilat.measure import MeasureError
 from hilat.analog import (
-    Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit, gains, near_lock,
-    pcmp_threshold, phase_step_changes, reads_fast, stable, widest_bandwidth,
+    BAND0_EDGE, LINE_EDGE, Analog, Fit, Lag, ModelError, agreement, bandwidth_ratio, first_order, fit_lag, gain_limit,
+    gains, near_lock, pcmp_threshold, phase_step_changes, race_edge, reads_fast, stable, widest_bandwidth,
 )
 from hilat.model import GAP, choose, fit_gap, print_gap, step_response
 from hilat.sequence import WATCHDOG, Outcome, Sequence, cold_start, lock_time, search_band
@@ -29,7 +29,8 @@ NO_LAG = {"lag_tau": 0.0, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share
 BIAS_LAG = {"lag_tau": 1.3e-9, "trim_period": 22e-9, "trim_damping": 0.2, "trim_share": 0.4, "phase_step": []}
 
 
-def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG, pulse_gain=1.0, blind=0.76e-9):
+def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG, pulse_gain=1.0, blind=0.76e-9,
+              offset_band0=-4e-12):
     """Bands whose 1/delay falls linearly from the clamp level, a flat pump and a 2 pF capacitor.
 
     icp is one current for every band or a current per band.
@@ -42,7 +43,7 @@ def synthetic(clamped=CLAMPED, icp=200e-6, cap=2e-12, offset=-20e-12, lag=NO_LAG
                pump_vctrl=pump, band_icp_up=currents, band_icp_down=list(currents),
                band_pulse_gain=[pulse_gain] * 4, cap=cap,
                clamp=0.854, clamp_tau=4.6e-9, limiter=0.175, vfast_trip=0.8795, vslow_trip=0.3195,
-               pcmp_offset=offset, release_delay=300e-12, clk_delay=132e-12, pfd_blind=blind, **lag,
+               pcmp_offset=offset, pcmp_offset_band0=offset_band0, release_delay=300e-12, clk_delay=132e-12, pfd_blind=blind, **lag,
                generated="test case")
 
 
@@ -451,6 +452,16 @@ def test_pcmp_turns_at_eight_ninths_of_the_period():
     assert not reads_fast(1.779e-9, 2e-9, 0.0)
 
 
+def test_pcmp_turns_at_the_period_in_band_0():
+    assert race_edge(0) == BAND0_EDGE == 1.0
+    assert race_edge(1) == race_edge(3) == LINE_EDGE
+    assert pcmp_threshold(2e-9, -9 * PS, race_edge(0)) == pytest.approx(1.991e-9, abs=0.01 * PS)
+    assert reads_fast(1.990e-9, 2e-9, -9 * PS, race_edge(0))
+    assert not reads_fast(1.992e-9, 2e-9, -9 * PS, race_edge(0))
+    assert reads_fast(2.004e-9, 2e-9, 5 * PS, race_edge(0))
+    assert not reads_fast(2.006e-9, 2e-9, 5 * PS, race_edge(0))
+
+
 @pytest.mark.parametrize("band1, band2, expected", [
     (1.769e-9, 1.771e-9, 1),
     (1.771e-9, 1.9e-9, 0),
@@ -458,12 +469,26 @@ def test_pcmp_turns_at_eight_ninths_of_the_period():
 ])
 def test_search_keeps_the_slowest_band_inside_eight_ninths(band1, band2, expected):
     clamped = {0: 1.3e-9, 1: band1, 2: band2, 3: 2.6e-9}
-    assert search_band(clamped.get, 2e-9, -9 * PS) == expected
+    assert search_band(clamped.get, 2e-9, -9 * PS, 0.0) == expected
 
 
-def test_band_zero_outside_eight_ninths_is_err_01():
-    clamped = {0: 1.771e-9, 1: 2.0e-9, 2: 2.3e-9, 3: 2.6e-9}
-    assert search_band(clamped.get, 2e-9, -9 * PS) is None
+@pytest.mark.parametrize("band0, offset_band0, expected", [
+    (1.771e-9, 0.0, 0),
+    (1.995e-9, 0.0, 0),
+    (1.995e-9, -6 * PS, None),
+    (2.003e-9, 4 * PS, 0),
+    (2.005e-9, 4 * PS, None),
+])
+def test_band_0_is_kept_while_tap7_leads_the_period(band0, offset_band0, expected):
+    # bands 1 to 3 read slow, so band 0 alone decides, raced at T with its own offset
+    clamped = {0: band0, 1: 2.0e-9, 2: 2.3e-9, 3: 2.6e-9}
+    assert search_band(clamped.get, 2e-9, -9 * PS, offset_band0) == expected
+
+
+def test_band_0s_offset_does_not_move_the_other_bands():
+    clamped = {0: 1.3e-9, 1: 1.771e-9, 2: 1.9e-9, 3: 2.6e-9}
+    assert search_band(clamped.get, 2e-9, -9 * PS, 1e-9) == 0
+    assert search_band(clamped.get, 2e-9, 1 * PS, -1e-9) == 1
 
 
 @pytest.mark.parametrize("clamped, slow", [(1.769e-9, False), (1.771e-9, True)])
@@ -473,6 +498,17 @@ def test_analog_pcmp_uses_the_same_rule(clamped, slow):
     for _ in range(8):
         analog.cycle(1, 1, 0)
     samples = [analog.cycle(1, 1, 1) for _ in range(3)]
+    assert samples[0].slow
+    assert samples[1].slow == slow and samples[2].slow == slow
+
+
+@pytest.mark.parametrize("clamped, slow", [(1.993e-9, False), (1.997e-9, True)])
+def test_analog_pcmp_races_tap7_in_band_0(clamped, slow):
+    fit = synthetic(clamped=(clamped, 2.2e-9, 2.5e-9, 2.85e-9), offset=-9 * PS, offset_band0=-5 * PS)
+    analog = Analog(fit, 5e8)
+    for _ in range(8):
+        analog.cycle(0, 1, 0)
+    samples = [analog.cycle(0, 1, 1) for _ in range(3)]
     assert samples[0].slow
     assert samples[1].slow == slow and samples[2].slow == slow
 
@@ -732,6 +768,7 @@ def test_fit_round_trip(tmp_path):
     again = Fit.load(tmp_path / "fit.json")
     assert again.clamped_delay(2) == pytest.approx(fit.clamped_delay(2))
     assert again.pcmp_offset == fit.pcmp_offset
+    assert again.pcmp_offset_band0 == fit.pcmp_offset_band0
 
 
 def test_fit_round_trip_keeps_the_lag(tmp_path):
@@ -759,6 +796,7 @@ def test_missing_fit_file_fails(tmp_path):
     (lambda v: v["line_delay"][2].pop(), "band 2"),
     (lambda v: v["line_delay"][1].__setitem__(3, None), "not a number"),
     (lambda v: v.update(pcmp_offset=None), "'pcmp_offset' is empty"),
+    (lambda v: v.pop("pcmp_offset_band0"), "'pcmp_offset_band0' is missing"),
     (lambda v: v.pop("lag_tau"), "'lag_tau' is missing .*make fits"),
     (lambda v: v.pop("trim_share"), "'trim_share' is missing"),
     (lambda v: v.update(trim_period="22n"), "'trim_period' is not a number"),
@@ -830,6 +868,9 @@ def test_fit_gap_takes_the_largest_change_of_each_kind(swap):
     gap = fit_gap(fresh, moved)
     assert gap["fit_gap_delay_ps"] == pytest.approx(5.0, rel=1e-6)
     assert gap["fit_gap_pcmp_ps"] == pytest.approx(1.5, rel=1e-9)
+    # band 0's offset moved by more than the others' in one order and by less in the other
+    band0 = dataclasses.replace(moved, pcmp_offset_band0=fresh.pcmp_offset_band0 + (1.0 if swap else 2.5) * PS)
+    assert fit_gap(fresh, band0)["fit_gap_pcmp_ps"] == pytest.approx(1.5 if swap else 2.5, rel=1e-9)
     assert gap["fit_gap_blind_ps"] == pytest.approx(60.0, rel=1e-9)
     assert gap["fit_gap_cap_pct"] == pytest.approx(100 * 0.1 / 2.1, rel=1e-9)
     assert fit_gap(fresh, fresh) == dict.fromkeys(GAP, 0.0)
