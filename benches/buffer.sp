@@ -133,8 +133,9 @@ if lock_band < 0
   let t_edge = 2*period
 
   * The band is the one that the logic's search keeps: successive approximation over the band bits,
-  * band b reading fast when its clamped delay (ref0 to tap7, vctrl at the clamp level) is below 8T/9,
-  * since pcmp races cell9's edge against the next ref0 edge (its offset is under 1 ps in every fit).
+  * band b reading fast when its clamped delay (ref0 to tap7, vctrl at the clamp level) is below 8T/9 in
+  * bands 1 to 3 and below T in band 0, since pcmp races cell9's edge there and tap7's own in band 0
+  * against the next ref0 edge (its offsets are under 1 ps in every fit).
   * The clamp level is tap 27 of the range reference's ladder, 0.79 V within 10 mV at every corner.
   * vctrl is then bisected in that band until ref0 to tap7 is one period. Each step is a short run at
   * T/50, with the delay summed cell by cell so that no tap edge is taken from the wrong cycle.
@@ -174,7 +175,11 @@ if lock_band < 0
       let tap = tap + 1
     end
     if searching > 0.5
-      let fast = delay le 8*period/9
+      let raced = delay*9/8
+      if band = 0
+        let raced = delay
+      end
+      let fast = raced le period
       echo "band $&band clamped delay $&delay fast $&fast"
       if band = 2
         let fast_2 = fast

@@ -71,7 +71,8 @@ Xsd0 dum0 dum0n clk mon0 vdd vdd 0 sg13g2_dfrbp_1
 Xpstart pa1 pa1n mon0 0 0 vdd 0 sg13g2_dfrbp_1
 Xpnext pa2 pa2n mon0 0 0 vdd 0 sg13g2_dfrbp_1
 
-* mon8: detector feedback, the dummy clock buffer, its sampler pin and two comparator clock pins
+* mon8: detector feedback, the dummy clock buffer, its sampler pin, the comparator's band 0 clock pin
+* and a held pin in place of its second one on mon0
 Cwm8 mon8 0 4f
 Xcb8 mon8 clk8 vdd 0 clkbuf
 Cwc8 clk8 0 15f
