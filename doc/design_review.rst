@@ -140,11 +140,12 @@ Second reading
    * - 2
      - The band search keeps a band whose lock point sits next to vfast, so drift drops lock.
      - Keep a band only if its clamped delay is below T by the worst drift after lock.
-     - Fixed in part. pcmp races the edge of cell9, one cell past tap7, against the next ref0 edge, so a
-       band is kept only if its clamped delay is below 8T/9. The logic bench's band-edge cases, the
-       model's search tests and the release and loop benches use that rule. The lean of 11 percent covers
-       the line bench's drift over the supply range and 40 C at every corner, but not 50 C at the fast
-       corner (listed).
+     - Fixed in part. In bands 1 to 3 pcmp races the edge of cell9, one cell past tap7, against the next
+       ref0 edge, so such a band is kept only if its clamped delay is below 8T/9. Band 0 has no faster
+       band, so it races tap7's own edge and is kept below T. The logic bench's band-edge cases, the
+       model's search tests, the line bench's kept reach and the release and loop benches use that rule.
+       The lean of 11 percent covers the line bench's drift over the supply range and 40 C at every
+       corner, but not 50 C at the fast corner (listed).
    * - 3
      - A forced band can lock the line to two periods.
      - Run pcmp on a forced band before every release, and change the force bits only through a restart.

@@ -9,7 +9,7 @@ The residual error still grows as the cells slow down (about +0.3 percent betwee
 The buffer bench runs open loop at the lock point that the loop reaches at 600 MHz. Its control first
 takes the band that the logic's search keeps: successive approximation over the band bits, a band
 reading fast when its clamped delay (ref0 to tap7 with vctrl at the clamp level, 0.79 V, tap 27 of the
-range reference's ladder) is below 8T/9, as pcmp decides. It then bisects vctrl in that band, six
+range reference's ladder) is below 8T/9 in bands 1 to 3 and below T in band 0, as pcmp decides. It then bisects vctrl in that band, six
 short runs at T/50, until ref0 to tap7 is one period, and measures the duty cycle at that point.
 Before, the bench held band 0 and vctrl 0.52 V at every corner, although typical and fast lock at
 600 MHz in band 1.
