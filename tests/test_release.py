@@ -125,10 +125,12 @@ def test_release_needs_every_vector():
 
 # BAND FROM THE COMMITTED FIT
 
-def written_fit(tmp_path, offset):
-    """The committed slow fit with pcmp's offset replaced, written out and read back."""
+def written_fit(tmp_path, offset, offset_band0=None):
+    """The committed slow fit with pcmp's offsets replaced, written out and read back."""
     values = json.loads((spice.ROOT / "tests" / "cases" / "fit_slow.json").read_text())
     values["pcmp_offset"] = offset
+    if offset_band0 is not None:
+        values["pcmp_offset_band0"] = offset_band0
     path = tmp_path / "fit_slow.json"
     path.write_text(json.dumps(values))
     return Fit.load(path)
@@ -147,12 +149,26 @@ def test_band_from_a_written_fit_follows_the_search_at_a_near_tie(tmp_path, tied
     fit = written_fit(tmp_path, LINE_EDGE * delay - period + lean)
     band, asked = committed.pick_band(fit, 6e8)
     assert band == expected
-    assert band == search_band(fit.clamped_delay, period, fit.pcmp_offset)
+    assert band == search_band(fit.clamped_delay, period, fit.pcmp_offset, fit.pcmp_offset_band0)
     assert sorted(asked) == tried
 
 
+@pytest.mark.parametrize("lean, expected", [(0.01 * PS, 0), (-0.01 * PS, None)])
+def test_band_0_from_a_written_fit_is_raced_at_the_period(tmp_path, lean, expected):
+    # bands 1 to 3 read slow, and band 0's clamped delay sits 0.01 ps either side of T plus its offset
+    period = 1 / 6e8
+    delay = written_fit(tmp_path, 0.0).clamped_delay(0)
+    fit = written_fit(tmp_path, -0.5e-9, delay - period + lean)
+    if expected is None:
+        with pytest.raises(ModelError):
+            committed.pick_band(fit, 6e8)
+    else:
+        assert committed.pick_band(fit, 6e8)[0] == expected
+    assert search_band(fit.clamped_delay, period, fit.pcmp_offset, fit.pcmp_offset_band0) == expected
+
+
 def test_band_from_a_fit_where_band_0_reads_slow_fails(tmp_path):
-    fit = written_fit(tmp_path, -0.5e-9)
+    fit = written_fit(tmp_path, -0.5e-9, -0.5e-9)
     with pytest.raises(ModelError):
         committed.pick_band(fit, 6e8)
 
@@ -162,7 +178,7 @@ def test_committed_fits_give_a_band_at_every_frequency():
         _, fit = committed.load(corner)
         for fref in committed.FREQUENCIES:
             band, vctrl = committed.lock_point(fit, fref)
-            assert band == search_band(fit.clamped_delay, 1 / fref, fit.pcmp_offset)
+            assert band == search_band(fit.clamped_delay, 1 / fref, fit.pcmp_offset, fit.pcmp_offset_band0)
             assert fit.line(band, vctrl) == pytest.approx(1 / fref, rel=1e-4)
 
 
