@@ -406,3 +406,22 @@ Smaller points from the same reading:
 - The spe bench leaves out the clamp's limiter leakage at the slow end.
 - This page's first table still said that some cases waited for the model or the logic. It now names
   what covers them.
+
+Review of the range over temperature
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - At slow process, 1.14 V and -40 C pcmp's cell9 race rejected band 0 above 562 MHz (err 01),
+       while the range rows read 632 MHz.
+     - high
+     - Band 0 races tap7's own edge at T.
+     - range_high_kept, range_low_kept, make loop-cold.

@@ -69,7 +69,7 @@ with their figures, in signoff/pending, which CI prints.
 | Detector blind time after the later edge | 417 ps (project) | 757 / 1054 / 549 ps, missed | schematic, spe |
 | Lock range, flags clear | 400 to 600 MHz | 385-751 / 382-693 / 380-771 MHz | schematic, line |
 | Lock range over -40 to 125 C and 1.14 to 1.26 V | 400 to 600 MHz | 441-687 / 388-632 / 518-757 MHz, missed at typical and fast when hot | schematic, line |
-| Range that the band search keeps, over the same conditions | 400 to 600 MHz | 388-562 MHz at slow, missed: at slow process, 1.14 V and -40 C the band search rejects 563 to 600 MHz with err 01 | schematic, line (signoff sim at slow) |
+| Lock range that the band search keeps, over the same conditions | 400 to 600 MHz | 441-687 / 388-632 / 518-757 MHz, missed at typical and fast when hot | schematic, line |
 | Worst band overlap | 5 % | 41.5 / 30.0 / 50.0 % | schematic, line |
 | vfast margin after the clamp's release, 400 to 600 MHz | 10 mV (project) | 30.3 mV worst (18.3 with three mismatch samples at slow) | schematic, release |
 | Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 96.2 % high worst, 6.7 / 10.3 / 4.9 % low, missed at slow | schematic, cell |
@@ -109,6 +109,7 @@ commands that made it, failures included.
 |---|---|---|
 | `make temp-ends` | temp_ends.txt | cell, buffer, interpolator, limiter and release benches at each corner's process at the other temperature end |
 | `make cell-temperature` | cell_temperature.txt | the cell bench's three cells at the temperature ends and at fast, 125 C and 1.14 V |
+| `make loop-cold` | loop_cold.txt | the transistor loop at 600 MHz at slow process, 1.14 V and -40 C, where band 0 locks closest to its clamp level |
 | `make stopped-reference` | stopped_reference.txt | the transistor loop at slow and typical, 500 and 600 MHz, with refclk stopped for 200 ns and for two cycles at lock |
 | `make jitter`, `make jitter-hot` | jitter_*.txt | the random-jitter estimate at each committed fit's lock point, and at fast and typical process at 125 C |
 | `make logic-mutants` | logic_mutants.txt | the logic bench on copies of the tree, each with one deliberate test bug |
