@@ -48,6 +48,8 @@ SETTLING_STEPS = 50        # T/50 in the stopped-reference runs
 PRESET_STEPS = 100         # T/100 in every start and settling run, where T/50 left e a numerical scatter
 SETTLING_TRTOL = 14        # twice ngspice's default truncation tolerance, in the settling runs alone (see its note)
 WINDOW_STEPS = 200         # T/200 for the jitter rows at 500 MHz
+OP_FAILED = ("Transient op failed", "operating point could not be simulated")
+OP_SHUNT = 1e12           # ohm on every node, only where no operating point is found without it
 SHORT_CHECK_CYCLES = 8     # the 500 MHz settling run's lock check, beside the window run's 16 cycles
 STEP_CHANGE_ERROR = 3e-12  # e after a restart at T/200, where the line delay moves by a few ps with the step
 # Nodes that a restart leaves to the operating point: those that a source drives, and the taps of the
@@ -392,17 +394,26 @@ class Run(Points):
         return measure.phase_errors(ref_step, self.taps[7])
 
 
-def transient(workdir, header, netlist, timeline, vdd, band, preset, name, state=None):
+def transient(workdir, header, netlist, timeline, vdd, band, preset, name, state=None, log=print):
     """One run of the top in its own folder; a start run returns the state at its end instead."""
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "loop_stimulus.spice").write_text(stimulus(timeline, vdd, band, preset, state))
+    text = stimulus(timeline, vdd, band, preset, state)
+    (workdir / "loop_stimulus.spice").write_text(text)
     try:
         spice.run(spice.fill(DECK, header, netlist), workdir, "loop")
     except spice.SimulationError as error:
-        if state and "KLU mode cannot create" in (workdir / "loop.log").read_text():
+        found = (workdir / "loop.log").read_text()
+        if state and "KLU mode cannot create" in found:
             raise spice.SimulationError(f"{workdir / 'loop.log'}: an .ic of the start run's state lands on a node "
                                         f"that KLU holds no diagonal element for; leave it out in read_state") from error
-        raise
+        if not any(sign in found for sign in OP_FAILED):
+            raise
+        # At slow process and -40 C no stepping finds the top's operating point. A shunt of 1 Tohm on every
+        # node lets dynamic gmin stepping complete, and moves vctrl by under 1 pA against a 250 uA pump.
+        log(f"# {name}: no operating point, so the run is repeated with .options rshunt={OP_SHUNT:g}")
+        (workdir / "loop_failed_op.log").write_text(found)
+        (workdir / "loop_stimulus.spice").write_text(text + f".options rshunt={OP_SHUNT:g}\n")
+        spice.run(spice.fill(DECK, header, netlist), workdir, "loop")
     if timeline.snapshot:
         return read_state(workdir / "snapshot.raw")
     return Run(workdir, name, timeline, vdd)

@@ -191,3 +191,44 @@ def test_drift_in_the_code_window_is_not_locked(tmp_path, window_timeline):
     count = int(window_timeline.stop) + 3
     drift = np.where(np.arange(count) >= window_timeline.code_window, 2e-12 * np.arange(count), 0.0)
     assert write_run(tmp_path, window_timeline, e=drift).lock_check()["locked"] == 0
+
+
+# OPERATING POINT
+
+def failing_runs(failures):
+    """spice.run in place of ngspice: each call writes the log of the next entry and fails where it names one."""
+    calls = []
+
+    def run(deck, workdir, name):
+        calls.append((workdir / "loop_stimulus.spice").read_text())
+        log = failures[len(calls) - 1]
+        (workdir / f"{name}.log").write_text(log or "run ended\n")
+        if log:
+            raise loop.spice.SimulationError(log)
+        return {}
+    return run, calls
+
+
+@pytest.mark.parametrize("message", loop.OP_FAILED)
+def test_run_without_an_operating_point_is_repeated_with_a_shunt(tmp_path, monkeypatch, timeline, message):
+    run, calls = failing_runs([f"Error: {message}\n", None])
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop.spice, "fill", lambda deck, header, netlist: "deck")
+    monkeypatch.setattr(loop, "Run", lambda *args: "read")
+    notes = []
+    assert loop.transient(tmp_path, "header", "cells", timeline, VDD, 2, 0.6, "settling", log=notes.append) == "read"
+    assert len(calls) == 2
+    assert "rshunt" not in calls[0]
+    assert calls[1].rstrip().endswith(f".options rshunt={loop.OP_SHUNT:g}")
+    assert message in (tmp_path / "loop_failed_op.log").read_text()
+    assert any("no operating point" in note for note in notes)
+
+
+@pytest.mark.parametrize("failures", [["Error: singular matrix\n"], ["Error: Transient op failed\n"] * 2])
+def test_run_failing_otherwise_or_twice_fails(tmp_path, monkeypatch, timeline, failures):
+    run, calls = failing_runs(failures)
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop.spice, "fill", lambda deck, header, netlist: "deck")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.transient(tmp_path, "header", "cells", timeline, VDD, 2, 0.6, "settling", log=lambda text: None)
+    assert len(calls) == len(failures)
