@@ -69,3 +69,11 @@ The same bench at slow process keeps 387.6 to 632.2 MHz (-40 C and 1.14 V sets t
 
 The logic bench on the fits made again with the new comparator gave the same single listed miss as
 before (pcmp_stuck_fast).
+
+`make loop-cold` ran the transistor loop at 600 MHz at slow process, 1.14 V and -40 C, with the model
+fitted in the run at that crossing (doc/records/loop_cold.txt, schematic). The rule kept band 0, whose
+lock point sits at vctrl 0.707 V with a loop gain of 0.118. The loop locked to one period (1.002) with
+both flags clear and the taps in order, with a static phase error of 3.2 ps and a model agreement of
+14.9 percent after the T/8 step. No stepping found the top's operating point there without help, as
+in the release bench at -40 C, so the loop bench now repeats such a run with a 1 Tohm shunt on every
+node and says so in its log. The run took 1,040 s of CPU.
