@@ -39,7 +39,7 @@ refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator e
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/hilat.toml`) on
-the commit that settles the loop points at T/100. Each comes either from the schematic (no layout is
+the commit that records the cold transistor loop, after pcmp began to race band 0 at T. Each comes either from the schematic (no layout is
 drawn yet) or from the phase-domain model fitted to schematic block simulations at the same corner, as
 the last column says. Every loop point settles from a preset near lock at T/100, holds its lock check once the
 bias ring has died out and takes a T/8 reference step, and at 500 MHz a T/16 step follows while a window run at T/200 measures the
@@ -71,7 +71,7 @@ with their figures, in signoff/pending, which CI prints.
 | Lock range over -40 to 125 C and 1.14 to 1.26 V | 400 to 600 MHz | 441-687 / 388-632 / 518-757 MHz, missed at typical and fast when hot | schematic, line |
 | Lock range that the band search keeps, over the same conditions | 400 to 600 MHz | 441-687 / 388-632 / 518-757 MHz, missed at typical and fast when hot | schematic, line |
 | Worst band overlap | 5 % | 41.5 / 30.0 / 50.0 % | schematic, line |
-| vfast margin after the clamp's release, 400 to 600 MHz | 10 mV (project) | 30.3 mV worst (18.3 with three mismatch samples at slow) | schematic, release |
+| vfast margin after the clamp's release, 400 to 600 MHz | 10 mV (project) | 30.3 mV worst (17.9 with three mismatch samples at slow) | schematic, release |
 | Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 96.2 % high worst, 6.7 / 10.3 / 4.9 % low, missed at slow | schematic, cell |
 | Tap duty under mismatch, 600 MHz, four samples | 46 to 54 % | 48.6 to 50.5 % over the corners | schematic, buffer |
 | Logic bench, closed around the model (54 cases) | 0 failures | 1 failure (pcmp_stuck_fast, listed), 0 unknowns after reset | RTL, logic |
@@ -95,9 +95,9 @@ make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 
 Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit, then
 the settling run from the preset beside the start run at T/100, and the window run at T/200 from the
-start run's state, on two cores; that point took 1,462 s from start to end in the CI run above, on a
-loaded machine. `make test` runs every bench at the three corners; it took 42.6 minutes on eight cores
-in that run (spec 36.1, faults 6.4), within the 60 minutes that CI allows and above its aim of 30
+start run's state, on two cores; that point took 1,725 s from start to end in the CI run above, on a
+loaded machine. `make test` runs every bench at the three corners; it took 51.3 minutes on eight cores
+in that run (spec 43.0, faults 8.1), within the 60 minutes that CI allows and above its aim of 30
 (listed in signoff/pending).
 
 ## Longer runs

@@ -13,6 +13,7 @@ CI's run of `signoff run signoff/hilat.toml` took longer than the 60 minutes tha
 | 4 | none: the detector's blind-time and mismatch runs of the spe bench, the release bench at three frequencies with three mismatch samples, the buffer bench's lock point search in every sample, the cell bench's comparison cells and the model's jitter by source were added | 87.7 minutes (5,264 s; CI run of the commit that merged the blind-time bench, the spe spread samples and the release bench over frequency), over the 60 allowed; no per-stage split was kept |
 | 5 | the release and buffer benches take the band and lock point from the committed fits, the model bench's pulse, pump, blind-time and lag decks are shorter, the spe deck runs on KLU without the direct operating-point attempt; the loop bench gained a second step at 500 MHz and T/100 at 400 MHz, the line bench its temperature ends | 33.7 minutes: spec 27.1, faults 6.5 (clean-clone run of the commit that lists the longer runs in the README); the loop points took 252 to 878 s of CPU each; the next commit, whose buffer bench searches off the corners, took 36.3 minutes (spec 28.6, faults 7.5) with the same figures |
 | 6 | the loop bench's start and settling runs at T/100 with the lock check after the bias ring, and the 500 MHz settling run from the preset beside the start run; the lag deck takes a T/16 step as well | 42.6 minutes: spec 36.1, faults 6.4 (clean-clone run of the commit that settles the loop points at T/100); the loop points took 444 to 1,713 s of CPU each, the slow 500 MHz point the most |
+| 7 | none: pcmp's band 0 race doubles the pcmp deck in every fit and release search, and the line bench runs every band's clamp level and band 0's slow end at each temperature and supply end for the kept reach | 51.3 minutes: spec 43.0, faults 8.1, 366 CPU-minutes (clean-clone run of the commit that records the cold transistor loop); the unchanged transistor runs took 12 to 20 percent more CPU than in attempt 6, and the line bench 464 to 638 s of CPU at 463 to 530 s from start to end |
 
 ## Where the time went in attempt 2
 
