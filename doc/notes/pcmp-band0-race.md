@@ -44,6 +44,11 @@ its slowest, so every drift from there speeds it up and moves the lock point awa
   release and loop benches' band choice, the buffer bench's own search and the line bench race band 0
   at T. The RTL is unchanged, because pcmp makes the choice from the band bits.
 
+The other mend, a band 0 some 8 percent faster at slow process and -40 C, was not built. It needs more
+current at the clamp level, which moves the clamp level, vfast's trip and the top of every band at every
+corner, and it would still leave the lean cutting the reach that range_high_kept counts, where the race at
+T gives back all of it.
+
 pcmp's thresholds after the change, as the delay of the raced edge minus T (fit_pcmp.sp at 500 MHz,
 nine halvings of 0.59 ps, schematic):
 
