@@ -8,7 +8,7 @@ Xline rxp rxn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n o8
 Xbias vctrl vbn vbp vdd vss rbias
 
 * TAP BUFFERS
-* ref0 and the spare on cell9 drive 20 fF dummy receivers, so they match the taps
+* ref0 and the spare on cell9 drive dummy receivers, so they match the taps' 20 fF loads
 Xtb0 o0p o0n ref0 vdd vss tapbuf
 Xtb1 o1p o1n tap0 vdd vss tapbuf
 Xtb2 o2p o2n tap1 vdd vss tapbuf
@@ -19,8 +19,10 @@ Xtb6 o6p o6n tap5 vdd vss tapbuf
 Xtb7 o7p o7n tap6 vdd vss tapbuf
 Xtb8 o8p o8n tap7 vdd vss tapbuf
 Xtb9 o9p o9n tap9 vdd vss tapbuf
-Cref0 ref0 vss 20f
-Ctap9 tap9 vss 20f
+* MIM dummies, top plate on the output: 1.5 fF/um2 x 12.96 um2 + 0.04 fF/um x 14.4 um = 20.0 fF at typical;
+* the kit's capacitor corners make them 22.0 fF at slow and 18.1 fF at fast
+XCref0 ref0 vss cap_cmim w=3.6u l=3.6u
+XCtap9 tap9 vss cap_cmim w=3.6u l=3.6u
 
 * MONITOR BUFFERS
 Xmb0 o0p o0n mon0 vdd vss monbuf

@@ -425,3 +425,21 @@ Review of the range over temperature
      - high
      - Band 0 races tap7's own edge at T.
      - range_high_kept, range_low_kept, make loop-cold.
+
+Review of the netlist
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The IP's dummy receivers on ref0 and cell9's spare tap were ideal capacitors.
+     - low
+     - Kit MIM capacitors, 3.6 um square: 20.0 fF at typical, 22.0 at slow, 18.1 at fast.
+     - tests/test_netlist.py fails on any element but an instance.

@@ -26,7 +26,7 @@ beside the plain and the symmetric-load cells' has them all.
 ```
 refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator edge)
                 |       |             |
-             tapbuf  tapbuf        tapbuf  -> ref0 (20 fF dummy), tap0 ... tap7 (20 fF receivers)
+             tapbuf  tapbuf        tapbuf  -> ref0 (20 fF MIM dummy), tap0 ... tap7 (20 fF receivers)
              monbuf  monbuf        monbuf  -> mon0 ... mon9
              ibuf    ibuf          ibuf    -> interpolator (cell4, cell5) or dummy
    mon0, mon8 - pfd - cp (fingers by band) - vctrl (lf) - rbias (replica) - vbn, vbp to every cell
