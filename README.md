@@ -39,7 +39,7 @@ refclk - rx - cell0 - cell1 - ... - cell8 - cell9 (next-stage load, comparator e
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/hilat.toml`) on
-the commit that records the cold transistor loop, after pcmp began to race band 0 at T. Each comes either from the schematic (no layout is
+the commit that makes the top's dummy receivers the kit's MIM capacitors, after pcmp began to race band 0 at T. Each comes either from the schematic (no layout is
 drawn yet) or from the phase-domain model fitted to schematic block simulations at the same corner, as
 the last column says. Every loop point settles from a preset near lock at T/100, holds its lock check once the
 bias ring has died out and takes a T/8 reference step, and at 500 MHz a T/16 step follows while a window run at T/200 measures the
@@ -51,14 +51,14 @@ with their figures, in signoff/pending, which CI prints.
 | Figure | Limit | typical / slow / fast | Source |
 |---|---|---|---|
 | Transistor loop locked at 400, 500 and 600 MHz, one period, flags clear, taps in order | locked | every point | schematic, loop |
-| Static phase error, 500 MHz | 50 ps | 4.7 / 3.1 / 2.2 ps | schematic, loop (window run) |
+| Static phase error, 500 MHz | 50 ps | 4.7 / 6.7 / 0.4 ps | schematic, loop (window run) |
 | Deterministic jitter at tap7, 500 MHz | 4 ps p-p | 0.30 / 0.20 / 0.16 ps | schematic, loop (window run) |
 | Power, 500 MHz, taps loaded by 20 fF | 12 mW (stretch 8) | 10.7 mW at typical | schematic, loop (window run) |
 | Loop gain g at the searched band, 400 / 500 / 600 MHz | 0.1 to 0.3 (project) | 0.180 / 0.156 / 0.160; 0.137 / 0.117 / 0.110; 0.238 / 0.204 / 0.210 | model, loop |
-| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 11.4 / 14.0 / 17.4; 11.2 / 9.5 / 12.2; 10.2 / 8.8 / 12.4 % | both, loop (settling run) |
+| Model against transistors after a T/8 step, 400 / 500 / 600 MHz | 20 % | 11.4 / 14.0 / 17.4; 11.6 / 9.7 / 12.1; 10.5 / 8.9 / 12.4 % | both, loop (settling run) |
 | Model against transistors after a T/16 step, 500 MHz | 20 % (project) | 11.6 / 9.0 / 25.6 %, missed at fast | both, loop (settling run) |
 | First reaction after the T/8 step, model over transistors, 400 / 500 / 600 MHz | 0.9 to 1.1 (project) | 1.15 / 1.10 / 1.08; 0.94 / 0.95 / 0.97; 1.33 / 1.26 / 1.38, missed at four points | both, loop (settling run) |
-| Numerical noise over the lock check, share of the tightest judged room, 400 / 500 / 600 MHz | 5 % (project) | 1.12 / 0.92 / 0.72; 1.41 / 0.67 / 1.77; 1.35 / 1.74 / 2.50 % | schematic, loop (settling run) |
+| Numerical noise over the lock check, share of the tightest judged room, 400 / 500 / 600 MHz | 5 % (project) | 1.12 / 0.92 / 0.72; 1.29 / 0.67 / 1.77; 1.35 / 1.74 / 2.49 % | schematic, loop (settling run) |
 | Lock time from reset, 400 / 600 MHz | 3 us | 1.18 / 0.78; 1.18 / 1.05; 1.18 / 0.78 us | model, model |
 | Harmonic locks in the cold starts | 0 | 0 / 0 / 0 | model, model |
 | Bandwidth over fref, widest band and reference | 0.1 | 0.069 / 0.048 / 0.099 | model, model |
@@ -71,7 +71,7 @@ with their figures, in signoff/pending, which CI prints.
 | Lock range over -40 to 125 C and 1.14 to 1.26 V | 400 to 600 MHz | 441-687 / 388-632 / 518-757 MHz, missed at typical and fast when hot | schematic, line |
 | Lock range that the band search keeps, over the same conditions | 400 to 600 MHz | 441-687 / 388-632 / 518-757 MHz, missed at typical and fast when hot | schematic, line |
 | Worst band overlap | 5 % | 41.5 / 30.0 / 50.0 % | schematic, line |
-| vfast margin after the clamp's release, 400 to 600 MHz | 10 mV (project) | 30.3 mV worst (17.9 with three mismatch samples at slow) | schematic, release |
+| vfast margin after the clamp's release, 400 to 600 MHz | 10 mV (project) | 30.3 mV worst (20.3 with three mismatch samples at slow) | schematic, release |
 | Latched cell levels over every band, 400 and 600 MHz | high 90 %, low 10 % | 96.2 % high worst, 6.7 / 10.3 / 4.9 % low, missed at slow | schematic, cell |
 | Tap duty under mismatch, 600 MHz, four samples | 46 to 54 % | 48.6 to 50.5 % over the corners | schematic, buffer |
 | Logic bench, closed around the model (54 cases) | 0 failures | 1 failure (pcmp_stuck_fast, listed), 0 unknowns after reset | RTL, logic |
@@ -95,9 +95,8 @@ make test    # pytest, then signoff run signoff/hilat.toml (what .ci/run calls)
 
 Both install the Python packages of `requirements.txt` first. `make loop` runs the reduced fit, then
 the settling run from the preset beside the start run at T/100, and the window run at T/200 from the
-start run's state, on two cores; that point took 1,725 s from start to end in the CI run above, on a
-loaded machine. `make test` runs every bench at the three corners; it took 51.3 minutes on eight cores
-in that run (spec 43.0, faults 8.1), within the 60 minutes that CI allows and above its aim of 30
+start run's state, on two cores; that point took 1,548 s from start to end in the CI run above. `make test` runs every bench at the three corners; it took 48.8 minutes on eight cores
+in that run (spec 39.8, faults 8.8), within the 60 minutes that CI allows and above its aim of 30
 (listed in signoff/pending).
 
 ## Longer runs
