@@ -443,3 +443,21 @@ Review of the netlist
      - low
      - Kit MIM capacitors, 3.6 um square: 20.0 fF at typical, 22.0 at slow, 18.1 at fast.
      - tests/test_netlist.py fails on any element but an instance.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The README gave no refclk level, and the tap-spacing row blamed only the undrawn line.
+     - low
+     - README states a 0 to vdd refclk behind 50 ohm; the row names spe_parts_sigma.
+     - No test; CI prints signoff/pending.

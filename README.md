@@ -48,6 +48,13 @@ their jitter is deterministic. Random jitter is an estimate from .noise densitie
 sensitivity, shaped by the model's closed loop with its fitted bias lag. The rows still open are listed,
 with their figures, in signoff/pending, which CI prints.
 
+refclk is a 0 to vdd clock from a 50 ohm source, and every figure below is made with 80 ps edges and
+50 percent duty on refclk, with two exceptions: the logic bench also runs the model at 40 and 60 percent
+duty, and the model's fits of the detector, comparator, clamp and release and the pump noise behind the
+random-jitter estimate drive those blocks' own inputs, not refclk, from ideal sources with 50 to 100 ps
+edges. rx is a CMOS inverter whose trip point moves with process, so a clock of smaller swing moves the
+taps' duty, and no figure here is made with one.
+
 | Figure | Limit | typical / slow / fast | Source |
 |---|---|---|---|
 | Transistor loop locked at 400, 500 and 600 MHz, one period, flags clear, taps in order | locked | every point | schematic, loop |
